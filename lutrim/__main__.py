@@ -1,0 +1,3 @@
+from lutrim.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,113 @@
+import json
+import time
+
+import numpy as np
+from scipy.stats import qmc
+
+from lutrim import bench, cards, ngspice, paths
+from lutrim.errors import DataError
+from lutrim.kits import adapter as kit_adapter
+from lutrim.score import best_sample, device_rrms, geometry_split, load_targets, type_rrms
+
+
+def draw(bounds, count, seed):
+    """Latin-hypercube rows in [0, 1] and the multipliers they map onto."""
+    unit = qmc.LatinHypercube(d=len(bounds), seed=seed).random(count)
+    low = np.array([b[0] for b in bounds.values()])
+    high = np.array([b[1] for b in bounds.values()])
+    return unit, low + unit * (high - low)
+
+
+def score(drain, targets):
+    per_device = device_rrms(drain, targets["drain"], targets["mask"])
+    training, held_out = geometry_split(targets)
+    return per_device, type_rrms(per_device, training), per_device[..., held_out].mean(axis=-1)
+
+
+def simulate_card(config, adapter, card_name, card_file, sets, stage):
+    job = bench.job(config, adapter, sets, card_file, card_name, label=stage)
+    results, fresh = ngspice.run(job, paths.runs(config.kit, stage), paths.cache())
+    drain, _ = bench.currents(config, results)
+    return drain, job, fresh
+
+
+def throughput(config, adapter, card_file, sets, folder):
+    """Sets a second through lutrim's runner and through a bare ngspice loop, one
+    session each, with the library load included in both."""
+    job = bench.job(config, adapter, sets, card_file, "cand", label="throughput")
+    start = time.monotonic()
+    ngspice.run(job, folder / "runner", None, count=1)
+    runner = len(sets) / (time.monotonic() - start)
+    start = time.monotonic()
+    ngspice.bare_loop(job, folder / "bare")
+    bare = len(sets) / (time.monotonic() - start)
+    return {"sets": len(sets), "runner_sets_per_s": runner, "bare_sets_per_s": bare,
+            "ratio": runner / bare}
+
+
+def run(config, profile):
+    start = time.monotonic()
+    adapter = kit_adapter(config)
+    build = paths.build(config.kit)
+    targets = load_targets(build / "targets.npz")
+    if list(targets["devices"]) != [d.name for d in config.devices]:
+        raise DataError("targets were made for other device types; run lutrim targets")
+    params = list(config.bounds["seven"])
+    folder = paths.cards(config.kit)
+
+    anchor_card = cards.write(adapter, folder, "anchor", {}, params)
+    anchor, _, _ = simulate_card(config, adapter, "anchor", anchor_card, [{}], "anchor")
+    anchor_device, anchor_type, anchor_held = score(anchor, targets)
+    ngspice.timed("anchor simulated", start)
+
+    count = config.profile(profile)["bank_samples"]
+    unit, rows = draw(config.bounds["seven"], count, config.section("bank")["seed"])
+    cand_card = cards.write(adapter, folder, "cand", {}, params)
+    sets = bench.multiplier_sets(config, params, rows)
+    bank_start = time.monotonic()
+    drain, job, fresh = simulate_card(config, adapter, "cand", cand_card, sets, "bank")
+    bank_seconds = time.monotonic() - bank_start
+    per_device, per_type, held = score(drain, targets)
+    ngspice.timed(f"bank of {count} sets simulated ({fresh} fresh)", start)
+
+    best = best_sample(per_type)
+    multipliers = {d.name: dict(zip(params, map(float, rows[best[k]])))
+                   for k, d in enumerate(config.devices)}
+    bank_card = cards.write(adapter, folder, "bank", multipliers, params, literal=True,
+                            about=f"bank-best card, {profile} profile")
+    check, _, _ = simulate_card(config, adapter, "bank", bank_card, [{}], "bank_card")
+    check_device, check_type, check_held = score(check, targets)
+    for k, device in enumerate(config.devices):
+        recorded = per_device[best[k], k]
+        if not np.allclose(check_device[0, k], recorded, rtol=1e-6, atol=1e-12):
+            raise DataError(f"the written bank card of {device.name} does not repeat its "
+                            f"bank sample's RRMS ({check_device[0, k]} against {recorded})")
+    ngspice.timed("bank-best card written and simulated again", start)
+
+    np.savez(build / "bank.npz", unit=unit, multipliers=rows, params=np.array(params),
+             drain=drain, rrms=per_device, type_rrms=per_type, held_rrms=held,
+             anchor_drain=anchor[0], anchor_rrms=anchor_device[0])
+
+    speed = throughput(config, adapter, cand_card, sets[:20], paths.runs(config.kit, "speed"))
+    ngspice.timed("throughput measured against a bare ngspice loop", start)
+
+    times = max(job.times, key=len) if job.times else np.array([])
+    block = max(1, min(20, len(times) // 5))
+    summary = {
+        "profile": profile, "samples": count, "params": params,
+        "devices": [d.name for d in config.devices],
+        "anchor_rrms": anchor_type[0].tolist(), "anchor_heldout_rrms": anchor_held[0].tolist(),
+        "bank_rrms": check_type[0].tolist(), "bank_heldout_rrms": check_held[0].tolist(),
+        "bank_index": best.tolist(), "multipliers": multipliers,
+        "excluded_output_curves": {d.name: int((~targets["mask"][k]).sum())
+                                   for k, d in enumerate(config.devices)},
+        "bank_seconds": bank_seconds, "bank_fresh_sets": fresh,
+        "bank_workers": len(job.times),
+        "per_set_seconds": {"block": block,
+                            "first_block": float(np.mean(times[:block])) if len(times) >= 2 else None,
+                            "last_block": float(np.mean(times[-block:])) if len(times) >= 2 else None,
+                            "sets_in_session": int(len(times) + 1) if len(times) else 0},
+        "throughput": speed,
+    }
+    (build / "bank.json").write_text(json.dumps(summary, indent=2) + "\n")
+    return summary

@@ -1,0 +1,178 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lutrim.errors import ConfigError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ROOT / "configs"
+
+SCHEMA = {
+    "kit": {"name", "pdk", "lib", "section", "models", "temp", "vdd"},
+    "devices": None,
+    "geometries": None,
+    "split": {"held_out"},
+    "bias": {"sweep_start", "sweep_stop", "sweep_step", "output_vgs", "output_vbs",
+             "transfer_vds", "transfer_vbs"},
+    "parameters": None,
+    "reference": {"seed", "middle"},
+    "scoring": {"output_floor"},
+    "bank": {"seed"},
+    "screening": {"step", "threshold", "other_bounds"},
+    "surrogate": {"hidden", "activation", "max_iter", "validation_fraction", "seed",
+                  "check_samples"},
+    "profiles": None,
+}
+DEVICE_KEYS = {"model", "polarity", "flavour"}
+GEOMETRY_KEYS = {"w", "l"}
+PROFILE_KEYS = {"bank_samples"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: str
+    flavour: str
+
+
+@dataclass(frozen=True)
+class Geometry:
+    name: str
+    w: float
+    l: float
+
+
+@dataclass
+class Config:
+    path: Path
+    raw: dict
+    kit: str
+    devices: list
+    geometries: list
+    held_out: list
+    bounds: dict
+
+    @property
+    def training(self):
+        return [g for g in self.geometries if g.name not in self.held_out]
+
+    def geometry(self, name):
+        for g in self.geometries:
+            if g.name == name:
+                return g
+        raise ConfigError(f"{self.path.name}: no geometry named {name}")
+
+    def profile(self, name):
+        profiles = self.raw["profiles"]
+        if name not in profiles:
+            raise ConfigError(f"{self.path.name}: no profile named {name} "
+                              f"(have {', '.join(sorted(profiles))})")
+        return profiles[name]
+
+    def section(self, name):
+        if name not in self.raw:
+            raise ConfigError(f"{self.path.name}: section [{name}] is missing")
+        return self.raw[name]
+
+
+def _require(table, keys, where, path):
+    missing = sorted(set(keys) - set(table))
+    if missing:
+        raise ConfigError(f"{path.name}: [{where}] lacks {', '.join(missing)}")
+
+
+def _known(table, keys, where, path):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise ConfigError(f"{path.name}: unknown key {', '.join(unknown)} in [{where}]")
+
+
+def _number(value, where, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ConfigError(f"{path.name}: {where} must be a number, not {value!r}")
+    return float(value)
+
+
+def load(kit, path=None):
+    path = Path(path) if path else CONFIGS / f"{kit}.toml"
+    if not path.is_file():
+        known = sorted(p.stem for p in CONFIGS.glob("*.toml"))
+        raise ConfigError(f"unknown kit {kit!r}: no {path} (kits: {', '.join(known)})")
+    try:
+        raw = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ConfigError(f"{path.name}: {exc}") from None
+
+    _known(raw, SCHEMA, "top level", path)
+    for section, keys in SCHEMA.items():
+        if keys is not None and section in raw:
+            _known(raw[section], keys, section, path)
+    for section in ("kit", "devices", "geometries", "split", "bias", "parameters",
+                    "reference", "scoring", "bank", "profiles"):
+        if section not in raw:
+            raise ConfigError(f"{path.name}: section [{section}] is missing")
+    _require(raw["kit"], SCHEMA["kit"], "kit", path)
+    _require(raw["bias"], SCHEMA["bias"], "bias", path)
+    _require(raw["reference"], SCHEMA["reference"], "reference", path)
+    if raw["kit"]["name"] != kit:
+        raise ConfigError(f"{path.name}: [kit] name is {raw['kit']['name']!r}, not {kit!r}")
+
+    devices = []
+    for name, table in raw["devices"].items():
+        _known(table, DEVICE_KEYS, f"devices.{name}", path)
+        _require(table, DEVICE_KEYS, f"devices.{name}", path)
+        if table["polarity"] not in ("n", "p"):
+            raise ConfigError(f"{path.name}: devices.{name} polarity must be n or p")
+        if table["flavour"] not in ("standard", "high_threshold"):
+            raise ConfigError(f"{path.name}: devices.{name} flavour must be standard "
+                              f"or high_threshold")
+        devices.append(Device(name, table["model"], table["polarity"], table["flavour"]))
+
+    geometries = []
+    for name, table in raw["geometries"].items():
+        _known(table, GEOMETRY_KEYS, f"geometries.{name}", path)
+        _require(table, GEOMETRY_KEYS, f"geometries.{name}", path)
+        w = _number(table["w"], f"geometries.{name}.w", path)
+        l = _number(table["l"], f"geometries.{name}.l", path)
+        if w <= 0 or l <= 0:
+            raise ConfigError(f"{path.name}: geometries.{name} needs positive W and L")
+        geometries.append(Geometry(name, w, l))
+
+    held_out = list(raw["split"]["held_out"])
+    for name in held_out:
+        if name not in raw["geometries"]:
+            raise ConfigError(f"{path.name}: held-out geometry {name} is not defined")
+
+    bounds = {}
+    for set_name, table in raw["parameters"].items():
+        bounds[set_name] = {}
+        for param, pair in table.items():
+            if not (isinstance(pair, list) and len(pair) == 2):
+                raise ConfigError(f"{path.name}: parameters.{set_name}.{param} must be "
+                                  f"[lower, upper]")
+            low, high = (_number(v, f"parameters.{set_name}.{param}", path) for v in pair)
+            if not 0 < low < 1 < high:
+                raise ConfigError(f"{path.name}: parameters.{set_name}.{param} bounds "
+                                  f"must hold 1 strictly inside")
+            bounds[set_name][param] = (low, high)
+    if "seven" not in bounds:
+        raise ConfigError(f"{path.name}: [parameters.seven] is missing")
+
+    bias = raw["bias"]
+    if len(bias["transfer_vds"]) != len(bias["transfer_vbs"]):
+        raise ConfigError(f"{path.name}: transfer_vds and transfer_vbs differ in length")
+    for key in ("sweep_start", "sweep_stop", "sweep_step", "output_vbs"):
+        _number(bias[key], f"bias.{key}", path)
+    for key in ("output_vgs", "transfer_vds", "transfer_vbs"):
+        for value in bias[key]:
+            _number(value, f"bias.{key}", path)
+            if value < 0:
+                raise ConfigError(f"{path.name}: bias.{key} holds magnitudes, "
+                                  f"{value} is negative")
+
+    for name, table in raw["profiles"].items():
+        _known(table, PROFILE_KEYS, f"profiles.{name}", path)
+        _require(table, PROFILE_KEYS, f"profiles.{name}", path)
+
+    return Config(path, raw, kit, devices, geometries, held_out, bounds)

@@ -1,0 +1,18 @@
+import os
+from pathlib import Path
+
+
+def build(kit):
+    return Path(os.environ.get("LUTRIM_BUILD", "build")) / kit
+
+
+def cache():
+    return Path(os.environ.get("LUTRIM_BUILD", "build")) / "cache"
+
+
+def cards(kit):
+    return build(kit) / "cards"
+
+
+def runs(kit, stage):
+    return build(kit) / "runs" / stage

@@ -1,0 +1,152 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lutrim import paths
+from lutrim.score import load_targets
+
+
+def provenance():
+    """The command and commit that made a report."""
+    command = "lutrim " + " ".join(sys.argv[1:])
+    if "LUTRIM_JOBS" in os.environ:
+        command = f"LUTRIM_JOBS={os.environ['LUTRIM_JOBS']} {command}"
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        if dirty:
+            commit += " with uncommitted changes"
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        commit = "outside a git checkout"
+    return command, commit
+
+
+def table(header, rows):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(x) for x in row) + " |" for row in rows]
+    return "\n".join(out)
+
+
+def plots(config, summary):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    build = paths.build(config.kit)
+    targets = load_targets(build / "targets.npz")
+    with np.load(build / "bank.npz") as bank:
+        anchor = bank["anchor_drain"]
+        drain = bank["drain"]
+    folder = build / "plots"
+    folder.mkdir(parents=True, exist_ok=True)
+    curves = [str(c) for c in targets["curves"]]
+    sweep = targets["sweep"]
+    for k, device in enumerate(summary["devices"]):
+        best = drain[summary["bank_index"][k]]
+        for g, geometry in enumerate(targets["geometries"]):
+            figure, axes = plt.subplots(1, 2, figsize=(10, 4))
+            for c, curve in enumerate(curves):
+                ax = axes[0 if curve.startswith("out") else 1]
+                scale = 1e6
+                ax.plot(sweep, targets["drain"][k, g, c] * scale, "k-", lw=1.5,
+                        label="target" if c in (0, 5) else None)
+                ax.plot(sweep, anchor[k, g, c] * scale, "b--", lw=1,
+                        label="anchor" if c in (0, 5) else None)
+                ax.plot(sweep, best[k, g, c] * scale, "r:", lw=1.5,
+                        label="bank-best" if c in (0, 5) else None)
+            axes[0].set_xlabel("|VDS| (V)")
+            axes[1].set_xlabel("|VGS| (V)")
+            axes[1].set_yscale("symlog", linthresh=1e-3)
+            for ax in axes:
+                ax.set_ylabel("ID (uA)")
+                ax.legend()
+            figure.suptitle(f"{device} at {geometry}")
+            figure.tight_layout()
+            figure.savefig(folder / f"{device}_{geometry}.png", dpi=80)
+            plt.close(figure)
+    return folder
+
+
+def release1(config):
+    build = paths.build(config.kit)
+    summary = json.loads((build / "bank.json").read_text())
+    reference = json.loads((paths.cards(config.kit) / "ref.json").read_text())["multipliers"]
+    command, commit = provenance()
+    devices = summary["devices"]
+    held = ", ".join(config.held_out)
+
+    rows = []
+    for k, device in enumerate(devices):
+        a, b = summary["anchor_rrms"][k], summary["bank_rrms"][k]
+        ha, hb = summary["anchor_heldout_rrms"][k], summary["bank_heldout_rrms"][k]
+        rows.append([device, f"{a:.4f}", f"{b:.4f}", f"{b / a:.3f}", f"{ha:.4f}", f"{hb:.4f}",
+                     f"{hb / ha:.3f}", summary["excluded_output_curves"][device]])
+    scores = table(["device type", "anchor", "bank-best", "ratio", f"anchor at {held}",
+                    f"bank-best at {held}", "ratio", "output curves excluded"], rows)
+
+    params = summary["params"]
+    mult_rows = []
+    for param in params:
+        row = [param]
+        for device in devices:
+            row += [f"{summary['multipliers'][device][param]:.3f}",
+                    f"{reference[device][param]:.3f}"]
+        mult_rows.append(row)
+    header = ["parameter"]
+    for device in devices:
+        header += [f"{device} bank", f"{device} ref"]
+    multipliers = table(header, mult_rows)
+
+    speed = summary["throughput"]
+    per_set = summary["per_set_seconds"]
+    flat = ""
+    if per_set["first_block"]:
+        flat = (f" In the longest bank session ({per_set['sets_in_session']} sets) a set took "
+                f"{per_set['first_block']:.3f} s on average over the first {per_set['block']} "
+                f"sets and {per_set['last_block']:.3f} s over the last {per_set['block']}.")
+    fresh = summary["bank_fresh_sets"]
+    bank_speed = (f"The bank simulated {fresh} sets afresh in {summary['bank_seconds']:.1f} s "
+                  f"on {summary['bank_workers']} workers." if fresh else
+                  "The bank was read from the cache in this run.")
+
+    text = f"""# SKY130 Release 1: anchor and bank-best cards
+
+Made by `{command}` at commit {commit}, on the {summary['profile']} profile
+({summary['samples']} bank samples).
+
+Mean RRMS on the training geometries and at the held-out geometry ({held}), against
+targets simulated from the reference card. The bank-best card of each device type is the
+bank sample with the lowest mean RRMS on the training geometries. Its row was simulated
+again from the written literal card, and the figures below come from that run.
+
+{scores}
+
+Output curves are excluded where their largest target current is under
+{config.section('scoring')['output_floor']:g} of the largest over the device's output
+curves, counted over all six geometries.
+
+## Multipliers
+
+The bank-best multipliers beside the reference draw. They are printed for reading only,
+because several multiplier sets can give nearly the same curves, and no gate uses them.
+
+{multipliers}
+
+## Throughput
+
+Through lutrim's runner one session ran {speed['sets']} sets at
+{speed['runner_sets_per_s']:.2f} sets/s, and a bare ngspice loop of the same deck and
+sets (alterparam, reset and the sweeps, with nothing written) ran at
+{speed['bare_sets_per_s']:.2f} sets/s, a ratio of {speed['ratio']:.2f}. Both include the
+library load. {bank_speed}{flat}
+"""
+    out = build / "release1.md"
+    out.write_text(text)
+    plots(config, summary)
+    return out

@@ -1,0 +1,41 @@
+import json
+import time
+
+import numpy as np
+
+from lutrim import bench, cards, ngspice, paths, reference
+from lutrim.kits import adapter as kit_adapter
+from lutrim.score import inclusion_mask
+
+
+def run(config):
+    start = time.monotonic()
+    adapter = kit_adapter(config)
+    params = list(config.bounds["seven"])
+    truth = reference.draw(config)
+    card = cards.write(adapter, paths.cards(config.kit), "ref", truth, params, literal=True,
+                       about="hidden reference card, read only by the targets stage")
+    ngspice.timed("reference card written", start)
+
+    job = bench.job(config, adapter, [{}], card, "ref", label="targets")
+    results, _ = ngspice.run(job, paths.runs(config.kit, "targets"), paths.cache())
+    drain, body = bench.currents(config, results)
+    ngspice.timed("reference card simulated", start)
+
+    names = bench.curves(config)
+    kinds = np.array([c.kind for c in names])
+    floor = config.section("scoring")["output_floor"]
+    mask = inclusion_mask(drain[0], kinds, floor)
+    out = paths.build(config.kit) / "targets.npz"
+    tmp = out.with_name("targets.tmp.npz")
+    np.savez(tmp, drain=drain[0], body=body[0], mask=mask, sweep=bench.sweep(config),
+             curves=np.array([c.name for c in names]), kinds=kinds,
+             devices=np.array([d.name for d in config.devices]),
+             geometries=np.array([g.name for g in config.geometries]),
+             held_out=np.array(config.held_out), floor=floor)
+    tmp.replace(out)
+    excluded = {d.name: int((~mask[k]).sum()) for k, d in enumerate(config.devices)}
+    (paths.build(config.kit) / "mask.json").write_text(json.dumps(excluded, indent=2) + "\n")
+    ngspice.timed(f"targets and inclusion mask written, {int((~mask).sum())} output curves "
+                  f"excluded", start)
+    return out
