@@ -45,37 +45,59 @@ def throughput(config, adapter, card_file, sets, folder):
             "ratio": runner / bare}
 
 
-def run(config, profile):
+def parameter_set(config, set_name):
+    """Parameters, bounds and each device type's own parameters of a set."""
+    if set_name == "seven":
+        params = list(config.bounds["seven"])
+        return params, config.bounds["seven"], {d.name: params for d in config.devices}
+    if set_name == "screened":
+        from lutrim import screen
+        data = screen.load(config)
+        params = data["screened"]
+        return params, screen.screened_bounds(config, params), data["present"]
+    raise DataError(f"unknown parameter set {set_name!r} (seven or screened)")
+
+
+def names(set_name):
+    """Card and file names of a set's bank."""
+    tail = "" if set_name == "seven" else f"_{set_name}"
+    return f"cand{tail}", f"bank{tail}"
+
+
+def run(config, profile, set_name="seven"):
     start = time.monotonic()
     adapter = kit_adapter(config)
     build = paths.build(config.kit)
     targets = load_targets(build / "targets.npz")
     if list(targets["devices"]) != [d.name for d in config.devices]:
         raise DataError("targets were made for other device types; run lutrim targets")
-    params = list(config.bounds["seven"])
+    params, bounds, present = parameter_set(config, set_name)
+    cand_name, bank_name = names(set_name)
     folder = paths.cards(config.kit)
 
-    anchor_card = cards.write(adapter, folder, "anchor", {}, params)
+    anchor_card = cards.write(adapter, folder, "anchor", {}, list(config.bounds["seven"]))
     anchor, _, _ = simulate_card(config, adapter, "anchor", anchor_card, [{}], "anchor")
     anchor_device, anchor_type, anchor_held = score(anchor, targets)
     ngspice.timed("anchor simulated", start)
 
     count = config.profile(profile)["bank_samples"]
-    unit, rows = draw(config.bounds["seven"], count, config.section("bank")["seed"])
-    cand_card = cards.write(adapter, folder, "cand", {}, params)
-    sets = bench.multiplier_sets(config, params, rows)
+    unit, rows = draw(bounds, count, config.section("bank")["seed"])
+    cand_card = cards.write(adapter, folder, cand_name, {}, present, suffix="cand")
+    sets = bench.multiplier_sets(config, params, rows, present)
     bank_start = time.monotonic()
-    drain, job, fresh = simulate_card(config, adapter, "cand", cand_card, sets, "bank")
+    drain, job, fresh = simulate_card(config, adapter, "cand", cand_card, sets, bank_name)
     bank_seconds = time.monotonic() - bank_start
     per_device, per_type, held = score(drain, targets)
-    ngspice.timed(f"bank of {count} sets simulated ({fresh} fresh)", start)
+    ngspice.timed(f"bank of {count} sets over {len(params)} parameters simulated "
+                  f"({fresh} fresh)", start)
 
     best = best_sample(per_type)
-    multipliers = {d.name: dict(zip(params, map(float, rows[best[k]])))
+    multipliers = {d.name: {p: float(v) for p, v in zip(params, rows[best[k]])
+                            if p in present[d.name]}
                    for k, d in enumerate(config.devices)}
-    bank_card = cards.write(adapter, folder, "bank", multipliers, params, literal=True,
-                            about=f"bank-best card, {profile} profile")
-    check, _, _ = simulate_card(config, adapter, "bank", bank_card, [{}], "bank_card")
+    bank_card = cards.write(adapter, folder, bank_name, multipliers, present, literal=True,
+                            about=f"bank-best card of the {set_name} set, {profile} profile")
+    check, _, _ = simulate_card(config, adapter, bank_name, bank_card, [{}], f"{bank_name}_card")
     check_device, check_type, check_held = score(check, targets)
     for k, device in enumerate(config.devices):
         recorded = per_device[best[k], k]
@@ -84,17 +106,21 @@ def run(config, profile):
                             f"bank sample's RRMS ({check_device[0, k]} against {recorded})")
     ngspice.timed("bank-best card written and simulated again", start)
 
-    np.savez(build / "bank.npz", unit=unit, multipliers=rows, params=np.array(params),
+    np.savez(build / f"{bank_name}.npz", unit=unit, multipliers=rows, params=np.array(params),
              drain=drain, rrms=per_device, type_rrms=per_type, held_rrms=held,
              anchor_drain=anchor[0], anchor_rrms=anchor_device[0])
 
-    speed = throughput(config, adapter, cand_card, sets[:20], paths.runs(config.kit, "speed"))
-    ngspice.timed("throughput measured against a bare ngspice loop", start)
+    speed = None
+    if set_name == "seven":
+        speed = throughput(config, adapter, cand_card, sets[:20],
+                           paths.runs(config.kit, "speed"))
+        ngspice.timed("throughput measured against a bare ngspice loop", start)
 
     times = max(job.times, key=len) if job.times else np.array([])
     block = max(1, min(20, len(times) // 5))
     summary = {
-        "profile": profile, "samples": count, "params": params,
+        "set": set_name, "profile": profile, "samples": count, "params": params,
+        "bounds": {p: list(b) for p, b in bounds.items()},
         "devices": [d.name for d in config.devices],
         "anchor_rrms": anchor_type[0].tolist(), "anchor_heldout_rrms": anchor_held[0].tolist(),
         "bank_rrms": check_type[0].tolist(), "bank_heldout_rrms": check_held[0].tolist(),
@@ -109,5 +135,5 @@ def run(config, profile):
                             "sets_in_session": int(len(times) + 1) if len(times) else 0},
         "throughput": speed,
     }
-    (build / "bank.json").write_text(json.dumps(summary, indent=2) + "\n")
+    (build / f"{bank_name}.json").write_text(json.dumps(summary, indent=2) + "\n")
     return summary

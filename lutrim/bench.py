@@ -109,15 +109,17 @@ def currents(config, results):
     return drain, body
 
 
-def multiplier_sets(config, params, rows, devices=None):
-    """alterparam values for each row of multipliers, the same row on every device type."""
+def multiplier_sets(config, params, rows, present=None):
+    """alterparam values for each row of multipliers, the same row on every device
+    type. present maps a device type to the parameters its card carries."""
     from lutrim.cards import multiplier_name
-    devices = devices or config.devices
     sets = []
     for row in np.atleast_2d(rows):
         values = {}
-        for device in devices:
+        for device in config.devices:
+            own = present[device.name] if present is not None else params
             for param, value in zip(params, row):
-                values[multiplier_name(param, device)] = float(value)
+                if param in own:
+                    values[multiplier_name(param, device)] = float(value)
         sets.append(values)
     return sets

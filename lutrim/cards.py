@@ -3,9 +3,14 @@ import re
 from pathlib import Path
 
 from lutrim.errors import DataError
-from lutrim.kits.sky130 import model_value_pattern
+from lutrim.kits.sky130 import VALUE
 
 BINNING_PREFIXES = ("", "l", "w", "p")
+
+# Prefixed forms that are BSIM4 geometry parameters of their own (llc is the
+# length term of lint, not of lc), so they are never rewritten as binning terms.
+GEOMETRY_NAMES = {"llc", "lwc", "lwlc", "wlc", "wwc", "wwlc", "ll", "lw", "lwl", "wl", "ww",
+                  "wwl", "lln", "lwn", "wln", "wwn"}
 
 
 def multiplier_name(param, device):
@@ -43,51 +48,74 @@ def rewrite_subckt(lines, device, card, params, multipliers=None):
     for model in models:
         text = re.sub(rf"(?<![\w.]){re.escape(model)}(?=[\s.])", f"{model}__{card}", text)
 
-    count = {}
+    forms = {}
     for param in params:
         for prefix in BINNING_PREFIXES:
-            pattern = model_value_pattern(prefix + param)
-            if multipliers is None:
-                name = multiplier_name(param, device)
-                repl = lambda m, n=name: f"{m.group(1)}{m.group(2)}{{({_bare(m.group(3))})*{n}}}"
-            else:
-                factor = float(multipliers[param])
-                repl = lambda m, f=factor: f"{m.group(1)}{m.group(2)}{_scaled(m.group(3), f)}"
-            head, sep, body = text.partition("\n.model")
-            body, hits = pattern.subn(repl, body)
-            text = head + sep + body
-            count[prefix + param] = hits
-        if count[param] == 0:
+            if not (prefix and prefix + param in GEOMETRY_NAMES):
+                forms[(prefix + param).lower()] = param
+    count = dict.fromkeys(forms, 0)
+    if multipliers is None:
+        factors = {p: multiplier_name(p, device) for p in params}
+    else:
+        factors = {p: float(multipliers[p]) for p in params}
+
+    def scale(match):
+        name = match.group(1).lower()
+        param = forms[name]
+        count[name] += 1
+        if multipliers is None:
+            value = f"{{({_bare(match.group(3))})*{factors[param]}}}"
+        else:
+            value = _scaled(match.group(3), factors[param])
+        return f"{match.group(1)}{match.group(2)}{value}"
+
+    head, sep, body = text.partition("\n.model")
+    names = "|".join(sorted(map(re.escape, forms), key=len, reverse=True))
+    pattern = re.compile(rf"(?<![\w.])({names})(\s*=\s*){VALUE}", re.IGNORECASE)
+    text = head + sep + pattern.sub(scale, body)
+    for param in params:
+        if count[param.lower()] == 0:
             raise DataError(f"{device.model} has no parameter {param}")
     return text, count
 
 
-def render(adapter, card, multipliers, params, literal):
+def device_params(params, device):
+    """A device's own parameters from a list for all types or a table by type."""
+    if isinstance(params, dict):
+        return list(params[device.name])
+    return list(params)
+
+
+def render(adapter, card, multipliers, params, literal, suffix=None):
     """A card file: the renamed subcircuits of every device type."""
+    suffix = suffix or card
     lines = [f"* lutrim card {card} ({'literal' if literal else 'parametric'})", ""]
     if not literal:
         for device in adapter.config.devices:
-            for param in params:
+            for param in device_params(params, device):
                 value = multipliers.get(device.name, {}).get(param, 1.0)
                 lines.append(f".param {multiplier_name(param, device)} = {float(value)!r}")
         lines.append("")
     for device in adapter.config.devices:
+        own = device_params(params, device)
         folded = None
         if literal:
-            folded = {p: multipliers.get(device.name, {}).get(p, 1.0) for p in params}
-        text, _ = rewrite_subckt(adapter.subckt(device), device, card, params, folded)
+            folded = {p: multipliers.get(device.name, {}).get(p, 1.0) for p in own}
+        text, _ = rewrite_subckt(adapter.subckt(device), device, suffix, own, folded)
         lines += [text, ""]
     return "\n".join(lines)
 
 
-def write(adapter, folder, card, multipliers, params, literal=False, about=None):
+def write(adapter, folder, card, multipliers, params, literal=False, about=None, suffix=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{card}.spice"
     record = folder / f"{card}.json"
-    text = render(adapter, card, multipliers, params, literal)
-    data = {"card": card, "kit": adapter.config.kit, "form": "literal" if literal else "parametric",
-            "parameters": list(params), "multipliers": multipliers}
+    text = render(adapter, card, multipliers, params, literal, suffix)
+    data = {"card": card, "devices": suffix or card, "kit": adapter.config.kit,
+            "form": "literal" if literal else "parametric",
+            "parameters": params if isinstance(params, dict) else list(params),
+            "multipliers": multipliers}
     if about:
         data["about"] = about
     spice.with_suffix(".tmp").write_text(text)

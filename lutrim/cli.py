@@ -24,12 +24,23 @@ def _targets(args, config):
 
 def _bank(args, config):
     from lutrim import bank
-    bank.run(config, args.profile)
+    bank.run(config, args.profile, args.set)
+
+
+def _screen(args, config):
+    from lutrim import screen
+    screen.run(config)
+
+
+def _train(args, config):
+    from lutrim import surrogate
+    surrogate.run(config, args.set)
 
 
 def _report(args, config):
     from lutrim import report
     print(f"  report written to {report.release1(config)}")
+    print(f"  report written to {report.release2(config)}")
 
 
 def _figures(args, config):
@@ -37,10 +48,20 @@ def _figures(args, config):
     print("\n".join(figures.lines(config)))
 
 
+def _pending(args):
+    from lutrim import pending
+    rows = pending.check(args.file)
+    print(f"{args.file}: {len(rows)} open rows, none names an accuracy gate")
+
+
 def _run(args, config):
-    for name, stage in (("targets", _targets), ("bank", _bank), ("report", _report)):
+    stages = [("targets", _targets, None), ("bank", _bank, "seven"), ("screen", _screen, None),
+              ("bank", _bank, "screened"), ("train", _train, "seven"),
+              ("train", _train, "screened"), ("report", _report, None)]
+    for name, stage, set_name in stages:
         start = time.monotonic()
-        print(f"{name}:", flush=True)
+        args.set = set_name
+        print(f"{name}{' --set ' + set_name if set_name else ''}:", flush=True)
         stage(args, config)
         print(f"{name} done ({time.monotonic() - start:.1f} s)", flush=True)
 
@@ -64,18 +85,28 @@ def parser():
     card.add_argument("--set", default="seven")
     card.add_argument("--literal", action="store_true", help="fold the multipliers in")
     add("targets", _targets, "simulate the reference card and write the targets")
-    add("bank", _bank, "simulate the anchor and the Latin-hypercube bank", profile=True)
+    bank = add("bank", _bank, "simulate the anchor and a Latin-hypercube bank", profile=True)
+    bank.add_argument("--set", default="seven", choices=["seven", "screened"])
+    add("screen", _screen, "screen the BSIM4 DC parameters from the anchor")
+    train = add("train", _train, "train the surrogate of a parameter set")
+    train.add_argument("--set", default="seven", choices=["seven", "screened"])
     add("report", _report, "write the release report and plots")
     add("figures", _figures, "print the sign-off figures")
     add("run", _run, "run every stage in order", profile=True)
+    check = sub.add_parser("pending", help="check that the pending list names no accuracy gate")
+    check.add_argument("file", nargs="?", default="signoff/pending")
+    check.set_defaults(func=_pending, kit=None)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        config = config_module.load(args.kit, args.config)
-        args.func(args, config)
+        if args.kit is None:
+            args.func(args)
+        else:
+            config = config_module.load(args.kit, args.config)
+            args.func(args, config)
     except LutrimError as exc:
         print(f"lutrim: {exc}", file=sys.stderr)
         return 1

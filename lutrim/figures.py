@@ -28,5 +28,27 @@ def device_figures(config):
     return figures
 
 
+def surrogate_figures(config):
+    figures = {}
+    for set_name in ("seven", "screened"):
+        path = paths.build(config.kit) / f"surrogate_{set_name}.json"
+        try:
+            summary = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise DataError(f"{path} is missing; run lutrim train --set {set_name}") from None
+        except json.JSONDecodeError as exc:
+            raise DataError(f"{path}: {exc}") from None
+        for k, device in enumerate(summary["devices"]):
+            figures[f"surrogate_rrms_{set_name}_{device}"] = summary["check_rrms"][k]
+            figures[f"surrogate_heldout_rrms_{set_name}_{device}"] = summary["heldout_rrms"][k]
+    path = paths.build(config.kit) / "screen.json"
+    try:
+        figures["screened_count"] = len(json.loads(path.read_text())["screened"])
+    except (FileNotFoundError, json.JSONDecodeError, KeyError) as exc:
+        raise DataError(f"{path} cannot be read: {exc}") from None
+    return figures
+
+
 def lines(config):
-    return [f"{name} = {value:.6g}" for name, value in device_figures(config).items()]
+    figures = {**device_figures(config), **surrogate_figures(config)}
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]

@@ -150,3 +150,74 @@ library load. {bank_speed}{flat}
     out.write_text(text)
     plots(config, summary)
     return out
+
+
+def release2(config):
+    build = paths.build(config.kit)
+    command, commit = provenance()
+    screen = json.loads((build / "screen.json").read_text())
+    bank = json.loads((build / "bank_screened.json").read_text())
+    held = ", ".join(config.held_out)
+    devices = bank["devices"]
+
+    with open(build / "screen.csv") as handle:
+        rows = [line.rstrip("\n").split(",") for line in handle]
+    response = table(rows[0], rows[1:])
+
+    bank_rows = []
+    for k, device in enumerate(devices):
+        a, b = bank["anchor_rrms"][k], bank["bank_rrms"][k]
+        ha, hb = bank["anchor_heldout_rrms"][k], bank["bank_heldout_rrms"][k]
+        bank_rows.append([device, f"{a:.4f}", f"{b:.4f}", f"{b / a:.3f}", f"{ha:.4f}",
+                          f"{hb:.4f}"])
+    banks = table(["device type", "anchor", "screened bank-best", "ratio", f"anchor at {held}",
+                   f"screened bank-best at {held}"], bank_rows)
+
+    accuracy_rows = []
+    for set_name in ("seven", "screened"):
+        summary = json.loads((build / f"surrogate_{set_name}.json").read_text())
+        for k, device in enumerate(summary["devices"]):
+            accuracy_rows.append([set_name, device, f"{summary['check_rrms'][k]:.4f}",
+                                  f"{summary['heldout_rrms'][k]:.4f}", summary["epochs"],
+                                  summary["rows"]])
+        checks = summary["check_samples"]
+    accuracy = table(["set", "device type", "check samples, training geometries",
+                      f"check samples at {held}", "epochs", "training rows"], accuracy_rows)
+
+    text = f"""# SKY130 Release 2, first half: screening, screened bank and surrogates
+
+Made by `{command}` at commit {commit}, on the {bank['profile']} profile.
+
+## Screening
+
+Each of the {screen['non_zero']} BSIM4 DC parameters that the kit gives a non-zero value
+(of {screen['candidates']} candidates) was multiplied by {screen['step']:g} alone from the
+anchor card. Its response is the RRMS of the perturbed curves against the anchor's, over
+the curves that the inclusion rule scores on the anchor and the training geometries. A
+parameter is kept when its response reaches {screen['threshold']:g} for any device type,
+which keeps {len(screen['screened'])}: {', '.join(screen['screened'])}. A parameter that
+is zero in every bin of a device type is degenerate for it, has no response there and is
+named in the degenerate column.
+
+{response}
+
+## Screened bank
+
+The screened set has its own Latin-hypercube bank of {bank['samples']} samples. The seven
+keep their bounds and the other parameters run from 0.8 to 1.2. Mean RRMS of its best
+sample on the training geometries, and at {held}:
+
+{banks}
+
+## Surrogates
+
+One MLP per parameter set, shared by the three device types, trained on the training
+geometries of every bank sample but the check slice (samples {checks[0]} to {checks[-1]}).
+The table gives the mean RRMS of the surrogate's curves against ngspice's for the check
+slice, on the training geometries and at {held}, which no surrogate was trained on.
+
+{accuracy}
+"""
+    out = build / "release2.md"
+    out.write_text(text)
+    return out

@@ -1,3 +1,5 @@
+import zipfile
+
 import numpy as np
 
 from lutrim.errors import DataError
@@ -71,7 +73,7 @@ def load_targets(path):
             found = {k: data[k] for k in data.files}
     except FileNotFoundError:
         raise DataError(f"target file {path} is missing") from None
-    except (ValueError, OSError, EOFError) as exc:
+    except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
         raise DataError(f"target file {path} cannot be read: {exc}") from None
     drain, mask = found["drain"], found["mask"]
     if drain.ndim != 4 or mask.shape != drain.shape[:3]:

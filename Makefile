@@ -1,0 +1,49 @@
+VENV ?= .venv
+PYTHON ?= python3.11
+KIT ?= sky130
+PROFILE ?= ci
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export MPLBACKEND := Agg
+export MPLCONFIGDIR := $(abspath build)/mpl
+
+.PHONY: install run test check pending report clean
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
+
+run: install
+	lutrim run --kit $(KIT) --profile $(PROFILE)
+
+test: install
+	pytest -q
+
+pending: install
+	@cat signoff/pending
+	lutrim pending signoff/pending
+
+check: install
+	pytest -q
+	lutrim run --kit sky130 --profile ci
+	signoff run signoff/sky130_devices.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	lutrim pending signoff/pending
+
+# the committed reports and card records, from a single-worker run
+report: install
+	LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci
+	cp build/sky130/release1.md reports/sky130_release1.md
+	cp build/sky130/release2.md reports/sky130_release2.md
+	cp build/sky130/cards/bank.json reports/sky130_bank_best.json
+	cp build/sky130/cards/bank_screened.json reports/sky130_bank_best_screened.json
+	cp build/sky130/screen.csv reports/sky130_screen.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+import csv
+import json
+import time
+
+import numpy as np
+
+from lutrim import bench, cards, ngspice, paths
+from lutrim.errors import DataError
+from lutrim.kits import adapter as kit_adapter
+from lutrim.kits import bsim4_dc
+from lutrim.score import device_rrms, geometry_split, inclusion_mask, load_targets
+
+
+def responses(anchor, perturbed, kinds, floor, training):
+    """Normalised response of each perturbed set: RRMS against the anchor's curves,
+    over the curves that the inclusion rule scores on the anchor and the training
+    geometries. anchor is (device, geometry, curve, point), perturbed has a leading
+    set axis. Returns (set, device)."""
+    mask = inclusion_mask(anchor, kinds, floor)
+    per_device = device_rrms(perturbed, anchor, mask)
+    return per_device[..., training].mean(axis=-1)
+
+
+def keep(table, threshold):
+    """A parameter is kept when its greatest response over device types reaches
+    the threshold."""
+    return {param: max(values) >= threshold for param, values in table.items()}
+
+
+def screened_bounds(config, params):
+    seven = config.bounds["seven"]
+    other = tuple(config.section("screening")["other_bounds"])
+    return {p: seven.get(p, other) for p in params}
+
+
+def load(config):
+    path = paths.build(config.kit) / "screen.json"
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DataError(f"{path} is missing; run lutrim screen first") from None
+    except json.JSONDecodeError as exc:
+        raise DataError(f"{path}: {exc}") from None
+    if not data.get("screened"):
+        raise DataError(f"{path} holds no screened parameter")
+    return data
+
+
+def run(config):
+    start = time.monotonic()
+    adapter = kit_adapter(config)
+    table = config.section("screening")
+    step, threshold = float(table["step"]), float(table["threshold"])
+    targets = load_targets(paths.build(config.kit) / "targets.npz")
+    training, _ = geometry_split(targets)
+
+    present = {d.name: bsim4_dc.presence(adapter, d) for d in config.devices}
+    candidates = [p for p in bsim4_dc.CANDIDATES if any(present[d][p] for d in present)]
+    own = {d: [p for p in candidates if present[d][p]] for d in present}
+    card = cards.write(adapter, paths.cards(config.kit), "screen", {}, own, suffix="cand")
+    ngspice.timed(f"{len(candidates)} of {len(bsim4_dc.CANDIDATES)} candidates are non-zero "
+                  f"for some device type", start)
+
+    rows = np.ones((len(candidates) + 1, len(candidates)))
+    for k in range(len(candidates)):
+        rows[k + 1, k] = step
+    sets = bench.multiplier_sets(config, candidates, rows, own)
+    job = bench.job(config, adapter, sets, card, "cand", label="screen")
+    results, fresh = ngspice.run(job, paths.runs(config.kit, "screen"), paths.cache())
+    drain, _ = bench.currents(config, results)
+    ngspice.timed(f"{len(sets)} sets simulated ({fresh} fresh)", start)
+
+    kinds = targets["kinds"]
+    floor = float(config.section("scoring")["output_floor"])
+    response = responses(drain[0], drain[1:], kinds, floor, training)
+    devices = [d.name for d in config.devices]
+    table = {}
+    for k, param in enumerate(candidates):
+        table[param] = [float(response[k, j]) if present[d][param] else 0.0
+                        for j, d in enumerate(devices)]
+    kept = keep(table, threshold)
+    screened = [p for p in candidates if kept[p]]
+
+    out = paths.build(config.kit) / "screen.csv"
+    with open(out, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["parameter", *[f"response_{d}" for d in devices], "degenerate_for",
+                         "kept"])
+        for param in bsim4_dc.CANDIDATES:
+            values = table.get(param, [0.0] * len(devices))
+            degenerate = [d for d in devices if not present[d][param]]
+            writer.writerow([param, *[f"{v:.6g}" for v in values], " ".join(degenerate),
+                             int(kept.get(param, False))])
+    summary = {"step": step, "threshold": threshold, "candidates": len(bsim4_dc.CANDIDATES),
+               "non_zero": len(candidates), "screened": screened,
+               "present": {d: [p for p in screened if present[d][p]] for d in devices},
+               "bounds": screened_bounds(config, screened)}
+    (paths.build(config.kit) / "screen.json").write_text(json.dumps(summary, indent=2) + "\n")
+    ngspice.timed(f"{len(screened)} parameters kept at a response of {threshold:g}", start)
+    return summary
