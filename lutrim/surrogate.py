@@ -1,6 +1,7 @@
 import json
 import pickle
 import time
+import zipfile
 
 import numpy as np
 from sklearn.neural_network import MLPRegressor
@@ -24,7 +25,7 @@ def load_bank(path):
             bank = {k: data[k] for k in data.files}
     except FileNotFoundError:
         raise DataError(f"bank file {path} is missing") from None
-    except (ValueError, OSError, EOFError) as exc:
+    except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
         raise DataError(f"bank file {path} cannot be read: {exc}") from None
     unit, drain = bank["unit"], bank["drain"]
     if unit.ndim != 2 or drain.ndim != 5 or unit.shape[0] != drain.shape[0]:

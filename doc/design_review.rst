@@ -1,0 +1,74 @@
+Design review record
+====================
+
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test. Row P1 is a finding of our own, made while building Release 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the body forward-biased by 0.8 V, the drain-body diode of pfet_01v8_hvt at g1 carries about ten times the channel current at \|VDS\| = 0.05 V. The curve is flat over VGS and no multiplier moves it.
+     - high
+     - The body is always reverse-biased. The nfet body sits at 0, -0.4 and -0.8 V, and the pfet body at VDD, VDD + 0.4 and VDD + 0.8 V. The bias plan in the kit configuration gives magnitudes, and the bench deck applies the sign for each polarity.
+     - tests/test_bench.py, on the anchor card: transfer current falls as the reverse bias grows, and body current stays under 1% of drain current.
+   * - R2
+     - The path exported by write_path_spice cannot give a delay. With the extracted netlists the export stops, and with a ports-only file the deck holds the launch flop in reset, has no measures or load, and stops ngspice on its 1e-4 ohm joins.
+     - high
+     - Not built yet. The replay deck is built from our own template, with RESET_B set to 1 by case analysis and the nets joined directly.
+     - Release 3, with a test that the replay sees both edges.
+   * - R3
+     - Yosys cannot map the four-bit counter with the six cells alone, because ABC finds no buffer and no two-input NAND or NOR.
+     - high
+     - Not built yet. buf_1, nand2_1 and nor2_1 join the characterised set, and the pending list already names them.
+     - Release 3, with the counter mapped at each corner and no generic cell left.
+   * - R4
+     - A setup probe that violates leaves Q unswitched, and the empty measure stops the stage as an error. The kit's own tables go negative (down to -0.5 ns), so a search that starts at 0 cannot reach them.
+     - high
+     - Not built yet. The search range runs from -1.5 to +1.5 ns, the bracket is checked before bisection, and the runner gains a declared "no transition" outcome kept apart from ngspice errors.
+     - Release 3, with a bracket test and a test that a violating probe reads as a violation.
+   * - R5
+     - On clkinv_4, a 5 by 5 table misses the between-point bound at 7 of 16 cell centres, and growing every table to 9 by 9 pushes CI well past 60 minutes.
+     - high
+     - Not built yet. Tables grow from 5 by 5 by inserting midpoints where needed, up to nine points an axis, and CI characterises a fixed sample of cells.
+     - Release 3, with a two-core CI run recorded in reports/ci_budget.md.
+   * - R6
+     - ASAP7 cell netlists do not run under OSDI as written, because ngspice rejects M instances and BSIM-CMG then rejects W.
+     - high
+     - Not built yet. The ASAP7 adapter rewrites every cell netlist (M to N, W dropped, nfin and L kept).
+     - The ASAP7 repeat, with one transient of each ASAP7 cell from its rewritten netlist.
+   * - R7
+     - Sign-off wants every spec row written at the start, so a row whose bench is missing would have to be pending, yet an accuracy gate may never be pending.
+     - medium
+     - Built now. A gate comes with the part it guards. Until then the pending list names the part as not built under a ``lutrim:`` key, never the gate as unmet. The spec row at the held-out geometry g2 is in the locked limits from Release 1.
+     - tests/test_pending.py, and ``lutrim pending``, which fails on a row that names a gate and runs in every CI job.
+   * - R8
+     - A bound copied from a first run has no margin, so a rerun with another BLAS thread count can fail a gate that may not be pending. A poor first run would also leave a loose gate in place.
+     - medium
+     - Every bound is a stated rule in the locked limits. The Release 1 rows are ratios of at most 1 against the anchor. The fit runs single-threaded in BLAS once it exists.
+     - The Release 1 rows in the locked limits. The test that runs the fit twice and compares the selected card and its figures comes with Release 2.
+   * - R9
+     - Changing one bias value left the deck text unchanged, because biases live in the control lines, so stale targets came back from the cache. Nested model includes and the OSDI library were also missed.
+     - medium
+     - The key is a SHA-256 over the ngspice version line, the ``.spiceinit``, the rendered deck, the control lines of the set, and the digest of every file ngspice opens, followed through nested ``.include`` and ``.lib`` lines and the OSDI lines of ``.spiceinit``. Each entry carries its own checksum, and an entry that fails it is simulated again and replaced.
+     - tests/test_cache.py: a changed bias value, model file digest or control line misses the cache, and a corrupted entry is simulated again.
+   * - R10
+     - Every reset costs more with the expression card than with the kit's card (0.117 s with seven parameters, 0.457 s with 67), which more than triples a dfrtp_1 setup step.
+     - medium
+     - The literal card form exists now (``lutrim card --literal``). The bank-best card is written literal and simulated again to repeat its bank RRMS. The fix of the reset cost itself (literal cards and ``alter`` with no reset in characterisation) is a Release 3 matter.
+     - The bank stage's repeat check now, and the two-core CI budget run with Release 3.
+   * - R11
+     - A long bank session that never freed its plots ran about five times slower and grew past 1 GB.
+     - low
+     - ``destroy all`` follows each set's ``wrdata``, and the budget allows 0.2 to 0.4 s a set.
+     - tests/test_session.py, a 200-set session whose time per set is the same over the first 20 sets and the last 20. The bank session times are also given in reports/sky130_release1.md.
+   * - P1
+     - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
+     - medium
+     - The bench deck sets reltol=1e-7, abstol=1e-16 and vntol=1e-9. The written bank card now repeats its bank row within about 4e-8 of the curve peak, at no measurable cost (0.15 s a set before and after).
+     - The bank stage checks the repeat to a relative 1e-6 of RRMS on every run and fails otherwise.

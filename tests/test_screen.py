@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from lutrim import bench, cards, ngspice, paths, screen
+from lutrim.kits import adapter, bsim4_dc
+from lutrim.score import curve_rrms
+
+KINDS = np.array(["output", "transfer"])
+
+
+def test_degenerate_parameter_is_not_present(sky130):
+    kit = adapter(sky130)
+    nfet, pfet = sky130.devices[0], sky130.devices[1]
+    found = bsim4_dc.presence(kit, nfet, ["vth0", "lambda", "toxp", "lpe0"])
+    assert found == {"vth0": True, "lambda": False, "toxp": False, "lpe0": True}
+    assert bsim4_dc.presence(kit, pfet, ["lpe0"]) == {"lpe0": False}
+
+
+def test_keep_at_the_threshold():
+    table = {"above": [0.0100001, 0.0, 0.0], "below": [0.0099999, 0.0, 0.0]}
+    assert screen.keep(table, 0.01) == {"above": True, "below": False}
+
+
+def test_keep_takes_the_greatest_in_either_order():
+    assert screen.keep({"p": [0.002, 0.03, 0.0]}, 0.01) == {"p": True}
+    assert screen.keep({"p": [0.03, 0.002, 0.0]}, 0.01) == {"p": True}
+    assert screen.keep({"p": [0.005, 0.004, 0.003]}, 0.01) == {"p": False}
+
+
+def test_response_against_the_anchor():
+    anchor = np.ones((1, 2, 2, 4))
+    perturbed = anchor[None].copy()
+    perturbed[0, 0, 0, 0] = 1.1
+    perturbed[0, 0, 0, 1] = 1.2
+    perturbed[0, 0, 1] = 5.0
+    # geometry 1 is not a training geometry here
+    result = screen.responses(anchor, perturbed, KINDS, 0.01, [0])
+    assert result.shape == (1, 1)
+    assert result[0, 0] == pytest.approx((0.1 + 0.2) / 2)
+
+
+def test_one_response_against_separate_sessions(sky130):
+    """vth0 x 1.1 on nfet_01v8 at g1, perturbed and anchor run in separate sessions."""
+    kit = adapter(sky130)
+    device = sky130.devices[0]
+    folder = paths.cards("sky130")
+    params = ["vth0"]
+    card = cards.write(kit, folder, "probe", {}, params, suffix="cand")
+    sets = bench.multiplier_sets(sky130, params, np.array([[1.0], [1.1]]))
+    drains = []
+    for label, values in (("anchor_probe", sets[0]), ("perturbed_probe", sets[1])):
+        results, _ = ngspice.run(bench.job(sky130, kit, [values], card, "cand", label=label),
+                                 paths.runs("sky130", label), None, count=1)
+        drains.append(bench.currents(sky130, results)[0][0])
+    anchor, perturbed = drains[0][0, 0], drains[1][0, 0]
+
+    kinds = np.array([c.kind for c in bench.curves(sky130)])
+    peaks = np.abs(anchor).max(axis=-1)
+    scored = (kinds == "transfer") | (peaks >= 0.01 * peaks[kinds == "output"].max())
+    by_hand = np.mean([np.sqrt(np.mean((perturbed[c] - anchor[c]) ** 2)) / np.mean(np.abs(anchor[c]))
+                       for c in np.flatnonzero(scored)])
+
+    combined = screen.responses(drains[0][None, 0:1, 0:1][0], drains[1][None, 0:1, 0:1],
+                                kinds, 0.01, [0])
+    assert combined[0, 0] == pytest.approx(by_hand, rel=1e-9)
+    assert 0.05 < by_hand < 1.0
+    assert curve_rrms(perturbed, anchor).shape == (11,)
