@@ -1,7 +1,7 @@
 * lutrim I-V bench: every device type at every geometry, one dc sweep for all
 $models
 .temp $temp
-.option gmin=1e-15 reltol=1e-7 abstol=1e-16 vntol=1e-9
+.option gmin=1e-15 reltol=1e-9 abstol=1e-16 vntol=1e-9
 
 * bias magnitudes, swept or altered by the control script
 vgs gs 0 dc 0

@@ -70,5 +70,5 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - P1
      - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
      - medium
-     - The bench deck sets reltol=1e-7, abstol=1e-16 and vntol=1e-9. The written bank card now repeats its bank row within about 4e-8 of the curve peak, at no measurable cost (0.15 s a set before and after).
+     - The bench deck sets reltol=1e-9, abstol=1e-16 and vntol=1e-9. At 1e-7 the written bank card repeated its bank row within about 4e-8 of the curve peak, but the parametric anchor card still differed from the kit by 4.4e-9 of the peak at one point of out5, because a value inside braces is read one unit in the last digit away from the plain number. At 1e-9 that difference is 5.8e-11, and a set costs about the same (0.17 s in a 40-set session).
      - The bank stage checks the repeat to a relative 1e-6 of RRMS on every run and fails otherwise.
