@@ -1,6 +1,6 @@
 # SKY130 Release 1: anchor and bank-best cards
 
-Made by `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at commit d0418b134fcb with uncommitted changes, on the ci profile
+Made by `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at commit 9da7d2174c81, on the ci profile
 (200 bank samples).
 
 Mean RRMS on the training geometries and at the held-out geometry (g2), against
@@ -36,7 +36,7 @@ because several multiplier sets can give nearly the same curves, and no gate use
 ## Throughput
 
 Through lutrim's runner one session ran 20 sets at
-2.79 sets/s, and a bare ngspice loop of the same deck and
+2.96 sets/s, and a bare ngspice loop of the same deck and
 sets (alterparam, reset and the sweeps, with nothing written) ran at
-3.13 sets/s, a ratio of 0.89. Both include the
-library load. The bank simulated 200 sets afresh in 39.1 s on 1 workers. In the longest bank session (200 sets) a set took 0.148 s on average over the first 20 sets and 0.179 s over the last 20.
+3.02 sets/s, a ratio of 0.98. Both include the
+library load. The bank simulated 200 sets afresh in 38.1 s on 1 workers. In the longest bank session (200 sets) a set took 0.158 s on average over the first 20 sets and 0.173 s over the last 20.
