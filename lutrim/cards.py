@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from lutrim.errors import DataError
+from lutrim.files import read_json
 from lutrim.kits.sky130 import VALUE
 
 BINNING_PREFIXES = ("", "l", "w", "p")
@@ -125,13 +126,7 @@ def write(adapter, folder, card, multipliers, params, literal=False, about=None,
 
 
 def read_multipliers(path, config):
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DataError(f"card file {path} is missing") from None
-    except json.JSONDecodeError as exc:
-        raise DataError(f"card file {path}: {exc}") from None
+    data = read_json(path, "card file")
     multipliers = data.get("multipliers") if isinstance(data, dict) else None
     if not isinstance(multipliers, dict):
         raise DataError(f"card file {path} has no multipliers table")

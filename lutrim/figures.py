@@ -1,17 +1,11 @@
-import json
-
 from lutrim import paths
 from lutrim.errors import DataError
+from lutrim.files import read_json
 
 
 def device_figures(config):
     path = paths.build(config.kit) / "bank.json"
-    try:
-        summary = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DataError(f"{path} is missing; run lutrim bank first") from None
-    except json.JSONDecodeError as exc:
-        raise DataError(f"{path}: {exc}") from None
+    summary = read_json(path, "bank summary", "; run lutrim bank first")
     figures = {}
     for k, device in enumerate(summary["devices"]):
         anchor, bank = summary["anchor_rrms"][k], summary["bank_rrms"][k]
@@ -32,20 +26,15 @@ def surrogate_figures(config):
     figures = {}
     for set_name in ("seven", "screened"):
         path = paths.build(config.kit) / f"surrogate_{set_name}.json"
-        try:
-            summary = json.loads(path.read_text())
-        except FileNotFoundError:
-            raise DataError(f"{path} is missing; run lutrim train --set {set_name}") from None
-        except json.JSONDecodeError as exc:
-            raise DataError(f"{path}: {exc}") from None
+        summary = read_json(path, "surrogate summary", f"; run lutrim train --set {set_name}")
         for k, device in enumerate(summary["devices"]):
             figures[f"surrogate_rrms_{set_name}_{device}"] = summary["check_rrms"][k]
             figures[f"surrogate_heldout_rrms_{set_name}_{device}"] = summary["heldout_rrms"][k]
     path = paths.build(config.kit) / "screen.json"
-    try:
-        figures["screened_count"] = len(json.loads(path.read_text())["screened"])
-    except (FileNotFoundError, json.JSONDecodeError, KeyError) as exc:
-        raise DataError(f"{path} cannot be read: {exc}") from None
+    screened = read_json(path, "screening summary", "; run lutrim screen").get("screened")
+    if not isinstance(screened, list):
+        raise DataError(f"{path} holds no screened list")
+    figures["screened_count"] = len(screened)
     return figures
 
 

@@ -1,8 +1,7 @@
-import zipfile
-
 import numpy as np
 
 from lutrim.errors import DataError
+from lutrim.files import read_npz
 
 TARGET_KEYS = ("drain", "body", "mask", "sweep", "curves", "kinds", "devices", "geometries",
                "held_out")
@@ -65,16 +64,7 @@ def best_sample(per_type):
 
 
 def load_targets(path):
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            missing = [k for k in TARGET_KEYS if k not in data.files]
-            if missing:
-                raise DataError(f"target file {path} lacks {', '.join(missing)}")
-            found = {k: data[k] for k in data.files}
-    except FileNotFoundError:
-        raise DataError(f"target file {path} is missing") from None
-    except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
-        raise DataError(f"target file {path} cannot be read: {exc}") from None
+    found = read_npz(path, TARGET_KEYS, "target file")
     drain, mask = found["drain"], found["mask"]
     if drain.ndim != 4 or mask.shape != drain.shape[:3]:
         raise DataError(f"target file {path}: drain {drain.shape} and mask {mask.shape} "

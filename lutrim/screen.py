@@ -6,6 +6,7 @@ import numpy as np
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
+from lutrim.files import read_json
 from lutrim.kits import adapter as kit_adapter
 from lutrim.kits import bsim4_dc
 from lutrim.score import device_rrms, geometry_split, inclusion_mask, load_targets
@@ -35,12 +36,7 @@ def screened_bounds(config, params):
 
 def load(config):
     path = paths.build(config.kit) / "screen.json"
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DataError(f"{path} is missing; run lutrim screen first") from None
-    except json.JSONDecodeError as exc:
-        raise DataError(f"{path}: {exc}") from None
+    data = read_json(path, "screening summary", "; run lutrim screen first")
     if not data.get("screened"):
         raise DataError(f"{path} holds no screened parameter")
     return data

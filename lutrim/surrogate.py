@@ -1,7 +1,6 @@
 import json
 import pickle
 import time
-import zipfile
 
 import numpy as np
 from sklearn.neural_network import MLPRegressor
@@ -10,6 +9,7 @@ from threadpoolctl import threadpool_limits
 
 from lutrim import paths
 from lutrim.errors import DataError
+from lutrim.files import read_npz
 from lutrim.score import device_rrms, geometry_split, load_targets
 
 CURRENT_SCALE = 1e-9
@@ -17,16 +17,7 @@ BANK_KEYS = ("unit", "params", "drain")
 
 
 def load_bank(path):
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            missing = [k for k in BANK_KEYS if k not in data.files]
-            if missing:
-                raise DataError(f"bank file {path} lacks {', '.join(missing)}")
-            bank = {k: data[k] for k in data.files}
-    except FileNotFoundError:
-        raise DataError(f"bank file {path} is missing") from None
-    except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
-        raise DataError(f"bank file {path} cannot be read: {exc}") from None
+    bank = read_npz(path, BANK_KEYS, "bank file")
     unit, drain = bank["unit"], bank["drain"]
     if unit.ndim != 2 or drain.ndim != 5 or unit.shape[0] != drain.shape[0]:
         raise DataError(f"bank file {path}: unit {unit.shape} and drain {drain.shape} "
