@@ -1,35 +1,32 @@
-import hashlib
-import io
 import os
 import re
 import shutil
 import subprocess
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from lutrim.errors import LutrimError
+from lutrim import cache
+from lutrim.errors import LutrimError, SimulationError
 
 PREAMBLE = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|\bnot found\b|too small|singular matrix|"
                         r"no convergence|unknown (parameter|subckt|model)|"
                         r"could not find|cannot (open|find)", re.IGNORECASE)
+MARKER = re.compile(r"lutrim set (\d+) done")
 
+# ngspice 45 runs device evaluation on two OpenMP threads unless told otherwise, and it
+# ignores OMP_NUM_THREADS. Two threads a session spin against each other when every core
+# already runs a session.
+THREADS = "set num_threads=1\n"
 
-class SimulationError(LutrimError):
-    def __init__(self, message, deck=None, log_tail=""):
-        text = message
-        if deck:
-            text += f"\n  deck: {deck}"
-        if log_tail:
-            text += "\n  last lines of the log:\n    " + "\n    ".join(log_tail.splitlines())
-        super().__init__(text)
-        self.deck = deck
+# seconds between looks at a running session's log
+POLL = 0.1
 
 
 @dataclass
@@ -72,76 +69,8 @@ def version():
     raise SimulationError("ngspice --version printed no version line")
 
 
-def _strip(token):
-    return token.strip().strip('"').strip("'")
-
-
-@lru_cache(maxsize=512)
-def _file_digest(path, mtime_ns, size):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def file_digest(path):
-    stat = os.stat(path)
-    return _file_digest(str(path), stat.st_mtime_ns, stat.st_size)
-
-
-def _section(lines, name):
-    inside = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".lib" and len(words) == 2 and words[1].lower() == name.lower():
-            inside = True
-            continue
-        if head == ".endl" and inside:
-            return
-        if inside:
-            yield line
-
-
-def opened_files(text, base, section=None, seen=None):
-    """Every file that ngspice opens for a deck, following .include and .lib."""
-    seen = {} if seen is None else seen
-    lines = text.splitlines()
-    if section is not None:
-        lines = list(_section(lines, section))
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head in (".include", ".inc") and len(words) >= 2:
-            target, sub = _strip(words[1]), None
-        elif head == ".lib" and len(words) >= 3:
-            target, sub = _strip(words[1]), words[2]
-        else:
-            continue
-        path = Path(target)
-        if not path.is_absolute():
-            path = Path(base) / path
-        key = (target, sub)
-        if key in seen:
-            continue
-        if not path.is_file():
-            raise SimulationError(f"the deck opens {path}, which is missing")
-        seen[key] = file_digest(path)
-        opened_files(path.read_text(errors="replace"), path.parent, sub, seen)
-    return seen
-
-
-def spiceinit_files(spiceinit):
-    found = {}
-    for line in spiceinit.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == "osdi":
-            path = Path(_strip(words[1]))
-            if not path.is_file():
-                raise SimulationError(f".spiceinit loads {path}, which is missing")
-            found[(str(path), None)] = file_digest(path)
-    return found
+def spiceinit(job):
+    return THREADS + job.spiceinit
 
 
 def set_block(index, values, steps):
@@ -151,49 +80,16 @@ def set_block(index, values, steps):
         lines += step.commands
         lines.append(f"wrdata s{index}_{step.name}.dat " + " ".join(step.vectors))
         lines.append("destroy all")
+    lines.append(f"echo lutrim set {index} done")
     return lines
 
 
-class Cache:
-    def __init__(self, folder):
-        self.folder = Path(folder)
-
-    def path(self, key):
-        return self.folder / key[:2] / f"{key}.npz"
-
-    def get(self, key):
-        path = self.path(key)
-        if not path.is_file():
-            return None
-        blob = path.read_bytes()
-        head, _, payload = blob.partition(b"\n")
-        if hashlib.sha256(payload).hexdigest().encode() != head:
-            path.unlink()
-            return None
-        with np.load(io.BytesIO(payload)) as data:
-            return {name: data[name] for name in data.files}
-
-    def put(self, key, arrays):
-        buffer = io.BytesIO()
-        np.savez(buffer, **arrays)
-        payload = buffer.getvalue()
-        path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        tmp.write_bytes(hashlib.sha256(payload).hexdigest().encode() + b"\n" + payload)
-        tmp.replace(path)
-
-
 def job_keys(job, base):
-    digests = opened_files(job.text(base), base)
-    digests.update(spiceinit_files(job.spiceinit))
-    common = hashlib.sha256()
     deck = job.text(base)
-    for part in (version(), job.spiceinit, deck, "\n".join(PREAMBLE)):
-        common.update(part.encode())
-        common.update(b"\0")
-    for name, digest in sorted(digests.items(), key=str):
-        common.update(f"{name[0]}|{name[1]}|{digest}\n".encode())
+    init = spiceinit(job)
+    files = cache.opened_files(deck, base)
+    files.update(cache.spiceinit_files(init))
+    common = cache.common_hash([version(), init, deck, "\n".join(PREAMBLE)], files)
     keys = []
     for values in job.sets:
         key = common.copy()
@@ -226,48 +122,157 @@ def read_table(path, step):
     return table
 
 
-def _session(job, indices, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("s*_*.dat"):
-        old.unlink()
-    control = [".control", *PREAMBLE]
-    for index in indices:
-        control += set_block(index, job.sets[index], job.steps)
-    control += ["quit", ".endc"]
-    deck_text = job.text(folder).rstrip()
-    if not deck_text.lower().endswith(".end"):
-        raise SimulationError("a deck must end with .end")
-    deck_text = deck_text[:-4].rstrip() + "\n\n" + "\n".join(control) + "\n.end\n"
-    deck = folder / "session.cir"
-    deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text(job.spiceinit)
-    log = folder / "ngspice.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env).returncode
-    text = log.read_text(errors="replace")
-    tail = "\n".join(text.splitlines()[-15:])
-    if code != 0:
-        raise SimulationError(f"ngspice exited with {code}", deck, tail)
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise SimulationError(f"ngspice reported: {line.strip()}", deck, tail)
+def _command(deck):
+    version()
+    if shutil.which("stdbuf") is None:
+        raise SimulationError("stdbuf (GNU coreutils) is not on PATH")
+    # Line-buffer both streams, because a file gets block-buffered stdout, and an error
+    # on stderr would then land in the log ahead of the markers of earlier sets.
+    return ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name]
 
-    results, stamps = {}, []
-    for index in indices:
-        arrays = {}
-        for step in job.steps:
-            path = folder / f"s{index}_{step.name}.dat"
+
+def _write_deck(job, control, folder, name):
+    text = job.text(folder).rstrip()
+    if not text.lower().endswith(".end"):
+        raise SimulationError("a deck must end with .end")
+    text = text[:-4].rstrip() + "\n\n" + "\n".join([".control", *control, "quit", ".endc"])
+    deck = folder / name
+    deck.write_text(text + "\n.end\n")
+    (folder / ".spiceinit").write_text(spiceinit(job))
+    return deck
+
+
+def _tail(log):
+    return "\n".join(log.read_text(errors="replace").splitlines()[-15:])
+
+
+class Stopped(Exception):
+    """A session ended early because another failed or the run was interrupted."""
+
+
+class Processes:
+    """The ngspice processes of one run, so a failure or an interrupt can end them all."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                raise Stopped
+            process = subprocess.Popen(command, **options)
+            self.running.add(process)
+            return process
+
+    def end(self, process):
+        with self.lock:
+            self.running.discard(process)
+        process.kill()
+        process.wait()
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            running = list(self.running)
+        for process in running:
+            process.kill()
+
+
+class _Log:
+    """Whole lines of a log that a running process appends to."""
+
+    def __init__(self, file):
+        self.file = file
+        self.partial = b""
+
+    def lines(self, final):
+        # Split at a bare CR too, because ngspice ends its progress lines with one and
+        # an error message can follow on the same line.
+        pieces = re.split(rb"\r\n|\r|\n", self.partial + self.file.read())
+        self.partial = b"" if final else pieces.pop()
+        return [piece.decode(errors="replace").strip() for piece in pieces]
+
+
+class _Session:
+    """One ngspice process that simulates some sets of a job in turn and hands each
+    over as soon as its marker is in the log."""
+
+    def __init__(self, job, indices, folder, processes, deliver):
+        self.job = job
+        self.indices = indices
+        self.folder = folder
+        self.processes = processes
+        self.deliver = deliver
+        self.stamps = []
+
+    def run(self):
+        """Seconds between the sets."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for old in self.folder.glob("s*_*.dat"):
+            old.unlink()
+        control = list(PREAMBLE)
+        for index in self.indices:
+            control += set_block(index, self.job.sets[index], self.job.steps)
+        deck = _write_deck(self.job, control, self.folder, "session.cir")
+        command = _command(deck)
+
+        path = self.folder / "ngspice.log"
+        with open(path, "wb") as out, open(path, "rb") as log:
+            process = self.processes.start(command, cwd=self.folder, stdout=out,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             try:
-                arrays[step.name] = read_table(path, step)
-            except ValueError as exc:
-                raise SimulationError(str(exc), deck, tail) from None
-            stamp = path.stat().st_mtime_ns
-        stamps.append(stamp)
-        results[index] = arrays
-    times = np.diff(np.array(stamps, dtype=float)) * 1e-9
-    return results, times
+                problem = self.follow(process, _Log(log))
+            finally:
+                self.processes.end(process)
+        if problem is not None:
+            raise SimulationError(problem, deck, _tail(path))
+        return np.diff(np.array(self.stamps, dtype=float)) * 1e-9
+
+    def follow(self, process, log):
+        """The first problem in the log, or None."""
+        waiting = list(self.indices)
+        error = None
+        while True:
+            if self.processes.stopped:
+                raise Stopped
+            finished = process.poll() is not None
+            for line in log.lines(finished):
+                if error is None and ERROR_LINE.search(line):
+                    error = line
+                marker = MARKER.search(line)
+                if marker is None:
+                    continue
+                if error is not None:
+                    return f"ngspice reported: {error}"
+                if not waiting or int(marker.group(1)) != waiting[0]:
+                    return f"ngspice ended set {marker.group(1)} out of turn"
+                try:
+                    arrays = self.read_set(waiting[0])
+                except ValueError as exc:
+                    return str(exc)
+                self.deliver(waiting.pop(0), arrays)
+            if finished:
+                break
+            time.sleep(POLL)
+
+        # whole log
+        if process.returncode != 0:
+            return f"ngspice exited with {process.returncode}"
+        if error is not None:
+            return f"ngspice reported: {error}"
+        if waiting:
+            return f"ngspice never finished set {waiting[0]}"
+        return None
+
+    def read_set(self, index):
+        arrays = {}
+        for step in self.job.steps:
+            path = self.folder / f"s{index}_{step.name}.dat"
+            arrays[step.name] = read_table(path, step)
+        self.stamps.append(path.stat().st_mtime_ns)
+        return arrays
 
 
 def workers():
@@ -281,34 +286,48 @@ def workers():
 
 def run(job, folder, cache_folder, count=None):
     """Results of every set of a job, each a dict of step name to table."""
+    version()
     folder = Path(folder)
-    cache = Cache(cache_folder) if cache_folder else None
+    store = cache.Cache(cache_folder) if cache_folder else None
     (folder / "w0").mkdir(parents=True, exist_ok=True)
-    keys = job_keys(job, folder / "w0") if cache else [None] * len(job.sets)
+    keys = job_keys(job, folder / "w0") if store else [None] * len(job.sets)
     results = [None] * len(job.sets)
     todo = []
     for index, key in enumerate(keys):
-        hit = cache.get(key) if cache else None
+        hit = store.get(key) if store else None
         if hit is not None and set(hit) == {s.name for s in job.steps}:
             results[index] = hit
         else:
             todo.append(index)
 
+    def deliver(index, arrays):
+        results[index] = arrays
+        if store:
+            store.put(keys[index], arrays)
+
     job.times = []
     if todo:
         count = min(count or workers(), len(todo))
-        chunks = [todo[k::count] for k in range(count)]
-        chunks = [sorted(c) for c in chunks if c]
-        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-            futures = [pool.submit(_session, job, chunk, folder / f"w{n}")
+        chunks = [sorted(todo[k::count]) for k in range(count)]
+        processes = Processes()
+        pool = ThreadPoolExecutor(max_workers=count)
+        try:
+            futures = [pool.submit(_Session(job, chunk, folder / f"w{n}", processes, deliver).run)
                        for n, chunk in enumerate(chunks)]
-            for future in futures:
-                found, times = future.result()
-                job.times.append(times)
-                for index, arrays in found.items():
-                    results[index] = arrays
-                    if cache:
-                        cache.put(keys[index], arrays)
+
+            # Wait in short slices, because a main thread blocked on a lock would not
+            # see Ctrl-C until a session ends.
+            pending = futures
+            while pending:
+                done, pending = wait(pending, timeout=POLL, return_when=FIRST_EXCEPTION)
+                for future in done:
+                    future.result()
+        except BaseException:
+            processes.stop()
+            raise
+        finally:
+            pool.shutdown(cancel_futures=True)
+        job.times = [future.result() for future in futures]
     return results, len(todo)
 
 
@@ -319,23 +338,19 @@ def timed(label, start):
 def bare_loop(job, folder):
     """The job's sets in one plain ngspice session: alterparam, reset and the
     analyses, with nothing written, read or cached."""
+    version()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    control = [".control"]
+    control = []
     for values in job.sets:
         control += [f"alterparam {name} = {value!r}" for name, value in sorted(values.items())]
         control.append("reset")
         for step in job.steps:
             control += step.commands
             control.append("destroy all")
-    control += ["quit", ".endc"]
-    text = job.text(folder).rstrip()[:-4].rstrip() + "\n\n" + "\n".join(control) + "\n.end\n"
-    deck = folder / "bare.cir"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text(job.spiceinit)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    deck = _write_deck(job, control, folder, "bare.cir")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL, env=env)
+                          text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}", deck,
                               "\n".join((done.stdout + done.stderr).splitlines()[-15:]))

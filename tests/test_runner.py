@@ -1,0 +1,118 @@
+import _thread
+import os
+import threading
+from pathlib import Path
+
+import pytest
+
+from lutrim import bank, bench, cards, ngspice, paths
+from lutrim.kits import adapter
+
+RING = """* three-stage ring of BSIM4 inverters
+.model nch nmos level=54
+.model pch pmos level=54
+vdd vdd 0 dc 1.8
+.subckt inv a y vdd
+mn y a 0 0 nch w=1u l=0.15u
+mp y a vdd vdd pch w=2u l=0.15u
+.ends
+x1 n1 n2 vdd inv
+x2 n2 n3 vdd inv
+x3 n3 n1 vdd inv
+.ic v(n1)=0
+.end
+"""
+
+
+def ngspice_children():
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name = stat[stat.index("(") + 1:stat.rindex(")")]
+        parent = int(stat[stat.rindex(")") + 1:].split()[1])
+        if name == "ngspice" and parent == os.getpid():
+            found.append(entry.name)
+    return found
+
+
+def test_session_runs_one_thread(tmp_path):
+    # The transient takes about two seconds, so the sampler sees the OpenMP threads.
+    job = ngspice.Job(RING, [ngspice.Step("ring", ["tran 1p 80n"], ["v(n1)"])], [{}])
+    counts = []
+    finished = threading.Event()
+
+    def sample():
+        while not finished.is_set():
+            for pid in ngspice_children():
+                try:
+                    counts.append(len(os.listdir(f"/proc/{pid}/task")))
+                except FileNotFoundError:
+                    pass
+            finished.wait(0.02)
+
+    sampler = threading.Thread(target=sample)
+    sampler.start()
+    try:
+        ngspice.run(job, tmp_path / "run", None, count=1)
+    finally:
+        finished.set()
+        sampler.join()
+    assert counts, "no thread count of the session was sampled"
+    assert max(counts) == 1
+
+
+def test_interrupted_run_resumes(sky130, tmp_path):
+    kit = adapter(sky130)
+    params = list(sky130.bounds["seven"])
+    card = cards.write(kit, paths.cards("sky130"), "cand", {}, params)
+    _, rows = bank.draw(sky130.bounds["seven"], 10, 0)
+    job = bench.job(sky130, kit, bench.multiplier_sets(sky130, params, rows), card, "cand")
+    folder = tmp_path / "cache"
+
+    # interrupt once two sets are cached
+    lock = threading.Lock()
+    returned = threading.Event()
+    alive = []
+
+    def interrupt():
+        while not returned.wait(0.02):
+            with lock:
+                if not returned.is_set() and len(list(folder.rglob("*.npz"))) >= 2:
+                    alive.extend(ngspice_children())
+                    _thread.interrupt_main()
+                    return
+
+    watcher = threading.Thread(target=interrupt)
+    watcher.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            try:
+                ngspice.run(job, tmp_path / "run", folder, count=1)
+            finally:
+                with lock:
+                    returned.set()
+    finally:
+        watcher.join()
+    assert alive, "the sets were cached after the session ended"
+    assert ngspice_children() == []
+
+    # rerun
+    results, fresh = ngspice.run(job, tmp_path / "run", folder, count=1)
+    assert 0 < fresh < len(job.sets)
+    assert all(arrays is not None for arrays in results)
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    ngspice.version.cache_clear()
+    job = ngspice.Job("* empty\n.end\n", [ngspice.Step("bias", ["op"], [])], [{}])
+    try:
+        with pytest.raises(ngspice.SimulationError, match="ngspice is not on PATH"):
+            ngspice.run(job, tmp_path / "run", None, count=1)
+    finally:
+        ngspice.version.cache_clear()
