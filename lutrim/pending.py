@@ -1,38 +1,143 @@
 import re
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 from lutrim.errors import DataError
 
-# An accuracy gate must fail CI when missed, so the list may never hold one.
-GATES = re.compile(r"kit[ _-]?median|held[ _-]?out|unseen|between[ _-]?points?|"
-                   r"path[ _-]?delay|timed[ _-]?paths?|:arcs\b|:reference\b", re.IGNORECASE)
-KEY = re.compile(r"^[A-Za-z0-9_*.\-]+(:[A-Za-z0-9_*.\-/]+)+$")
+CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+OPEN = ("not built yet", "not characterised yet", "tool:")
+
+
+def numbered(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{what} {path} is missing")
+    return [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"pending list {path} is missing")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2 or not KEY.match(parts[0]):
-            raise DataError(f"{path}:{number}: a row is a KEY and a reason, not {line!r}")
-        rows.append((number, parts[0], parts[1].strip()))
+    for number, line in numbered(path, "pending list"):
+        key, reason = (line.split(None, 1) + [""])[:2]
+        rows.append((number, key, reason.strip()))
     return rows
 
 
-def gate_rows(rows):
-    return [(number, key, reason) for number, key, reason in rows
-            if GATES.search(key) or GATES.search(reason)]
+def gates(folder):
+    path = Path(folder) / "gates"
+    found = []
+    for number, line in numbered(path, "gates list"):
+        if line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or ":" not in parts[0]:
+            raise DataError(f"{path}:{number}: a gate is a key pattern and its reason, not {line!r}")
+        found.append((parts[0], parts[1].strip()))
+    if not found:
+        raise DataError(f"{path} lists no gate")
+    return found
+
+
+def configurations(folder):
+    return sorted(path.name.removesuffix(".toml") for path in Path(folder).glob("*.toml")
+                  if not path.name.endswith(".limits.toml"))
+
+
+def matches(pattern, name):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def tokens(pattern):
+    # fnmatch's own reading, where a [ with no closing ] is a plain character
+    found, start = [], 0
+    while start < len(pattern):
+        end = start + 1
+        if pattern[start] == "[":
+            close = start + 1 + (pattern[start + 1:start + 2] == "!")
+            close += pattern[close:close + 1] == "]"
+            close = pattern.find("]", close)
+            end = close + 1 if close >= 0 else end
+        found.append(pattern[start:end])
+        start = end
+    return found
+
+
+def overlap(key, gate):
+    key, gate = list(key), tokens(gate)
+    seen, todo = set(), [(0, 0)]
+    while todo:
+        state = todo.pop()
+        if state in seen:
+            continue
+        seen.add(state)
+        i, j = state
+        if i == len(key) and j == len(gate):
+            return True
+        here = key[i] if i < len(key) else None
+        there = gate[j] if j < len(gate) else None
+        if here == "*":
+            todo.append((i + 1, j))
+            if there not in (None, "*"):
+                todo.append((i, j + 1))
+        if there == "*":
+            todo.append((i, j + 1))
+            if here not in (None, "*"):
+                todo.append((i + 1, j))
+        if here not in (None, "*") and there not in (None, "*") and fnmatchcase(here, there):
+            todo.append((i + 1, j + 1))
+    return False
+
+
+def gated(key, pattern):
+    if fnmatchcase(key, pattern):
+        return True
+    if key.startswith("lutrim:"):
+        return False
+
+    # Sign-off reads a row's * as any text, and a row with no item covers every item of its check.
+    # Matching only the row's own text would let NAME:spec or NAME:spec:* stand over held-out rows.
+    name, check, item = (key.split(":", 2) + [None, None])[:3]
+    gate_name, gate_check, gate_item = (pattern.split(":", 2) + [None, None])[:3]
+    if check is None or gate_check is None or not fnmatchcase(check, gate_check):
+        return False
+    if not overlap(name, gate_name):
+        return False
+    if not item:
+        return True
+    return gate_item is not None and overlap(item, gate_item)
+
+
+def fault(key, reason, gate_list, names):
+    if not reason:
+        return "a row is a KEY and a reason"
+    name, check = (key.split(":", 2) + [""])[:2]
+
+    for pattern, why in gate_list:
+        if gated(key, pattern):
+            return f"an accuracy gate ({pattern}, {why}) may never be pending"
+
+    if not check:
+        return "the key is neither lutrim:PART nor NAME:CHECK[:ITEM]"
+    if name == "lutrim":
+        if reason.startswith(OPEN):
+            return None
+        return "a project row is a part not built yet or not characterised yet, or a tool: row"
+    if not any(matches(name, known) for known in names):
+        return f"no sign-off configuration {name}.toml"
+    if check not in CHECKS:
+        return f"{check} is not a sign-off check ({', '.join(CHECKS)})"
+    return None
 
 
 def check(path):
+    path = Path(path)
     rows = read(path)
-    bad = gate_rows(rows)
+    gate_list = gates(path.parent)
+    names = configurations(path.parent)
+
+    bad = [(number, key, reason, fault(key, reason, gate_list, names)) for number, key, reason in rows]
+    bad = [row for row in bad if row[3]]
     if bad:
-        lines = "\n".join(f"  line {n}: {k}  {r}" for n, k, r in bad)
-        raise DataError(f"{path} names an accuracy gate, which may never be pending:\n{lines}")
+        lines = "\n".join(f"  line {n}: {k}  {r}\n    {why}" for n, k, r, why in bad)
+        raise DataError(f"{path} holds rows that may not be pending:\n{lines}")
     return rows
