@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test. Row P1 is a finding of our own, made while building Release 1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), and row P1 is a finding of our own, made while building Release 1.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R7
      - Sign-off wants every spec row written at the start, so a row whose bench is missing would have to be pending, yet an accuracy gate may never be pending.
      - medium
-     - Built now. A gate comes with the part it guards. Until then the pending list names the part as not built under a ``lutrim:`` key, never the gate as unmet. The spec row at the held-out geometry g2 is in the locked limits from Release 1.
-     - tests/test_pending.py, and ``lutrim pending``, which fails on a row that names a gate and runs in every CI job.
+     - Built now. A gate comes with the part it guards. Until then the pending list names the part as not built under a ``lutrim:`` key, never the gate as unmet. The spec row at the held-out geometry g2 is in the locked limits from Release 1. ``lutrim pending`` decides by key. A ``lutrim:`` row must be a part not built or characterised yet, or a ``tool:`` row, and every other row must be a sign-off key of an existing configuration that matches no pattern of ``signoff/gates``.
+     - tests/test_pending.py (missed figures under our own key, gate keys with any reason, and each allowed form), and ``lutrim pending`` in every CI job.
    * - R8
      - A bound copied from a first run has no margin, so a rerun with another BLAS thread count can fail a gate that may not be pending. A poor first run would also leave a loose gate in place.
      - medium
@@ -67,6 +67,21 @@ This is the project's record of the findings in "Design review of the plan" and 
      - low
      - ``destroy all`` follows each set's ``wrdata``, and the budget allows 0.2 to 0.4 s a set.
      - tests/test_session.py, a 200-set session whose time per set is the same over the first 20 sets and the last 20. The bank session times are also given in reports/sky130_release1.md.
+   * - S1
+     - dfrtp_1 in reset with Q at 0 and D at 1. Judged by CLK to Q, a RESET_B release 1.5 ns after CLK fails and one 1.5 ns before it passes, so bisection lands on the recovery limit and writes it as a negative removal. The RESET_B pulse width has no CLK to Q delay to judge either.
+     - high
+     - Not built yet. A removal probe passes only when Q keeps its reset value through the CLK edge and until the next one, so a probe that captures D fails. A RESET_B pulse-width probe passes only when Q reaches its reset value and keeps it after RESET_B returns high. The rule stands in the dfrtp_1 and DFFASRHQNx1 rows of the pending list.
+     - Release 3, with a test on dfrtp_1 that a release well after CLK passes removal, one well before it fails, and that the removal and recovery values differ.
+   * - S2
+     - BSIM-CMG multiplies one fin's current by the fin count, and RRMS divides the factor out, so a held-out ASAP7 device of 3 fins at 20 nm scores like the training devices a1, a2 and a4 and tests nothing unseen.
+     - medium
+     - Not built yet. The held-out geometry a3 is 2 fins at 25 nm, a length that no training geometry has. The rule stands in the ``lutrim:asap7:devices`` row of the pending list.
+     - The ASAP7 repeat, with a configuration test that the held-out length differs from every training length.
+   * - S3
+     - A fit made again on the CI host can land on another card than the one the committed fit libraries were made with, a few percent away in current, so the 1% rebuilt check fails with no code change.
+     - medium
+     - Not built yet. ``make report`` will commit the selected multipliers as ``reports/sky130_fit.json``, and the fit corner, the CI sample and the cell sign-off will read that record, never the run's own selection. Each fresh fit is judged by the device rows. The rule stands in the ``lutrim:release2:selection`` and ``lutrim:release3:corners`` rows of the pending list.
+     - Release 2 for the record, and Release 3 for a test that changing the fresh fit's record leaves the fit corner's netlists unchanged.
    * - P1
      - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
      - medium

@@ -6,16 +6,34 @@ from scipy.stats import qmc
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
+from lutrim.files import Outputs, digest
 from lutrim.kits import adapter as kit_adapter
-from lutrim.score import best_sample, device_rrms, geometry_split, load_targets, type_rrms
+from lutrim.score import best_sample, device_rrms, geometry_split, stage_targets, type_rrms
 
 
 def draw(bounds, count, seed):
     """Latin-hypercube rows in [0, 1] and the multipliers they map onto."""
     unit = qmc.LatinHypercube(d=len(bounds), seed=seed).random(count)
+    return unit, scale(bounds, unit)
+
+
+def scale(bounds, unit):
     low = np.array([b[0] for b in bounds.values()])
     high = np.array([b[1] for b in bounds.values()])
-    return unit, low + unit * (high - low)
+    return low + np.asarray(unit) * (high - low)
+
+
+def profile_draw(config, profile, bounds):
+    """The bank of a profile. A profile that extends another starts with that
+    profile's samples and adds a hypercube of its own seed."""
+    table = config.profile(profile)
+    base = table.get("extends")
+    if base is None:
+        return draw(bounds, table["bank_samples"], table["bank_seed"])
+    first, _ = profile_draw(config, base, bounds)
+    rest, _ = draw(bounds, table["bank_samples"] - len(first), table["bank_seed"])
+    unit = np.vstack([first, rest])
+    return unit, scale(bounds, unit)
 
 
 def score(drain, targets):
@@ -29,20 +47,6 @@ def simulate_card(config, adapter, card_name, card_file, sets, stage):
     results, fresh = ngspice.run(job, paths.runs(config.kit, stage), paths.cache())
     drain, _ = bench.currents(config, results)
     return drain, job, fresh
-
-
-def throughput(config, adapter, card_file, sets, folder):
-    """Sets a second through lutrim's runner and through a bare ngspice loop, one
-    session each, with the library load included in both."""
-    job = bench.job(config, adapter, sets, card_file, "cand", label="throughput")
-    start = time.monotonic()
-    ngspice.run(job, folder / "runner", None, count=1)
-    runner = len(sets) / (time.monotonic() - start)
-    start = time.monotonic()
-    ngspice.bare_loop(job, folder / "bare")
-    bare = len(sets) / (time.monotonic() - start)
-    return {"sets": len(sets), "runner_sets_per_s": runner, "bare_sets_per_s": bare,
-            "ratio": runner / bare}
 
 
 def parameter_set(config, set_name):
@@ -64,76 +68,91 @@ def names(set_name):
     return f"cand{tail}", f"bank{tail}"
 
 
+def load_summary(config, set_name):
+    from lutrim.files import check_digest, read_json
+    _, bank_name = names(set_name)
+    build = paths.build(config.kit)
+    option = "" if set_name == "seven" else f" --set {set_name}"
+    summary = read_json(build / f"{bank_name}.json", "bank summary",
+                        f"; run lutrim bank --kit {config.kit}{option} first")
+    check_digest(summary, "npz_sha256", build / f"{bank_name}.npz", "bank summary")
+    return summary
+
+
 def run(config, profile, set_name="seven"):
     start = time.monotonic()
     adapter = kit_adapter(config)
     build = paths.build(config.kit)
-    targets = load_targets(build / "targets.npz")
+    targets = stage_targets(config)
     if list(targets["devices"]) != [d.name for d in config.devices]:
         raise DataError("targets were made for other device types; run lutrim targets")
     params, bounds, present = parameter_set(config, set_name)
     cand_name, bank_name = names(set_name)
     folder = paths.cards(config.kit)
 
-    anchor_card = cards.write(adapter, folder, "anchor", {}, list(config.bounds["seven"]))
-    anchor, _, _ = simulate_card(config, adapter, "anchor", anchor_card, [{}], "anchor")
-    anchor_device, anchor_type, anchor_held = score(anchor, targets)
-    ngspice.timed("anchor simulated", start)
+    with Outputs() as outputs:
+        anchor_card = cards.write(adapter, folder, "anchor", {}, list(config.bounds["seven"]),
+                                  outputs=outputs)
+        anchor, _, _ = simulate_card(config, adapter, "anchor", anchor_card, [{}], "anchor")
+        anchor_device, anchor_type, anchor_held = score(anchor, targets)
+        ngspice.timed("anchor simulated", start)
 
-    count = config.profile(profile)["bank_samples"]
-    unit, rows = draw(bounds, count, config.section("bank")["seed"])
-    cand_card = cards.write(adapter, folder, cand_name, {}, present, suffix="cand")
-    sets = bench.multiplier_sets(config, params, rows, present)
-    bank_start = time.monotonic()
-    drain, job, fresh = simulate_card(config, adapter, "cand", cand_card, sets, bank_name)
-    bank_seconds = time.monotonic() - bank_start
-    per_device, per_type, held = score(drain, targets)
-    ngspice.timed(f"bank of {count} sets over {len(params)} parameters simulated "
-                  f"({fresh} fresh)", start)
+        # bank
+        unit, rows = profile_draw(config, profile, bounds)
+        count = len(rows)
+        cand_card = cards.write(adapter, folder, cand_name, {}, present, suffix="cand",
+                                outputs=outputs)
+        sets = bench.multiplier_sets(config, params, rows, present)
+        bank_start = time.monotonic()
+        drain, job, fresh = simulate_card(config, adapter, "cand", cand_card, sets, bank_name)
+        bank_seconds = time.monotonic() - bank_start
+        per_device, per_type, held = score(drain, targets)
+        ngspice.timed(f"bank of {count} sets over {len(params)} parameters simulated "
+                      f"({fresh} fresh)", start)
 
-    best = best_sample(per_type)
-    multipliers = {d.name: {p: float(v) for p, v in zip(params, rows[best[k]])
-                            if p in present[d.name]}
-                   for k, d in enumerate(config.devices)}
-    bank_card = cards.write(adapter, folder, bank_name, multipliers, present, literal=True,
-                            about=f"bank-best card of the {set_name} set, {profile} profile")
-    check, _, _ = simulate_card(config, adapter, bank_name, bank_card, [{}], f"{bank_name}_card")
-    check_device, check_type, check_held = score(check, targets)
-    for k, device in enumerate(config.devices):
-        recorded = per_device[best[k], k]
-        if not np.allclose(check_device[0, k], recorded, rtol=1e-6, atol=1e-12):
-            raise DataError(f"the written bank card of {device.name} does not repeat its "
-                            f"bank sample's RRMS ({check_device[0, k]} against {recorded})")
-    ngspice.timed("bank-best card written and simulated again", start)
+        # bank-best card, written literal and simulated again
+        best = best_sample(per_type)
+        multipliers = {d.name: {p: float(v) for p, v in zip(params, rows[best[k]])
+                                if p in present[d.name]}
+                       for k, d in enumerate(config.devices)}
+        bank_card = cards.write(adapter, folder, bank_name, multipliers, present, literal=True,
+                                about=f"bank-best card of the {set_name} set, {profile} profile",
+                                outputs=outputs)
+        check, _, _ = simulate_card(config, adapter, bank_name, bank_card, [{}],
+                                    f"{bank_name}_card")
+        check_device, check_type, check_held = score(check, targets)
+        for k, device in enumerate(config.devices):
+            recorded = per_device[best[k], k]
+            if not np.allclose(check_device[0, k], recorded, rtol=1e-6, atol=1e-12):
+                raise DataError(f"the written bank card of {device.name} does not repeat its "
+                                f"bank sample's RRMS ({check_device[0, k]} against {recorded})")
+        ngspice.timed("bank-best card written and simulated again", start)
 
-    np.savez(build / f"{bank_name}.npz", unit=unit, multipliers=rows, params=np.array(params),
-             drain=drain, rrms=per_device, type_rrms=per_type, held_rrms=held,
-             anchor_drain=anchor[0], anchor_rrms=anchor_device[0])
+        data = outputs.temp(build / f"{bank_name}.npz")
+        np.savez(data, unit=unit, multipliers=rows, params=np.array(params), drain=drain,
+                 rrms=per_device, type_rrms=per_type, held_rrms=held, anchor_drain=anchor[0],
+                 anchor_rrms=anchor_device[0])
 
-    speed = None
-    if set_name == "seven":
-        speed = throughput(config, adapter, cand_card, sets[:20],
-                           paths.runs(config.kit, "speed"))
-        ngspice.timed("throughput measured against a bare ngspice loop", start)
-
-    times = max(job.times, key=len) if job.times else np.array([])
-    block = max(1, min(20, len(times) // 5))
-    summary = {
-        "set": set_name, "profile": profile, "samples": count, "params": params,
-        "bounds": {p: list(b) for p, b in bounds.items()},
-        "devices": [d.name for d in config.devices],
-        "anchor_rrms": anchor_type[0].tolist(), "anchor_heldout_rrms": anchor_held[0].tolist(),
-        "bank_rrms": check_type[0].tolist(), "bank_heldout_rrms": check_held[0].tolist(),
-        "bank_index": best.tolist(), "multipliers": multipliers,
-        "excluded_output_curves": {d.name: int((~targets["mask"][k]).sum())
-                                   for k, d in enumerate(config.devices)},
-        "bank_seconds": bank_seconds, "bank_fresh_sets": fresh,
-        "bank_workers": len(job.times),
-        "per_set_seconds": {"block": block,
-                            "first_block": float(np.mean(times[:block])) if len(times) >= 2 else None,
-                            "last_block": float(np.mean(times[-block:])) if len(times) >= 2 else None,
-                            "sets_in_session": int(len(times) + 1) if len(times) else 0},
-        "throughput": speed,
-    }
-    (build / f"{bank_name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+        times = max(job.times, key=len) if job.times else np.array([])
+        block = max(1, min(20, len(times) // 5))
+        summary = {
+            "set": set_name, "profile": profile, "samples": count, "params": params,
+            "bounds": {p: list(b) for p, b in bounds.items()},
+            "devices": [d.name for d in config.devices],
+            "anchor_rrms": anchor_type[0].tolist(),
+            "anchor_heldout_rrms": anchor_held[0].tolist(),
+            "bank_rrms": check_type[0].tolist(), "bank_heldout_rrms": check_held[0].tolist(),
+            "bank_index": best.tolist(), "multipliers": multipliers,
+            "excluded_output_curves": {d.name: int((~targets["mask"][k]).sum())
+                                       for k, d in enumerate(config.devices)},
+            "bank_seconds": bank_seconds, "bank_fresh_sets": fresh,
+            "bank_workers": len(job.times),
+            "per_set_seconds": {
+                "block": block,
+                "first_block": float(np.mean(times[:block])) if len(times) >= 2 else None,
+                "last_block": float(np.mean(times[-block:])) if len(times) >= 2 else None,
+                "sets_in_session": int(len(times) + 1) if len(times) else 0},
+            "npz_sha256": digest(data),
+        }
+        outputs.write_text(build / f"{bank_name}.json", json.dumps(summary, indent=2) + "\n")
     return summary

@@ -3,15 +3,9 @@ import re
 from pathlib import Path
 
 from lutrim.errors import DataError
-from lutrim.files import read_json
-from lutrim.kits.sky130 import VALUE
-
-BINNING_PREFIXES = ("", "l", "w", "p")
-
-# Prefixed forms that are BSIM4 geometry parameters of their own (llc is the
-# length term of lint, not of lc), so they are never rewritten as binning terms.
-GEOMETRY_NAMES = {"llc", "lwc", "lwlc", "wlc", "wwc", "wwlc", "ll", "lw", "lwl", "wl", "ww",
-                  "wwl", "lln", "lwn", "wln", "wwn"}
+from lutrim.files import Outputs, read_json
+from lutrim.kits.bsim4_dc import BINNING_PREFIXES, GEOMETRY_NAMES
+from lutrim.kits.spice import VALUE
 
 
 def multiplier_name(param, device):
@@ -87,10 +81,13 @@ def device_params(params, device):
     return list(params)
 
 
-def render(adapter, card, multipliers, params, literal, suffix=None):
+def render(adapter, card, multipliers, params, literal, suffix=None, about=None):
     """A card file: the renamed subcircuits of every device type."""
     suffix = suffix or card
-    lines = [f"* lutrim card {card} ({'literal' if literal else 'parametric'})", ""]
+    lines = [f"* lutrim card {card} ({'literal' if literal else 'parametric'})"]
+    if about:
+        lines.append(f"* {about}")
+    lines.append("")
     if not literal:
         for device in adapter.config.devices:
             for param in device_params(params, device):
@@ -107,25 +104,37 @@ def render(adapter, card, multipliers, params, literal, suffix=None):
     return "\n".join(lines)
 
 
-def write(adapter, folder, card, multipliers, params, literal=False, about=None, suffix=None):
+def write(adapter, folder, card, multipliers, params, literal=False, about=None, suffix=None,
+          outputs=None):
+    """Writes NAME.spice and NAME.json. With outputs (files.Outputs) both go under
+    temporary names that the stage renames when it ends, and the temporary card is
+    returned for simulation."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice = folder / f"{card}.spice"
-    record = folder / f"{card}.json"
-    text = render(adapter, card, multipliers, params, literal, suffix)
+    text = render(adapter, card, multipliers, params, literal, suffix, about)
     data = {"card": card, "devices": suffix or card, "kit": adapter.config.kit,
             "form": "literal" if literal else "parametric",
             "parameters": params if isinstance(params, dict) else list(params),
             "multipliers": multipliers}
     if about:
         data["about"] = about
-    spice.with_suffix(".tmp").write_text(text)
-    spice.with_suffix(".tmp").replace(spice)
-    record.write_text(json.dumps(data, indent=2) + "\n")
-    return spice
+    record = json.dumps(data, indent=2) + "\n"
+    if outputs is not None:
+        outputs.write_text(folder / f"{card}.json", record)
+        return outputs.write_text(folder / f"{card}.spice", text)
+    staged = Outputs()
+    with staged:
+        staged.write_text(folder / f"{card}.json", record)
+        staged.write_text(folder / f"{card}.spice", text)
+    return folder / f"{card}.spice"
 
 
 def read_multipliers(path, config):
+    return read_record(path, config)[1]
+
+
+def read_record(path, config):
+    """The parameters and multipliers of a card record, checked against each other."""
     data = read_json(path, "card file")
     multipliers = data.get("multipliers") if isinstance(data, dict) else None
     if not isinstance(multipliers, dict):
@@ -134,8 +143,23 @@ def read_multipliers(path, config):
     for device, table in multipliers.items():
         if device not in names:
             raise DataError(f"card file {path}: unknown device type {device}")
+        if not isinstance(table, dict):
+            raise DataError(f"card file {path}: {device} has no multiplier table")
         for param, value in table.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise DataError(f"card file {path}: {device}.{param} = {value!r} "
                                 f"is not a positive number")
-    return multipliers
+
+    params = data.get("parameters")
+    if isinstance(params, list):
+        params = {d.name: list(params) for d in config.devices}
+    if not isinstance(params, dict) or set(params) != names:
+        raise DataError(f"card file {path} does not list the parameters of every device type")
+    for device, own in params.items():
+        if not (isinstance(own, list) and all(isinstance(p, str) for p in own)):
+            raise DataError(f"card file {path}: the parameters of {device} are not a list")
+        extra = sorted(set(multipliers.get(device, {})) - set(own))
+        if extra:
+            raise DataError(f"card file {path}: {device} has multipliers for "
+                            f"{', '.join(extra)}, which its parameters do not hold")
+    return params, multipliers

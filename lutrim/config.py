@@ -1,3 +1,5 @@
+import hashlib
+import json
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +19,6 @@ SCHEMA = {
     "parameters": None,
     "reference": {"seed", "middle"},
     "scoring": {"output_floor"},
-    "bank": {"seed"},
     "screening": {"step", "threshold", "other_bounds"},
     "surrogate": {"hidden", "activation", "max_iter", "validation_fraction", "seed",
                   "check_samples"},
@@ -25,7 +26,12 @@ SCHEMA = {
 }
 DEVICE_KEYS = {"model", "polarity", "flavour"}
 GEOMETRY_KEYS = {"w", "l"}
-PROFILE_KEYS = {"bank_samples"}
+PROFILE_KEYS = {"bank_samples", "bank_seed"}
+PROFILE_OPTIONAL = {"extends"}
+
+# what the targets depend on, so a stage can tell whether they were made for it
+TARGET_PARTS = ("kit", "devices", "geometries", "split", "bias", "reference", "scoring",
+                "parameters.seven")
 
 
 @dataclass(frozen=True)
@@ -75,6 +81,16 @@ class Config:
             raise ConfigError(f"{self.path.name}: section [{name}] is missing")
         return self.raw[name]
 
+    def digest(self, parts=TARGET_PARTS):
+        """SHA-256 of the named sections (a dotted name is a subsection)."""
+        chosen = {}
+        for part in parts:
+            table = self.raw
+            for key in part.split("."):
+                table = table[key]
+            chosen[part] = table
+        return hashlib.sha256(json.dumps(chosen, sort_keys=True).encode()).hexdigest()
+
 
 def _require(table, keys, where, path):
     missing = sorted(set(keys) - set(table))
@@ -106,15 +122,11 @@ def load(kit, path=None):
 
     _known(raw, SCHEMA, "top level", path)
     for section, keys in SCHEMA.items():
-        if keys is not None and section in raw:
-            _known(raw[section], keys, section, path)
-    for section in ("kit", "devices", "geometries", "split", "bias", "parameters",
-                    "reference", "scoring", "bank", "profiles"):
         if section not in raw:
             raise ConfigError(f"{path.name}: section [{section}] is missing")
-    _require(raw["kit"], SCHEMA["kit"], "kit", path)
-    _require(raw["bias"], SCHEMA["bias"], "bias", path)
-    _require(raw["reference"], SCHEMA["reference"], "reference", path)
+        if keys is not None:
+            _known(raw[section], keys, section, path)
+            _require(raw[section], keys, section, path)
     if raw["kit"]["name"] != kit:
         raise ConfigError(f"{path.name}: [kit] name is {raw['kit']['name']!r}, not {kit!r}")
 
@@ -172,7 +184,15 @@ def load(kit, path=None):
                                   f"{value} is negative")
 
     for name, table in raw["profiles"].items():
-        _known(table, PROFILE_KEYS, f"profiles.{name}", path)
+        _known(table, PROFILE_KEYS | PROFILE_OPTIONAL, f"profiles.{name}", path)
         _require(table, PROFILE_KEYS, f"profiles.{name}", path)
+        base = table.get("extends")
+        if base is not None:
+            if base not in raw["profiles"] or "extends" in raw["profiles"][base]:
+                raise ConfigError(f"{path.name}: profiles.{name} extends {base!r}, which is "
+                                  f"no profile of its own")
+            if raw["profiles"][base]["bank_samples"] >= table["bank_samples"]:
+                raise ConfigError(f"{path.name}: profiles.{name} must hold more samples "
+                                  f"than {base}")
 
     return Config(path, raw, kit, devices, geometries, held_out, bounds)

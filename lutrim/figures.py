@@ -1,11 +1,11 @@
 from lutrim import paths
 from lutrim.errors import DataError
-from lutrim.files import read_json
+from lutrim.files import check_digest, read_json
 
 
 def device_figures(config):
-    path = paths.build(config.kit) / "bank.json"
-    summary = read_json(path, "bank summary", "; run lutrim bank first")
+    from lutrim.bank import load_summary
+    summary = load_summary(config, "seven")
     figures = {}
     for k, device in enumerate(summary["devices"]):
         anchor, bank = summary["anchor_rrms"][k], summary["bank_rrms"][k]
@@ -23,21 +23,28 @@ def device_figures(config):
 
 
 def surrogate_figures(config):
+    build = paths.build(config.kit)
     figures = {}
     for set_name in ("seven", "screened"):
-        path = paths.build(config.kit) / f"surrogate_{set_name}.json"
-        summary = read_json(path, "surrogate summary", f"; run lutrim train --set {set_name}")
+        path = build / f"surrogate_{set_name}.json"
+        summary = read_json(path, "surrogate summary",
+                            f"; run lutrim train --kit {config.kit} --set {set_name} first")
+        check_digest(summary, "pkl_sha256", build / f"surrogate_{set_name}.pkl",
+                     "surrogate summary")
         for k, device in enumerate(summary["devices"]):
             figures[f"surrogate_rrms_{set_name}_{device}"] = summary["check_rrms"][k]
             figures[f"surrogate_heldout_rrms_{set_name}_{device}"] = summary["heldout_rrms"][k]
-    path = paths.build(config.kit) / "screen.json"
-    screened = read_json(path, "screening summary", "; run lutrim screen").get("screened")
+    path = build / "screen.json"
+    screened = read_json(path, "screening summary",
+                         f"; run lutrim screen --kit {config.kit} first").get("screened")
     if not isinstance(screened, list):
         raise DataError(f"{path} holds no screened list")
     figures["screened_count"] = len(screened)
     return figures
 
 
-def lines(config):
-    figures = {**device_figures(config), **surrogate_figures(config)}
+def lines(config, only=None):
+    figures = device_figures(config)
+    if only is None:
+        figures.update(surrogate_figures(config))
     return [f"{name} = {value:.6g}" for name, value in figures.items()]

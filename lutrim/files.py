@@ -1,3 +1,4 @@
+import hashlib
 import json
 import zipfile
 from pathlib import Path
@@ -17,7 +18,7 @@ def read_json(path, what="file", hint=""):
         raise DataError(f"{what} {path}: {exc}") from None
 
 
-def read_npz(path, keys, what="file"):
+def read_npz(path, keys, what="file", hint=""):
     try:
         with np.load(path, allow_pickle=False) as data:
             missing = [k for k in keys if k not in data.files]
@@ -25,6 +26,68 @@ def read_npz(path, keys, what="file"):
                 raise DataError(f"{what} {path} lacks {', '.join(missing)}")
             return {k: data[k] for k in data.files}
     except FileNotFoundError:
-        raise DataError(f"{what} {path} is missing") from None
+        raise DataError(f"{what} {path} is missing{hint}") from None
     except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
         raise DataError(f"{what} {path} cannot be read: {exc}") from None
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def check_digest(summary, key, path, what):
+    """A summary must belong to the data file beside it."""
+    recorded = summary.get(key) if isinstance(summary, dict) else None
+    if not isinstance(recorded, str):
+        raise DataError(f"{what} records no digest of {Path(path).name}")
+    try:
+        found = digest(path)
+    except FileNotFoundError:
+        raise DataError(f"{path} is missing beside its {what}") from None
+    if found != recorded:
+        raise DataError(f"{path} does not belong to its {what} (digest differs); "
+                        f"run the stage again")
+
+
+class Outputs:
+    """A stage's files, written under temporary names and renamed as a set when the
+    stage ends, so an interrupt or a failure leaves the previous set whole."""
+
+    def __init__(self):
+        self.pairs = []
+
+    def temp(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        part = path.with_name(f"{path.stem}.part{path.suffix}")
+        self.pairs.append((part, path))
+        return part
+
+    def write_text(self, path, text):
+        part = self.temp(path)
+        part.write_text(text)
+        return part
+
+    def commit(self):
+        for part, path in self.pairs:
+            if not part.is_file():
+                raise DataError(f"{part} was never written")
+        # summaries last, so a partial rename leaves a summary whose digest fails
+        for part, path in sorted(self.pairs, key=lambda pair: pair[1].suffix == ".json"):
+            part.replace(path)
+        self.pairs = []
+
+    def discard(self):
+        for part, _ in self.pairs:
+            part.unlink(missing_ok=True)
+        self.pairs = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.commit()
+        else:
+            self.discard()
+        return False

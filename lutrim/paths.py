@@ -16,3 +16,9 @@ def cards(kit):
 
 def runs(kit, stage):
     return build(kit) / "runs" / stage
+
+
+def reference(kit):
+    """The hidden reference card and its record. Only the targets stage writes here,
+    and no fitting stage reads it."""
+    return build(kit) / "reference"

@@ -1,13 +1,11 @@
-import json
 import os
 import subprocess
 import sys
-from pathlib import Path
-
-import numpy as np
 
 from lutrim import paths
-from lutrim.score import load_targets
+from lutrim.errors import DataError
+from lutrim.files import Outputs, check_digest, read_json, read_npz
+from lutrim.score import stage_targets
 
 
 def provenance():
@@ -33,18 +31,13 @@ def table(header, rows):
     return "\n".join(out)
 
 
-def plots(config, summary):
+def plots(config, summary, targets, bank, outputs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    build = paths.build(config.kit)
-    targets = load_targets(build / "targets.npz")
-    with np.load(build / "bank.npz") as bank:
-        anchor = bank["anchor_drain"]
-        drain = bank["drain"]
-    folder = build / "plots"
-    folder.mkdir(parents=True, exist_ok=True)
+    anchor, drain = bank["anchor_drain"], bank["drain"]
+    folder = paths.build(config.kit) / "plots"
     curves = [str(c) for c in targets["curves"]]
     sweep = targets["sweep"]
     for k, device in enumerate(summary["devices"]):
@@ -68,15 +61,13 @@ def plots(config, summary):
                 ax.legend()
             figure.suptitle(f"{device} at {geometry}")
             figure.tight_layout()
-            figure.savefig(folder / f"{device}_{geometry}.png", dpi=80)
+            figure.savefig(outputs.temp(folder / f"{device}_{geometry}.png"), dpi=80)
             plt.close(figure)
     return folder
 
 
-def release1(config):
-    build = paths.build(config.kit)
-    summary = json.loads((build / "bank.json").read_text())
-    reference = json.loads((paths.cards(config.kit) / "ref.json").read_text())["multipliers"]
+def release1(config, inputs):
+    summary, reference, speed = inputs["bank"], inputs["reference"], inputs["speed"]
     command, commit = provenance()
     devices = summary["devices"]
     held = ", ".join(config.held_out)
@@ -103,7 +94,6 @@ def release1(config):
         header += [f"{device} bank", f"{device} ref"]
     multipliers = table(header, mult_rows)
 
-    speed = summary["throughput"]
     per_set = summary["per_set_seconds"]
     flat = ""
     if per_set["first_block"]:
@@ -140,28 +130,26 @@ because several multiplier sets can give nearly the same curves, and no gate use
 
 ## Throughput
 
-Through lutrim's runner one session ran {speed['sets']} sets at
+Measured by `lutrim speed` on {speed['cores']} pinned cores, with one ngspice thread a
+session. Through lutrim's runner one session ran {speed['sets']} sets at
 {speed['runner_sets_per_s']:.2f} sets/s, and a bare ngspice loop of the same deck and
 sets (alterparam, reset and the sweeps, with nothing written) ran at
 {speed['bare_sets_per_s']:.2f} sets/s, a ratio of {speed['ratio']:.2f}. Both include the
-library load. {bank_speed}{flat}
+library load. The uncached bank of {speed['bank_sets']} sets ran at
+{speed['bank_sets_per_s']['1']:.2f} sets/s on one worker and
+{speed['bank_sets_per_s']['2']:.2f} sets/s on two.
+
+In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
 """
-    out = build / "release1.md"
-    out.write_text(text)
-    plots(config, summary)
-    return out
+    return text
 
 
-def release2(config):
-    build = paths.build(config.kit)
+def release2(config, inputs):
     command, commit = provenance()
-    screen = json.loads((build / "screen.json").read_text())
-    bank = json.loads((build / "bank_screened.json").read_text())
+    screen, bank = inputs["screen"], inputs["bank_screened"]
     held = ", ".join(config.held_out)
     devices = bank["devices"]
-
-    with open(build / "screen.csv") as handle:
-        rows = [line.rstrip("\n").split(",") for line in handle]
+    rows = inputs["screen_csv"]
     response = table(rows[0], rows[1:])
 
     bank_rows = []
@@ -175,7 +163,7 @@ def release2(config):
 
     accuracy_rows = []
     for set_name in ("seven", "screened"):
-        summary = json.loads((build / f"surrogate_{set_name}.json").read_text())
+        summary = inputs[f"surrogate_{set_name}"]
         for k, device in enumerate(summary["devices"]):
             accuracy_rows.append([set_name, device, f"{summary['check_rrms'][k]:.4f}",
                                   f"{summary['heldout_rrms'][k]:.4f}", summary["epochs"],
@@ -218,6 +206,49 @@ slice, on the training geometries and at {held}, which no surrogate was trained 
 
 {accuracy}
 """
-    out = build / "release2.md"
-    out.write_text(text)
-    return out
+    return text
+
+
+def read_inputs(config):
+    """Every file the reports read, checked before any report is rewritten."""
+    from lutrim.bank import load_summary
+    build = paths.build(config.kit)
+    kit = config.kit
+    inputs = {"targets": stage_targets(config),
+              "bank": load_summary(config, "seven"),
+              "bank_screened": load_summary(config, "screened"),
+              "screen": read_json(build / "screen.json", "screening summary",
+                                  f"; run lutrim screen --kit {kit} first"),
+              "speed": read_json(build / "speed.json", "throughput record",
+                                 f"; run lutrim speed --kit {kit} first")}
+    inputs["bank_npz"] = read_npz(build / "bank.npz", ("drain", "anchor_drain"), "bank file")
+    record = read_json(paths.reference(kit) / "ref.json", "reference record",
+                       f"; run lutrim targets --kit {kit} first")
+    if not isinstance(record, dict) or not isinstance(record.get("multipliers"), dict):
+        raise DataError(f"{paths.reference(kit) / 'ref.json'} holds no multipliers")
+    inputs["reference"] = record["multipliers"]
+    for set_name in ("seven", "screened"):
+        summary = read_json(build / f"surrogate_{set_name}.json", "surrogate summary",
+                            f"; run lutrim train --kit {kit} --set {set_name} first")
+        check_digest(summary, "pkl_sha256", build / f"surrogate_{set_name}.pkl",
+                     "surrogate summary")
+        inputs[f"surrogate_{set_name}"] = summary
+    try:
+        with open(build / "screen.csv") as handle:
+            inputs["screen_csv"] = [line.rstrip("\n").split(",") for line in handle]
+    except FileNotFoundError:
+        raise DataError(f"{build / 'screen.csv'} is missing; run lutrim screen --kit {kit} "
+                        f"first") from None
+    return inputs
+
+
+def write(config):
+    """Both release reports and the I-V plots, renamed into place together."""
+    inputs = read_inputs(config)
+    first, second = release1(config, inputs), release2(config, inputs)
+    build = paths.build(config.kit)
+    with Outputs() as outputs:
+        outputs.write_text(build / "release1.md", first)
+        outputs.write_text(build / "release2.md", second)
+        plots(config, inputs["bank"], inputs["targets"], inputs["bank_npz"], outputs)
+    return [build / "release1.md", build / "release2.md"]

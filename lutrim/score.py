@@ -63,8 +63,8 @@ def best_sample(per_type):
     return np.argmin(per_type, axis=0)
 
 
-def load_targets(path):
-    found = read_npz(path, TARGET_KEYS, "target file")
+def load_targets(path, hint=""):
+    found = read_npz(path, TARGET_KEYS, "target file", hint)
     drain, mask = found["drain"], found["mask"]
     if drain.ndim != 4 or mask.shape != drain.shape[:3]:
         raise DataError(f"target file {path}: drain {drain.shape} and mask {mask.shape} "
@@ -82,3 +82,17 @@ def geometry_split(targets):
     training = [k for k, g in enumerate(names) if g not in held]
     held_out = [k for k, g in enumerate(names) if g in held]
     return training, held_out
+
+
+def stage_targets(config):
+    """The build's targets, which must have been made from this configuration."""
+    from lutrim import paths
+    path = paths.build(config.kit) / "targets.npz"
+    hint = f"; run lutrim targets --kit {config.kit} first"
+    found = load_targets(path, hint)
+    if "config_digest" not in found:
+        raise DataError(f"target file {path} records no configuration digest{hint}")
+    if str(found["config_digest"]) != config.digest():
+        raise DataError(f"target file {path} was made from another configuration than "
+                        f"{config.path.name}{hint}")
+    return found

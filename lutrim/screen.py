@@ -6,10 +6,10 @@ import numpy as np
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
-from lutrim.files import read_json
+from lutrim.files import Outputs, read_json
 from lutrim.kits import adapter as kit_adapter
 from lutrim.kits import bsim4_dc
-from lutrim.score import device_rrms, geometry_split, inclusion_mask, load_targets
+from lutrim.score import device_rrms, geometry_split, inclusion_mask, stage_targets
 
 
 def responses(anchor, perturbed, kinds, floor, training):
@@ -36,7 +36,7 @@ def screened_bounds(config, params):
 
 def load(config):
     path = paths.build(config.kit) / "screen.json"
-    data = read_json(path, "screening summary", "; run lutrim screen first")
+    data = read_json(path, "screening summary", f"; run lutrim screen --kit {config.kit} first")
     if not data.get("screened"):
         raise DataError(f"{path} holds no screened parameter")
     return data
@@ -47,50 +47,55 @@ def run(config):
     adapter = kit_adapter(config)
     table = config.section("screening")
     step, threshold = float(table["step"]), float(table["threshold"])
-    targets = load_targets(paths.build(config.kit) / "targets.npz")
+    targets = stage_targets(config)
     training, _ = geometry_split(targets)
+    build = paths.build(config.kit)
 
     present = {d.name: bsim4_dc.presence(adapter, d) for d in config.devices}
     candidates = [p for p in bsim4_dc.CANDIDATES if any(present[d][p] for d in present)]
     own = {d: [p for p in candidates if present[d][p]] for d in present}
-    card = cards.write(adapter, paths.cards(config.kit), "screen", {}, own, suffix="cand")
-    ngspice.timed(f"{len(candidates)} of {len(bsim4_dc.CANDIDATES)} candidates are non-zero "
-                  f"for some device type", start)
-
-    rows = np.ones((len(candidates) + 1, len(candidates)))
-    for k in range(len(candidates)):
-        rows[k + 1, k] = step
-    sets = bench.multiplier_sets(config, candidates, rows, own)
-    job = bench.job(config, adapter, sets, card, "cand", label="screen")
-    results, fresh = ngspice.run(job, paths.runs(config.kit, "screen"), paths.cache())
-    drain, _ = bench.currents(config, results)
-    ngspice.timed(f"{len(sets)} sets simulated ({fresh} fresh)", start)
-
-    kinds = targets["kinds"]
-    floor = float(config.section("scoring")["output_floor"])
-    response = responses(drain[0], drain[1:], kinds, floor, training)
     devices = [d.name for d in config.devices]
-    table = {}
-    for k, param in enumerate(candidates):
-        table[param] = [float(response[k, j]) if present[d][param] else 0.0
-                        for j, d in enumerate(devices)]
-    kept = keep(table, threshold)
-    screened = [p for p in candidates if kept[p]]
 
-    out = paths.build(config.kit) / "screen.csv"
-    with open(out, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["parameter", *[f"response_{d}" for d in devices], "degenerate_for",
-                         "kept"])
-        for param in bsim4_dc.CANDIDATES:
-            values = table.get(param, [0.0] * len(devices))
-            degenerate = [d for d in devices if not present[d][param]]
-            writer.writerow([param, *[f"{v:.6g}" for v in values], " ".join(degenerate),
-                             int(kept.get(param, False))])
-    summary = {"step": step, "threshold": threshold, "candidates": len(bsim4_dc.CANDIDATES),
-               "non_zero": len(candidates), "screened": screened,
-               "present": {d: [p for p in screened if present[d][p]] for d in devices},
-               "bounds": screened_bounds(config, screened)}
-    (paths.build(config.kit) / "screen.json").write_text(json.dumps(summary, indent=2) + "\n")
+    with Outputs() as outputs:
+        card = cards.write(adapter, paths.cards(config.kit), "screen", {}, own, suffix="cand",
+                           outputs=outputs)
+        ngspice.timed(f"{len(candidates)} of {len(bsim4_dc.CANDIDATES)} candidates are "
+                      f"non-zero for some device type", start)
+
+        # each candidate times the step alone, after the anchor row
+        rows = np.ones((len(candidates) + 1, len(candidates)))
+        for k in range(len(candidates)):
+            rows[k + 1, k] = step
+        sets = bench.multiplier_sets(config, candidates, rows, own)
+        job = bench.job(config, adapter, sets, card, "cand", label="screen")
+        results, fresh = ngspice.run(job, paths.runs(config.kit, "screen"), paths.cache())
+        drain, _ = bench.currents(config, results)
+        ngspice.timed(f"{len(sets)} sets simulated ({fresh} fresh)", start)
+
+        kinds = targets["kinds"]
+        floor = float(config.section("scoring")["output_floor"])
+        response = responses(drain[0], drain[1:], kinds, floor, training)
+        found = {}
+        for k, param in enumerate(candidates):
+            found[param] = [float(response[k, j]) if present[d][param] else 0.0
+                            for j, d in enumerate(devices)]
+        kept = keep(found, threshold)
+        screened = [p for p in candidates if kept[p]]
+
+        with open(outputs.temp(build / "screen.csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["parameter", *[f"response_{d}" for d in devices],
+                             "degenerate_for", "kept"])
+            for param in bsim4_dc.CANDIDATES:
+                values = found.get(param, [0.0] * len(devices))
+                degenerate = [d for d in devices if not present[d][param]]
+                writer.writerow([param, *[f"{v:.6g}" for v in values], " ".join(degenerate),
+                                 int(kept.get(param, False))])
+        summary = {"step": step, "threshold": threshold,
+                   "candidates": len(bsim4_dc.CANDIDATES), "non_zero": len(candidates),
+                   "screened": screened,
+                   "present": {d: [p for p in screened if present[d][p]] for d in devices},
+                   "bounds": screened_bounds(config, screened)}
+        outputs.write_text(build / "screen.json", json.dumps(summary, indent=2) + "\n")
     ngspice.timed(f"{len(screened)} parameters kept at a response of {threshold:g}", start)
     return summary

@@ -9,8 +9,8 @@ from threadpoolctl import threadpool_limits
 
 from lutrim import paths
 from lutrim.errors import DataError
-from lutrim.files import read_npz
-from lutrim.score import device_rrms, geometry_split, load_targets
+from lutrim.files import Outputs, digest, read_npz
+from lutrim.score import device_rrms, stage_targets
 
 CURRENT_SCALE = 1e-9
 BANK_KEYS = ("unit", "params", "drain")
@@ -137,30 +137,34 @@ def accuracy(config, model, bank, mask, samples):
 
 
 def run(config, set_name):
-    from lutrim.bank import names
+    from lutrim.bank import load_summary, names
     start = time.monotonic()
     build = paths.build(config.kit)
     _, bank_name = names(set_name)
+    load_summary(config, set_name)
     bank = load_bank(build / f"{bank_name}.npz")
-    targets = load_targets(build / "targets.npz")
+    targets = stage_targets(config)
     settings = config.section("surrogate")
 
     model, keys = train(config, bank, settings)
-    ngspice_free = f"{model.model.n_iter_} epochs"
-    with open(build / f"surrogate_{set_name}.pkl", "wb") as handle:
-        pickle.dump(model, handle)
-    print(f"  surrogate of the {set_name} set trained on {len(keys)} rows, {ngspice_free} "
+    epochs = int(model.model.n_iter_)
+    print(f"  surrogate of the {set_name} set trained on {len(keys)} rows, {epochs} epochs "
           f"({time.monotonic() - start:.1f} s)", flush=True)
 
     checks = check_slice(bank["unit"].shape[0], settings)
     training, held = accuracy(config, model, bank, targets["mask"], checks)
-    summary = {"set": set_name, "params": model.params, "rows": len(keys),
-               "epochs": int(model.model.n_iter_), "check_samples": checks.tolist(),
-               "devices": [d.name for d in config.devices],
-               "check_rrms": training.tolist(), "heldout_rrms": held.tolist(),
-               "training_geometries": sorted({k[2] for k in keys}),
-               "seconds": time.monotonic() - start}
-    (build / f"surrogate_{set_name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+    with Outputs() as outputs:
+        pickled = outputs.temp(build / f"surrogate_{set_name}.pkl")
+        with open(pickled, "wb") as handle:
+            pickle.dump(model, handle)
+        summary = {"set": set_name, "params": model.params, "rows": len(keys),
+                   "epochs": epochs, "check_samples": checks.tolist(),
+                   "devices": [d.name for d in config.devices],
+                   "check_rrms": training.tolist(), "heldout_rrms": held.tolist(),
+                   "training_geometries": sorted({k[2] for k in keys}),
+                   "seconds": time.monotonic() - start, "pkl_sha256": digest(pickled)}
+        outputs.write_text(build / f"surrogate_{set_name}.json",
+                           json.dumps(summary, indent=2) + "\n")
     print(f"  accuracy on {len(checks)} check samples written "
           f"({time.monotonic() - start:.1f} s)", flush=True)
     return summary
@@ -172,7 +176,8 @@ def load(config, set_name):
         with open(path, "rb") as handle:
             model = pickle.load(handle)
     except FileNotFoundError:
-        raise DataError(f"{path} is missing; run lutrim train --set {set_name}") from None
+        raise DataError(f"{path} is missing; run lutrim train --kit {config.kit} "
+                        f"--set {set_name} first") from None
     except (pickle.UnpicklingError, EOFError, AttributeError) as exc:
         raise DataError(f"{path} cannot be read: {exc}") from None
     if not isinstance(model, Surrogate):

@@ -4,8 +4,12 @@ import time
 import numpy as np
 
 from lutrim import bench, cards, ngspice, paths, reference
+from lutrim.files import Outputs
 from lutrim.kits import adapter as kit_adapter
 from lutrim.score import inclusion_mask
+
+ABOUT = ("hidden reference card, read by the targets stage and by the report that prints "
+         "the reference multipliers; no fitting stage reads it")
 
 
 def run(config):
@@ -13,29 +17,35 @@ def run(config):
     adapter = kit_adapter(config)
     params = list(config.bounds["seven"])
     truth = reference.draw(config)
-    card = cards.write(adapter, paths.cards(config.kit), "ref", truth, params, literal=True,
-                       about="hidden reference card, read only by the targets stage")
-    ngspice.timed("reference card written", start)
+    build = paths.build(config.kit)
 
-    job = bench.job(config, adapter, [{}], card, "ref", label="targets")
-    results, _ = ngspice.run(job, paths.runs(config.kit, "targets"), paths.cache())
-    drain, body = bench.currents(config, results)
-    ngspice.timed("reference card simulated", start)
+    # kit files, geometries and ngspice are checked before anything is written
+    bench.deck(config, adapter)
+    ngspice.version()
 
-    names = bench.curves(config)
-    kinds = np.array([c.kind for c in names])
-    floor = config.section("scoring")["output_floor"]
-    mask = inclusion_mask(drain[0], kinds, floor)
-    out = paths.build(config.kit) / "targets.npz"
-    tmp = out.with_name("targets.tmp.npz")
-    np.savez(tmp, drain=drain[0], body=body[0], mask=mask, sweep=bench.sweep(config),
-             curves=np.array([c.name for c in names]), kinds=kinds,
-             devices=np.array([d.name for d in config.devices]),
-             geometries=np.array([g.name for g in config.geometries]),
-             held_out=np.array(config.held_out), floor=floor)
-    tmp.replace(out)
-    excluded = {d.name: int((~mask[k]).sum()) for k, d in enumerate(config.devices)}
-    (paths.build(config.kit) / "mask.json").write_text(json.dumps(excluded, indent=2) + "\n")
+    with Outputs() as outputs:
+        card = cards.write(adapter, paths.reference(config.kit), "ref", truth, params,
+                           literal=True, about=ABOUT, outputs=outputs)
+        ngspice.timed("reference card written", start)
+
+        job = bench.job(config, adapter, [{}], card, "ref", label="targets")
+        results, _ = ngspice.run(job, paths.runs(config.kit, "targets"), paths.cache())
+        drain, body = bench.currents(config, results)
+        ngspice.timed("reference card simulated", start)
+
+        names = bench.curves(config)
+        kinds = np.array([c.kind for c in names])
+        floor = config.section("scoring")["output_floor"]
+        mask = inclusion_mask(drain[0], kinds, floor)
+        np.savez(outputs.temp(build / "targets.npz"), drain=drain[0], body=body[0], mask=mask,
+                 sweep=bench.sweep(config), curves=np.array([c.name for c in names]),
+                 kinds=kinds, devices=np.array([d.name for d in config.devices]),
+                 geometries=np.array([g.name for g in config.geometries]),
+                 held_out=np.array(config.held_out), floor=floor,
+                 reference_seed=config.section("reference")["seed"],
+                 config_digest=config.digest())
+        excluded = {d.name: int((~mask[k]).sum()) for k, d in enumerate(config.devices)}
+        outputs.write_text(build / "mask.json", json.dumps(excluded, indent=2) + "\n")
     ngspice.timed(f"targets and inclusion mask written, {int((~mask).sum())} output curves "
                   f"excluded", start)
-    return out
+    return build / "targets.npz"

@@ -41,5 +41,5 @@ def anchor_runs(sky130, tmp_path_factory):
             drain, body = bench.currents(sky130, results)
             return drain[0], body[0]
 
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(jobs), ngspice.workers())) as pool:
             return dict(zip(jobs, pool.map(simulate, jobs)))

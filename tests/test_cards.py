@@ -6,7 +6,7 @@ import pytest
 from lutrim import cards
 from lutrim.errors import DataError
 from lutrim.kits import adapter
-from lutrim.kits.sky130 import VALUE
+from lutrim.kits.spice import VALUE
 
 VTH0 = {"vth0", "lvth0", "wvth0", "pvth0"}
 PAIR = re.compile(rf"(?<![\w.])(\w+)\s*=\s*{VALUE}")

@@ -1,5 +1,7 @@
+import hashlib
 import json
 
+import numpy as np
 import pytest
 
 from lutrim import figures
@@ -15,9 +17,17 @@ SUMMARY = {
 }
 
 
+def written(build_folder, summary=SUMMARY):
+    folder = build_folder / "sky130"
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savez(folder / "bank.npz", rrms=np.arange(3.0))
+    record = dict(summary, npz_sha256=hashlib.sha256((folder / "bank.npz").read_bytes()).hexdigest())
+    (folder / "bank.json").write_text(json.dumps(record))
+    return folder
+
+
 def test_ratios_from_bank_summary(sky130, build_folder):
-    (build_folder / "sky130").mkdir(parents=True)
-    (build_folder / "sky130" / "bank.json").write_text(json.dumps(SUMMARY))
+    written(build_folder)
     found = figures.device_figures(sky130)
 
     expected = {"nfet_01v8": (0.25, 0.8), "pfet_01v8": (0.75, 0.25), "pfet_01v8_hvt": (0.2, 0.75)}
@@ -29,4 +39,11 @@ def test_ratios_from_bank_summary(sky130, build_folder):
 
 def test_missing_bank_summary(sky130):
     with pytest.raises(DataError, match="bank.json is missing"):
+        figures.device_figures(sky130)
+
+
+def test_summary_of_other_data(sky130, build_folder):
+    folder = written(build_folder)
+    np.savez(folder / "bank.npz", rrms=np.arange(4.0))
+    with pytest.raises(DataError, match="does not belong"):
         figures.device_figures(sky130)

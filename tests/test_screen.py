@@ -40,28 +40,36 @@ def test_response_against_the_anchor():
 
 
 def test_one_response_against_separate_sessions(sky130):
-    """vth0 x 1.1 on nfet_01v8 at g1, perturbed and anchor run in separate sessions."""
+    """vth0 x 1.1 on nfet_01v8: the screening job's response against one scored by
+    hand from the anchor and the perturbed card, each simulated in a session of its own."""
     kit = adapter(sky130)
-    device = sky130.devices[0]
-    folder = paths.cards("sky130")
     params = ["vth0"]
-    card = cards.write(kit, folder, "probe", {}, params, suffix="cand")
+    card = cards.write(kit, paths.cards("sky130"), "probe", {}, params, suffix="cand")
     sets = bench.multiplier_sets(sky130, params, np.array([[1.0], [1.1]]))
-    drains = []
-    for label, values in (("anchor_probe", sets[0]), ("perturbed_probe", sets[1])):
+
+    # both sets in one session, as the screening stage runs them
+    results, _ = ngspice.run(bench.job(sky130, kit, sets, card, "cand", label="screening"),
+                             paths.runs("sky130", "screening"), None, count=1)
+    together = bench.currents(sky130, results)[0]
+    kinds = np.array([c.kind for c in bench.curves(sky130)])
+    combined = screen.responses(together[0], together[1:], kinds, 0.01, [0, 2, 3, 4, 5])
+
+    # each set alone
+    alone = []
+    for label, values in (("anchor_alone", sets[0]), ("perturbed_alone", sets[1])):
         results, _ = ngspice.run(bench.job(sky130, kit, [values], card, "cand", label=label),
                                  paths.runs("sky130", label), None, count=1)
-        drains.append(bench.currents(sky130, results)[0][0])
-    anchor, perturbed = drains[0][0, 0], drains[1][0, 0]
+        alone.append(bench.currents(sky130, results)[0][0])
+    anchor, perturbed = alone[0][0], alone[1][0]
 
-    kinds = np.array([c.kind for c in bench.curves(sky130)])
-    peaks = np.abs(anchor).max(axis=-1)
-    scored = (kinds == "transfer") | (peaks >= 0.01 * peaks[kinds == "output"].max())
-    by_hand = np.mean([np.sqrt(np.mean((perturbed[c] - anchor[c]) ** 2)) / np.mean(np.abs(anchor[c]))
-                       for c in np.flatnonzero(scored)])
-
-    combined = screen.responses(drains[0][None, 0:1, 0:1][0], drains[1][None, 0:1, 0:1],
-                                kinds, 0.01, [0])
-    assert combined[0, 0] == pytest.approx(by_hand, rel=1e-9)
+    # by hand, nfet_01v8 over the training geometries
+    scores = []
+    for g in (0, 2, 3, 4, 5):
+        peak = np.abs(anchor[g]).max(axis=-1)
+        scored = (kinds == "transfer") | (peak >= 0.01 * peak[kinds == "output"].max())
+        scores.append(np.mean([np.sqrt(np.mean((perturbed[g, c] - anchor[g, c]) ** 2))
+                               / np.mean(np.abs(anchor[g, c])) for c in np.flatnonzero(scored)]))
+    by_hand = np.mean(scores)
+    assert combined[0, 0] == pytest.approx(by_hand, rel=1e-6)
     assert 0.05 < by_hand < 1.0
-    assert curve_rrms(perturbed, anchor).shape == (11,)
+    assert curve_rrms(perturbed[0], anchor[0]).shape == (11,)

@@ -16,7 +16,7 @@ def small_bank():
     return surrogate.load_bank(CASE)
 
 
-def test_shapes_for_every_device_and_geometry(sky130, small_bank):
+def test_prediction_shape_for_every_device_and_geometry(sky130, small_bank):
     model, _ = surrogate.train(sky130, small_bank, SETTINGS)
     predicted = model.predict_all(sky130, small_bank["unit"][:2])
     assert predicted.shape == (2, 3, 6, 11, 37)

@@ -9,8 +9,14 @@ geometry parameters are left out.
 
 import re
 
-from lutrim.cards import BINNING_PREFIXES, GEOMETRY_NAMES
-from lutrim.kits.sky130 import VALUE
+from lutrim.kits.spice import VALUE
+
+BINNING_PREFIXES = ("", "l", "w", "p")
+
+# Prefixed forms that are BSIM4 geometry parameters of their own (llc is the
+# length term of lint, not of lc), so they are never rewritten as binning terms.
+GEOMETRY_NAMES = {"llc", "lwc", "lwlc", "wlc", "wwc", "wwlc", "ll", "lw", "lwl", "wl", "ww",
+                  "wwl", "lln", "lwn", "wln", "wwn"}
 
 PROCESS = ["toxe", "toxp", "toxm", "dtox", "epsrox", "xj", "ndep", "ngate", "nsd", "xt",
            "rsh", "wint", "lint", "dwg", "dwb"]

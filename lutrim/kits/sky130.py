@@ -4,12 +4,7 @@ from functools import cached_property
 from pathlib import Path
 
 from lutrim.errors import KitError
-
-VALUE = r"(\{[^}]*\}|[^\s{}=]+)"
-
-
-def model_value_pattern(name):
-    return re.compile(rf"(?<![\w.])({re.escape(name)})(\s*=\s*){VALUE}", re.IGNORECASE)
+from lutrim.kits.spice import model_value_pattern
 
 
 class Sky130:

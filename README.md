@@ -11,7 +11,7 @@ make run      # install what is missing, then run the SKY130 flow on the ci prof
 make check    # install, run the tests, the flow and sign-off
 ```
 
-`make check` is what CI runs (`.ci/run` calls it). Both targets build the virtual environment in `.venv` on first use.
+`make check` is what CI runs (`.ci/run` calls it). Both targets build the virtual environment in `.venv` on first use, and the `lutrim` command lives there. Outside make, activate it (`. .venv/bin/activate`) or call `.venv/bin/lutrim`. Sign-off runs `lutrim figures` as its bench, so it must also be started from a shell where `lutrim` is on `PATH`.
 
 ## Environment
 
@@ -21,48 +21,66 @@ make check    # install, run the tests, the flow and sign-off
 | `PDK_ROOT` | a folder that contains `sky130A` (the Makefile defaults to `/opt/pdk`) |
 | Python | 3.11 (set `PYTHON=` for make if it is not `python3.11`) |
 | `signoff` | on `PATH`, see Sign-off below |
-| `LUTRIM_JOBS` | number of ngspice workers, the core count by default |
+| `LUTRIM_JOBS` | number of ngspice workers, the core count by default (the tests honour it too) |
 | `LUTRIM_BUILD` | build folder, `build` by default |
 
 CI also checks that OpenSTA (`sta`) and Yosys are on `PATH`, because later releases call them.
 
 The Python packages (numpy, scipy, scikit-learn, pandas, matplotlib, threadpoolctl and pytest) are all served from PyPI at the versions pinned in `requirements.txt`, so no substitute is needed.
 
+Every ngspice session runs with one thread. ngspice 45 otherwise starts two OpenMP threads for device evaluation and ignores `OMP_NUM_THREADS`, so the runner writes `set num_threads=1` into each worker's `.spiceinit`.
+
 ## Commands
 
-Every stage reads the files of the stage before it and writes its own, so any stage can be rerun alone. `python -m lutrim` works the same as `lutrim`. The paths below are under `build/sky130/`.
+Every stage reads the files of the stage before it and writes its own, so any stage can be rerun alone. A stage writes its files under temporary names and renames them together when it ends, so an interrupted or failed stage leaves the previous set whole. Each summary records the digest of the data beside it, and `lutrim figures` and `lutrim report` fail when the two do not belong together. Ctrl-C stops a stage with one line. Finished sets are already in the cache, so a rerun resumes where it stopped.
 
-| command | does | writes |
-|---|---|---|
-| `lutrim targets --kit sky130` | writes the reference card, simulates it and computes the output-curve inclusion mask | `cards/ref.*`, `targets.npz`, `mask.json` |
-| `lutrim bank --kit sky130 --profile ci` | simulates the anchor card (all multipliers 1) and the bank, picks the bank-best card of each device type, writes it literal and simulates it again | `cards/anchor.*`, `cards/cand.*`, `cards/bank.*`, `bank.npz`, `bank.json` |
-| `lutrim screen --kit sky130` | multiplies each BSIM4 DC parameter by 1.1 alone from the anchor and keeps those whose response reaches 0.01 | `cards/screen.*`, `screen.csv`, `screen.json` |
-| `lutrim bank --kit sky130 --set screened` | the bank over the screened set | `cards/cand_screened.*`, `cards/bank_screened.*`, `bank_screened.npz`, `bank_screened.json` |
-| `lutrim train --kit sky130 --set seven` | trains the surrogate of a set (`seven` or `screened`) and measures it on the bank's check slice | `surrogate_SET.pkl`, `surrogate_SET.json` |
-| `lutrim report --kit sky130` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` |
-| `lutrim figures --kit sky130` | prints the sign-off figures as `name = number` lines | standard output |
-| `lutrim run --kit sky130 --profile ci` | targets, both banks, screening, both surrogates and the reports in order | as above |
-| `lutrim card --kit sky130 --name NAME` | writes a card from a multiplier record (`--multipliers FILE`), parametric unless `--literal` is given | `cards/NAME.spice`, `cards/NAME.json` |
-| `lutrim pending` | checks that the pending list names no accuracy gate | standard output |
+Every command takes `--kit KIT` and `--config FILE`, a configuration in place of `configs/KIT.toml`. `python -m lutrim` works the same as `lutrim`. The paths below are under `build/sky130/`, and the times are from one single-worker run of `make report` on @HOST@.
 
-The `ci` profile draws 200 bank samples and the `full` profile 2,000. Profiles, geometries, bias plan, bounds and seeds are in `configs/sky130.toml`. Each ngspice session runs in its own worker folder (`runs/STAGE/wN`), and results are cached in `build/cache/`.
+| command | does | writes | time |
+|---|---|---|---|
+| `lutrim targets` | writes the reference card, simulates it and computes the output-curve inclusion mask | `reference/ref.*`, `targets.npz`, `mask.json` | @targets@ |
+| `lutrim bank [--profile P] [--set S]` | simulates the anchor card (all multipliers 1) and the bank, picks the bank-best card of each device type, writes it literal and simulates it again | `cards/anchor.*`, `cards/cand.*`, `cards/bank.*`, `bank.npz`, `bank.json` (`_screened` for the screened set) | @bank@ (seven), @bank_screened@ (screened) |
+| `lutrim screen` | multiplies each BSIM4 DC parameter by 1.1 alone from the anchor and keeps those whose response reaches 0.01 | `cards/screen.*`, `screen.csv`, `screen.json` | @screen@ |
+| `lutrim train [--set S]` | trains the surrogate of a set (`seven` or `screened`) and measures it on the bank's check slice | `surrogate_SET.pkl`, `surrogate_SET.json` | @train_seven@ (seven), @train_screened@ (screened) |
+| `lutrim run [--profile P]` | targets, both banks, screening and both surrogates in order | as above | @run@ |
+| `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | @speed@ |
+| `lutrim report` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` | @report@ |
+| `lutrim figures [--only devices]` | prints the sign-off figures as `name = number` lines | standard output | under 1 s |
+| `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
+| `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
 
-For example, the bank-best card can be rebuilt from its committed record:
+A stage that runs before its inputs exist names the command that makes them, and a stage fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
+
+The `ci` profile draws 200 bank samples. The `full` profile draws 2,000, of which the first 200 are the ci bank and the rest a second Latin hypercube with its own seed, so a larger bank can never lose the ci bank's best card. Profiles, geometries, bias plan, bounds and seeds are in `configs/sky130.toml`. Each ngspice session runs in its own worker folder (`runs/STAGE/wN`), and results are cached per set in `build/cache/`.
+
+For example, the bank-best cards can be rebuilt from their committed records:
 
 ```
 lutrim card --kit sky130 --name bank --multipliers reports/sky130_bank_best.json --literal
+lutrim card --kit sky130 --name bank_screened --multipliers reports/sky130_bank_best_screened.json --literal
 ```
 
 ## Cards and reports
 
-Card files hold the kit's numbers, so they stay under `build/` and are never committed. Only their multiplier records are committed, such as `reports/sky130_bank_best.json` for the bank-best card. The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md` and the full response table `reports/sky130_screen.csv`) are made by `make report`, which runs the flow with one worker and copies the reports and the card records into `reports/`. Run `make clean` first, because a bank read from the cache records no session times in the report.
+Card files hold the kit's numbers, so they stay under `build/` and are never committed. Only their multiplier records are committed, such as `reports/sky130_bank_best.json` for the bank-best card. The reference card and its record are kept in `build/sky130/reference/`, apart from the other cards. The targets stage writes them, the report reads the record to print the reference multipliers beside the fitted ones, and no fitting stage reads that folder (a test runs the fitting stages with it removed).
+
+The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md` and the full response table `reports/sky130_screen.csv`) are made by `make report`, which runs the flow with one worker, times the runner with `lutrim speed`, writes the reports and copies them and the card records into `reports/`. Run `make clean` first, because a bank read from the cache records no session times in the report.
+
+`make fresh-seed` runs the targets and the bank for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints the bank figures. It is a score, not a gate, and CI does not run it.
 
 ## Sign-off
 
-Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2.
+Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. The lock also holds the limits of the Release 2 fit and the Release 3 libraries, whose configurations come with those releases.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 
 ## Pending list
 
-`signoff/pending` is the one list of open items, and CI prints it. It holds a row for every required part that is not built yet, under the project's own key (for example `lutrim:release3:dfrtp_1  not characterised yet`) with its reason. It never holds an accuracy gate, and `lutrim pending` fails on a row that names one.
+`signoff/pending` is the one list of open items, and CI prints it. It holds a row for every required part that is not built yet and for every figure that is not met yet, each with its reason. `lutrim pending` decides by key:
+
+| key | reason | example |
+|---|---|---|
+| `lutrim:...` | starts with `not built yet`, `not characterised yet` or `tool:` | `lutrim:release3:dfrtp_1  not characterised yet` |
+| `NAME:CHECK` or `NAME:CHECK:ITEM`, NAME being a configuration in `signoff/` | the measured figure | `sky130_fit:spec:selected_over_bank_seven_nfet_01v8  0.85 against 0.8` |
+
+A key that matches a pattern of `signoff/gates` names an accuracy gate (the held-out rows, the `reference` and `arcs` checks, the timed-path rows). Such a row fails the check whatever its reason says, because a missed gate must fail CI and never stand on the list.
