@@ -6,7 +6,7 @@ from scipy.stats import qmc
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
-from lutrim.files import Outputs, digest
+from lutrim.files import Outputs, digest, made_by
 from lutrim.kits import adapter as kit_adapter
 from lutrim.score import best_sample, device_rrms, geometry_split, stage_targets, type_rrms
 
@@ -153,6 +153,7 @@ def run(config, profile, set_name="seven"):
                 "last_block": float(np.mean(times[-block:])) if len(times) >= 2 else None,
                 "sets_in_session": int(len(times) + 1) if len(times) else 0},
             "npz_sha256": digest(data),
+            "made_by": made_by(),
         }
         outputs.write_text(build / f"{bank_name}.json", json.dumps(summary, indent=2) + "\n")
     return summary

@@ -1,5 +1,8 @@
 import hashlib
 import json
+import os
+import subprocess
+import sys
 import zipfile
 from pathlib import Path
 
@@ -29,6 +32,23 @@ def read_npz(path, keys, what="file", hint=""):
         raise DataError(f"{what} {path} is missing{hint}") from None
     except (ValueError, OSError, EOFError, zipfile.BadZipFile) as exc:
         raise DataError(f"{what} {path} cannot be read: {exc}") from None
+
+
+def made_by():
+    """The command and commit of this run, for the files it writes."""
+    command = "lutrim " + " ".join(sys.argv[1:])
+    if "LUTRIM_JOBS" in os.environ:
+        command = f"LUTRIM_JOBS={os.environ['LUTRIM_JOBS']} {command}"
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        if dirty:
+            commit += " with uncommitted changes"
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        commit = "outside a git checkout"
+    return {"command": command, "commit": commit}
 
 
 def digest(path):

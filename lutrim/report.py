@@ -1,28 +1,7 @@
-import os
-import subprocess
-import sys
-
 from lutrim import paths
 from lutrim.errors import DataError
-from lutrim.files import Outputs, check_digest, read_json, read_npz
+from lutrim.files import Outputs, check_digest, made_by, read_json, read_npz
 from lutrim.score import stage_targets
-
-
-def provenance():
-    """The command and commit that made a report."""
-    command = "lutrim " + " ".join(sys.argv[1:])
-    if "LUTRIM_JOBS" in os.environ:
-        command = f"LUTRIM_JOBS={os.environ['LUTRIM_JOBS']} {command}"
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-        if dirty:
-            commit += " with uncommitted changes"
-    except (subprocess.CalledProcessError, FileNotFoundError):
-        commit = "outside a git checkout"
-    return command, commit
 
 
 def table(header, rows):
@@ -68,7 +47,8 @@ def plots(config, summary, targets, bank, outputs):
 
 def release1(config, inputs):
     summary, reference, speed = inputs["bank"], inputs["reference"], inputs["speed"]
-    command, commit = provenance()
+    run = made_by()
+    flow = summary["made_by"]
     devices = summary["devices"]
     held = ", ".join(config.held_out)
 
@@ -102,13 +82,13 @@ def release1(config, inputs):
                 f"sets and {per_set['last_block']:.3f} s over the last {per_set['block']}.")
     fresh = summary["bank_fresh_sets"]
     bank_speed = (f"The bank simulated {fresh} sets afresh in {summary['bank_seconds']:.1f} s "
-                  f"on {summary['bank_workers']} workers." if fresh else
+                  f"on {summary['bank_workers']} worker(s)." if fresh else
                   "The bank was read from the cache in this run.")
 
     text = f"""# SKY130 Release 1: anchor and bank-best cards
 
-Made by `{command}` at commit {commit}, on the {summary['profile']} profile
-({summary['samples']} bank samples).
+Made by `{run['command']}` at commit {run['commit']}, from the build of `{flow['command']}` at
+commit {flow['commit']}, on the {summary['profile']} profile ({summary['samples']} bank samples).
 
 Mean RRMS on the training geometries and at the held-out geometry ({held}), against
 targets simulated from the reference card. The bank-best card of each device type is the
@@ -130,8 +110,8 @@ because several multiplier sets can give nearly the same curves, and no gate use
 
 ## Throughput
 
-Measured by `lutrim speed` on {speed['cores']} pinned cores, with one ngspice thread a
-session. Through lutrim's runner one session ran {speed['sets']} sets at
+Measured by `{speed['made_by']['command']}` at commit {speed['made_by']['commit']}, on
+{speed['cores']} pinned cores, with one ngspice thread a session. Through lutrim's runner one session ran {speed['sets']} sets at
 {speed['runner_sets_per_s']:.2f} sets/s, and a bare ngspice loop of the same deck and
 sets (alterparam, reset and the sweeps, with nothing written) ran at
 {speed['bare_sets_per_s']:.2f} sets/s, a ratio of {speed['ratio']:.2f}. Both include the
@@ -145,8 +125,9 @@ In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
 
 
 def release2(config, inputs):
-    command, commit = provenance()
+    run = made_by()
     screen, bank = inputs["screen"], inputs["bank_screened"]
+    flow = bank["made_by"]
     held = ", ".join(config.held_out)
     devices = bank["devices"]
     rows = inputs["screen_csv"]
@@ -174,7 +155,8 @@ def release2(config, inputs):
 
     text = f"""# SKY130 Release 2, first half: screening, screened bank and surrogates
 
-Made by `{command}` at commit {commit}, on the {bank['profile']} profile.
+Made by `{run['command']}` at commit {run['commit']}, from the build of `{flow['command']}` at
+commit {flow['commit']}, on the {bank['profile']} profile.
 
 ## Screening
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
-from lutrim.files import Outputs, read_json
+from lutrim.files import Outputs, made_by, read_json
 from lutrim.kits import adapter as kit_adapter
 from lutrim.kits import bsim4_dc
 from lutrim.score import device_rrms, geometry_split, inclusion_mask, stage_targets
@@ -95,7 +95,8 @@ def run(config):
                    "candidates": len(bsim4_dc.CANDIDATES), "non_zero": len(candidates),
                    "screened": screened,
                    "present": {d: [p for p in screened if present[d][p]] for d in devices},
-                   "bounds": screened_bounds(config, screened)}
+                   "bounds": screened_bounds(config, screened),
+                   "made_by": made_by()}
         outputs.write_text(build / "screen.json", json.dumps(summary, indent=2) + "\n")
     ngspice.timed(f"{len(screened)} parameters kept at a response of {threshold:g}", start)
     return summary

@@ -4,7 +4,7 @@ import time
 
 from lutrim import bank, bench, cards, ngspice, paths
 from lutrim.errors import LutrimError
-from lutrim.files import Outputs
+from lutrim.files import Outputs, made_by
 from lutrim.kits import adapter as kit_adapter
 
 CORES = 2
@@ -56,7 +56,8 @@ def run(config, profile):
 
     summary = {"profile": profile, "cores": CORES, "sets": 20, "runner_sets_per_s": runner,
                "bare_sets_per_s": bare, "ratio": runner / bare, "bank_sets": len(sets),
-               "bank_sets_per_s": bank_rates}
+               "bank_sets_per_s": bank_rates,
+               "made_by": made_by()}
     with Outputs() as outputs:
         outputs.write_text(paths.build(config.kit) / "speed.json",
                            json.dumps(summary, indent=2) + "\n")

@@ -9,7 +9,7 @@ from threadpoolctl import threadpool_limits
 
 from lutrim import paths
 from lutrim.errors import DataError
-from lutrim.files import Outputs, digest, read_npz
+from lutrim.files import Outputs, digest, made_by, read_npz
 from lutrim.score import device_rrms, stage_targets
 
 CURRENT_SCALE = 1e-9
@@ -162,7 +162,8 @@ def run(config, set_name):
                    "devices": [d.name for d in config.devices],
                    "check_rrms": training.tolist(), "heldout_rrms": held.tolist(),
                    "training_geometries": sorted({k[2] for k in keys}),
-                   "seconds": time.monotonic() - start, "pkl_sha256": digest(pickled)}
+                   "seconds": time.monotonic() - start, "pkl_sha256": digest(pickled),
+                   "made_by": made_by()}
         outputs.write_text(build / f"surrogate_{set_name}.json",
                            json.dumps(summary, indent=2) + "\n")
     print(f"  accuracy on {len(checks)} check samples written "

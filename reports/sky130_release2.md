@@ -1,6 +1,6 @@
 # SKY130 Release 2, first half: screening, screened bank and surrogates
 
-Made by `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at commit 9da7d2174c81, on the ci profile.
+Made by `lutrim report --kit sky130` at commit 141e4a31183e, on the ci profile.
 
 ## Screening
 
