@@ -1,6 +1,7 @@
 # SKY130 Release 2, first half: screening, screened bank and surrogates
 
-Made by `lutrim report --kit sky130` at commit 141e4a31183e, on the ci profile.
+Made by `lutrim report --kit sky130` at commit 959bcd8141e5, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
+commit 959bcd8141e5, on the ci profile.
 
 ## Screening
 
