@@ -58,7 +58,11 @@ def parameter_set(config, set_name):
         from lutrim import screen
         data = screen.load(config)
         params = data["screened"]
-        return params, screen.screened_bounds(config, params), data["present"]
+        bounds = data.get("bounds")
+        if not isinstance(bounds, dict) or set(bounds) != set(params):
+            raise DataError("screen.json gives no bounds for the screened set; run lutrim "
+                            f"screen --kit {config.kit}")
+        return params, {p: tuple(bounds[p]) for p in params}, data["present"]
     raise DataError(f"unknown parameter set {set_name!r} (seven or screened)")
 
 

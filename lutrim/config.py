@@ -19,9 +19,11 @@ SCHEMA = {
     "parameters": None,
     "reference": {"seed", "middle"},
     "scoring": {"output_floor"},
-    "screening": {"step", "threshold", "other_bounds"},
-    "surrogate": {"hidden", "activation", "max_iter", "validation_fraction", "seed",
+    "screening": {"step", "threshold", "bound_cap", "bound_move"},
+    "surrogate": {"hidden", "activation", "iterations", "tol", "components", "seed",
                   "check_samples"},
+    "fit": {"starts", "separation", "jacobian_step", "max_evaluations", "regression_rrms",
+            "regression_ratio"},
     "profiles": None,
 }
 DEVICE_KEYS = {"model", "polarity", "flavour"}

@@ -28,10 +28,24 @@ def keep(table, threshold):
     return {param: max(values) >= threshold for param, values in table.items()}
 
 
-def screened_bounds(config, params):
+def screened_bounds(config, params, table):
+    """The seven keep their bounds. Any other parameter ranges over
+    1 +- min(cap, (step - 1) x move / r), r being its largest response, so that it
+    alone moves the curves by about the same amount."""
+    settings = config.section("screening")
     seven = config.bounds["seven"]
-    other = tuple(config.section("screening")["other_bounds"])
-    return {p: seven.get(p, other) for p in params}
+    step, cap, move = (float(settings[k]) for k in ("step", "bound_cap", "bound_move"))
+    bounds = {}
+    for param in params:
+        if param in seven:
+            bounds[param] = tuple(seven[param])
+            continue
+        response = max(table[param])
+        if not response > 0:
+            raise DataError(f"{param} has no screening response to scale its range by")
+        half = min(cap, (step - 1) * move / response)
+        bounds[param] = (1 - half, 1 + half)
+    return bounds
 
 
 def load(config):
@@ -80,22 +94,28 @@ def run(config):
             found[param] = [float(response[k, j]) if present[d][param] else 0.0
                             for j, d in enumerate(devices)]
         kept = keep(found, threshold)
-        screened = [p for p in candidates if kept[p]]
+        # the seven stay in whatever their response, because the reference moves them
+        seven = config.bounds["seven"]
+        missing = [p for p in seven if p not in candidates]
+        if missing:
+            raise DataError(f"the kit gives {', '.join(missing)} no value to scale")
+        screened = [p for p in candidates if kept[p] or p in seven]
 
         with open(outputs.temp(build / "screen.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["parameter", *[f"response_{d}" for d in devices],
-                             "degenerate_for", "kept"])
+                             "degenerate_for", "kept", "screened"])
             for param in bsim4_dc.CANDIDATES:
                 values = found.get(param, [0.0] * len(devices))
                 degenerate = [d for d in devices if not present[d][param]]
                 writer.writerow([param, *[f"{v:.6g}" for v in values], " ".join(degenerate),
-                                 int(kept.get(param, False))])
+                                 int(kept.get(param, False)), int(param in screened)])
         summary = {"step": step, "threshold": threshold,
                    "candidates": len(bsim4_dc.CANDIDATES), "non_zero": len(candidates),
                    "screened": screened,
                    "present": {d: [p for p in screened if present[d][p]] for d in devices},
-                   "bounds": screened_bounds(config, screened),
+                   "bounds": screened_bounds(config, screened, found),
+                   "responses": {p: found[p] for p in screened},
                    "made_by": made_by()}
         outputs.write_text(build / "screen.json", json.dumps(summary, indent=2) + "\n")
     ngspice.timed(f"{len(screened)} parameters kept at a response of {threshold:g}", start)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lutrim import bench, cards, ngspice, paths, screen
+from lutrim.errors import DataError
 from lutrim.kits import adapter, bsim4_dc
 from lutrim.score import curve_rrms
 
@@ -73,3 +74,19 @@ def test_one_response_against_separate_sessions(sky130):
     assert combined[0, 0] == pytest.approx(by_hand, rel=1e-6)
     assert 0.05 < by_hand < 1.0
     assert curve_rrms(perturbed[0], anchor[0]).shape == (11,)
+
+
+def test_screened_bounds_from_the_response(sky130):
+    table = {"toxe": [0.287, 0.34, 0.329], "a2": [0.018, 0.003, 0.003],
+             "edge": [0.025, 0.0, 0.0], "vth0": [0.16, 0.40, 0.48]}
+    bounds = screen.screened_bounds(sky130, list(table), table)
+    assert bounds["toxe"] == pytest.approx((1 - 0.1 * 0.05 / 0.34, 1 + 0.1 * 0.05 / 0.34))
+    assert bounds["toxe"][1] == pytest.approx(1.0147, abs=1e-4)
+    assert bounds["a2"] == pytest.approx((0.8, 1.2))
+    assert bounds["edge"] == pytest.approx((0.8, 1.2))
+    assert bounds["vth0"] == sky130.bounds["seven"]["vth0"]
+
+
+def test_parameter_without_response_has_no_range(sky130):
+    with pytest.raises(DataError, match="no screening response"):
+        screen.screened_bounds(sky130, ["dead"], {"dead": [0.0, 0.0, 0.0]})

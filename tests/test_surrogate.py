@@ -7,8 +7,8 @@ from lutrim import surrogate
 from lutrim.errors import DataError
 
 CASE = Path(__file__).parent / "cases" / "small_bank.npz"
-SETTINGS = {"hidden": [16, 16], "activation": "tanh", "max_iter": 40,
-            "validation_fraction": 0.2, "seed": 7, "check_samples": 1}
+SETTINGS = {"hidden": [16, 16], "activation": "tanh", "iterations": 40, "tol": 1e-9,
+            "components": 8, "seed": 7, "check_samples": 1}
 
 
 @pytest.fixture(scope="module")
@@ -37,12 +37,34 @@ def test_training_rows_hold_no_held_out_geometry(sky130, small_bank):
 
 
 def test_polarity_and_length_reach_the_inputs(sky130):
-    nfet, pfet = sky130.devices[0], sky130.devices[1]
+    nfet, pfet, hvt = sky130.devices
     g1 = sky130.geometry("g1")
     row = np.full((1, 7), 0.5)
-    assert surrogate.features(row, nfet, g1)[0, 7] == 1.0
-    assert surrogate.features(row, pfet, g1)[0, 7] == -1.0
-    assert surrogate.features(row, nfet, g1)[0, 9] == pytest.approx(np.log(0.15))
+    assert surrogate.device_features(row, nfet, g1)[0, 7:].tolist() == pytest.approx(
+        [1.0, 0.0, np.log(0.15), np.log(0.42)])
+    assert surrogate.device_features(row, pfet, g1)[0, 7] == -1.0
+    assert surrogate.device_features(row, hvt, g1)[0, 8] == 1.0
+
+
+def test_held_out_prediction_changes_the_anchor_curves_there(sky130, small_bank):
+    model, _ = surrogate.train(sky130, small_bank, SETTINGS)
+    nfet, g2 = sky130.devices[0], sky130.geometry("g2")
+    expected = surrogate.encode(small_bank["anchor_drain"][0, 1].reshape(-1))
+    assert np.array_equal(model.anchor_code(nfet, g2), expected)
+
+    # a shift of the g2 anchor curves moves the g2 prediction by exactly that shift
+    unit = small_bank["unit"][:2]
+    before = surrogate.encode(model.predict(unit, nfet, g2))
+    model.anchor[(nfet.name, g2.name)] = expected + 0.5
+    after = surrogate.encode(model.predict(unit, nfet, g2))
+    assert np.allclose(after - before, 0.5, atol=1e-9)
+
+
+def test_change_is_learnt_from_the_anchor(sky130, small_bank):
+    _, outputs, _ = surrogate.training_rows(sky130, small_bank, [0], [sky130.geometry("g1")])
+    anchor = surrogate.encode(small_bank["anchor_drain"][0, 0].reshape(-1))
+    sample = surrogate.encode(small_bank["drain"][0, 0, 0].reshape(-1))
+    assert np.allclose(outputs[0], sample - anchor)
 
 
 def test_encoding_round_trip():

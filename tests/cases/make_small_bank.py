@@ -1,4 +1,5 @@
-"""Writes small_bank.npz, a six-sample bank of square-law currents for surrogate tests."""
+"""Writes small_bank.npz, a six-sample bank of square-law currents for surrogate tests,
+with the anchor curves at the middle of the box."""
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +30,11 @@ def main():
     geometries = [(0.42, 0.15), (0.65, 0.15), (1.0, 0.15), (1.0, 0.5), (3.0, 0.25), (5.0, 1.0)]
     drain = np.array([[[currents(row, p, w, l) for w, l in geometries] for p in polarity]
                       for row in unit])
+    middle = np.full(len(PARAMS), 0.5)
+    anchor = np.array([[currents(middle, p, w, l) for w, l in geometries] for p in polarity])
     np.savez_compressed(Path(__file__).with_name("small_bank.npz"), unit=unit,
-                        params=np.array(PARAMS), drain=drain.astype(np.float32))
+                        params=np.array(PARAMS), drain=drain.astype(np.float32),
+                        anchor_drain=anchor.astype(np.float32))
 
 
 if __name__ == "__main__":
