@@ -10,6 +10,13 @@ def _card(args, config):
     from lutrim import cards, paths
     from lutrim.kits import adapter
     kit = adapter(config)
+    if args.name == "fit":
+        # the fit card comes from the committed record alone, never from a run's selection
+        if args.multipliers or args.set:
+            raise DataError("the fit card is written from the committed fit record alone; "
+                            "give neither --multipliers nor --set")
+        args.multipliers = str(paths.committed_fit(config.kit))
+        args.literal = True
     if args.multipliers:
         if args.set is not None:
             raise DataError("--set and --multipliers exclude each other; a record names "
@@ -48,6 +55,15 @@ def _train(args, config):
     surrogate.run(config, args.set)
 
 
+def _fit(args, config):
+    from lutrim import fit
+    for set_name in [args.set] if args.set else ["seven", "screened"]:
+        print(f"  {set_name} set:", flush=True)
+        fit.run(config, set_name)
+    if args.set is None:
+        fit.final(config)
+
+
 def _speed(args, config):
     from lutrim import speed
     speed.run(config, args.profile)
@@ -74,7 +90,7 @@ def _pending(args):
 def _run(args, config):
     stages = [("targets", _targets, None), ("bank", _bank, "seven"), ("screen", _screen, None),
               ("bank", _bank, "screened"), ("train", _train, "seven"),
-              ("train", _train, "screened")]
+              ("train", _train, "screened"), ("fit", _fit, None)]
     for name, stage, set_name in stages:
         start = time.monotonic()
         args.set = set_name
@@ -111,12 +127,16 @@ def parser():
     train = add("train", _train, "train the surrogate of a parameter set")
     train.add_argument("--set", default="seven", choices=["seven", "screened"],
                        help="parameter set (default seven)")
+    search = add("fit", _fit, "search and select each set, then write the final card sel")
+    search.add_argument("--set", choices=["seven", "screened"],
+                        help="one set's search and selection alone, with no final card")
     add("speed", _speed, "time the runner and the uncached bank on two pinned cores",
         profile=True)
     add("report", _report, "write the release reports and the I-V plots")
     shown = add("figures", _figures, "print the sign-off figures")
-    shown.add_argument("--only", choices=["devices"], help="the bank figures alone")
-    add("run", _run, "run every stage from targets to training in order", profile=True)
+    shown.add_argument("--only", choices=["devices", "fit"],
+                       help="the bank figures or the fit figures alone")
+    add("run", _run, "run every stage from targets to the fit in order", profile=True)
     check = sub.add_parser("pending", help="check the pending list's rows by key",
                            description="check the pending list's rows by key")
     check.add_argument("file", nargs="?", default="signoff/pending",

@@ -44,7 +44,12 @@ def surrogate_figures(config):
 
 
 def lines(config, only=None):
-    figures = device_figures(config)
+    from lutrim import fit
+    if only == "fit":
+        figures = fit.figures(config)
+    else:
+        figures = device_figures(config)
     if only is None:
         figures.update(surrogate_figures(config))
+        figures.update(fit.figures(config))
     return [f"{name} = {value:.6g}" for name, value in figures.items()]

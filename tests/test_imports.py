@@ -8,7 +8,7 @@ ANSWER = "lutrim.reference"
 # python -m lutrim runs the command line too
 ALLOWED = {"lutrim.targets", "lutrim.cli", "lutrim.__main__"}
 FITTING = {"lutrim.bank", "lutrim.score", "lutrim.bench", "lutrim.cards", "lutrim.ngspice",
-           "lutrim.figures", "lutrim.screen", "lutrim.surrogate"}
+           "lutrim.figures", "lutrim.screen", "lutrim.surrogate", "lutrim.fit", "lutrim.speed"}
 
 
 def imported(path, name, modules):

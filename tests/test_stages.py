@@ -3,15 +3,17 @@ import shutil
 
 import pytest
 
-from lutrim import bank, cli, config, figures, paths, report, screen, surrogate, targets
+from lutrim import bank, cli, config, figures, fit, paths, report, screen, surrogate, targets
 from lutrim.errors import DataError
 
 SMALL = {
     "bank_samples = 200\nbank_seed = 130": "bank_samples = 8\nbank_seed = 130",
     "[profiles.full]": "[profiles.other]\nbank_samples = 8\nbank_seed = 5\n\n[profiles.full]",
-    "hidden = [256, 256]": "hidden = [8, 8]",
-    "max_iter = 2000": "max_iter = 20",
+    "hidden = [128, 128]": "hidden = [8, 8]",
+    "iterations = 2000": "iterations = 20",
+    "components = 64": "components = 8",
     "check_samples = 20": "check_samples = 2",
+    "max_evaluations = 100": "max_evaluations = 10",
 }
 
 
@@ -47,6 +49,9 @@ def small_flow(tmp_path_factory):
         bank.run(small, "ci", "screened")
         surrogate.run(small, "seven")
         surrogate.run(small, "screened")
+        fit.run(small, "seven")
+        fit.run(small, "screened")
+        fit.final(small)
     return small, folder / "build", card_text
 
 
