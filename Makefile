@@ -34,6 +34,7 @@ check: install
 	lutrim run --kit sky130 --profile ci
 	pytest -q tests/flow
 	signoff run signoff/sky130_devices.toml
+	signoff run signoff/sky130_fit.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	lutrim pending signoff/pending
@@ -48,12 +49,12 @@ report: install
 	cp build/sky130/cards/bank.json reports/sky130_bank_best.json
 	cp build/sky130/cards/bank_screened.json reports/sky130_bank_best_screened.json
 	cp build/sky130/screen.csv reports/sky130_screen.csv
+	cp build/sky130/cards/sel.json reports/sky130_fit.json
 
 # a reference seed that no committed run uses, as a score outside CI
 fresh-seed: install
-	LUTRIM_BUILD=$(SEED_BUILD) lutrim targets --kit sky130 --config tests/cases/sky130_seed31337.toml
-	LUTRIM_BUILD=$(SEED_BUILD) lutrim bank --kit sky130 --config tests/cases/sky130_seed31337.toml
-	LUTRIM_BUILD=$(SEED_BUILD) lutrim figures --kit sky130 --config tests/cases/sky130_seed31337.toml --only devices
+	LUTRIM_BUILD=$(SEED_BUILD) lutrim run --kit sky130 --config tests/cases/sky130_seed31337.toml
+	LUTRIM_BUILD=$(SEED_BUILD) lutrim figures --kit sky130 --config tests/cases/sky130_seed31337.toml
 
 clean:
 	rm -rf build

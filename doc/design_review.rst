@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), and row P1 is a finding of our own, made while building Release 1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), and row P1 is a finding of our own, made while building Release 1.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ This is the project's record of the findings in "Design review of the plan" and 
      - A bound copied from a first run has no margin, so a rerun with another BLAS thread count can fail a gate that may not be pending. A poor first run would also leave a loose gate in place.
      - medium
      - Every bound is a stated rule in the locked limits. The Release 1 rows are ratios of at most 1 against the anchor. The fit runs single-threaded in BLAS once it exists.
-     - The Release 1 rows in the locked limits. The test that runs the fit twice and compares the selected card and its figures comes with Release 2.
+     - The Release 1 and Release 2 rows in the locked limits. tests/flow/test_fit_repeats.py runs the fit twice on make check's build and compares the selected multipliers and every figure.
    * - R9
      - Changing one bias value left the deck text unchanged, because biases live in the control lines, so stale targets came back from the cache. Nested model includes and the OSDI library were also missed.
      - medium
@@ -80,8 +80,28 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - S3
      - A fit made again on the CI host can land on another card than the one the committed fit libraries were made with, a few percent away in current, so the 1% rebuilt check fails with no code change.
      - medium
-     - Not built yet. ``make report`` will commit the selected multipliers as ``reports/sky130_fit.json``, and the fit corner, the CI sample and the cell sign-off will read that record, never the run's own selection. Each fresh fit is judged by the device rows. The rule stands in the ``lutrim:release2:selection`` and ``lutrim:release3:corners`` rows of the pending list.
-     - Release 2 for the record, and Release 3 for a test that changing the fresh fit's record leaves the fit corner's netlists unchanged.
+     - ``make report`` commits the selected multipliers as ``reports/sky130_fit.json``, from which alone the ``fit`` card is written (row T4). The fit corner, the CI sample and the cell sign-off of Release 3 will read that record, never the run's own selection. Each fresh fit is judged by the device rows. The rule for Release 3 stands in the ``lutrim:release3:corners`` row of the pending list.
+     - Release 2 for the record and the ``fit`` card (row T4), and Release 3 for a test that changing the fresh fit's record leaves the fit corner's netlists unchanged.
+   * - T1
+     - At the 1.5 ns transition index the kit's pulse widths are 2.5 ns, the 0 to 100% time of the ramp, so every probe of a -1.5 to +1.5 ns search fails and dfrtp_1 would leave the library. Narrower widths also give a source whose time points do not increase.
+     - high
+     - Not built yet. The width search will run from transition / 0.6 up to 5 ns on a full-swing trapezoid, a source whose time points do not increase will be rejected before the deck is written, and ngspice's warning about one will be a run error.
+     - Release 3, with a pulse-width table of dfrtp_1 at the largest index and a deck with a non-increasing source that fails.
+   * - T2
+     - The ASAP7 flop costs 0.73 s a point against SKY130's 0.33 s, which puts the whole CI at 57 to 60 minutes.
+     - medium
+     - Not built yet. In CI a constraint search will start from the committed value plus and minus 0.1 ns and widen when that bracket does not hold, and the ASAP7 flop's step will be measured before its budget line is trusted.
+     - Release 3 and the ASAP7 repeat, with the two-core CI run in reports/ci_budget.md.
+   * - T3
+     - Polarity flipped and L in metres were named on the surrogate-gap row, which a saturated residual network does not fail (about 0.033 against 0.05), and a training rerun would let the input scaler absorb the shift in ln L.
+     - medium
+     - Both patches change the one line where the search builds the surrogate's inputs (``lutrim/fit.py``), each fault's build reruns ``lutrim fit`` from the copied surrogates, and the row that must fail is selected over bank-best of the seven set (bound 0.8).
+     - The faults check of ``signoff run signoff/sky130_fit.toml`` in CI, with the four patches under tests/faults/.
+   * - T4
+     - The run's own selection and the committed multipliers were both named ``fit``, so a fresh card could reach characterisation or sign-off and bring S3's failure back.
+     - medium
+     - The run's selection is the card ``sel`` (``*__sel``), which the device rows and the report use. The name ``fit`` is written only from ``reports/sky130_fit.json``, and ``lutrim card --name fit`` takes no other record.
+     - tests/flow/test_committed_cards.py: after the flow, the ``fit`` card equals the card built from the committed record, also when this run's ``sel`` record is changed.
    * - P1
      - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
      - medium

@@ -10,7 +10,7 @@ def table(header, rows):
     return "\n".join(out)
 
 
-def plots(config, summary, targets, bank, outputs):
+def plots(config, summary, targets, bank, final, outputs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -32,6 +32,8 @@ def plots(config, summary, targets, bank, outputs):
                         label="anchor" if c in (0, 5) else None)
                 ax.plot(sweep, best[k, g, c] * scale, "r:", lw=1.5,
                         label="bank-best" if c in (0, 5) else None)
+                ax.plot(sweep, final[k, g, c] * scale, "g-.", lw=1,
+                        label="final" if c in (0, 5) else None)
             axes[0].set_xlabel("|VDS| (V)")
             axes[1].set_xlabel("|VGS| (V)")
             axes[1].set_yscale("symlog", linthresh=1e-3)
@@ -124,14 +126,23 @@ In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
     return text
 
 
+# the design before the residual encoding, on the same check slice (samples 180 to 199)
+PREVIOUS = {"commit": "959bcd8141e5",
+            "seven": ([0.2029, 0.2349, 0.2445], [0.2447, 0.3293, 0.3338]),
+            "screened": ([0.5934, 0.7776, 0.7958], [0.6152, 0.6176, 0.6841])}
+
+
 def release2(config, inputs):
     run = made_by()
     screen, bank = inputs["screen"], inputs["bank_screened"]
-    flow = bank["made_by"]
+    flow = inputs["fit"]["made_by"]
     held = ", ".join(config.held_out)
     devices = bank["devices"]
     rows = inputs["screen_csv"]
     response = table(rows[0], rows[1:])
+    seven = set(config.bounds["seven"])
+    extras = [p for p in screen["screened"] if p not in seven]
+    ranges = ", ".join(f"{p} +-{(screen['bounds'][p][1] - 1) * 100:.1f}%" for p in extras)
 
     bank_rows = []
     for k, device in enumerate(devices):
@@ -145,15 +156,67 @@ def release2(config, inputs):
     accuracy_rows = []
     for set_name in ("seven", "screened"):
         summary = inputs[f"surrogate_{set_name}"]
+        old_training, old_held = PREVIOUS[set_name]
         for k, device in enumerate(summary["devices"]):
             accuracy_rows.append([set_name, device, f"{summary['check_rrms'][k]:.4f}",
-                                  f"{summary['heldout_rrms'][k]:.4f}", summary["epochs"],
-                                  summary["rows"]])
+                                  f"{summary['heldout_rrms'][k]:.4f}",
+                                  f"{old_training[k]:.4f}", f"{old_held[k]:.4f}"])
         checks = summary["check_samples"]
-    accuracy = table(["set", "device type", "check samples, training geometries",
-                      f"check samples at {held}", "epochs", "training rows"], accuracy_rows)
+        iterations, training_rows = summary["iterations"], summary["rows"]
+    accuracy = table(["set", "device type", "check slice", f"check slice at {held}",
+                      "previous design", f"previous design at {held}"], accuracy_rows)
 
-    text = f"""# SKY130 Release 2, first half: screening, screened bank and surrogates
+    search_rows = []
+    for set_name in ("seven", "screened"):
+        record = inputs[f"fit_{set_name}"]
+        for device in devices:
+            entry = record["per_device"][device]
+            anchor = entry["candidates"]["anchor"]
+            search_rows.append([
+                set_name, device, f"{anchor['rrms']:.4f}", f"{entry['bank_rrms']:.4f}",
+                f"{entry['selected_rrms']:.4f} ({entry['selected']})",
+                f"{entry['selected_over_bank']:.3f}", f"{entry['bank_heldout_rrms']:.4f}",
+                f"{entry['selected_heldout_rrms']:.4f}",
+                f"{entry['heldout_selected_over_bank']:.3f}",
+                f"{entry['selected_surrogate_rrms']:.4f}", f"{entry['surrogate_gap']:.4f}",
+                f"{entry['search_progress']:.3f}"])
+    searches = table(["set", "device type", "anchor", "bank-best", "selected", "ratio",
+                      f"bank-best at {held}", f"selected at {held}", "ratio",
+                      "surrogate at selected", "surrogate gap", "search progress"], search_rows)
+
+    final = inputs["fit"]["devices"]
+    final_rows, regression_rows = [], []
+    for device in devices:
+        entry = final[device]
+        final_rows.append([device, entry["set"], f"{entry['anchor_rrms']:.4f}",
+                           f"{entry['final_rrms']:.4f}", f"{entry['final_over_anchor']:.4f}",
+                           f"{entry['anchor_heldout_rrms']:.4f}",
+                           f"{entry['final_heldout_rrms']:.4f}",
+                           f"{entry['heldout_final_over_anchor']:.4f}"])
+        for row in entry["regressions"]:
+            regression_rows.append([device, row["geometry"], row["curve"],
+                                    f"{row['anchor_rrms']:.4f}", f"{row['final_rrms']:.4f}"])
+    finals = table(["device type", "set", "anchor", "final", "ratio", f"anchor at {held}",
+                    f"final at {held}", "ratio"], final_rows)
+    if regression_rows:
+        worse = table(["device type", "geometry", "curve", "anchor", "final"], regression_rows)
+    else:
+        worse = "No scored curve of the final cards is worse than the anchor's by that much."
+
+    mult_rows = []
+    for param in config.bounds["seven"]:
+        row = [param]
+        for device in devices:
+            value = final[device]["multipliers"].get(param, 1.0)
+            row += [f"{value:.3f}", f"{inputs['reference'][device][param]:.3f}"]
+        mult_rows.append(row)
+    header = ["parameter"]
+    for device in devices:
+        header += [f"{device} final", f"{device} ref"]
+    multipliers = table(header, mult_rows)
+    settings = inputs["fit_seven"]["settings"]
+
+    text = f"""# SKY130 Release 2: screening, surrogates, search and selection
 
 Made by `{run['command']}` at commit {run['commit']}, from the build of `{flow['command']}` at
 commit {flow['commit']}, on the {bank['profile']} profile.
@@ -164,29 +227,69 @@ Each of the {screen['non_zero']} BSIM4 DC parameters that the kit gives a non-ze
 (of {screen['candidates']} candidates) was multiplied by {screen['step']:g} alone from the
 anchor card. Its response is the RRMS of the perturbed curves against the anchor's, over
 the curves that the inclusion rule scores on the anchor and the training geometries. A
-parameter is kept when its response reaches {screen['threshold']:g} for any device type,
-which keeps {len(screen['screened'])}: {', '.join(screen['screened'])}. A parameter that
-is zero in every bin of a device type is degenerate for it, has no response there and is
-named in the degenerate column.
+parameter is kept when its response reaches {screen['threshold']:g} for any device type.
+The screened set holds those and the seven, whatever the seven's response, which makes
+{len(screen['screened'])}: {', '.join(screen['screened'])}. A parameter that is zero in
+every bin of a device type is degenerate for it, has no response there and is named in the
+degenerate column.
 
 {response}
 
 ## Screened bank
 
 The screened set has its own Latin-hypercube bank of {bank['samples']} samples. The seven
-keep their bounds and the other parameters run from 0.8 to 1.2. Mean RRMS of its best
-sample on the training geometries, and at {held}:
+keep their bounds. Every other parameter ranges over 1 +- min(0.2, 0.1 x 0.05 / r), r being
+its largest response, so that it alone moves the curves by about 0.05 RRMS: {ranges}. Mean
+RRMS of the best sample on the training geometries, and at {held}:
 
 {banks}
 
 ## Surrogates
 
-One MLP per parameter set, shared by the three device types, trained on the training
-geometries of every bank sample but the check slice (samples {checks[0]} to {checks[-1]}).
-The table gives the mean RRMS of the surrogate's curves against ngspice's for the check
-slice, on the training geometries and at {held}, which no surrogate was trained on.
+One MLP per parameter set, shared by the three device types, predicts how the multipliers
+move each curve away from the anchor card's, as asinh(I / 1 nA) - asinh(I_anchor / 1 nA),
+compressed to its first principal components. It was trained by L-BFGS for {iterations}
+iterations on {training_rows} rows, the training geometries of every bank sample but the
+check slice (samples {checks[0]} to {checks[-1]}). The table gives the mean RRMS of the
+surrogate's curves against ngspice's on the check slice, on the training geometries and at
+{held}, where the network has no training row and adds its change to the anchor's ngspice
+curves there. The previous design (absolute encoding, Adam with early stopping) is shown
+from the run of commit {PREVIOUS['commit']} on the same slice.
 
 {accuracy}
+
+## Search and selection
+
+For each set and device type a bounded trust-region search (at most
+{settings['max_evaluations']} evaluations) ran on the surrogate from {settings['starts']}
+bank samples, taken in order of their ngspice RRMS at least {settings['separation']} apart in
+the unit box ({inputs['fit_screened']['settings']['separation']} for the screened set). The
+endpoints, the starts and the anchor were then simulated in one ngspice session, and the
+lowest mean RRMS on the training geometries was selected. Ratios are against the bank-best
+card of the same set. The surrogate gap is the difference between the surrogate's and
+ngspice's mean RRMS at the selected card, and search progress is the median over the starts
+of the surrogate's RRMS at the endpoint over that at the start.
+
+{searches}
+
+## Final cards
+
+The final card of each device type is the better of its two selections, with the parameters
+outside the winning set at 1. It is written literal as the card `sel`, simulated again, and
+its multipliers are committed as `reports/sky130_fit.json`.
+
+{finals}
+
+Curves of the final cards worse than the anchor's by more than
+{settings['regression_rrms']:g} RRMS and by more than
+{(settings['regression_ratio'] - 1) * 100:.0f}%, over all scored curves and geometries:
+
+{worse}
+
+The final multipliers of the seven beside the reference draw. They are printed for reading
+only, because several multiplier sets can give nearly the same curves, and no gate uses them.
+
+{multipliers}
 """
     return text
 
@@ -204,6 +307,10 @@ def read_inputs(config):
               "speed": read_json(build / "speed.json", "throughput record",
                                  f"; run lutrim speed --kit {kit} first")}
     inputs["bank_npz"] = read_npz(build / "bank.npz", ("drain", "anchor_drain"), "bank file")
+    from lutrim import fit
+    for set_name in ("seven", "screened"):
+        inputs[f"fit_{set_name}"] = fit.load(config, set_name)
+    inputs["fit"] = fit.load_final(config)
     record = read_json(paths.reference(kit) / "ref.json", "reference record",
                        f"; run lutrim targets --kit {kit} first")
     if not isinstance(record, dict) or not isinstance(record.get("multipliers"), dict):
@@ -232,5 +339,6 @@ def write(config):
     with Outputs() as outputs:
         outputs.write_text(build / "release1.md", first)
         outputs.write_text(build / "release2.md", second)
-        plots(config, inputs["bank"], inputs["targets"], inputs["bank_npz"], outputs)
+        plots(config, inputs["bank"], inputs["targets"], inputs["bank_npz"],
+              inputs["fit"]["drain"], outputs)
     return [build / "release1.md", build / "release2.md"]

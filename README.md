@@ -2,7 +2,7 @@
 
 lutrim refits SKY130 transistor model cards to target I-V curves with ngspice. It fits three device types (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt) by scaling seven temperature-sensitive BSIM4 parameters with one multiplier each: vth0, u0, vsat, rdsw, nfactor, eta0 and delta. The targets are simulated from a hidden reference card, which is the kit's typical card with seeded multipliers. Because we know the answer, every step can be checked against it. Later releases will show what the refit does to cell and path timing.
 
-Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. The first half of Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set and one MLP surrogate of ngspice for each parameter set.
+Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set, one MLP surrogate of ngspice for each parameter set, a trust-region search on each surrogate and a selection by ngspice. Its product is the final card `sel`, whose multipliers `make report` commits as `reports/sky130_fit.json`.
 
 ## Getting started
 
@@ -42,11 +42,12 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim bank [--profile P] [--set S]` | simulates the anchor card (all multipliers 1) and the bank, picks the bank-best card of each device type, writes it literal and simulates it again | `cards/anchor.*`, `cards/cand.*`, `cards/bank.*`, `bank.npz`, `bank.json` (`_screened` for the screened set) | 52 s (seven), 61 s (screened) |
 | `lutrim screen` | multiplies each BSIM4 DC parameter by 1.1 alone from the anchor and keeps those whose response reaches 0.01 | `cards/screen.*`, `screen.csv`, `screen.json` | 66 s |
 | `lutrim train [--set S]` | trains the surrogate of a set (`seven` or `screened`) and measures it on the bank's check slice | `surrogate_SET.pkl`, `surrogate_SET.json` | 19 s (seven), 10 s (screened) |
-| `lutrim run [--profile P]` | targets, both banks, screening and both surrogates in order | as above | 3.6 min |
+| `lutrim fit [--set S]` | searches each set on its surrogate from five separated bank starts, simulates the endpoints, starts and anchor in one ngspice session and selects the lowest RRMS, then writes the better selection of each device type as the literal card `sel` (with `--set`, that set's search and selection alone) | `fit_seven.json`, `fit_screened.json`, `fit.json`, `fit.npz`, `cards/sel.*` | @fit@ |
+| `lutrim run [--profile P]` | targets, both banks, screening, both surrogates and the fit in order | as above | @run@ |
 | `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | 72 s |
 | `lutrim report` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` | about 8 s |
-| `lutrim figures [--only devices]` | prints the sign-off figures as `name = number` lines | standard output | under 1 s |
-| `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
+| `lutrim figures [--only devices\|fit]` | prints the sign-off figures as `name = number` lines | standard output | under 1 s |
+| `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
 
 A stage that runs before its inputs exist names the command that makes them, and a stage fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
@@ -62,15 +63,15 @@ lutrim card --kit sky130 --name bank_screened --multipliers reports/sky130_bank_
 
 ## Cards and reports
 
-Card files hold the kit's numbers, so they stay under `build/` and are never committed. Only their multiplier records are committed, such as `reports/sky130_bank_best.json` for the bank-best card. The reference card and its record are kept in `build/sky130/reference/`, apart from the other cards. The targets stage writes them, the report reads the record to print the reference multipliers beside the fitted ones, and no fitting stage reads that folder (a test runs the fitting stages with it removed).
+Card files hold the kit's numbers, so they stay under `build/` and are never committed. Only their multiplier records are committed, such as `reports/sky130_bank_best.json` for the bank-best card and `reports/sky130_fit.json` for the final card. A fit made again on another host can land on another card a few percent away in current, because BLAS picks its kernels by CPU, so each run's own selection is named `sel` and judged by the device rows, while the card `fit` that later releases characterise is written from the committed record alone. The reference card and its record are kept in `build/sky130/reference/`, apart from the other cards. The targets stage writes them, the report reads the record to print the reference multipliers beside the fitted ones, and no fitting stage reads that folder (a test runs the fitting stages with it removed).
 
 The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md` and the full response table `reports/sky130_screen.csv`) are made by `make report`, which runs the flow with one worker, times the runner with `lutrim speed`, writes the reports and copies them and the card records into `reports/`. Run `make clean` first, because a bank read from the cache records no session times in the report.
 
-`make fresh-seed` runs the targets and the bank for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints the bank figures. It is a score, not a gate, and CI does not run it.
+`make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints its figures. It is a score, not a gate, and CI does not run it.
 
 ## Sign-off
 
-Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. The lock also holds the limits of the Release 2 fit and the Release 3 libraries, whose configurations come with those releases.
+Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. The limits of the Release 3 libraries are in the lock too, and their configuration comes with that release.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 
