@@ -34,17 +34,17 @@ Every ngspice session runs with one thread. ngspice 45 otherwise starts two Open
 
 Every stage reads the files of the stage before it and writes its own, so any stage can be rerun alone. A stage writes its files under temporary names and renames them together when it ends, so an interrupted or failed stage leaves the previous set whole. Each summary records the digest of the data beside it, and `lutrim figures` and `lutrim report` fail when the two do not belong together. Ctrl-C stops a stage with one line. Finished sets are already in the cache, so a rerun resumes where it stopped.
 
-Every command takes `--kit KIT` and `--config FILE`, a configuration in place of `configs/KIT.toml`. `python -m lutrim` works the same as `lutrim`. The paths below are under `build/sky130/`, and the times are from one single-worker run of `make report` on an 8-core machine (the run of the reports at commit 959bcd8141e5).
+Every command takes `--kit KIT` and `--config FILE`, a configuration in place of `configs/KIT.toml`. `python -m lutrim` works the same as `lutrim`. The paths below are under `build/sky130/`, and the times are from one single-worker run of `make report` on an 8-core machine (the run of the committed reports, at commit da57fc1).
 
 | command | does | writes | time |
 |---|---|---|---|
-| `lutrim targets` | writes the reference card, simulates it and computes the output-curve inclusion mask | `reference/ref.*`, `targets.npz`, `mask.json` | 5 s |
-| `lutrim bank [--profile P] [--set S]` | simulates the anchor card (all multipliers 1) and the bank, picks the bank-best card of each device type, writes it literal and simulates it again | `cards/anchor.*`, `cards/cand.*`, `cards/bank.*`, `bank.npz`, `bank.json` (`_screened` for the screened set) | 52 s (seven), 61 s (screened) |
-| `lutrim screen` | multiplies each BSIM4 DC parameter by 1.1 alone from the anchor and keeps those whose response reaches 0.01 | `cards/screen.*`, `screen.csv`, `screen.json` | 66 s |
-| `lutrim train [--set S]` | trains the surrogate of a set (`seven` or `screened`) and measures it on the bank's check slice | `surrogate_SET.pkl`, `surrogate_SET.json` | 19 s (seven), 10 s (screened) |
-| `lutrim fit [--set S]` | searches each set on its surrogate from five separated bank starts, simulates the endpoints, starts and anchor in one ngspice session and selects the lowest RRMS, then writes the better selection of each device type as the literal card `sel` (with `--set`, that set's search and selection alone) | `fit_seven.json`, `fit_screened.json`, `fit.json`, `fit.npz`, `cards/sel.*` | @fit@ |
-| `lutrim run [--profile P]` | targets, both banks, screening, both surrogates and the fit in order | as above | @run@ |
-| `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | 72 s |
+| `lutrim targets` | writes the reference card, simulates it and computes the output-curve inclusion mask | `reference/ref.*`, `targets.npz`, `mask.json` | 6 s |
+| `lutrim bank [--profile P] [--set S]` | simulates the anchor card (all multipliers 1) and the bank, picks the bank-best card of each device type, writes it literal and simulates it again | `cards/anchor.*`, `cards/cand.*`, `cards/bank.*`, `bank.npz`, `bank.json` (`_screened` for the screened set) | 57 s (seven), 74 s (screened) |
+| `lutrim screen` | multiplies each BSIM4 DC parameter by 1.1 alone from the anchor and keeps those whose response reaches 0.01 | `cards/screen.*`, `screen.csv`, `screen.json` | 72 s |
+| `lutrim train [--set S]` | trains the surrogate of a set (`seven` or `screened`) and measures it on the bank's check slice | `surrogate_SET.pkl`, `surrogate_SET.json` | 68 s (seven), 70 s (screened) |
+| `lutrim fit [--set S]` | searches each set on its surrogate from five separated bank starts, simulates the endpoints, starts and anchor in one ngspice session and selects the lowest RRMS, then writes the better selection of each device type as the literal card `sel` (with `--set`, that set's search and selection alone) | `fit_seven.json`, `fit_screened.json`, `fit.json`, `fit.npz`, `cards/sel.*` | 36 s |
+| `lutrim run [--profile P]` | targets, both banks, screening, both surrogates and the fit in order | as above | 6.4 min |
+| `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | 102 s |
 | `lutrim report` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` | about 8 s |
 | `lutrim figures [--only devices\|fit]` | prints the sign-off figures as `name = number` lines | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |

@@ -1,7 +1,7 @@
 # SKY130 Release 1: anchor and bank-best cards
 
-Made by `lutrim report --kit sky130` at commit 959bcd8141e5, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
-commit 959bcd8141e5, on the ci profile (200 bank samples).
+Made by `lutrim report --kit sky130` at commit da57fc14eeef, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
+commit da57fc14eeef, on the ci profile (200 bank samples).
 
 Mean RRMS on the training geometries and at the held-out geometry (g2), against
 targets simulated from the reference card. The bank-best card of each device type is the
@@ -35,13 +35,13 @@ because several multiplier sets can give nearly the same curves, and no gate use
 
 ## Throughput
 
-Measured by `lutrim speed --kit sky130` at commit 959bcd8141e5, on
+Measured by `lutrim speed --kit sky130` at commit da57fc14eeef, on
 2 pinned cores, with one ngspice thread a session. Through lutrim's runner one session ran 20 sets at
-2.96 sets/s, and a bare ngspice loop of the same deck and
+2.13 sets/s, and a bare ngspice loop of the same deck and
 sets (alterparam, reset and the sweeps, with nothing written) ran at
-2.78 sets/s, a ratio of 1.07. Both include the
+2.26 sets/s, a ratio of 0.94. Both include the
 library load. The uncached bank of 200 sets ran at
-5.52 sets/s on one worker and
-9.20 sets/s on two.
+4.04 sets/s on one worker and
+6.07 sets/s on two.
 
-In the flow run, the bank simulated 200 sets afresh in 41.4 s on 1 worker(s). In the longest bank session (200 sets) a set took 0.165 s on average over the first 20 sets and 0.271 s over the last 20.
+In the flow run, the bank simulated 200 sets afresh in 45.6 s on 1 worker(s). In the longest bank session (200 sets) a set took 0.165 s on average over the first 20 sets and 0.176 s over the last 20.
