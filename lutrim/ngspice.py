@@ -278,7 +278,8 @@ class _Session:
 def workers():
     value = os.environ.get("LUTRIM_JOBS")
     if value is None:
-        return os.cpu_count() or 1
+        # the cores this process may run on, which a container or taskset can narrow
+        return len(os.sched_getaffinity(0))
     if not value.isdigit() or int(value) < 1:
         raise LutrimError(f"LUTRIM_JOBS must be a positive whole number, not {value!r}")
     return int(value)

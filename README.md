@@ -21,7 +21,7 @@ make check    # install, run the tests, the flow and sign-off
 | `PDK_ROOT` | a folder that contains `sky130A` (the Makefile defaults to `/opt/pdk`) |
 | Python | 3.11 (set `PYTHON=` for make if it is not `python3.11`) |
 | `signoff` | on `PATH`, see Sign-off below |
-| `LUTRIM_JOBS` | number of ngspice workers, the core count by default (the tests honour it too) |
+| `LUTRIM_JOBS` | number of ngspice workers, by default the count of cores the process may run on (the tests honour it too) |
 | `LUTRIM_BUILD` | build folder, `build` by default |
 
 CI also checks that OpenSTA (`sta`) and Yosys are on `PATH`, because later releases call them.
