@@ -67,7 +67,7 @@ Card files hold the kit's numbers, so they stay under `build/` and are never com
 
 The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md` and the full response table `reports/sky130_screen.csv`) are made by `make report`, which runs the flow with one worker, times the runner with `lutrim speed`, writes the reports and copies them and the card records into `reports/`. Run `make clean` first, because a bank read from the cache records no session times in the report.
 
-`make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints its figures. It is a score, not a gate, and CI does not run it.
+`make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints its figures, which are kept in `reports/sky130_fresh_seed.md`. It is a score, not a gate, and CI does not run it.
 
 ## Sign-off
 
