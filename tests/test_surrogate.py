@@ -1,3 +1,4 @@
+import pickle
 from pathlib import Path
 
 import numpy as np
@@ -95,3 +96,16 @@ def test_check_slice_bounds():
         surrogate.check_slice(10, {"check_samples": 10})
     with pytest.raises(DataError):
         surrogate.check_slice(10, {"check_samples": 0})
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "is missing; run lutrim train --kit sky130 --set seven"),
+    (b"not a pickle", "cannot be read"),
+    (pickle.dumps({"params": ["vth0"]}), "holds no surrogate"),
+])
+def test_missing_or_garbled_surrogate_fails(sky130, build_folder, content, message):
+    if content is not None:
+        (build_folder / "sky130").mkdir(parents=True)
+        (build_folder / "sky130" / "surrogate_seven.pkl").write_bytes(content)
+    with pytest.raises(DataError, match=message):
+        surrogate.load(sky130, "seven")
