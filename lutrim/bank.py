@@ -6,7 +6,7 @@ from scipy.stats import qmc
 
 from lutrim import bench, cards, ngspice, paths
 from lutrim.errors import DataError
-from lutrim.files import Outputs, digest, made_by
+from lutrim.files import Outputs, check_digest, digest, made_by, read_json
 from lutrim.kits import adapter as kit_adapter
 from lutrim.score import best_sample, device_rrms, geometry_split, stage_targets, type_rrms
 
@@ -73,7 +73,6 @@ def names(set_name):
 
 
 def load_summary(config, set_name):
-    from lutrim.files import check_digest, read_json
     _, bank_name = names(set_name)
     build = paths.build(config.kit)
     option = "" if set_name == "seven" else f" --set {set_name}"

@@ -19,10 +19,8 @@ SETTINGS = ("starts", "separation", "jacobian_step", "max_evaluations", "regress
 
 
 def settings(config, set_name=None):
+    # config.load has already required every key of [fit]
     table = config.section("fit")
-    missing = [key for key in SETTINGS if key not in table]
-    if missing:
-        raise ConfigError(f"{config.path.name}: [fit] lacks {', '.join(missing)}")
     found = {key: table[key] for key in SETTINGS if key != "separation"}
     for key in ("starts", "max_evaluations"):
         if isinstance(found[key], bool) or not isinstance(found[key], int) or found[key] < 1:

@@ -142,6 +142,7 @@ def release2(config, inputs):
     response = table(rows[0], rows[1:])
     seven = set(config.bounds["seven"])
     extras = [p for p in screen["screened"] if p not in seven]
+    rule = config.section("screening")
     ranges = ", ".join(f"{p} +-{(screen['bounds'][p][1] - 1) * 100:.1f}%" for p in extras)
 
     bank_rows = []
@@ -238,8 +239,9 @@ degenerate column.
 ## Screened bank
 
 The screened set has its own Latin-hypercube bank of {bank['samples']} samples. The seven
-keep their bounds. Every other parameter ranges over 1 +- min(0.2, 0.1 x 0.05 / r), r being
-its largest response, so that it alone moves the curves by about 0.05 RRMS: {ranges}. Mean
+keep their bounds. Every other parameter ranges over 1 +- min({rule['bound_cap']:g},
+{rule['step'] - 1:.2g} x {rule['bound_move']:g} / r), r being its largest response, so that it
+alone moves the curves by about {rule['bound_move']:g} RRMS: {ranges}. Mean
 RRMS of the best sample on the training geometries, and at {held}:
 
 {banks}
