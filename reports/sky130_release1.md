@@ -1,6 +1,6 @@
 # SKY130 Release 1: anchor and bank-best cards
 
-Made by `lutrim report --kit sky130` at commit da57fc14eeef, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
+Made by `lutrim report --kit sky130` at commit 6e34a8277b3d, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
 commit da57fc14eeef, on the ci profile (200 bank samples).
 
 Mean RRMS on the training geometries and at the held-out geometry (g2), against

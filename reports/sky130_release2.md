@@ -1,6 +1,6 @@
 # SKY130 Release 2: screening, surrogates, search and selection
 
-Made by `lutrim report --kit sky130` at commit da57fc14eeef, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
+Made by `lutrim report --kit sky130` at commit 6e34a8277b3d, from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at
 commit da57fc14eeef, on the ci profile.
 
 ## Screening
@@ -152,8 +152,9 @@ degenerate column.
 ## Screened bank
 
 The screened set has its own Latin-hypercube bank of 200 samples. The seven
-keep their bounds. Every other parameter ranges over 1 +- min(0.2, 0.1 x 0.05 / r), r being
-its largest response, so that it alone moves the curves by about 0.05 RRMS: toxe +-1.5%, toxm +-1.5%, epsrox +-4.2%, ndep +-18.5%, lint +-20.0%, k1 +-6.3%, k2 +-20.0%, k3 +-20.0%, lpe0 +-11.4%, lpeb +-20.0%, dvt0 +-10.3%, dvt1 +-5.0%, dvt1w +-20.0%, dsub +-19.2%, ua +-1.3%, ub +-2.9%, a2 +-20.0%, drout +-20.0%. Mean
+keep their bounds. Every other parameter ranges over 1 +- min(0.2,
+0.1 x 0.05 / r), r being its largest response, so that it
+alone moves the curves by about 0.05 RRMS: toxe +-1.5%, toxm +-1.5%, epsrox +-4.2%, ndep +-18.5%, lint +-20.0%, k1 +-6.3%, k2 +-20.0%, k3 +-20.0%, lpe0 +-11.4%, lpeb +-20.0%, dvt0 +-10.3%, dvt1 +-5.0%, dvt1w +-20.0%, dsub +-19.2%, ua +-1.3%, ub +-2.9%, a2 +-20.0%, drout +-20.0%. Mean
 RRMS of the best sample on the training geometries, and at g2:
 
 | device type | anchor | screened bank-best | ratio | anchor at g2 | screened bank-best at g2 |
