@@ -9,7 +9,10 @@ export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(abspath build)/mpl
 
-.PHONY: install run test check pending report fresh-seed clean
+.PHONY: install run test check pending report libs fresh-seed clean
+
+CORNERS = tt ref fit
+STEP = @echo "[$$(date +%T)]"
 
 install: $(VENV)/installed
 
@@ -30,14 +33,30 @@ pending: install
 	lutrim pending signoff/pending
 
 check: install
+	$(STEP) unit tests
 	pytest -q
+	$(STEP) flow
 	lutrim run --kit sky130 --profile ci
+	$(STEP) flow checks
 	pytest -q tests/flow
+	$(STEP) sign-off of the devices
 	signoff run signoff/sky130_devices.toml
+	$(STEP) sign-off of the fit
 	signoff run signoff/sky130_fit.toml
+	$(STEP) cell netlists
+	lutrim netlists --kit sky130
+	$(STEP) characterisation of the CI sample
+	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner --sample || exit 1; done
+	$(STEP) mapping
+	for corner in $(CORNERS); do lutrim map --kit sky130 --corner $$corner || exit 1; done
+	$(STEP) sign-off of the cells
+	signoff run signoff/sky130_cells.toml
+	lutrim figures --kit sky130 --only cells
+	$(STEP) pending list
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	lutrim pending signoff/pending
+	$(STEP) done
 
 # the committed reports and card records, from a single-worker run
 report: install
@@ -50,6 +69,17 @@ report: install
 	cp build/sky130/cards/bank_screened.json reports/sky130_bank_best_screened.json
 	cp build/sky130/screen.csv reports/sky130_screen.csv
 	cp build/sky130/cards/sel.json reports/sky130_fit.json
+
+# every cell at every corner, committed under libs/, with the cell report
+libs: install
+	lutrim targets --kit sky130
+	lutrim netlists --kit sky130
+	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do rm -rf libs/sky130/$$corner && mkdir -p libs/sky130/$$corner \
+		&& cp build/sky130/lib/$$corner/*.lib libs/sky130/$$corner/ || exit 1; done
+	signoff run signoff/sky130_cells.toml
+	lutrim report --kit sky130 --only cells
+	cp build/sky130/cells.md reports/sky130_cells.md
 
 # a reference seed that no committed run uses, as a score outside CI
 fresh-seed: install

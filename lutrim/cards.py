@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -146,7 +147,8 @@ def read_record(path, config):
         if not isinstance(table, dict):
             raise DataError(f"card file {path}: {device} has no multiplier table")
         for param, value in table.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
                 raise DataError(f"card file {path}: {device}.{param} = {value!r} "
                                 f"is not a positive number")
 
@@ -163,3 +165,14 @@ def read_record(path, config):
             raise DataError(f"card file {path}: {device} has multipliers for "
                             f"{', '.join(extra)}, which its parameters do not hold")
     return params, multipliers
+
+
+def write_fit(config):
+    """The fit card, literal, written from the committed fit record alone and never from
+    a run's own selection."""
+    from lutrim import paths
+    from lutrim.kits import adapter
+    record = paths.committed_fit(config.kit)
+    params, multipliers = read_record(record, config)
+    return write(adapter(config), paths.cards(config.kit), "fit", multipliers, params,
+                 literal=True, about=f"rebuilt from {record}")

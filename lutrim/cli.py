@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from lutrim import config as config_module
 from lutrim.errors import DataError, LutrimError
@@ -11,12 +12,11 @@ def _card(args, config):
     from lutrim.kits import adapter
     kit = adapter(config)
     if args.name == "fit":
-        # the fit card comes from the committed record alone, never from a run's selection
         if args.multipliers or args.set:
             raise DataError("the fit card is written from the committed fit record alone; "
                             "give neither --multipliers nor --set")
-        args.multipliers = str(paths.committed_fit(config.kit))
-        args.literal = True
+        print(f"  card written to {cards.write_fit(config)}")
+        return
     if args.multipliers:
         if args.set is not None:
             raise DataError("--set and --multipliers exclude each other; a record names "
@@ -70,6 +70,10 @@ def _speed(args, config):
 
 
 def _report(args, config):
+    if args.only == "cells":
+        from lutrim.cells import report as cells_report
+        print(f"  report written to {cells_report.write(config)}")
+        return
     from lutrim import report
     for path in report.write(config):
         print(f"  report written to {path}")
@@ -78,6 +82,47 @@ def _report(args, config):
 def _figures(args, config):
     from lutrim import figures
     print("\n".join(figures.lines(config, args.only)))
+
+
+def _netlists(args, config):
+    from lutrim.cells import netlists
+    for path in netlists.write(config, args.cells):
+        print(f"  netlist written to {path}")
+
+
+def _char(args, config):
+    from lutrim.cells import char
+    if args.sample and args.cells:
+        raise DataError("--sample and --cells exclude each other")
+    cells = config.section("cells")["ci_sample"] if args.sample else args.cells
+    char.run(config, args.corner, cells)
+
+
+def _map(args, config):
+    from lutrim import paths
+    from lutrim.cells import mapping
+    from lutrim.config import ROOT
+    folder = args.libs or ROOT / "libs" / config.kit / args.corner
+    libs = sorted(str(path) for path in Path(folder).glob("*.lib"))
+    if not libs:
+        raise DataError(f"no libraries in {folder}")
+    name = Path(args.design).stem
+    try:
+        found = mapping.check(args.design, libs, args.top,
+                              paths.build(config.kit) / "map" / args.corner)
+    except mapping.MappingFailure as failure:
+        if not args.figures:
+            raise
+        # a design that does not map is a figure for sign-off to judge, not a crash
+        print(f"lutrim: {failure}", file=sys.stderr)
+        print(f"{name}_mapped = 0")
+        return
+    if args.figures:
+        print(f"{name}_mapped = 1")
+        print(f"{name}_cells = {sum(found.values())}")
+        return
+    print(f"  {args.design} mapped at {args.corner} with {len(libs)} libraries: "
+          + ", ".join(f"{count} {name}" for name, count in sorted(found.items())))
 
 
 def _pending(args):
@@ -132,11 +177,28 @@ def parser():
                         help="one set's search and selection alone, with no final card")
     add("speed", _speed, "time the runner and the uncached bank on two pinned cores",
         profile=True)
-    add("report", _report, "write the release reports and the I-V plots")
+    reports = add("report", _report, "write the release reports and the I-V plots")
+    reports.add_argument("--only", choices=["cells"],
+                         help="the cell timing report alone (reports/KIT_cells.md)")
     shown = add("figures", _figures, "print the sign-off figures")
-    shown.add_argument("--only", choices=["devices", "fit"],
-                       help="the bank figures or the fit figures alone")
+    shown.add_argument("--only", choices=["devices", "fit", "cells"],
+                       help="the bank, fit or cell figures alone")
     add("run", _run, "run every stage from targets to the fit in order", profile=True)
+    cells = add("netlists", _netlists, "extract the cells and write their netlists for each corner")
+    cells.add_argument("--cells", nargs="+", help="some cells only (default all)")
+    char = add("char", _char, "characterise cells at one corner and write their Liberty")
+    char.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
+    char.add_argument("--cells", nargs="+", help="some cells only (default all)")
+    char.add_argument("--sample", action="store_true",
+                      help="the cells that CI characterises afresh ([cells] ci_sample)")
+    mapped = add("map", _map, "map a design with Yosys and one corner's libraries")
+    mapped.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
+    mapped.add_argument("--libs", type=Path, help="folder of the libraries "
+                                                  "(default libs/KIT/CORNER)")
+    mapped.add_argument("--design", default="designs/adder4.v")
+    mapped.add_argument("--top", default="adder4")
+    mapped.add_argument("--figures", action="store_true",
+                        help="print name = number lines for sign-off, 0 when it does not map")
     check = sub.add_parser("pending", help="check the pending list's rows by key",
                            description="check the pending list's rows by key")
     check.add_argument("file", nargs="?", default="signoff/pending",

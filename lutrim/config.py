@@ -25,11 +25,14 @@ SCHEMA = {
     "fit": {"starts", "separation", "jacobian_step", "max_evaluations", "regression_rrms",
             "regression_ratio"},
     "profiles": None,
+    "cells": {"library", "liberty", "lef", "start_points", "most_points", "check_pct",
+              "check_ps", "settle_ns", "step_ps", "ci_sample", "functions"},
 }
 DEVICE_KEYS = {"model", "polarity", "flavour"}
 GEOMETRY_KEYS = {"w", "l"}
 PROFILE_KEYS = {"bank_samples", "bank_seed"}
 PROFILE_OPTIONAL = {"extends"}
+FUNCTION_KEYS = {"output", "function"}
 
 # what the targets depend on, so a stage can tell whether they were made for it
 TARGET_PARTS = ("kit", "devices", "geometries", "split", "bias", "reference", "scoring",
@@ -196,5 +199,20 @@ def load(kit, path=None):
             if raw["profiles"][base]["bank_samples"] >= table["bank_samples"]:
                 raise ConfigError(f"{path.name}: profiles.{name} must hold more samples "
                                   f"than {base}")
+
+    cells = raw["cells"]
+    for name, table in cells["functions"].items():
+        _known(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
+        _require(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
+    for name in cells["ci_sample"]:
+        if name not in cells["functions"]:
+            raise ConfigError(f"{path.name}: cells.ci_sample names {name}, which has no function")
+    if not 2 <= cells["start_points"] <= cells["most_points"]:
+        raise ConfigError(f"{path.name}: cells needs 2 <= start_points <= most_points")
+    for key in ("settle_ns", "step_ps"):
+        pair = cells[key]
+        if not (isinstance(pair, list) and len(pair) == 2
+                and 0 < _number(pair[0], f"cells.{key}", path) <= _number(pair[1], f"cells.{key}", path)):
+            raise ConfigError(f"{path.name}: cells.{key} must be [lowest, highest], both positive")
 
     return Config(path, raw, kit, devices, geometries, held_out, bounds)

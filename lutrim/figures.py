@@ -43,13 +43,35 @@ def surrogate_figures(config):
     return figures
 
 
+def cell_figures(config):
+    """Cells and arcs (timing groups) in the committed libraries of each corner."""
+    from lutrim.cells import liberty, netlists
+    from lutrim.config import ROOT
+    figures = {}
+    for corner in netlists.CORNERS:
+        cells = arcs = 0
+        libraries = sorted((ROOT / "libs" / config.kit / corner).glob("*.lib"))
+        if not libraries:
+            raise DataError(f"no libraries in libs/{config.kit}/{corner}; run make libs")
+        for path in libraries:
+            for cell in liberty.read(path)["cells"]:
+                cells += 1
+                arcs += sum(len(pin["timing"]) for pin in cell["outputs"].values())
+        figures[f"cells_written_{corner}"] = cells
+        figures[f"arcs_written_{corner}"] = arcs
+    return figures
+
+
 def lines(config, only=None):
     from lutrim import fit
-    if only == "fit":
+    if only == "cells":
+        figures = cell_figures(config)
+    elif only == "fit":
         figures = fit.figures(config)
     else:
         figures = device_figures(config)
     if only is None:
         figures.update(surrogate_figures(config))
         figures.update(fit.figures(config))
+        figures.update(cell_figures(config))
     return [f"{name} = {value:.6g}" for name, value in figures.items()]

@@ -8,6 +8,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from typing import Callable, Optional
 
 import numpy as np
 
@@ -46,6 +47,10 @@ class Job:
     label: str = "job"
     files: dict = field(default_factory=dict)
     times: list = field(default_factory=list)
+    # A job of its own kind gives each set's commands and reads its results, in place of
+    # alterparam, reset and the steps' wrdata files. The marker line is added to the block.
+    block: Optional[Callable] = None
+    read: Optional[Callable] = None
 
     def text(self, folder):
         """The deck with each @name@ replaced by its file's path from the run folder.
@@ -73,7 +78,9 @@ def spiceinit(job):
     return THREADS + job.spiceinit
 
 
-def set_block(index, values, steps):
+def set_block(index, values, steps, block=None):
+    if block is not None:
+        return [*block(index, values), f"echo lutrim set {index} done"]
     lines = [f"alterparam {name} = {value!r}" for name, value in sorted(values.items())]
     lines.append("reset")
     for step in steps:
@@ -93,7 +100,7 @@ def job_keys(job, base):
     keys = []
     for values in job.sets:
         key = common.copy()
-        key.update("\n".join(set_block("SET", values, job.steps)).encode())
+        key.update("\n".join(set_block("SET", values, job.steps, job.block)).encode())
         keys.append(key.hexdigest())
     return keys
 
@@ -210,11 +217,11 @@ class _Session:
     def run(self):
         """Seconds between the sets."""
         self.folder.mkdir(parents=True, exist_ok=True)
-        for old in self.folder.glob("s*_*.dat"):
+        for old in [*self.folder.glob("s*_*.dat"), *self.folder.glob("s*_*.txt")]:
             old.unlink()
         control = list(PREAMBLE)
         for index in self.indices:
-            control += set_block(index, self.job.sets[index], self.job.steps)
+            control += set_block(index, self.job.sets[index], self.job.steps, self.job.block)
         deck = _write_deck(self.job, control, self.folder, "session.cir")
         command = _command(deck)
 
@@ -267,6 +274,10 @@ class _Session:
         return None
 
     def read_set(self, index):
+        if self.job.read is not None:
+            arrays = self.job.read(self.folder, index, self.job.sets[index])
+            self.stamps.append(time.time_ns())
+            return arrays
         arrays = {}
         for step in self.job.steps:
             path = self.folder / f"s{index}_{step.name}.dat"
@@ -311,25 +322,48 @@ def run(job, folder, cache_folder, count=None):
         count = min(count or workers(), len(todo))
         chunks = [sorted(todo[k::count]) for k in range(count)]
         processes = Processes()
-        pool = ThreadPoolExecutor(max_workers=count)
-        try:
-            futures = [pool.submit(_Session(job, chunk, folder / f"w{n}", processes, deliver).run)
-                       for n, chunk in enumerate(chunks)]
-
-            # Wait in short slices, because a main thread blocked on a lock would not
-            # see Ctrl-C until a session ends.
-            pending = futures
-            while pending:
-                done, pending = wait(pending, timeout=POLL, return_when=FIRST_EXCEPTION)
-                for future in done:
-                    future.result()
-        except BaseException:
-            processes.stop()
-            raise
-        finally:
-            pool.shutdown(cancel_futures=True)
-        job.times = [future.result() for future in futures]
+        sessions = [_Session(job, chunk, folder / f"w{n}", processes, deliver)
+                    for n, chunk in enumerate(chunks)]
+        job.times = _run_sessions(sessions, processes, count)
     return results, len(todo)
+
+
+def run_jobs(jobs, folders, count=None):
+    """Several uncached jobs, each in one session of its own folder, at most count at a
+    time. Gives each job's results, a list by set."""
+    version()
+    results = [[None] * len(job.sets) for job in jobs]
+    processes = Processes()
+    sessions = []
+    for number, (job, folder) in enumerate(zip(jobs, folders)):
+        def deliver(index, arrays, number=number):
+            results[number][index] = arrays
+        sessions.append(_Session(job, list(range(len(job.sets))), Path(folder), processes,
+                                 deliver))
+    times = _run_sessions(sessions, processes, min(count or workers(), len(sessions)))
+    for job, spent in zip(jobs, times):
+        job.times = [spent]
+    return results
+
+
+def _run_sessions(sessions, processes, count):
+    pool = ThreadPoolExecutor(max_workers=max(count, 1))
+    try:
+        futures = [pool.submit(session.run) for session in sessions]
+
+        # Wait in short slices, because a main thread blocked on a lock would not
+        # see Ctrl-C until a session ends.
+        pending = futures
+        while pending:
+            done, pending = wait(pending, timeout=POLL, return_when=FIRST_EXCEPTION)
+            for future in done:
+                future.result()
+    except BaseException:
+        processes.stop()
+        raise
+    finally:
+        pool.shutdown(cancel_futures=True)
+    return [future.result() for future in futures]
 
 
 def timed(label, start):

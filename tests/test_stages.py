@@ -80,13 +80,13 @@ def test_reference_card_says_who_reads_it(small_flow):
     assert "no fitting stage reads it" in head[1]
 
 
-def test_only_targets_and_report_name_the_reference_folder():
+def test_only_targets_reports_and_the_ref_corner_name_the_reference_folder():
     import lutrim
     from pathlib import Path
     package = Path(lutrim.__file__).parent
-    users = {path.name for path in package.rglob("*.py")
+    users = {path.relative_to(package).as_posix() for path in package.rglob("*.py")
              if "paths.reference(" in path.read_text()}
-    assert users == {"targets.py", "report.py"}
+    assert users == {"targets.py", "report.py", "cells/char.py", "cells/report.py"}
 
 
 def interrupt(*args, **kwargs):

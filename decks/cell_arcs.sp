@@ -1,0 +1,13 @@
+* lutrim cell arcs: $cell at the $corner corner, every input a pulse source
+$models
+.temp $temp
+
+vpwr vpwr 0 dc $vdd
+vgnd vgnd 0 dc 0
+
+* inputs, altered by the control script for each point
+$sources
+
+xcell $ports $cell
+cload $output 0 1f
+.end

@@ -1,0 +1,309 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from lutrim.errors import DataError, LutrimError
+
+class MappingFailure(DataError):
+    """The design did not map cleanly onto the libraries, as opposed to a check that
+    could not run."""
+
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
+         "pulling_resistance_unit", "leakage_power_unit")
+
+# ABC prints this for every combinational design, so it says nothing about a library.
+HARMLESS = ("The network is combinational",)
+
+ABC_PROBLEM = re.compile(r"warning|error|cannot|can't|fail|not find|not found", re.IGNORECASE)
+NO_FUNCTION = re.compile(r"(\d+) no func")
+GROUP_HEAD = re.compile(r"(\w+)\s*\(\s*\"?([^()\"]*?)\"?\s*\)\s*$")
+MODULE = re.compile(r"^=== (\S+) ===$")
+TOTAL = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+cells$")
+ROW = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+(\S+)$")
+UNKNOWN_AREA = re.compile(r"Area for cell type \\?(\S+) is unknown")
+
+
+def check(design, libs, top=None, folder=None):
+    """Map a design onto the given Liberty files and return its cell counts by type."""
+    libs = [Path(lib).resolve() for lib in libs]
+    if not libs:
+        raise DataError("no Liberty library was given to map onto")
+    missing = [str(lib) for lib in libs if not lib.is_file()]
+    if missing:
+        raise DataError("Liberty file not found: " + ", ".join(missing))
+    design = Path(design).resolve()
+    if not design.is_file():
+        raise DataError(f"design not found: {design}")
+    for tool in ("yosys", "yosys-abc"):
+        if shutil.which(tool) is None:
+            raise LutrimError(f"{tool} is not on PATH")
+
+    if folder is None:
+        folder = Path(os.environ.get("LUTRIM_BUILD", "build")) / "map"
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log, script, stat_file = folder / "yosys.log", folder / "map.ys", folder / "stat.txt"
+    for old in (log, stat_file, folder / "netlist.v"):
+        old.unlink(missing_ok=True)
+    merged = folder / "abc.lib"
+    merged.write_text(merge(libs))
+
+    script.write_text(yosys_script(design, libs, top, merged, folder))
+
+    # Both tools run in a private, short TMPDIR. ABC hangs under a long one, and Yosys
+    # keeps converted libraries in TMPDIR keyed on path and mtime, which go stale when a
+    # library is rewritten within the second.
+    scratch = tempfile.mkdtemp(prefix="lutrim-", dir="/tmp")
+    options = dict(cwd=folder, env=dict(os.environ, TMPDIR=scratch), capture_output=True,
+                   text=True, stdin=subprocess.DEVNULL)
+    try:
+        # Yosys converts the libraries for ABC out of sight of its log, so ABC first
+        # reads the merged file on its own to show us its complaints.
+        reading = subprocess.run(["yosys-abc", "-c", f"read_lib -w {merged.name}"], **options)
+        said = reading.stdout + reading.stderr
+        (folder / "abc.log").write_text(said)
+        complaints = [line.strip() for line in said.splitlines() if abc_problem(line)]
+        if reading.returncode < 0:
+            raise MappingFailure(failure(f"yosys-abc crashed (signal {-reading.returncode}) reading "
+                                    "the libraries", folder / "abc.log", said.splitlines()[-15:]))
+        if reading.returncode != 0 or complaints:
+            raise MappingFailure(failure("ABC could not use the libraries", folder / "abc.log",
+                                    complaints or said.splitlines()[-15:]))
+
+        done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], **options)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if done.returncode != 0:
+        errors = [line for line in (text + done.stderr).splitlines() if "ERROR" in line]
+        raise MappingFailure(failure(f"yosys exited with status {done.returncode}", log,
+                                errors or (text + done.stderr).splitlines()[-15:]))
+    noted = warnings(text)
+    if noted:
+        raise MappingFailure(failure("yosys or ABC warned while mapping", log, noted))
+
+    if not stat_file.is_file():
+        raise DataError(failure("yosys wrote no statistics", log, text.splitlines()[-15:]))
+    try:
+        return mapped(stat_file.read_text(), top)
+    except MappingFailure as error:
+        raise MappingFailure(f"{error} (log {log})") from None
+    except DataError as error:
+        raise DataError(f"{error} (log {log})") from None
+
+
+def yosys_script(design, libs, top, merged, folder):
+    each = " ".join(f'-liberty "{lib}"' for lib in libs)
+    reader = "read_slang" if design.suffix == ".sv" else "read_verilog"
+    lines = [f'{reader} "{design}"']
+    lines += [f'read_liberty -lib "{lib}"' for lib in libs]
+    lines += [
+        f"synth -top {top} -flatten" if top else "synth -auto-top -flatten",
+        f"dfflibmap {each}",
+        f'abc -liberty "{merged}"',
+        "opt_clean",
+        f'tee -o "{folder / "stat.txt"}" stat {each}',
+        f'write_verilog -noattr "{folder / "netlist.v"}"',
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def warnings(text):
+    """Lines of a Yosys log that warn or that tell of a library that ABC could not use."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("ABC: "):
+            if not line.startswith("ABC: + ") and abc_problem(line[len("ABC: "):]):
+                found.append(line.strip())
+        elif re.match(r"warnings?:", line.strip(), re.IGNORECASE):
+            found.append(line.strip())
+    return found
+
+
+def abc_problem(message):
+    if any(note in message for note in HARMLESS):
+        return False
+    if (match := NO_FUNCTION.search(message)) and int(match.group(1)):
+        return True
+    # quoted names and paths can hold any word, so only the rest is searched
+    return bool(ABC_PROBLEM.search(re.sub(r'"[^"]*"', '""', message)))
+
+
+def mapped(text, top=None):
+    """Cell counts from stat output in which every cell is a library cell of known area."""
+    found = counts(text, top)
+    generic = sorted(name for name in found if name.startswith("$"))
+    if generic:
+        raise MappingFailure("abc left generic cells unmapped: "
+                        + ", ".join(f"{found[name]} {name}" for name in generic))
+    unknown = sorted(set(UNKNOWN_AREA.findall(text)))
+    if unknown:
+        raise MappingFailure("no library gives the area of " + ", ".join(unknown))
+    return found
+
+
+def counts(text, top=None):
+    """Cell counts by type from the output of the stat command."""
+    lines = text.splitlines()
+    modules = [(index, match.group(1).lstrip("\\")) for index, line in enumerate(lines)
+               if (match := MODULE.match(line.strip()))]
+    if top is not None:
+        modules = [(index, name) for index, name in modules if name == top]
+    if len(modules) != 1:
+        raise DataError(f"stat output holds {len(modules)} matching modules, not one")
+
+    start = modules[0][0] + 1
+    total = None
+    for index in range(start, len(lines)):
+        if MODULE.match(lines[index].strip()):
+            break
+        if match := TOTAL.match(lines[index]):
+            total, start = int(match.group(1)), index + 1
+            break
+    if total is None:
+        raise DataError("stat output gives no cell total")
+
+    found = {}
+    for line in lines[start:]:
+        match = ROW.match(line)
+        if not match:
+            break
+        count, name = int(match.group(1)), match.group(2).lstrip("\\")
+        found[name] = found.get(name, 0) + count
+    if sum(found.values()) != total:
+        raise DataError(f"stat output lists {sum(found.values())} cells by type "
+                        f"but gives a total of {total}")
+    return found
+
+
+def merge(libs):
+    """One Liberty library holding the cells of every file, for ABC.
+
+    ABC refuses a first library with fewer than three kinds of cell and then reads
+    every later file on its own, so one-cell files must be joined before abc sees
+    them."""
+    parts = [split(lib) for lib in libs]
+
+    first_lib, first = libs[0], parts[0]
+    for lib, part in zip(libs[1:], parts[1:]):
+        for unit in UNITS:
+            if part["units"].get(unit) != first["units"].get(unit):
+                raise DataError(f"{lib} gives {unit} as {part['units'].get(unit)!r}, "
+                                f"{first_lib} as {first['units'].get(unit)!r}")
+
+    owners = {}
+    for lib, part in zip(libs, parts):
+        for kind, name, _ in part["groups"]:
+            if kind != "cell":
+                continue
+            if name in owners:
+                raise DataError(f"cell {name} is defined twice, in {owners[name]} and {lib}")
+            owners[name] = lib
+
+    # ABC 0.69 crashes on a template without an index for each of its variables, so such
+    # a library is refused here by name rather than left to a segfault.
+    for lib, part in zip(libs, parts):
+        for kind, name, body in part["groups"]:
+            if kind.endswith("_template"):
+                variables = set(re.findall(r"\bvariable_(\d)\s*:", body))
+                missing = variables - set(re.findall(r"\bindex_(\d)\s*\(", body))
+                if missing:
+                    lacking = ", ".join(f"index_{n}" for n in sorted(missing))
+                    raise DataError(f"{lib}: {kind} {name} lacks {lacking}, which ABC needs")
+
+    # other groups (templates, operating conditions) are taken from the first file
+    # that names them
+    seen = {(kind, name) for kind, name, _ in first["groups"]}
+    extra = []
+    for part in parts[1:]:
+        for kind, name, body in part["groups"]:
+            if kind == "cell" or (kind, name) not in seen:
+                seen.add((kind, name))
+                extra.append(body)
+    text = first["text"]
+    end = first["end"]
+    return text[:end] + "".join(f"\n  {body}\n" for body in extra) + text[end:]
+
+
+def split(path):
+    """The top-level groups and unit attributes of one Liberty file."""
+    text = Path(path).read_text(errors="replace")
+    opening = next(scan(text), None)
+    head = GROUP_HEAD.search(text[:opening[0]]) if opening and opening[1] == 1 else None
+    if not head or head.group(1) != "library":
+        raise DataError(f"{path} holds no library group")
+    start = opening[0] + 1
+
+    groups, attributes = [], []
+    mark, head_at = start, None
+    for index, depth in scan(text, start, 1):
+        char = text[index]
+        if char == "{" and depth == 2:
+            head = GROUP_HEAD.search(text[mark:index])
+            if not head:
+                raise DataError(f"{path}: a group without a name at character {index}")
+            attributes.append(text[mark:mark + head.start()])
+            head_at = (mark + head.start(), head.group(1), head.group(2).strip())
+        elif char == "}" and depth == 1 and head_at:
+            groups.append((head_at[1], head_at[2], text[head_at[0]:index + 1]))
+            mark, head_at = index + 1, None
+        elif char == ";" and depth == 1:
+            attributes.append(text[mark:index + 1])
+            mark = index + 1
+        elif char == "}" and depth == 0:
+            units = {}
+            for attribute in attributes:
+                attribute = re.sub(r"/\*.*?\*/", "", attribute, flags=re.DOTALL)
+                match = re.match(r"\s*(\w+)\s*(?::\s*\"?([^\";]*)\"?|\(([^)]*)\))", attribute)
+                if match and match.group(1) in UNITS:
+                    value = match.group(2) if match.group(2) is not None else match.group(3)
+                    units[match.group(1)] = unit(value)
+            return {"text": text, "end": index, "groups": groups, "units": units}
+    raise DataError(f"{path}: the library group is not closed")
+
+
+def unit(value):
+    """A unit attribute in one spelling, so that (1, pf) matches (1.0, "pf")."""
+    words = []
+    for word in value.split(","):
+        word = word.strip().strip('"').strip().lower()
+        try:
+            word = repr(float(word))
+        except ValueError:
+            pass
+        words.append(word)
+    return ",".join(words)
+
+
+def scan(text, start=0, depth=0):
+    """Positions of braces and semicolons outside strings and comments, with the
+    nesting depth after each."""
+    index = start
+    while index < len(text):
+        char = text[index]
+        if text.startswith("/*", index):
+            close = text.find("*/", index + 2)
+            index = len(text) if close < 0 else close + 2
+            continue
+        if char == '"':
+            index += 1
+            while index < len(text) and text[index] != '"':
+                index += 2 if text[index] == "\\" else 1
+        elif char == "{":
+            depth += 1
+            yield index, depth
+        elif char == "}":
+            depth -= 1
+            yield index, depth
+        elif char == ";":
+            yield index, depth
+        index += 1
+
+
+def failure(title, log, lines):
+    return "\n  ".join([f"{title} (log {log}):", *lines])

@@ -1,0 +1,102 @@
+"""Cell netlists extracted from the kit's layouts, with the card's device names."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from lutrim import paths
+from lutrim.errors import DataError, KitError, LutrimError
+from lutrim.files import Outputs
+from lutrim.ngspice import workers
+
+CORNERS = ("tt", "ref", "fit")
+CONFIGURATION = "signoff/sky130_cells.toml"
+
+
+def full_name(config, cell):
+    return f"{config.section('cells')['library']}__{cell}"
+
+
+def cell_names(config, chosen=None):
+    known = list(config.section("cells")["functions"])
+    if not chosen:
+        return known
+    unknown = [c for c in chosen if c not in known]
+    if unknown:
+        raise DataError(f"unknown cell {', '.join(unknown)} (cells: {', '.join(known)})")
+    return [c for c in known if c in chosen]
+
+
+def extracted(config):
+    return paths.build(config.kit) / "extracted"
+
+
+def netlist(config, corner, cell):
+    return paths.build(config.kit) / "cells" / corner / f"{full_name(config, cell)}.sp"
+
+
+def ports(text, name):
+    """The port order of a subcircuit."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text,
+                      re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise DataError(f"no subcircuit {name} in its netlist")
+    return match.group(1).split()
+
+
+def rename(text, config, card):
+    """The netlist with every fitted device named as the card's."""
+    models = {device.model for device in config.devices}
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            model = next((f for f in fields[1:] if "=" not in f and f in models), None)
+            if model is not None:
+                index = fields.index(model)
+                fields[index] = f"{model}__{card}"
+                line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def extract(config, cells):
+    """The C-only extractions of sign-off, which its own checks simulate too."""
+    if shutil.which("signoff") is None:
+        raise KitError("signoff is not on PATH, and the cell netlists come from signoff extract")
+    folder = extracted(config)
+    command = ["signoff", "extract", CONFIGURATION, *[full_name(config, c) for c in cells],
+               "-j", str(workers()), "--to", str(folder), "--out", str(folder / "log")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
+        raise LutrimError(f"signoff extract failed ({done.returncode}):\n{tail}")
+    for cell in cells:
+        path = folder / f"{full_name(config, cell)}.spice"
+        if not path.is_file():
+            raise DataError(f"signoff extract wrote no {path}")
+
+
+def write(config, cells=None, run_extract=True):
+    """build/KIT/cells/CORNER/CELL.sp for every corner. The tt netlists are the
+    extractions as they are."""
+    cells = cell_names(config, cells)
+    if run_extract:
+        extract(config, cells)
+    written = []
+    with Outputs() as outputs:
+        for cell in cells:
+            name = full_name(config, cell)
+            source = extracted(config) / f"{name}.spice"
+            if not source.is_file():
+                raise DataError(f"no extracted netlist {source}; run lutrim netlists")
+            text = source.read_text()
+            ports(text, name)
+            for corner in CORNERS:
+                body = text if corner == "tt" else rename(text, config, corner)
+                head = f"* {name} for the {corner} corner, from {source.name}\n"
+                path = netlist(config, corner, cell)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                outputs.write_text(path, head + body)
+                written.append(path)
+    return written

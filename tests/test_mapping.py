@@ -1,0 +1,221 @@
+import re
+import shutil
+
+import pytest
+
+from lutrim.cells import lef, liberty, mapping
+from lutrim.config import ROOT
+from lutrim.errors import DataError
+
+pytestmark = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
+
+ADDER = ROOT / "designs" / "adder4.v"
+PREFIX = "sky130_fd_sc_hd__"
+SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
+LOADS = [0.0005, 0.002, 0.008, 0.03, 0.1]
+
+# output, function, arcs as (related pin, sense)
+CELLS = {
+    "clkinv_4": ("Y", "!A", [("A", "negative_unate")]),
+    "buf_1": ("X", "A", [("A", "positive_unate")]),
+    "nand2_1": ("Y", "!(A&B)", [("A", "negative_unate"), ("B", "negative_unate")]),
+    "nor2_1": ("Y", "!(A|B)", [("A", "negative_unate"), ("B", "negative_unate")]),
+    "nor3_1": ("Y", "!(A|B|C)", [("A", "negative_unate"), ("B", "negative_unate"),
+                                 ("C", "negative_unate")]),
+    "o21ai_2": ("Y", "!((A1|A2)&B1)", [("A1", "negative_unate"), ("A2", "negative_unate"),
+                                       ("B1", "negative_unate")]),
+    "mux2_1": ("X", "(A0&!S)|(A1&S)", [("A0", "positive_unate"), ("A1", "positive_unate"),
+                                       ("S", "positive_unate"), ("S", "negative_unate")]),
+    "xnor2_1": ("Y", "!(A^B)", [("A", "positive_unate"), ("A", "negative_unate"),
+                                ("B", "positive_unate"), ("B", "negative_unate")]),
+}
+
+STAT = """
+5. Printing statistics.
+
+=== adder4 ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+       20        - wires
+        5        - ports
+       14        - port bits
+       20   135.08 cells
+        4       15   sky130_fd_sc_hd__clkinv_4
+        4       15   sky130_fd_sc_hd__nand2_1
+        4       35   sky130_fd_sc_hd__o21ai_2
+        8    70.08   sky130_fd_sc_hd__xnor2_1
+
+   Chip area for module '\\adder4': 135.080000
+"""
+
+
+def table(intrinsic, slope, resistance):
+    return [[intrinsic + slope * slew + resistance * load for load in LOADS] for slew in SLEWS]
+
+
+def cell(short):
+    output, function, arcs = CELLS[short]
+    drive = int(short.rsplit("_", 1)[1])
+    inputs = {}
+    for pin, _ in arcs:
+        inputs[pin] = {"capacitance": 0.0018 * drive, "rise_capacitance": 0.0019 * drive,
+                       "fall_capacitance": 0.0017 * drive}
+    timing = []
+    for number, (pin, sense) in enumerate(arcs):
+        intrinsic = 0.03 + 0.01 * len(inputs) + 0.002 * number
+        timing.append({"related_pin": pin, "timing_sense": sense,
+                       "index_1": SLEWS, "index_2": LOADS,
+                       "cell_rise": table(intrinsic * 1.3, 0.12, 6.0 / drive),
+                       "rise_transition": table(0.02, 0.05, 9.0 / drive),
+                       "cell_fall": table(intrinsic, 0.1, 3.5 / drive),
+                       "fall_transition": table(0.015, 0.04, 5.0 / drive)})
+    return {"name": PREFIX + short, "area": lef.area(PREFIX + short), "inputs": inputs,
+            "outputs": {output: {"function": function, "timing": timing}}}
+
+
+@pytest.fixture
+def libs(tmp_path):
+    folder = tmp_path / "libs"
+    folder.mkdir()
+    paths = {}
+    for short in CELLS:
+        paths[short] = folder / f"{PREFIX}{short}.lib"
+        liberty.write(paths[short], {
+            "name": PREFIX + short, "header": "synthetic library for the mapping tests",
+            "corner": "tt", "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+            "cells": [cell(short)]})
+    return paths
+
+
+def test_adder_maps_onto_the_cells(libs, tmp_path):
+    folder = tmp_path / "map"
+    found = mapping.check(ADDER, sorted(libs.values()), "adder4", folder)
+    assert found
+    assert set(found) <= {PREFIX + short for short in CELLS}
+    assert all(count > 0 for count in found.values())
+    assert "$_" not in (folder / "netlist.v").read_text()
+    merged = (folder / "abc.lib").read_text()
+    assert merged.count("cell (") == len(CELLS)
+    assert merged.count('lu_table_template ("del_5x5")') == 1
+
+
+def test_missing_cells_fail(libs, tmp_path):
+    with pytest.raises(DataError, match="cell classes cannot be used"):
+        mapping.check(ADDER, [libs["clkinv_4"]], "adder4", tmp_path / "map")
+
+
+# ABC needs an inverter, a buffer and a two-input AND, NAND, OR or NOR
+@pytest.mark.parametrize("kept, refusal", [
+    (["clkinv_4", "buf_1", "nand2_1"], None),
+    (["clkinv_4", "buf_1", "nor2_1"], None),
+    ([short for short in CELLS if short != "buf_1"], "cannot detect the buffer gate"),
+    ([short for short in CELLS if short != "clkinv_4"], "cannot detect the invertor gate"),
+    ([short for short in CELLS if short not in ("nand2_1", "nor2_1")], "NAND2"),
+])
+def test_smallest_cell_sets(libs, tmp_path, kept, refusal):
+    chosen = [libs[short] for short in kept]
+    if refusal is None:
+        found = mapping.check(ADDER, chosen, "adder4", tmp_path / "map")
+        assert set(found) <= {PREFIX + short for short in kept}
+    else:
+        with pytest.raises(DataError, match=refusal):
+            mapping.check(ADDER, chosen, "adder4", tmp_path / "map")
+
+
+def test_function_of_an_absent_pin_fails(libs, tmp_path):
+    path = libs["nand2_1"]
+    text = path.read_text()
+    assert 'function : "!(A&B)"' in text
+    path.write_text(text.replace('function : "!(A&B)"', 'function : "!(A&Q)"'))
+    with pytest.raises(DataError, match="cannot find var"):
+        mapping.check(ADDER, sorted(libs.values()), "adder4", tmp_path / "map")
+
+
+def test_cell_in_two_files_fails(libs, tmp_path):
+    again = tmp_path / "again.lib"
+    shutil.copy(libs["nand2_1"], again)
+    with pytest.raises(DataError, match="defined twice"):
+        mapping.check(ADDER, [*libs.values(), again], "adder4", tmp_path / "map")
+
+
+def test_template_without_indices_fails(libs, tmp_path):
+    path = libs["nor3_1"]
+    text = re.sub(r"lu_table_template \(.*?\n  \}",
+                  lambda group: re.sub(r"\n\s*index_\d[^;]*;", "", group.group(0)),
+                  path.read_text(), flags=re.DOTALL)
+    path.write_text(text)
+    with pytest.raises(DataError, match="del_5x5 lacks index_1, index_2"):
+        mapping.check(ADDER, sorted(libs.values()), "adder4", tmp_path / "map")
+
+
+def test_units_that_differ_fail(libs, tmp_path):
+    path = libs["nor2_1"]
+    path.write_text(path.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    with pytest.raises(DataError, match="time_unit"):
+        mapping.check(ADDER, sorted(libs.values()), "adder4", tmp_path / "map")
+
+
+def test_missing_library_fails(libs, tmp_path):
+    with pytest.raises(DataError, match="absent.lib"):
+        mapping.check(ADDER, [*libs.values(), tmp_path / "absent.lib"], "adder4",
+                      tmp_path / "map")
+    with pytest.raises(DataError, match="no Liberty library"):
+        mapping.check(ADDER, [], "adder4", tmp_path / "map")
+
+
+def test_flop_without_a_flop_cell_fails(libs, tmp_path):
+    design = tmp_path / "register.v"
+    design.write_text("module register (input clk, input d, output reg q);\n"
+                      "    always @(posedge clk) q <= ~d;\n"
+                      "endmodule\n")
+    with pytest.raises(DataError, match=r"exited with status[\s\S]*\$_DFF_P_"):
+        mapping.check(design, sorted(libs.values()), "register", tmp_path / "map")
+
+
+def test_stat_counts():
+    assert mapping.counts(STAT, "adder4") == {
+        "sky130_fd_sc_hd__clkinv_4": 4, "sky130_fd_sc_hd__nand2_1": 4,
+        "sky130_fd_sc_hd__o21ai_2": 4, "sky130_fd_sc_hd__xnor2_1": 8}
+    assert mapping.counts(STAT) == mapping.counts(STAT, "adder4")
+
+
+def test_generic_cells_fail():
+    generic = STAT.replace("sky130_fd_sc_hd__o21ai_2", "$_XOR_")
+    assert mapping.counts(generic)["$_XOR_"] == 4
+    with pytest.raises(DataError, match=r"unmapped: 4 \$_XOR_"):
+        mapping.mapped(generic, "adder4")
+    unknown = STAT + "   Area for cell type \\sky130_fd_sc_hd__o21ai_2 is unknown!\n"
+    with pytest.raises(DataError, match="area of sky130_fd_sc_hd__o21ai_2"):
+        mapping.mapped(unknown, "adder4")
+    assert mapping.mapped(STAT, "adder4") == mapping.counts(STAT)
+
+
+@pytest.mark.parametrize("garbled", [
+    STAT.replace("       20   135.08 cells", "       21   135.08 cells"),
+    STAT.replace("    8    70.08   sky130_fd_sc_hd__xnor2_1", "    8  xnor2_1 (8)"),
+    STAT.replace("cells\n", "cels\n"),
+    STAT.replace("=== adder4 ===", "=== other ==="),
+    STAT[:STAT.index("=== adder4")],
+    "",
+])
+def test_garbled_stat_fails(garbled):
+    with pytest.raises(DataError):
+        mapping.counts(garbled, "adder4")
+
+
+def test_warning_lines():
+    log = "\n".join([
+        "ABC: + read_lib -w /tmp/failed_run/abc.lib",
+        "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").",
+        "ABC: Library \"x\" from \"/tmp/cannot/x.lib\" has 8 cells (0 skipped: 0 seq; "
+        "0 tri-state; 0 no func; 0 dont_use; 0 with 2 outputs; 0 with 3+ outputs).",
+        "Imported 1 cell types from liberty file.",
+        "Warning: Replacing memory \\mem with list of registers.",
+        "ABC: Warning: Templates are not defined.",
+        "ABC: Library \"x\" from \"x.lib\" has 2 cells (1 skipped: 0 seq; 0 tri-state; "
+        "1 no func; 0 dont_use; 0 with 2 outputs; 0 with 3+ outputs).",
+    ])
+    assert [line[:20] for line in mapping.warnings(log)] == [
+        "Warning: Replacing m", "ABC: Warning: Templa", "ABC: Library \"x\" fro"]

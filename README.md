@@ -1,8 +1,8 @@
 # lutrim
 
-lutrim refits SKY130 transistor model cards to target I-V curves with ngspice. It fits three device types (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt) by scaling seven temperature-sensitive BSIM4 parameters with one multiplier each: vth0, u0, vsat, rdsw, nfactor, eta0 and delta. The targets are simulated from a hidden reference card, which is the kit's typical card with seeded multipliers. Because we know the answer, every step can be checked against it. Later releases will show what the refit does to cell and path timing.
+lutrim refits SKY130 transistor model cards to target I-V curves with ngspice. It fits three device types (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt) by scaling seven temperature-sensitive BSIM4 parameters with one multiplier each: vth0, u0, vsat, rdsw, nfactor, eta0 and delta. The targets are simulated from a hidden reference card, which is the kit's typical card with seeded multipliers. Because we know the answer, every step can be checked against it. Release 3 shows what the refit does to cell timing.
 
-Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set, one MLP surrogate of ngspice for each parameter set, a trust-region search on each surrogate and a selection by ngspice. Its product is the final card `sel`, whose multipliers `make report` commits as `reports/sky130_fit.json`.
+Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set, one MLP surrogate of ngspice for each parameter set, a trust-region search on each surrogate and a selection by ngspice. Its product is the final card `sel`, whose multipliers `make report` commits as `reports/sky130_fit.json`. The first part of Release 3 characterises eight combinational cells of sky130_fd_sc_hd into Liberty with the kit's card, the reference card and the fitted card, signs the libraries off against ngspice and the kit's own tables, and maps a four-bit adder with each corner's libraries in Yosys.
 
 ## Getting started
 
@@ -46,8 +46,12 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim run [--profile P]` | targets, both banks, screening, both surrogates and the fit in order | as above | 6.4 min |
 | `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | 102 s |
 | `lutrim report` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` | about 8 s |
-| `lutrim figures [--only devices\|fit]` | prints the sign-off figures as `name = number` lines | standard output | under 1 s |
+| `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
+| `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
+| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | see below |
+| `lutrim map --corner C [--libs DIR]` | maps `designs/adder4.v` with Yosys and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/` | about 2 s |
+| `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
 
 A stage that runs before its inputs exist names the command that makes them, and a stage fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
@@ -69,9 +73,29 @@ The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md
 
 `make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints its figures, which are kept in `reports/sky130_fresh_seed.md`. It is a score, not a gate, and CI does not run it.
 
+## Cell libraries
+
+The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1 and xnor2_1 of sky130_fd_sc_hd. Their functions and the characterisation settings are in the `[cells]` section of `configs/sky130.toml`. We simulate the netlists that `signoff extract` gives (C only), so our runs and sign-off's own simulate the same circuit.
+
+| corner | card | device names | Liberty compared with the kit's tables |
+|---|---|---|---|
+| tt | the kit's own | the kit's | yes, tt_025C_1v80 |
+| ref | the reference card, literal (`build/sky130/reference/ref.spice`) | `*__ref` | no, the card is shifted on purpose |
+| fit | written literal from `reports/sky130_fit.json` (`build/sky130/cards/fit.spice`) | `*__fit` | no |
+
+The fit corner never reads the run's own selection `sel`, because a fit made again on another host can land on another card and the libraries must stay reproducible. `lutrim char --corner fit` writes the fit card from the committed record before it simulates.
+
+Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three), and each table entry keeps the slowest state. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
+
+Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, the axis whose own interpolation at the edge midpoints is off more gains the geometric midpoint of that interval, at most half the remaining room a round, up to nine points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
+
+The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
+
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps.
+
 ## Sign-off
 
-Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. The limits of the Release 3 libraries are in the lock too, and their configuration comes with that release.
+Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. `signoff/sky130_cells.toml` includes the locked `signoff/sky130_cells.limits.toml` (corners tt, ref and fit, the latter two marked as unlike the kit) and judges the committed libraries of every corner: OpenSTA and Yosys read them, the logic of every cell, each delay and slew table at a grid point and between points against fresh ngspice runs of the corner's own netlists, pin capacitance, and the median error of the tt tables against the kit's (at most 10%). Both literal cards are loaded at every corner, and each corner's netlists call only their own devices.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 
