@@ -25,8 +25,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R3
      - Yosys cannot map the four-bit counter with the six cells alone, because ABC finds no buffer and no two-input NAND or NOR.
      - high
-     - Not built yet. buf_1, nand2_1 and nor2_1 join the characterised set, and the pending list already names them.
-     - Release 3, with the counter mapped at each corner and no generic cell left.
+     - buf_1, nand2_1 and nor2_1 are characterised with the six. ``lutrim map`` maps ``designs/adder4.v`` with abc onto each corner's libraries and fails on a generic cell or a library warning. The counter needs dfrtp_1 and is not built yet.
+     - tests/test_mapping.py (the adder maps onto the eight cells, a set with clkinv_4 alone fails, and so does a library that makes ABC or Yosys warn), and the spec row ``adder4_mapped`` of ``signoff/sky130_cells.toml`` at every corner in CI. It fails at ref and fit, where clkinv_4 is left out, and stands on the pending list.
    * - R4
      - A setup probe that violates leaves Q unswitched, and the empty measure stops the stage as an error. The kit's own tables go negative (down to -0.5 ns), so a search that starts at 0 cannot reach them.
      - high
@@ -35,8 +35,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R5
      - On clkinv_4, a 5 by 5 table misses the between-point bound at 7 of 16 cell centres, and growing every table to 9 by 9 pushes CI well past 60 minutes.
      - high
-     - Not built yet. Tables grow from 5 by 5 by inserting midpoints where needed, up to nine points an axis, and CI characterises a fixed sample of cells.
-     - Release 3, with a two-core CI run recorded in reports/ci_budget.md.
+     - Tables start at 5 by 5 in a geometric series over the kit's range and grow by geometric midpoints where our own centre check is off by more than 4% or 1.6 ps, up to nine points an axis. CI characterises a fixed sample (clkinv_4 and nand2_1) at every corner. clkinv_4 and nor2_1 still miss by a little at ref and fit and are left out there.
+     - tests/test_cells.py (interpolation, the centre check and the grid growth, a cell left out), reports/sky130_cells.md (every point added and why), and the two-core CI run in reports/ci_budget.md.
    * - R6
      - ASAP7 cell netlists do not run under OSDI as written, because ngspice rejects M instances and BSIM-CMG then rejects W.
      - high
@@ -60,8 +60,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R10
      - Every reset costs more with the expression card than with the kit's card (0.117 s with seven parameters, 0.457 s with 67), which more than triples a dfrtp_1 setup step.
      - medium
-     - The literal card form exists now (``lutrim card --literal``). The bank-best card is written literal and simulated again to repeat its bank RRMS. The fix of the reset cost itself (literal cards and ``alter`` with no reset in characterisation) is a Release 3 matter.
-     - The bank stage's repeat check now, and the two-core CI budget run with Release 3.
+     - Characterisation loads the literal ref and fit cards and changes load, ramp and side inputs with ``alter`` inside one session, with no reset.
+     - The bank stage's repeat check, and the two-core CI run in reports/ci_budget.md.
    * - R11
      - A long bank session that never freed its plots ran about five times slower and grew past 1 GB.
      - low
@@ -80,8 +80,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - S3
      - A fit made again on the CI host can land on another card than the one the committed fit libraries were made with, a few percent away in current, so the 1% rebuilt check fails with no code change.
      - medium
-     - ``make report`` commits the selected multipliers as ``reports/sky130_fit.json``, from which alone the ``fit`` card is written (row T4). The fit corner, the CI sample and the cell sign-off of Release 3 will read that record, never the run's own selection. Each fresh fit is judged by the device rows. The rule for Release 3 stands in the ``lutrim:release3:corners`` row of the pending list.
-     - Release 2 for the record and the ``fit`` card (row T4), and Release 3 for a test that changing the fresh fit's record leaves the fit corner's netlists unchanged.
+     - ``make report`` commits the selected multipliers as ``reports/sky130_fit.json``, from which alone the ``fit`` card is written (row T4). The fit corner, the CI sample and the cell sign-off read that record through the literal ``fit`` card, never the run's own selection. Each fresh fit is judged by the device rows.
+     - tests/test_cells.py: a different ``sel`` record leaves the ``fit`` card and the fit corner's netlists byte for byte unchanged. Row T4 covers the card after the flow.
    * - T1
      - At the 1.5 ns transition index the kit's pulse widths are 2.5 ns, the 0 to 100% time of the ramp, so every probe of a -1.5 to +1.5 ns search fails and dfrtp_1 would leave the library. Narrower widths also give a source whose time points do not increase.
      - high

@@ -219,3 +219,51 @@ def test_warning_lines():
     ])
     assert [line[:20] for line in mapping.warnings(log)] == [
         "Warning: Replacing m", "ABC: Warning: Templa", "ABC: Library \"x\" fro"]
+
+
+def write_corner(root, corner, shorts):
+    folder = root / "libs" / "sky130" / corner
+    folder.mkdir(parents=True)
+    for short in shorts:
+        liberty.write(folder / f"{PREFIX}{short}.lib", {
+            "name": PREFIX + short, "header": "synthetic library for the figure tests",
+            "corner": corner, "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+            "cells": [cell(short)]})
+
+
+def test_cell_figures_count_cells_and_arcs(tmp_path, monkeypatch, sky130):
+    from lutrim import config, figures
+    monkeypatch.setattr(config, "ROOT", tmp_path)
+
+    # mux2_1 has four timing groups (S in both senses), xnor2_1 four, buf_1 one
+    write_corner(tmp_path, "tt", ["buf_1", "mux2_1", "xnor2_1"])
+    write_corner(tmp_path, "ref", ["buf_1"])
+    write_corner(tmp_path, "fit", ["xnor2_1", "buf_1"])
+    found = figures.cell_figures(sky130)
+    assert found == {"cells_written_tt": 3, "arcs_written_tt": 9,
+                     "cells_written_ref": 1, "arcs_written_ref": 1,
+                     "cells_written_fit": 2, "arcs_written_fit": 5}
+
+    # a corner with no library is no zero
+    shutil.rmtree(tmp_path / "libs" / "sky130" / "ref")
+    with pytest.raises(DataError, match="no libraries in libs/sky130/ref"):
+        figures.cell_figures(sky130)
+
+
+def test_map_figures_say_when_the_adder_does_not_map(tmp_path, capsys, sky130):
+    from lutrim import cli
+    write_corner(tmp_path, "tt", ["buf_1", "nand2_1", "nor2_1"])
+    folder = tmp_path / "libs" / "sky130" / "tt"
+    assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--libs", str(folder),
+                     "--figures"]) == 0
+    assert "adder4_mapped = 0" in capsys.readouterr().out
+
+    write_corner(tmp_path, "ref", ["clkinv_4", "buf_1", "nand2_1"])
+    folder = tmp_path / "libs" / "sky130" / "ref"
+    assert cli.main(["map", "--kit", "sky130", "--corner", "ref", "--libs", str(folder),
+                     "--figures"]) == 0
+    assert "adder4_mapped = 1" in capsys.readouterr().out
+
+    # no libraries at all is a check that can't run
+    assert cli.main(["map", "--kit", "sky130", "--corner", "fit", "--libs",
+                     str(tmp_path / "none"), "--figures"]) == 1

@@ -475,7 +475,9 @@ def check_signoff_inputs(signoff, libs, folder):
     for corner in CORNERS:
         for path in libs[corner]:
             found[path.relative_to(folder.parent.parent).as_posix()] = digest(path)
-    judged = {key: value for key, value in recorded.items() if key.endswith(".lib")}
+    # the rebuilt check's fresh libraries under build/ are inputs too, and are not judged here
+    judged = {key: value for key, value in recorded.items()
+              if key.endswith(".lib") and key.startswith("libs/")}
     if judged != found:
         changed = sorted(set(judged) ^ set(found)
                          | {key for key in judged if key in found and judged[key] != found[key]})
@@ -764,9 +766,10 @@ fit runs the card written from the committed `reports/{config.kit}_fit.json`. De
 measured from 50% of the input to 50% of the output, and slew is the 20-80% time of the
 output. The input is a straight ramp whose 20-80% time is the table's transition. Where the
 side inputs can hold several states, the slowest state at each point is kept. Every arc
-starts on a {start}x{start} grid, and an interval is split at its midpoint wherever our
-centre check finds the interpolated value off by more than {settings['check_pct']:g}% and by
-more than {settings['check_ps']:g} ps, up to {most} points an axis.
+starts on a {start}x{start} geometric grid over the kit's index range, and an interval is
+split at its geometric midpoint wherever our centre check finds the interpolated value off
+by more than {settings['check_pct']:g}% and by more than {settings['check_ps']:g} ps, up to
+{most} points an axis.
 
 {fit_section(fit_against_ref(records), records)}
 {point_section(point, inputs['signoff'], records, run)}
