@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner tt at commit 244887ece03a with uncommitted changes */
+/* written by lutrim char --kit sky130 --corner tt at commit 38ba0f4814a6 */
 library ("sky130_fd_sc_hd__nor2_1__tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
