@@ -7,8 +7,6 @@ from lutrim.cells import lef, liberty, mapping
 from lutrim.config import ROOT
 from lutrim.errors import DataError
 
-pytestmark = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
-
 ADDER = ROOT / "designs" / "adder4.v"
 PREFIX = "sky130_fd_sc_hd__"
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]

@@ -49,7 +49,7 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
-| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | see below |
+| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.6 min a corner for all eight cells on 8 cores |
 | `lutrim map --corner C [--libs DIR]` | maps `designs/adder4.v` with Yosys and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/` | about 2 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
@@ -91,7 +91,7 @@ Each table starts at 5 by 5 points, in a geometric series over the kit's own ind
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps.
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. It took 11 minutes on 8 cores for the committed libraries (commit 38ba0f4). Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps.
 
 ## Sign-off
 
