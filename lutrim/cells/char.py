@@ -129,14 +129,12 @@ class Cell:
         return [(arc.pin, state, s, c) for state in arc.states for s, c in found]
 
     def needed(self):
-        wanted = []
+        wanted = set()
         for arc in self.arcs:
-            if self.status[arc.name] != "growing":
-                continue
-            for point in self.grid_points(arc) + self.centre_points(arc):
-                if point not in self.points and point not in wanted:
-                    wanted.append(point)
-        return sorted(wanted, key=lambda p: (p[0], p[1], p[2], p[3]))
+            if self.status[arc.name] == "growing":
+                wanted.update(point for point in self.grid_points(arc) + self.centre_points(arc)
+                              if point not in self.points)
+        return sorted(wanted)
 
     # tables
 
@@ -207,8 +205,7 @@ class Cell:
         if new_slews == slews and new_loads == loads:
             self.status[arc.name] = "missed"
             return
-        for axis, old, new, marked in (("transition", slews, new_slews, marked_slews),
-                                       ("load", loads, new_loads, marked_loads)):
+        for axis, old, new in (("transition", slews, new_slews), ("load", loads, new_loads)):
             for value in sorted(set(new) - set(old)):
                 k = bisect.bisect_left(old, value) - 1
                 cause = max((f for f in failures if old[k] < f[axis] < old[k + 1]),

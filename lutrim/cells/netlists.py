@@ -2,7 +2,6 @@
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 from lutrim import paths
 from lutrim.errors import DataError, KitError, LutrimError

@@ -87,11 +87,13 @@ The fit corner never reads the run's own selection `sel`, because a fit made aga
 
 Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three), and each table entry keeps the slowest state. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
-Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, the axis whose own interpolation at the edge midpoints is off more gains the geometric midpoint of that interval, at most half the remaining room a round, up to nine points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
+Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, the interval gains its geometric midpoint on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more), at most half the remaining room a round, up to nine points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. It took 11 minutes on 8 cores for the committed libraries (commit 38ba0f4). Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps.
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. It took 11 minutes on 8 cores for the committed libraries (commit 38ba0f4). Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (16 minutes in all).
+
+In the committed libraries all eight cells pass at tt, and six at ref and fit. clkinv_4 and nor2_1 miss our centre check there by a little (4.1% and 1.86 ps at their worst centre) and are left out, so the adder cannot be mapped at those corners, because ABC needs an inverter. Both stand on the pending list with their errors. Sign-off finds the tt tables 4.17% from the kit's own at the median, against its 10% bound, and every table point it simulated within 5% or 2 ps of ngspice. `reports/sky130_cells.md` gives the figures cell by cell.
 
 ## Sign-off
 
