@@ -1,8 +1,8 @@
 * lutrim direct check: $cell with the $corner card at one table point
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+$models
 .include @card@
 .include @netlist@
-.temp 25
+.temp $temp
 
 vpwr vpwr 0 dc $vdd
 vgnd vgnd 0 dc 0

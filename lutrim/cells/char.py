@@ -270,8 +270,7 @@ class Cell:
         vdd = self.config.raw["kit"]["vdd"]
         sources = "\n".join(f"v_{_node(p)} {_node(p)} 0 pulse(0 0 0 1p 1p 1n 2n)"
                             for p in self.inputs)
-        ports = " ".join({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-                         .get(p, _node(p)) for p in self.ports)
+        ports = " ".join(netlists.SUPPLY_NODES.get(p, _node(p)) for p in self.ports)
         models = kit.model_lines()
         if self.card is not None:
             models += "\n.include @card@"

@@ -9,6 +9,9 @@ from lutrim.files import Outputs
 from lutrim.ngspice import workers
 
 CORNERS = ("tt", "ref", "fit")
+
+# the node each supply and bias port of a cell is tied to in a deck
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 CONFIGURATION = "signoff/sky130_cells.toml"
 
 

@@ -1,8 +1,6 @@
 """The cells report: fit against ref, a point run again, tt against the kit, grids, coverage."""
 import csv
 import math
-import os
-import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from string import Template
@@ -13,8 +11,9 @@ from lutrim import paths
 from lutrim.cells import grid, liberty, netlists
 from lutrim.cells.char import TABLES, record_file
 from lutrim.config import ROOT
-from lutrim.errors import DataError, KitError
+from lutrim.errors import DataError
 from lutrim.files import Outputs, digest, made_by, read_json
+from lutrim.kits import adapter
 from lutrim.ngspice import Job, run_jobs
 
 DECK = ROOT / "decks" / "fit_ref_point.sp"
@@ -22,7 +21,6 @@ CORNERS = netlists.CORNERS
 QUANTITIES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 CSV_HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 FIGURE = "kit_median_error_tt_extracted_pct"
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 # the point run again with both cards, at the middle of ref's grid
 POINT_CELL, POINT_ARC = "buf_1", "A_positive_unate"
@@ -184,13 +182,11 @@ def fit_against_ref(records):
 
 def point_job(config, corner, netlist, card, slew, load, sense):
     vdd = config.raw["kit"]["vdd"]
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
+    kit = adapter(config)
     name = netlists.full_name(config, POINT_CELL)
     ports = netlists.ports(netlist.read_text(), name)
     output = config.section("cells")["functions"][POINT_CELL]["output"]
-    inputs = [p for p in ports if p not in SUPPLIES and p != output]
+    inputs = [p for p in ports if p not in netlists.SUPPLY_NODES and p != output]
     if len(inputs) != 1:
         raise DataError(f"the direct check takes a cell of one input, and {name} has "
                         f"{', '.join(inputs)}")
@@ -199,8 +195,9 @@ def point_job(config, corner, netlist, card, slew, load, sense):
     # the settling time of the highest load, which is ample at any other
     stop = START_NS + ramp + max(config.section("cells")["settle_ns"])
     deck = Template(DECK.read_text()).substitute(
-        PDK_ROOT=root, cell=name, corner=corner, vdd=vdd, pin=pin, start=START_NS,
-        end=START_NS + ramp, ports=" ".join(SUPPLIES.get(p, p.lower()) for p in ports),
+        models=kit.model_lines(), temp=kit.temp, cell=name, corner=corner, vdd=vdd,
+        pin=pin, start=START_NS,
+        end=START_NS + ramp, ports=" ".join(netlists.SUPPLY_NODES.get(p, p.lower()) for p in ports),
         output=output.lower(), load=load)
     edge = "rise" if sense == "positive_unate" else "fall"
     final = vdd if edge == "rise" else 0.0
@@ -221,7 +218,8 @@ def point_job(config, corner, netlist, card, slew, load, sense):
     def read(folder, index, values):
         return read_point(Path(folder) / f"s{index}_point.txt", final, vdd)
 
-    return Job(deck, [], [{"slew": slew, "load": load}], "", f"{name} {corner} point",
+    return Job(deck, [], [{"slew": slew, "load": load}], kit.spiceinit(),
+               f"{name} {corner} point",
                {"card": card, "netlist": netlist}, block=block, read=read)
 
 
@@ -742,18 +740,9 @@ libraries in `libs/{config.kit}` were read, and their headers read {headers}.
 """
 
 
-def stamp(config):
-    run = made_by()
-    # made_by names the lutrim command line, which a bare python -c does not have
-    if sys.argv[:1] == ["-c"]:
-        run["command"] = (f"python -c \"from lutrim import config; from lutrim.cells import "
-                          f"report; report.write(config.load('{config.kit}'))\"")
-    return run
-
-
 def render(config, inputs, point):
     settings = config.section("cells")
-    run = stamp(config)
+    run = made_by()
     records = inputs["records"]
     start, most = settings["start_points"], settings["most_points"]
     return f"""# SKY130 cells: characterisation at tt, ref and fit
