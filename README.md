@@ -49,7 +49,7 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
-| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.6 min a corner for all eight cells on 8 cores |
+| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.6 min a corner for all eight cells on 8 cores (make libs at commit 38ba0f4) |
 | `lutrim map --corner C [--libs DIR]` | maps `designs/adder4.v` with Yosys and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/` | about 2 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
@@ -93,7 +93,7 @@ The libraries carry timing and input capacitance only (charge from the input sou
 
 `make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. It took 11 minutes on 8 cores for the committed libraries (commit 38ba0f4). Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (16 minutes in all).
 
-In the committed libraries all eight cells pass at tt, and six at ref and fit. clkinv_4 and nor2_1 miss our centre check there by a little (4.1% and 1.86 ps at their worst centre) and are left out, so the adder cannot be mapped at those corners, because ABC needs an inverter. Both stand on the pending list with their errors. Sign-off finds the tt tables 4.17% from the kit's own at the median, against its 10% bound, and every table point it simulated within 5% or 2 ps of ngspice. `reports/sky130_cells.md` gives the figures cell by cell.
+In the committed libraries all eight cells pass at tt, and six at ref and fit. clkinv_4 and nor2_1 miss our centre check there by a little (4.1% and 1.86 ps at their worst centre) and are left out, so the adder cannot be mapped at those corners, because ABC needs an inverter. Both stand on the pending list with their errors. In the sign-off run of `reports/sky130_cells.md` (commit 305149a), the tt tables lie 4.17% from the kit's own at the median, against its 10% bound, and every table point it simulated lies within 5% or 2 ps of ngspice. That report gives the figures cell by cell.
 
 ## Sign-off
 
