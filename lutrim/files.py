@@ -75,6 +75,7 @@ class Outputs:
 
     def __init__(self):
         self.pairs = []
+        self.removals = []
 
     def temp(self, path):
         path = Path(path)
@@ -88,19 +89,25 @@ class Outputs:
         part.write_text(text)
         return part
 
+    def remove(self, path):
+        """A file of an earlier run that this set replaces by nothing."""
+        self.removals.append(Path(path))
+
     def commit(self):
         for part, path in self.pairs:
             if not part.is_file():
                 raise DataError(f"{part} was never written")
         # summaries last, so a partial rename leaves a summary whose digest fails
+        for path in self.removals:
+            path.unlink(missing_ok=True)
         for part, path in sorted(self.pairs, key=lambda pair: pair[1].suffix == ".json"):
             part.replace(path)
-        self.pairs = []
+        self.pairs, self.removals = [], []
 
     def discard(self):
         for part, _ in self.pairs:
             part.unlink(missing_ok=True)
-        self.pairs = []
+        self.pairs, self.removals = [], []
 
     def __enter__(self):
         return self

@@ -47,10 +47,15 @@ class Job:
     label: str = "job"
     files: dict = field(default_factory=dict)
     times: list = field(default_factory=list)
+    simulated: int = 0
     # A job of its own kind gives each set's commands and reads its results, in place of
     # alterparam, reset and the steps' wrdata files. The marker line is added to the block.
     block: Optional[Callable] = None
     read: Optional[Callable] = None
+    # the names a cached result of such a job must hold, and words that name a set in
+    # an error
+    fields: tuple = ()
+    describe: Optional[Callable] = None
 
     def text(self, folder):
         """The deck with each @name@ replaced by its file's path from the run folder.
@@ -213,6 +218,7 @@ class _Session:
         self.processes = processes
         self.deliver = deliver
         self.stamps = []
+        self.current = None
 
     def run(self):
         """Seconds between the sets."""
@@ -234,6 +240,9 @@ class _Session:
             finally:
                 self.processes.end(process)
         if problem is not None:
+            if self.current is not None and self.job.describe is not None:
+                values = self.job.sets[self.current]
+                problem += f" (at {self.job.describe(values)})"
             raise SimulationError(problem, deck, _tail(path))
         return np.diff(np.array(self.stamps, dtype=float)) * 1e-9
 
@@ -244,6 +253,7 @@ class _Session:
         while True:
             if self.processes.stopped:
                 raise Stopped
+            self.current = waiting[0] if waiting else None
             finished = process.poll() is not None
             for line in log.lines(finished):
                 if error is None and ERROR_LINE.search(line):
@@ -328,21 +338,50 @@ def run(job, folder, cache_folder, count=None):
     return results, len(todo)
 
 
-def run_jobs(jobs, folders, count=None):
-    """Several uncached jobs, each in one session of its own folder, at most count at a
-    time. Gives each job's results, a list by set."""
+def run_jobs(jobs, folders, count=None, cache_folder=None, session_sets=None):
+    """Several jobs, each in sessions of its own folder (FOLDER/sN), at most count
+    sessions at a time. A job's sets go to sessions of at most session_sets each. With a
+    cache, finished sets are taken from it and each new set is stored as soon as it is
+    read, so an interrupted run resumes. Gives each job's results, a list by set, and
+    sets job.simulated to the count of sets that ran."""
     version()
+    store = cache.Cache(cache_folder) if cache_folder else None
     results = [[None] * len(job.sets) for job in jobs]
     processes = Processes()
-    sessions = []
+    sessions, owners = [], []
     for number, (job, folder) in enumerate(zip(jobs, folders)):
-        def deliver(index, arrays, number=number):
+        folder = Path(folder)
+        keys = [None] * len(job.sets)
+        if store:
+            # keys from a session folder's depth, so the deck's relative paths match
+            (folder / "s0").mkdir(parents=True, exist_ok=True)
+            keys = job_keys(job, folder / "s0")
+        todo = []
+        for index, key in enumerate(keys):
+            hit = store.get(key) if store else None
+            if hit is not None and (not job.fields or set(hit) == set(job.fields)):
+                results[number][index] = {name: value.item() if value.ndim == 0 else value
+                                           for name, value in hit.items()}
+            else:
+                todo.append(index)
+        job.simulated = len(todo)
+
+        def deliver(index, arrays, number=number, keys=keys):
             results[number][index] = arrays
-        sessions.append(_Session(job, list(range(len(job.sets))), Path(folder), processes,
-                                 deliver))
-    times = _run_sessions(sessions, processes, min(count or workers(), len(sessions)))
-    for job, spent in zip(jobs, times):
-        job.times = [spent]
+            if store:
+                store.put(keys[index], arrays)
+
+        parts = -(-len(todo) // session_sets) if session_sets else min(len(todo), 1)
+        for part in range(parts):
+            sessions.append(_Session(job, todo[part::parts], folder / f"s{part}", processes,
+                                     deliver))
+            owners.append(job)
+    for job in jobs:
+        job.times = []
+    if sessions:
+        times = _run_sessions(sessions, processes, min(count or workers(), len(sessions)))
+        for job, spent in zip(owners, times):
+            job.times.append(spent)
     return results
 
 
