@@ -227,3 +227,263 @@ def test_lef_unknown_cell_or_file_fails(tmp_path):
     missing = tmp_path / "none.lef"
     with pytest.raises(KitError, match=re.escape(str(missing))):
         lef.area(NAND2, missing)
+
+
+# conditional timing groups
+
+MUX2 = "sky130_fd_sc_hd__mux2_1"
+
+
+def scaled(tables, delay, slew):
+    """An arc's tables with its delays and its slews each scaled."""
+    out = dict(tables)
+    for key in ("cell_rise", "cell_fall"):
+        out[key] = [[delay * v for v in row] for row in tables[key]]
+    for key in ("rise_transition", "fall_transition"):
+        out[key] = [[slew * v for v in row] for row in tables[key]]
+    return out
+
+
+def with_conditions():
+    """two_cells and a mux2_1 whose A0 arc has a default group and one group for each
+    of its two side states. The state A1&!S has the largest slews of every group into X
+    and the default the largest delays; the S arcs have one conditional group each."""
+    library = two_cells()
+    slews, loads = grid(0.01, 2.3, 5), grid(0.0005, 2.7, 5)
+    default = arc("A0", "positive_unate", slews, loads, 5)
+    timing = [
+        default,
+        {**scaled(default, 0.5, 0.5), "when": "!A1&!S"},
+        {**scaled(default, 0.8, 3.0), "when": "A1&!S"},
+        scaled(arc("A1", "positive_unate", slews, loads, 6), 1.0, 0.5),
+        scaled(arc("S", "positive_unate", slews, loads, 7), 1.0, 0.5),
+        {**scaled(arc("S", "positive_unate", slews, loads, 8), 0.9, 0.4), "when": "!A0&A1"},
+        scaled(arc("S", "negative_unate", slews, loads, 9), 1.0, 0.5),
+        {**scaled(arc("S", "negative_unate", slews, loads, 10), 0.9, 0.4), "when": "A0&!A1"},
+    ]
+    library["cells"].append({
+        "name": MUX2, "area": 11.2608,
+        "inputs": {"A0": caps(0.0017, 0.0018, 0.0016), "A1": caps(0.0017, 0.0018, 0.0016),
+                   "S": caps(0.0034, 0.0035, 0.0033)},
+        "outputs": {"X": {"function": "(A0&!S)|(A1&S)", "timing": timing}}})
+    return library
+
+
+def timing_groups(text, cell):
+    """The text of each timing group of a cell in a written library, in order."""
+    block = text[text.index(f'cell ("{cell}")'):]
+    end = block.find("\n  cell (")
+    block = block if end < 0 else block[:end]
+    return re.findall(r"timing \(\) \{.*?\n        \}\n      \}", block, re.DOTALL)
+
+
+def test_conditional_groups_round_trip(tmp_path):
+    library = with_conditions()
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    groups = timing_groups(path.read_text(), MUX2)
+    from_a0 = [g for g in groups if 'related_pin : "A0"' in g]
+    assert len(from_a0) == 3
+    assert "when" not in from_a0[0] and "sdf_cond" not in from_a0[0]
+    for group, when, sdf in zip(from_a0[1:], ["!A1&!S", "A1&!S"],
+                                ["A1 == 1'b0 && S == 1'b0", "A1 == 1'b1 && S == 1'b0"]):
+        assert re.search(r'timing_type : "combinational";\n\s*when : "' + re.escape(when)
+                         + r'";\n\s*sdf_cond : "' + re.escape(sdf) + '";\n', group), group
+    # each group carries its own state's slews, which differ from group to group
+    timing = library["cells"][2]["outputs"]["X"]["timing"]
+    for group, written in zip(from_a0, timing[:3]):
+        for key in ("rise_transition", "fall_transition"):
+            rows = re.search(key + r" \(.*?values \((.*?)\);", group, re.DOTALL).group(1)
+            values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
+            same(written[key], values, key)
+    for key in ("rise_transition", "fall_transition"):
+        assert len({tuple(map(tuple, g[key])) for g in timing[:3]}) == 3
+    # the groups of one arc share its template
+    assert path.read_text().count('lu_table_template ("del_5x5")') == 1
+
+    read = liberty.read(path)
+    same(library, read)
+    read_timing = read["cells"][2]["outputs"]["X"]["timing"]
+    assert [arc.get("when") for arc in read_timing] == [arc.get("when") for arc in timing]
+    assert all("when" not in arc for arc in read["cells"][0]["outputs"]["Y"]["timing"])
+
+
+def test_opensta_reads_conditions_and_takes_the_largest_slew(tmp_path):
+    library = with_conditions()
+    liberty.write(tmp_path / "test.lib", library)
+    (tmp_path / "top.v").write_text(
+        "module top (a0, a1, s, x);\n  input a0, a1, s;\n  output x;\n"
+        f"  {MUX2} u1 (.A0(a0), .A1(a1), .S(s), .X(x));\nendmodule\n")
+    default, low, high = library["cells"][2]["outputs"]["X"]["timing"][:3]
+    i, j = 2, 3
+    (tmp_path / "check.tcl").write_text("\n".join([
+        "read_liberty test.lib",
+        "read_verilog top.v",
+        "link_design top",
+        f"set_input_transition {default['index_1'][i]:.10g} [get_ports a0]",
+        f"set_load {default['index_2'][j]:.10g} [get_ports x]",
+        "report_dcalc -from u1/A0 -to u1/X -digits 9",
+        "report_checks -unconstrained -rise_from [get_ports a0] -fields {slew} -digits 9",
+        "report_checks -unconstrained -fall_from [get_ports a0] -fields {slew} -digits 9",
+    ]) + "\n")
+    output = run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+
+    # report_dcalc gives every group of the arc on its own: three per edge
+    edges = re.findall(r"^A0 (\^|v) -> X (?:\^|v)$.*?^Delay = (\S+)$.*?^Slew = (\S+)$",
+                       output, re.MULTILINE | re.DOTALL)
+    for edge in ("^", "v"):
+        sense = "rise" if edge == "^" else "fall"
+        found = sorted(float(slew) for e, _, slew in edges if e == edge)
+        wanted = sorted(g[f"{sense}_transition"][i][j] for g in (default, low, high))
+        assert found == pytest.approx(wanted, rel=1e-6), output
+
+    # the path takes the default's delay, the largest, and the slew of A1&!S, the largest
+    paths = re.findall(r"^\s+(\S+)\s+(\S+)\s+\S+ (\^|v) u1/X \(", output, re.MULTILINE)
+    assert len(paths) == 2, output
+    for slew, delay, edge in paths:
+        sense = "rise" if edge == "^" else "fall"
+        assert high[f"{sense}_transition"][i][j] > default[f"{sense}_transition"][i][j]
+        assert float(slew) == pytest.approx(high[f"{sense}_transition"][i][j], rel=1e-6)
+        assert default[f"cell_{sense}"][i][j] > high[f"cell_{sense}"][i][j]
+        assert float(delay) == pytest.approx(default[f"cell_{sense}"][i][j], rel=1e-6)
+
+
+def test_yosys_reads_conditions_without_warning(tmp_path):
+    liberty.write(tmp_path / "test.lib", with_conditions())
+    output = run(["yosys", "-p", "read_liberty -lib test.lib"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 3 cell types from liberty file." in output, output
+
+
+def mux_timing(library):
+    return library["cells"][2]["outputs"]["X"]["timing"]
+
+
+def set_when(position, when):
+    def fault(library):
+        mux_timing(library)[position]["when"] = when
+    return fault
+
+
+def no_default(library):
+    del mux_timing(library)[0]
+
+
+def same_when_twice(library):
+    mux_timing(library)[2]["when"] = "!S&!A1"
+
+
+def two_defaults(library):
+    del mux_timing(library)[1]["when"]
+
+
+WHERE = f"cell {MUX2} pin X timing from A0 positive_unate"
+
+
+@pytest.mark.parametrize("fault, message", [
+    (set_when(1, 5), f"{WHERE} when 5 is not a conjunction"),
+    (set_when(1, ["A1", "S"]), rf"{WHERE} when \['A1', 'S'\] is not a conjunction"),
+    (set_when(1, "A1|S"), rf"{WHERE} when 'A1\|S' is not a conjunction"),
+    (set_when(1, "A1 & !S"), f"{WHERE} when 'A1 & !S' is not a conjunction"),
+    (set_when(1, "!!S"), f"{WHERE} when '!!S' is not a conjunction"),
+    (set_when(1, ""), f"{WHERE} when '' is not a conjunction"),
+    (set_when(1, "A0&!S"), f"{WHERE} when 'A0&!S' names the related pin A0 itself"),
+    (set_when(1, "A1&!X"), f"{WHERE} when 'A1&!X' names X, not inputs of the cell"),
+    (set_when(1, "B&!S"), f"{WHERE} when 'B&!S' names B, not inputs of the cell"),
+    (set_when(1, "A1&!S&!A1"), f"{WHERE} when 'A1&!S&!A1' names A1 more than once"),
+    (same_when_twice, f"cell {MUX2} pin X has two positive_unate timing groups from A0 with "
+                      "when '!A1&!S' and when '!S&!A1'"),
+    (two_defaults, f"cell {MUX2} pin X has two positive_unate timing groups from A0 with "
+                   r"no when \(two default groups\)"),
+    (no_default, f"{WHERE} when '!A1&!S' has no default group"),
+])
+def test_invalid_condition_fails_and_writes_nothing(tmp_path, fault, message):
+    library = with_conditions()
+    fault(library)
+    with pytest.raises(DataError, match=message):
+        liberty.write(tmp_path / "test.lib", library)
+    assert list(tmp_path.iterdir()) == []
+
+
+def edit_group(old, new, count=1):
+    """An edit of the first conditional group's text (when !A1&!S)."""
+    def edit(text):
+        start = text.rindex("\n", 0, text.index('when : "!A1&!S";')) + 1
+        head, tail = text[:start], text[start:]
+        assert old in tail
+        return head + tail.replace(old, new, count)
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (edit_group('when : "!A1&!S";', 'when : "!A1&!S";\n        when : "A1&!S";'),
+     "has 2 when attributes: '!A1&!S', 'A1&!S'"),
+    (edit_group("S == 1'b0\"", "S == 1'b1\""),
+     "sdf_cond \"A1 == 1'b0 && S == 1'b1\" does not agree with when '!A1&!S'"),
+    (edit_group("sdf_cond : \"A1 == 1'b0 && S == 1'b0\"",
+                "sdf_cond : \"S == 1'b0 && A1 == 1'b0\""),
+     "does not agree with when '!A1&!S'"),
+    (edit_group("sdf_cond : \"A1 == 1'b0 && S == 1'b0\"", "sdf_cond : \"A1 == 1'b0\""),
+     "does not agree with when '!A1&!S'"),
+    (edit_group("        sdf_cond : \"A1 == 1'b0 && S == 1'b0\";\n", ""),
+     "has when '!A1&!S' but no sdf_cond"),
+    (edit_group('        when : "!A1&!S";\n', ""),
+     "has sdf_cond \"A1 == 1'b0 && S == 1'b0\" but no when"),
+])
+def test_reader_holds_when_to_sdf_cond(tmp_path, edit, message):
+    path = tmp_path / "test.lib"
+    liberty.write(path, with_conditions())
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(DataError, match=re.escape(f"Liberty file {path}") + ".*"
+                       + re.escape(f"cell {MUX2} pin X timing from A0") + ".*"
+                       + re.escape(message)):
+        liberty.read(path)
+
+
+# garbled files: each refusal names the file and what is wrong in it
+
+def in_table(word):
+    """An edit that writes word in the third row of the first table (cell_rise of
+    nand2_1 from A)."""
+    def edit(text):
+        rows = re.search(r"cell_rise \(.*?values \((.*?)\);", text, re.DOTALL)
+        row = re.findall(r'"[^"]*"', rows.group(1))[2]
+        values = row.strip('"').split(", ")
+        values[1] = word
+        return text.replace(row, '"' + ", ".join(values) + '"', 1)
+    return edit
+
+
+GARBLED = {
+    "nan in a table": (in_table("nan"),
+                       f"cell {NAND2} pin Y timing from A negative_unate "
+                       r"cell_rise\[2\]\[1\] is nan"),
+    "nan as a capacitance": (lambda text: text.replace(
+        "rise_capacitance : 0.0024189;", "rise_capacitance : nan;"),
+        f"cell {NAND2} pin A rise_capacitance is nan"),
+    "nan as the area": (lambda text: text.replace("area : 6.256;", "area : nan;"),
+                        f"cell {AND2} area is nan"),
+    "a missing closing brace": (lambda text: text.rstrip()[:-1],
+                                "ends with 1 group still open: a closing brace '}' is missing"),
+    "a missing inner brace": (lambda text: text.replace("      }\n    }\n  }\n  cell (",
+                                                        "      }\n    }\n  cell (", 1),
+                              "ends with 1 group still open: a closing brace '}' is missing"),
+    "an empty file": (lambda text: "", "is empty"),
+    "a word in a table": (in_table("0.1x"),
+                          f"cell {NAND2} pin Y timing from A negative_unate cell_rise "
+                          "values row 2 value 1 is not a number: '0.1x'"),
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED)
+def test_garbled_file_fails_naming_the_file(tmp_path, garble):
+    edit, message = GARBLED[garble]
+    path = tmp_path / "test.lib"
+    liberty.write(path, two_cells())
+    text = path.read_text()
+    garbled = edit(text)
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(DataError, match=re.escape(f"Liberty file {path}") + ".*" + message):
+        liberty.read(path)

@@ -18,6 +18,9 @@ LIBRARY_KEYS = ("name", "header", "corner", "voltage", "temperature", "process",
 UNITS = (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
          ("leakage_power_unit", "1nW"), ("pulling_resistance_unit", "1kohm"))
 NAME = re.compile(r"[A-Za-z_]\w*")
+# a when condition as the characteriser gives it: literals PIN or !PIN joined by &
+WHEN = re.compile(r"!?[A-Za-z_]\w*(?:&!?[A-Za-z_]\w*)*")
+SDF_LITERAL = re.compile(r"\s*([A-Za-z_]\w*)\s*==\s*1'b([01])\s*")
 DIGITS = 10
 
 # supply, pg_type, related_bias_pin, at the supply voltage
@@ -90,6 +93,33 @@ def table(rows, shape, where):
     return checked
 
 
+def literals(when):
+    """The (pin, level) pairs of a when condition, in its own order."""
+    return [(word.lstrip("!"), not word.startswith("!")) for word in when.split("&")]
+
+
+def sdf_cond(when):
+    """The SDF condition of a when condition, literal by literal."""
+    return " && ".join(f"{pin} == 1'b{int(level)}" for pin, level in literals(when))
+
+
+def check_when(when, related, inputs, where):
+    if not isinstance(when, str) or not WHEN.fullmatch(when):
+        raise DataError(f"{where} when {when!r} is not a conjunction of input pins, each "
+                        f"PIN or !PIN, joined by '&'")
+    pins = [pin for pin, _ in literals(when)]
+    if related in pins:
+        raise DataError(f"{where} when {when!r} names the related pin {related} itself")
+    unknown = [pin for pin in pins if pin not in inputs]
+    if unknown:
+        raise DataError(f"{where} when {when!r} names {', '.join(unknown)}, "
+                        f"not inputs of the cell")
+    twice = sorted({pin for pin in pins if pins.count(pin) > 1})
+    if twice:
+        raise DataError(f"{where} when {when!r} names {', '.join(twice)} more than once")
+    return when
+
+
 def check(library):
     """The library with every number a float, or DataError naming the first fault."""
     out = {key: field(library, key, "library") for key in LIBRARY_KEYS}
@@ -152,20 +182,44 @@ def check_output(data, inputs, where):
     for i, arc in enumerate(sequence(field(data, "timing", where), f"{where} timing")):
         arc_where = f"{where} timing {i}"
         related = field(arc, "related_pin", arc_where)
-        if related not in inputs:
+        if not isinstance(related, str) or related not in inputs:
             raise DataError(f"{arc_where} related_pin {related!r} is not an input of the cell")
         arc_where = f"{where} timing from {related}"
         sense = field(arc, "timing_sense", arc_where)
         if sense not in SENSES:
             raise DataError(f"{arc_where} timing_sense {sense!r} is not one of "
                             f"{', '.join(SENSES)}")
-        checked = {"related_pin": related, "timing_sense": sense,
-                   "index_1": index(field(arc, "index_1", arc_where), f"{arc_where} index_1"),
-                   "index_2": index(field(arc, "index_2", arc_where), f"{arc_where} index_2")}
+        checked = {"related_pin": related, "timing_sense": sense}
+        arc_where = f"{arc_where} {sense}"
+        if "when" in arc:
+            checked["when"] = check_when(arc["when"], related, inputs, arc_where)
+            arc_where = f"{arc_where} when {checked['when']}"
+        checked["index_1"] = index(field(arc, "index_1", arc_where), f"{arc_where} index_1")
+        checked["index_2"] = index(field(arc, "index_2", arc_where), f"{arc_where} index_2")
         shape = (len(checked["index_1"]), len(checked["index_2"]))
         for key in TABLES:
             checked[key] = table(field(arc, key, arc_where), shape, f"{arc_where} {key}")
         arcs.append(checked)
+
+    # one group per related pin, sense and condition (its literals in any order), and a
+    # default group (no when) beside any conditional one, since a timer falls back to it
+    seen = {}
+    for arc in arcs:
+        when = arc.get("when")
+        key = (arc["related_pin"], arc["timing_sense"],
+               frozenset(literals(when)) if when is not None else None)
+        if key in seen:
+            first = seen[key]
+            condition = (f"when {first!r} and when {when!r}" if when is not None
+                         else "no when (two default groups)")
+            raise DataError(f"{where} has two {key[1]} timing groups from {key[0]} with "
+                            f"{condition}")
+        seen[key] = when
+    for arc in arcs:
+        related, sense, when = arc["related_pin"], arc["timing_sense"], arc.get("when")
+        if when is not None and (related, sense, None) not in seen:
+            raise DataError(f"{where} timing from {related} {sense} when {when!r} has no "
+                            f"default group (without when) of its related pin and sense")
     return {"function": function, "timing": arcs}
 
 
@@ -208,11 +262,16 @@ def cell_group(cell):
     for pin, data in cell["outputs"].items():
         arcs = []
         for arc in data["timing"]:
-            arcs.append(Group("timing", [], [
+            attributes = [
                 Attribute("related_pin", EscapedString(arc["related_pin"])),
                 Attribute("timing_sense", EscapedString(arc["timing_sense"])),
                 Attribute("timing_type", EscapedString("combinational")),
-            ], [table_group(key, arc) for key in TABLES]))
+            ]
+            if "when" in arc:
+                attributes += [Attribute("when", EscapedString(arc["when"])),
+                               Attribute("sdf_cond", EscapedString(sdf_cond(arc["when"])))]
+            arcs.append(Group("timing", [], attributes,
+                              [table_group(key, arc) for key in TABLES]))
         pins.append(pin_group(pin, [
             Attribute("direction", EscapedString("output")),
             Attribute("function", EscapedString(data["function"])),
@@ -293,6 +352,14 @@ def one(group, key, where):
     return values[0]
 
 
+def at_most_one(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) > 1:
+        raise DataError(f"{where} has {len(values)} {key} attributes: "
+                        f"{', '.join(repr(text(v)) for v in values)}")
+    return text(values[0]) if values else None
+
+
 def one_group(group, kind, where, argument=None):
     groups = group.get_groups(kind, argument)
     if len(groups) != 1:
@@ -302,24 +369,62 @@ def one_group(group, kind, where, argument=None):
 
 
 def value(group, key, where):
-    found = one(group, key, where)
+    found = text(one(group, key, where))
     try:
-        return float(text(found))
+        return float(found)
     except ValueError:
         raise DataError(f"{where} {key} is not a number: {found!r}") from None
 
 
 def rows(group, key, where):
-    try:
-        return [[float(v) for v in text(row).split(",")] for row in one(group, key, where)]
-    except (TypeError, ValueError):
-        raise DataError(f"{where} {key} is not a list of numbers") from None
+    found = one(group, key, where)
+    if not isinstance(found, list):
+        found = [found]
+    out = []
+    for i, row in enumerate(found):
+        if not isinstance(row, EscapedString):
+            raise DataError(f"{where} {key} row {i} is not a quoted list of numbers: "
+                            f"{text(row)!r}")
+        out.append([])
+        for j, word in enumerate(row.value.split(",")):
+            try:
+                out[-1].append(float(word))
+            except ValueError:
+                raise DataError(f"{where} {key} row {i} value {j} is not a number: "
+                                f"{word.strip()!r}") from None
+    return out
+
+
+def read_condition(group, where):
+    """The when condition of a timing group, or None, held to its sdf_cond."""
+    when = at_most_one(group, "when", where)
+    cond = at_most_one(group, "sdf_cond", where)
+    if when is None:
+        if cond is not None:
+            raise DataError(f"{where} has sdf_cond {cond!r} but no when")
+        return None
+    if cond is None:
+        raise DataError(f"{where} has when {when!r} but no sdf_cond")
+    # a when of another form is refused, by name, when the library is checked
+    if WHEN.fullmatch(when):
+        terms = []
+        for term in cond.split("&&"):
+            match = SDF_LITERAL.fullmatch(term)
+            terms.append((match.group(1), match.group(2) == "1") if match else None)
+        if terms != literals(when):
+            raise DataError(f"{where} sdf_cond {cond!r} does not agree with when {when!r}, "
+                            f"which gives {sdf_cond(when)!r}")
+    return when
 
 
 def read_arc(group, where):
     arc = {"related_pin": text(one(group, "related_pin", where)),
            "timing_sense": text(one(group, "timing_sense", where))}
-    where = f"{where} from {arc['related_pin']}"
+    where = f"{where} from {arc['related_pin']} {arc['timing_sense']}"
+    when = read_condition(group, where)
+    if when is not None:
+        arc["when"] = when
+        where = f"{where} when {when}"
     for key in TABLES:
         table_data = one_group(group, key, where)
         index_1 = rows(table_data, "index_1", f"{where} {key}")
@@ -355,39 +460,83 @@ def read_cell(group):
     return cell
 
 
+def scan(text, start=0, depth=0):
+    """Positions of braces and semicolons outside strings and comments, with the
+    nesting depth after each."""
+    index = start
+    while index < len(text):
+        char = text[index]
+        if text.startswith("/*", index):
+            close = text.find("*/", index + 2)
+            index = len(text) if close < 0 else close + 2
+            continue
+        if char == '"':
+            index += 1
+            while index < len(text) and text[index] != '"':
+                index += 2 if text[index] == "\\" else 1
+        elif char == "{":
+            depth += 1
+            yield index, depth
+        elif char == "}":
+            depth -= 1
+            yield index, depth
+        elif char == ";":
+            yield index, depth
+        index += 1
+
+
+def unparsable(source, where, exc):
+    """What is wrong with a file that the parser refused, in words."""
+    if not source.strip():
+        return f"{where} is empty"
+    depth = 0
+    for index, depth in scan(source):
+        if depth < 0:
+            line = source.count("\n", 0, index) + 1
+            return f"{where} closes a group that is not open, with the '}}' on line {line}"
+    if depth > 0:
+        return (f"{where} ends with {depth} group{'s' if depth > 1 else ''} still open: "
+                f"a closing brace '}}' is missing")
+    # the parser raises its own error types and bare assertions
+    return f"{where} cannot be parsed: {exc}"
+
+
 def read(path):
     path = Path(path)
+    where = f"Liberty file {path}"
     try:
         source = path.read_text()
     except FileNotFoundError:
-        raise DataError(f"Liberty file {path} is missing") from None
+        raise DataError(f"{where} is missing") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise DataError(f"{where} cannot be read: {exc}") from None
     try:
         top = parse_liberty(source)
     except Exception as exc:
-        # the parser raises its own error types and bare assertions
-        raise DataError(f"Liberty file {path} cannot be parsed: {exc}") from None
-    where = f"Liberty file {path}"
+        raise DataError(unparsable(source, where, exc)) from None
     if top.group_name != "library" or not top.args:
         raise DataError(f"{where} holds no library group")
 
-    # numbers are taken in the units the writer uses
-    for key, unit in UNITS:
-        if text(one(top, key, where)) != unit:
-            raise DataError(f"{where} {key} is not {unit}")
-    load_unit = [text(v).lower() for v in one(top, "capacitive_load_unit", where)]
-    if load_unit not in (["1", "pf"], ["1.0", "pf"]):
-        raise DataError(f"{where} capacitive_load_unit is not (1, pf)")
-
-    header = re.match(r"\s*/\*(.*?)\*/", source, re.DOTALL)
-    corner = text(one(top, "default_operating_conditions", where))
-    conditions = one_group(top, "operating_conditions", where, EscapedString(corner))
-    library = {"name": text(top.args[0]),
-               "header": header.group(1).strip() if header else "",
-               "corner": corner,
-               **{key: value(conditions, key, f"{where} operating_conditions")
-                  for key in ("voltage", "temperature", "process")},
-               "cells": [read_cell(cell) for cell in top.get_groups("cell")]}
     try:
+        # numbers are taken in the units the writer uses
+        for key, unit in UNITS:
+            if text(one(top, key, where)) != unit:
+                raise DataError(f"{where} {key} is not {unit}")
+        load_unit = [text(v).lower() for v in one(top, "capacitive_load_unit", where)]
+        if load_unit not in (["1", "pf"], ["1.0", "pf"]):
+            raise DataError(f"{where} capacitive_load_unit is not (1, pf)")
+
+        header = re.match(r"\s*/\*(.*?)\*/", source, re.DOTALL)
+        corner = text(one(top, "default_operating_conditions", where))
+        conditions = one_group(top, "operating_conditions", where, EscapedString(corner))
+        library = {"name": text(top.args[0]),
+                   "header": header.group(1).strip() if header else "",
+                   "corner": corner,
+                   **{key: value(conditions, key, f"{where} operating_conditions")
+                      for key in ("voltage", "temperature", "process")},
+                   "cells": [read_cell(cell) for cell in top.get_groups("cell")]}
         return check(library)
     except DataError as exc:
-        raise DataError(f"{where}: {exc}") from None
+        message = str(exc)
+        raise DataError(message if message.startswith(where) else f"{where}: {message}") \
+            from None

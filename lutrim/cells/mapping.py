@@ -5,12 +5,17 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from lutrim.cells import liberty
 from lutrim.errors import DataError, LutrimError
+
 
 class MappingFailure(DataError):
     """The design did not map cleanly onto the libraries, as opposed to a check that
     could not run."""
 
+
+# every file that a map writes in its folder, and all that a folder of lutrim's own holds
+OWN_FILES = ("abc.lib", "abc.log", "map.ys", "yosys.log", "stat.txt", "netlist.v")
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
          "pulling_resistance_unit", "leakage_power_unit")
@@ -28,27 +33,33 @@ UNKNOWN_AREA = re.compile(r"Area for cell type \\?(\S+) is unknown")
 
 
 def check(design, libs, top=None, folder=None):
-    """Map a design onto the given Liberty files and return its cell counts by type."""
+    """Map a design onto the given Liberty files and return its cell counts by type.
+
+    The folder is emptied first, so that a map that fails leaves none of an earlier
+    run's files beside its own."""
+    if folder is None:
+        folder = Path(os.environ.get("LUTRIM_BUILD", "build")) / "map"
+    folder = Path(folder).resolve()
     libs = [Path(lib).resolve() for lib in libs]
+    design = Path(design).resolve()
+    clear(folder, [design, *libs])
+
     if not libs:
         raise DataError("no Liberty library was given to map onto")
     missing = [str(lib) for lib in libs if not lib.is_file()]
     if missing:
         raise DataError("Liberty file not found: " + ", ".join(missing))
-    design = Path(design).resolve()
+    # our own reader refuses what ABC and Yosys would take in silence (nan, a cut-off
+    # file), naming the file and the value
+    for lib in libs:
+        liberty.read(lib)
     if not design.is_file():
         raise DataError(f"design not found: {design}")
     for tool in ("yosys", "yosys-abc"):
         if shutil.which(tool) is None:
             raise LutrimError(f"{tool} is not on PATH")
 
-    if folder is None:
-        folder = Path(os.environ.get("LUTRIM_BUILD", "build")) / "map"
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     log, script, stat_file = folder / "yosys.log", folder / "map.ys", folder / "stat.txt"
-    for old in (log, stat_file, folder / "netlist.v"):
-        old.unlink(missing_ok=True)
     merged = folder / "abc.lib"
     merged.write_text(merge(libs))
 
@@ -95,6 +106,35 @@ def check(design, libs, top=None, folder=None):
         raise MappingFailure(f"{error} (log {log})") from None
     except DataError as error:
         raise DataError(f"{error} (log {log})") from None
+
+
+def clear(folder, inputs):
+    """Empty a map folder of an earlier run's files, creating it if need be.
+
+    Only a folder that holds nothing but files of the names in OWN_FILES is taken for
+    lutrim's own; any other entry (a file of another name, a subfolder) is refused and
+    nothing is deleted, and so is a folder that holds one of the map's own inputs."""
+    if folder.exists() and not folder.is_dir():
+        raise DataError(f"map folder {folder} is not a folder")
+    for path in inputs:
+        if folder == path or folder in path.parents:
+            raise DataError(f"{path} lies in the map folder {folder}, which is emptied "
+                            f"before each map; give the inputs from elsewhere")
+    try:
+        if not folder.exists():
+            folder.mkdir(parents=True)
+            return
+        entries = sorted(folder.iterdir())
+        foreign = [entry.name for entry in entries if entry.name not in OWN_FILES
+                   or (entry.is_dir() and not entry.is_symlink())]
+        if foreign:
+            raise DataError(f"map folder {folder} holds {', '.join(foreign)}, which no map "
+                            f"writes, so it is not lutrim's own and is left as it is; a "
+                            f"map folder holds only {', '.join(OWN_FILES)}")
+        for entry in entries:
+            entry.unlink()
+    except OSError as error:
+        raise DataError(f"map folder {folder} cannot be emptied: {error}") from None
 
 
 def yosys_script(design, libs, top, merged, folder):
@@ -233,7 +273,7 @@ def merge(libs):
 def split(path):
     """The top-level groups and unit attributes of one Liberty file."""
     text = Path(path).read_text(errors="replace")
-    opening = next(scan(text), None)
+    opening = next(liberty.scan(text), None)
     head = GROUP_HEAD.search(text[:opening[0]]) if opening and opening[1] == 1 else None
     if not head or head.group(1) != "library":
         raise DataError(f"{path} holds no library group")
@@ -241,7 +281,7 @@ def split(path):
 
     groups, attributes = [], []
     mark, head_at = start, None
-    for index, depth in scan(text, start, 1):
+    for index, depth in liberty.scan(text, start, 1):
         char = text[index]
         if char == "{" and depth == 2:
             head = GROUP_HEAD.search(text[mark:index])
@@ -278,31 +318,6 @@ def unit(value):
             pass
         words.append(word)
     return ",".join(words)
-
-
-def scan(text, start=0, depth=0):
-    """Positions of braces and semicolons outside strings and comments, with the
-    nesting depth after each."""
-    index = start
-    while index < len(text):
-        char = text[index]
-        if text.startswith("/*", index):
-            close = text.find("*/", index + 2)
-            index = len(text) if close < 0 else close + 2
-            continue
-        if char == '"':
-            index += 1
-            while index < len(text) and text[index] != '"':
-                index += 2 if text[index] == "\\" else 1
-        elif char == "{":
-            depth += 1
-            yield index, depth
-        elif char == "}":
-            depth -= 1
-            yield index, depth
-        elif char == ";":
-            yield index, depth
-        index += 1
 
 
 def failure(title, log, lines):
