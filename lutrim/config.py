@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,30 +10,108 @@ from lutrim.errors import ConfigError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ROOT / "configs"
 
+
+class Kind:
+    """What a configuration value must be: its wording in a message and its test."""
+
+    def __init__(self, text, test):
+        self.text, self.test = text, test
+
+    def problem(self, value):
+        """None, or (suffix of the key, what it must be, the value that is not)."""
+        return None if self.test(value) else ("", self.text, value)
+
+
+class ListOf(Kind):
+    def __init__(self, item, text):
+        super().__init__(text, lambda value: isinstance(value, list))
+        self.item = item
+
+    def problem(self, value):
+        if not self.test(value):
+            return "", self.text, value
+        bad = [item for item in value if not self.item.test(item)]
+        return ("", f"{self.item.text} in every entry", bad[0]) if bad else None
+
+
+class TableOf(Kind):
+    def __init__(self, item, text):
+        super().__init__(text, lambda value: isinstance(value, dict))
+        self.item = item
+
+    def problem(self, value):
+        if not self.test(value):
+            return "", self.text, value
+        bad = [key for key, item in value.items() if not self.item.test(item)]
+        return (f".{bad[0]}", self.item.text, value[bad[0]]) if bad else None
+
+
+def _is_number(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def _is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def number(text, test=lambda value: True):
+    return Kind(text, lambda value: _is_number(value) and test(value))
+
+
+def whole(text, test=lambda value: True):
+    return Kind(text, lambda value: _is_whole(value) and test(value))
+
+
+def one_of(*choices):
+    return Kind(f"one of {', '.join(choices)}", lambda value: value in choices)
+
+
+TEXT = Kind("text", lambda value: isinstance(value, str))
+TABLE = Kind("a table", lambda value: isinstance(value, dict))
+NUMBER = number("a number")
+POSITIVE = number("a positive number", lambda v: v > 0)
+AT_LEAST_0 = number("a number of at least 0", lambda v: v >= 0)
+COUNT = whole("a positive whole number", lambda v: v >= 1)
+SEED = whole("a whole number of at least 0", lambda v: v >= 0)
+POINTS = whole("a whole number of at least 2", lambda v: v >= 2)
+NUMBERS = ListOf(NUMBER, "a list of numbers")
+TEXTS = ListOf(TEXT, "a list of text")
+
+# every key of a section and the kind of its value; None where load checks it itself
 SCHEMA = {
-    "kit": {"name", "pdk", "lib", "section", "models", "temp", "vdd"},
+    "kit": {"name": TEXT, "pdk": TEXT, "lib": TEXT, "section": TEXT, "models": TEXT,
+            "temp": NUMBER, "vdd": POSITIVE},
     "devices": None,
     "geometries": None,
-    "split": {"held_out"},
-    "bias": {"sweep_start", "sweep_stop", "sweep_step", "output_vgs", "output_vbs",
-             "transfer_vds", "transfer_vbs"},
+    "split": {"held_out": TEXTS},
+    "bias": {"sweep_start": NUMBER, "sweep_stop": NUMBER, "sweep_step": NUMBER,
+             "output_vgs": NUMBERS, "output_vbs": NUMBER, "transfer_vds": NUMBERS,
+             "transfer_vbs": NUMBERS},
     "parameters": None,
-    "reference": {"seed", "middle"},
-    "scoring": {"output_floor"},
-    "screening": {"step", "threshold", "bound_cap", "bound_move"},
-    "surrogate": {"hidden", "activation", "iterations", "tol", "components", "seed",
-                  "check_samples"},
-    "fit": {"starts", "separation", "jacobian_step", "max_evaluations", "regression_rrms",
-            "regression_ratio"},
+    "reference": {"seed": SEED, "middle": number("a number in (0, 1]", lambda v: 0 < v <= 1)},
+    "scoring": {"output_floor": number("a number in [0, 1)", lambda v: 0 <= v < 1)},
+    "screening": {"step": number("a number above 1", lambda v: v > 1), "threshold": POSITIVE,
+                  "bound_cap": number("a number in (0, 1)", lambda v: 0 < v < 1),
+                  "bound_move": POSITIVE},
+    "surrogate": {"hidden": ListOf(COUNT, "a list of positive whole numbers"),
+                  "activation": one_of("identity", "logistic", "tanh", "relu"),
+                  "iterations": COUNT, "tol": POSITIVE, "components": COUNT, "seed": SEED,
+                  "check_samples": COUNT},
+    "fit": {"starts": COUNT, "separation": TableOf(AT_LEAST_0, "a table of numbers by set name"),
+            "jacobian_step": number("a number in (0, 0.5)", lambda v: 0 < v < 0.5),
+            "max_evaluations": COUNT, "regression_rrms": AT_LEAST_0,
+            "regression_ratio": number("a number of at least 1", lambda v: v >= 1)},
     "profiles": None,
-    "cells": {"library", "liberty", "lef", "start_points", "most_points", "check_pct",
-              "check_ps", "settle_ns", "step_ps", "ci_sample", "functions"},
+    "cells": {"library": TEXT, "liberty": TEXT, "lef": TEXT, "start_points": POINTS,
+              "most_points": POINTS, "check_pct": POSITIVE, "check_ps": POSITIVE,
+              "settle_ns": None, "step_ps": None, "ci_sample": TEXTS, "functions": TABLE},
 }
-DEVICE_KEYS = {"model", "polarity", "flavour"}
+DEVICE_KEYS = {"model": TEXT, "polarity": None, "flavour": None}
 GEOMETRY_KEYS = {"w", "l"}
-PROFILE_KEYS = {"bank_samples", "bank_seed"}
-PROFILE_OPTIONAL = {"extends"}
-FUNCTION_KEYS = {"output", "function"}
+PROFILE_KEYS = {"bank_samples": COUNT, "bank_seed": SEED}
+PROFILE_OPTIONAL = {"extends": TEXT}
+FUNCTION_KEYS = {"output": TEXT, "function": TEXT}
 
 # what the targets depend on, so a stage can tell whether they were made for it
 TARGET_PARTS = ("kit", "devices", "geometries", "split", "bias", "reference", "scoring",
@@ -109,6 +188,21 @@ def _known(table, keys, where, path):
         raise ConfigError(f"{path.name}: unknown key {', '.join(unknown)} in [{where}]")
 
 
+def _table(value, where, path):
+    if not isinstance(value, dict):
+        raise ConfigError(f"{path.name}: [{where}] must be a table, not {value!r}")
+
+
+def _kinds(table, kinds, where, path):
+    """Every value of the table against its kind, in one line for the first that fails."""
+    for key, kind in kinds.items():
+        problem = kind.problem(table[key]) if kind and key in table else None
+        if problem:
+            suffix, text, value = problem
+            raise ConfigError(f"{path.name}: {where}.{key}{suffix} must be {text}, "
+                              f"not {value!r}")
+
+
 def _number(value, where, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ConfigError(f"{path.name}: {where} must be a number, not {value!r}")
@@ -129,16 +223,20 @@ def load(kit, path=None):
     for section, keys in SCHEMA.items():
         if section not in raw:
             raise ConfigError(f"{path.name}: section [{section}] is missing")
+        _table(raw[section], section, path)
         if keys is not None:
             _known(raw[section], keys, section, path)
             _require(raw[section], keys, section, path)
+            _kinds(raw[section], keys, section, path)
     if raw["kit"]["name"] != kit:
         raise ConfigError(f"{path.name}: [kit] name is {raw['kit']['name']!r}, not {kit!r}")
 
     devices = []
     for name, table in raw["devices"].items():
+        _table(table, f"devices.{name}", path)
         _known(table, DEVICE_KEYS, f"devices.{name}", path)
         _require(table, DEVICE_KEYS, f"devices.{name}", path)
+        _kinds(table, DEVICE_KEYS, f"devices.{name}", path)
         if table["polarity"] not in ("n", "p"):
             raise ConfigError(f"{path.name}: devices.{name} polarity must be n or p")
         if table["flavour"] not in ("standard", "high_threshold"):
@@ -148,6 +246,7 @@ def load(kit, path=None):
 
     geometries = []
     for name, table in raw["geometries"].items():
+        _table(table, f"geometries.{name}", path)
         _known(table, GEOMETRY_KEYS, f"geometries.{name}", path)
         _require(table, GEOMETRY_KEYS, f"geometries.{name}", path)
         w = _number(table["w"], f"geometries.{name}.w", path)
@@ -163,6 +262,7 @@ def load(kit, path=None):
 
     bounds = {}
     for set_name, table in raw["parameters"].items():
+        _table(table, f"parameters.{set_name}", path)
         bounds[set_name] = {}
         for param, pair in table.items():
             if not (isinstance(pair, list) and len(pair) == 2):
@@ -179,18 +279,18 @@ def load(kit, path=None):
     bias = raw["bias"]
     if len(bias["transfer_vds"]) != len(bias["transfer_vbs"]):
         raise ConfigError(f"{path.name}: transfer_vds and transfer_vbs differ in length")
-    for key in ("sweep_start", "sweep_stop", "sweep_step", "output_vbs"):
-        _number(bias[key], f"bias.{key}", path)
     for key in ("output_vgs", "transfer_vds", "transfer_vbs"):
         for value in bias[key]:
-            _number(value, f"bias.{key}", path)
             if value < 0:
                 raise ConfigError(f"{path.name}: bias.{key} holds magnitudes, "
                                   f"{value} is negative")
 
     for name, table in raw["profiles"].items():
+        _table(table, f"profiles.{name}", path)
         _known(table, PROFILE_KEYS | PROFILE_OPTIONAL, f"profiles.{name}", path)
         _require(table, PROFILE_KEYS, f"profiles.{name}", path)
+        _kinds(table, PROFILE_KEYS | PROFILE_OPTIONAL, f"profiles.{name}", path)
+    for name, table in raw["profiles"].items():
         base = table.get("extends")
         if base is not None:
             if base not in raw["profiles"] or "extends" in raw["profiles"][base]:
@@ -202,8 +302,10 @@ def load(kit, path=None):
 
     cells = raw["cells"]
     for name, table in cells["functions"].items():
+        _table(table, f"cells.functions.{name}", path)
         _known(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
         _require(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
+        _kinds(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
     for name in cells["ci_sample"]:
         if name not in cells["functions"]:
             raise ConfigError(f"{path.name}: cells.ci_sample names {name}, which has no function")

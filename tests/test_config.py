@@ -75,3 +75,78 @@ def test_seed_case_is_the_generator_output():
     case = config.ROOT / "tests" / "cases" / "sky130_seed31337.toml"
     assert case.read_text() == generator["text"]()
     assert config.load("sky130", case).section("reference")["seed"] == 31337
+
+
+def load_error(folder, old, new):
+    with pytest.raises(ConfigError) as failure:
+        config.load("sky130", edited(folder, old, new))
+    return str(failure.value)
+
+
+def test_number_given_as_text_is_one_line_naming_the_key(tmp_path):
+    message = load_error(tmp_path, "check_pct = 4.0", 'check_pct = "4"')
+    assert message == "sky130.toml: cells.check_pct must be a positive number, not '4'"
+
+
+@pytest.mark.parametrize("value", ["2.5", "true"])
+def test_whole_number_refuses_a_float_and_a_bool(tmp_path, value):
+    message = load_error(tmp_path, "iterations = 2000", f"iterations = {value}")
+    assert message.startswith("sky130.toml: surrogate.iterations must be a positive whole "
+                              "number, not ")
+    assert "\n" not in message
+
+
+def test_bool_is_not_a_number(tmp_path):
+    message = load_error(tmp_path, "check_ps = 1.6", "check_ps = true")
+    assert message == "sky130.toml: cells.check_ps must be a positive number, not True"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('held_out = ["g2"]', 'held_out = "g2"', "split.held_out must be a list of text, not 'g2'"),
+    ('ci_sample = ["clkinv_4", "nand2_1"]', 'ci_sample = "clkinv_4"',
+     "cells.ci_sample must be a list of text, not 'clkinv_4'"),
+    ("hidden = [128, 128]", "hidden = [128, 0]",
+     "surrogate.hidden must be a positive whole number in every entry, not 0"),
+])
+def test_list_keys(tmp_path, old, new, message):
+    assert load_error(tmp_path, old, new) == f"sky130.toml: {message}"
+
+
+@pytest.mark.parametrize("old, inside, outside, message", [
+    ("start_points = 5", "start_points = 2", "start_points = 1",
+     "cells.start_points must be a whole number of at least 2, not 1"),
+    ("middle = 0.8", "middle = 1.0", "middle = 1.01",
+     "reference.middle must be a number in (0, 1], not 1.01"),
+])
+def test_range_edges(tmp_path, old, inside, outside, message):
+    config.load("sky130", edited(tmp_path, old, inside))
+    assert load_error(tmp_path, old, outside) == f"sky130.toml: {message}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('pdk = "sky130A"', "pdk = 130", "kit.pdk must be text, not 130"),
+    ("vdd = 1.8", 'vdd = "1.8"', "kit.vdd must be a positive number, not '1.8'"),
+    ("seed = 20261222", "seed = -1", "reference.seed must be a whole number of at least 0, not -1"),
+    ("output_floor = 0.01", "output_floor = 1.0",
+     "scoring.output_floor must be a number in [0, 1), not 1.0"),
+    ("step = 1.1", "step = 0.9", "screening.step must be a number above 1, not 0.9"),
+    ('activation = "tanh"', 'activation = "sigmoid"',
+     "surrogate.activation must be one of identity, logistic, tanh, relu, not 'sigmoid'"),
+    ("tol = 1e-9", 'tol = "tiny"', "surrogate.tol must be a positive number, not 'tiny'"),
+    ("separation = { seven = 0.25,", 'separation = { seven = "0.25",',
+     "fit.separation.seven must be a number of at least 0, not '0.25'"),
+    ("separation = { seven = 0.25, screened = 0.5 }", "separation = 0.25",
+     "fit.separation must be a table of numbers by set name, not 0.25"),
+    ("max_evaluations = 100", "max_evaluations = 100.0",
+     "fit.max_evaluations must be a positive whole number, not 100.0"),
+    ("regression_ratio = 1.1", "regression_ratio = 0.9",
+     "fit.regression_ratio must be a number of at least 1, not 0.9"),
+    ("bank_seed = 131", 'bank_seed = "131"',
+     "profiles.full.bank_seed must be a whole number of at least 0, not '131'"),
+    ("bank_samples = 200\n", "bank_samples = 200.0\n",
+     "profiles.ci.bank_samples must be a positive whole number, not 200.0"),
+    ('library = "sky130_fd_sc_hd"', 'library = ["sky130_fd_sc_hd"]',
+     "cells.library must be text, not ['sky130_fd_sc_hd']"),
+])
+def test_every_section_checks_its_kinds(tmp_path, old, new, message):
+    assert load_error(tmp_path, old, new) == f"sky130.toml: {message}"

@@ -2,6 +2,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 from lutrim import paths
 from lutrim.errors import DataError, KitError, LutrimError
@@ -37,13 +38,46 @@ def netlist(config, corner, cell):
     return paths.build(config.kit) / "cells" / corner / f"{full_name(config, cell)}.sp"
 
 
+def _subcircuit(text, name, where):
+    """The port order of subcircuit NAME in text, which must close with its .ends;
+    where names the netlist in a message."""
+    lines = text.splitlines()
+    head = re.compile(rf"\.subckt\s+{re.escape(name)}(\s|$)", re.IGNORECASE)
+    start = next((i for i, line in enumerate(lines) if head.match(line)), None)
+    if start is None:
+        raise DataError(f"no subcircuit {name} in {where}")
+    found, rest = lines[start].split()[2:], lines[start + 1:]
+    while rest and rest[0].startswith("+"):  # ports continued on the next lines
+        found += rest.pop(0)[1:].split()
+    depth = 0  # subcircuits defined inside this one
+    for line in rest:
+        fields = line.split()
+        word = fields[0].lower() if fields else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends" and depth:
+            depth -= 1
+        elif word == ".ends":
+            if len(fields) == 1 or fields[1].lower() == name.lower():
+                return found
+            break
+    raise DataError(f"subcircuit {name} in {where} has no .ends {name} (a truncated netlist)")
+
+
 def ports(text, name):
-    """The port order of a subcircuit."""
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text,
-                      re.MULTILINE | re.IGNORECASE)
-    if match is None:
-        raise DataError(f"no subcircuit {name} in its netlist")
-    return match.group(1).split()
+    """The port order of a subcircuit, from a netlist's text."""
+    return _subcircuit(text, name, "its netlist")
+
+
+def read_ports(path, name):
+    """The port order of subcircuit NAME in the netlist file at path."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DataError(f"no netlist {path}") from None
+    if not text.strip():
+        raise DataError(f"netlist {path} is empty")
+    return _subcircuit(text, name, str(path))
 
 
 def rename(text, config, card):
@@ -92,8 +126,8 @@ def write(config, cells=None, run_extract=True):
             source = extracted(config) / f"{name}.spice"
             if not source.is_file():
                 raise DataError(f"no extracted netlist {source}; run lutrim netlists")
+            read_ports(source, name)
             text = source.read_text()
-            ports(text, name)
             for corner in CORNERS:
                 body = text if corner == "tt" else rename(text, config, corner)
                 head = f"* {name} for the {corner} corner, from {source.name}\n"
