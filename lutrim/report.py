@@ -126,12 +126,6 @@ In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
     return text
 
 
-# the design before the residual encoding, on the same check slice (samples 180 to 199)
-PREVIOUS = {"commit": "959bcd8141e5",
-            "seven": ([0.2029, 0.2349, 0.2445], [0.2447, 0.3293, 0.3338]),
-            "screened": ([0.5934, 0.7776, 0.7958], [0.6152, 0.6176, 0.6841])}
-
-
 def release2(config, inputs):
     run = made_by()
     screen, bank = inputs["screen"], inputs["bank_screened"]
@@ -157,15 +151,13 @@ def release2(config, inputs):
     accuracy_rows = []
     for set_name in ("seven", "screened"):
         summary = inputs[f"surrogate_{set_name}"]
-        old_training, old_held = PREVIOUS[set_name]
         for k, device in enumerate(summary["devices"]):
             accuracy_rows.append([set_name, device, f"{summary['check_rrms'][k]:.4f}",
-                                  f"{summary['heldout_rrms'][k]:.4f}",
-                                  f"{old_training[k]:.4f}", f"{old_held[k]:.4f}"])
+                                  f"{summary['heldout_rrms'][k]:.4f}"])
         checks = summary["check_samples"]
         iterations, training_rows = summary["iterations"], summary["rows"]
-    accuracy = table(["set", "device type", "check slice", f"check slice at {held}",
-                      "previous design", f"previous design at {held}"], accuracy_rows)
+    accuracy = table(["set", "device type", "check slice", f"check slice at {held}"],
+                     accuracy_rows)
 
     search_rows = []
     for set_name in ("seven", "screened"):
@@ -255,8 +247,7 @@ iterations on {training_rows} rows, the training geometries of every bank sample
 check slice (samples {checks[0]} to {checks[-1]}). The table gives the mean RRMS of the
 surrogate's curves against ngspice's on the check slice, on the training geometries and at
 {held}, where the network has no training row and adds its change to the anchor's ngspice
-curves there. The previous design (absolute encoding, Adam with early stopping) is shown
-from the run of commit {PREVIOUS['commit']} on the same slice.
+curves there.
 
 {accuracy}
 
