@@ -45,8 +45,8 @@ check: install
 	signoff run signoff/sky130_fit.toml
 	$(STEP) cell netlists
 	lutrim netlists --kit sky130
-	$(STEP) characterisation of the CI sample
-	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner --sample || exit 1; done
+	$(STEP) characterisation of the CI sample on the committed grids
+	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner --sample --grids committed || exit 1; done
 	$(STEP) sign-off of the cells, with the adder mapped at each corner
 	signoff run signoff/sky130_cells.toml
 	lutrim figures --kit sky130 --only cells

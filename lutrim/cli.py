@@ -95,7 +95,7 @@ def _char(args, config):
     if args.sample and args.cells:
         raise DataError("--sample and --cells exclude each other")
     cells = config.section("cells")["ci_sample"] if args.sample else args.cells
-    char.run(config, args.corner, cells)
+    char.run(config, args.corner, cells, committed=args.grids == "committed")
 
 
 def _map(args, config):
@@ -191,6 +191,9 @@ def parser():
     char.add_argument("--cells", nargs="+", help="some cells only (default all)")
     char.add_argument("--sample", action="store_true",
                       help="the cells that CI characterises afresh ([cells] ci_sample)")
+    char.add_argument("--grids", choices=["grown", "committed"], default="grown",
+                      help="grow every grid by the centre check (default), or take the "
+                           "grids of the committed libraries in libs/KIT/CORNER unchecked")
     mapped = add("map", _map, "map a design with Yosys and one corner's libraries")
     mapped.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
     mapped.add_argument("--libs", type=Path, help="folder of the libraries "

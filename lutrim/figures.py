@@ -44,21 +44,26 @@ def surrogate_figures(config):
 
 
 def cell_figures(config):
-    """Cells and arcs (timing groups) in the committed libraries of each corner."""
+    """Cells, arcs (default timing groups) and conditional timing groups in the committed
+    libraries of each corner."""
     from lutrim.cells import liberty, netlists
     from lutrim.config import ROOT
     figures = {}
     for corner in netlists.CORNERS:
-        cells = arcs = 0
+        cells = arcs = conditional = 0
         libraries = sorted((ROOT / "libs" / config.kit / corner).glob("*.lib"))
         if not libraries:
             raise DataError(f"no libraries in libs/{config.kit}/{corner}; run make libs")
         for path in libraries:
             for cell in liberty.read(path)["cells"]:
                 cells += 1
-                arcs += sum(len(pin["timing"]) for pin in cell["outputs"].values())
+                for pin in cell["outputs"].values():
+                    groups = [group for group in pin["timing"] if "when" in group]
+                    conditional += len(groups)
+                    arcs += len(pin["timing"]) - len(groups)
         figures[f"cells_written_{corner}"] = cells
         figures[f"arcs_written_{corner}"] = arcs
+        figures[f"when_groups_written_{corner}"] = conditional
     return figures
 
 

@@ -12,7 +12,7 @@ import pytest
 
 from lutrim import cards, cli, config, ngspice, paths
 from lutrim.cells import char, grid, liberty, logic, netlists
-from lutrim.errors import ConfigError, DataError, SimulationError
+from lutrim.errors import ConfigError, DataError, KitError, SimulationError
 from lutrim.kits import adapter
 
 CASES = Path(__file__).parent / "cases"
@@ -27,9 +27,9 @@ TABLE = [[1.0, 1.5, 2.5, 4.0],
          [3.5, 4.6, 6.4, 9.9]]
 
 
-def small_config(folder, check_pct):
+def small_config(folder, check_pct, most=5):
     text = config.CONFIGS.joinpath("sky130.toml").read_text()
-    for old, new in (("most_points = 9", "most_points = 5"),
+    for old, new in (("most_points = 13", f"most_points = {most}"),
                      ("check_pct = 4.0", f"check_pct = {check_pct}")):
         assert old in text, old
         text = text.replace(old, new, 1)
@@ -38,8 +38,17 @@ def small_config(folder, check_pct):
     return config.load("sky130", path)
 
 
-def libraries(build):
-    return sorted((build / "sky130").glob("lib/**/*.lib"))
+def earlier_library(build, corner="tt"):
+    """A library of buf_1 from an earlier run, which a failed run must leave as it is."""
+    path = build / "sky130" / "lib" / corner / f"{BUF}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"/* an earlier run's {corner} library */\n")
+    return path, path.read_text()
+
+
+def unchanged(earlier):
+    path, text = earlier
+    assert path.read_text() == text
 
 
 def copy_netlists(source, build):
@@ -68,6 +77,7 @@ def characterised(tmp_path_factory, extracted, check_pct):
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("LUTRIM_BUILD", str(folder / "build"))
         copy_netlists(extracted, folder / "build")
+        earlier_library(folder / "build")
         small = small_config(folder, check_pct)
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
@@ -166,6 +176,319 @@ def test_grow_stops_at_most():
     assert sizes == [7, 8, 9, 9, 9]
 
 
+def test_grow_adds_the_midpoint_that_was_checked():
+    axis = [0.01, 0.0349964, 0.122474]
+    grown = grid.grow(axis, {1: 2.0}, 13)
+    assert grown == [0.01, 0.0349964, grid.midpoint(0.0349964, 0.122474), 0.122474]
+    assert [c for _, (c, _) in grid.centres(axis, [1.0, 2.0])][1] == grown[2]
+
+
+def test_bilinear_refuses_a_table_of_the_wrong_shape():
+    with pytest.raises(DataError, match="shape"):
+        grid.bilinear(SLEWS, LOADS, [row[:3] for row in TABLE], 0.2, 2.0)
+    with pytest.raises(DataError, match="shape"):
+        grid.bilinear(SLEWS, LOADS, TABLE[:2], 0.2, 2.0)
+
+
+# axis to split, with a bound of 1: half of it is 0.5
+
+
+@pytest.mark.parametrize("along, full, expected", [
+    ((0.5001, 0.1), (False, False), [True, False]),
+    ((0.4999, 0.1), (False, False), [True, False]),
+    ((0.1, 0.5001), (False, False), [False, True]),
+    ((0.1, 0.4999), (False, False), [False, True]),
+    ((0.5001, 0.5001), (False, False), [True, True]),
+    ((0.6, 0.4999), (False, False), [True, False]),
+    ((0.4999, 0.6), (False, False), [False, True]),
+    ((0.3, 0.2), (False, False), [True, False]),
+    ((0.2, 0.3), (False, False), [False, True]),
+    ((0.6, 0.1), (True, False), [True, True]),
+    ((0.1, 0.6), (False, True), [True, True]),
+])
+def test_axes_blamed(along, full, expected):
+    assert char.blamed(along, 1.0, full) == expected
+
+
+# grid growth on synthetic arcs
+
+
+RULES = {"check_pct": 4.0, "check_ps": 1.6, "most_points": 13}
+START_SLEWS = grid.spaced(0.01, 1.5, 5)
+START_LOADS = grid.spaced(0.0005, 0.17, 5)
+
+
+def measures(rise, fall, q_rise=-2e-15, q_fall=2e-15, vdd=1.8):
+    """The measures of a point whose first output edge (for the input's rise) takes rise
+    ns and whose second takes fall ns, with slews equal to the delays."""
+    return {"d1": rise * 1e-9, "d2": fall * 1e-9, "t1": rise * 1e-9, "t2": fall * 1e-9,
+            "e1": 0.0, "e2": vdd, "q1": q_rise, "q2": q_fall}
+
+
+def synthetic(function, delay, rules=RULES):
+    """Grids of one cell whose points come from delay(pin, state, slew, load), grown to
+    their end. The second edge takes twice the first edge's time."""
+    cell = char.Grids(logic.arcs(function), START_SLEWS, START_LOADS, rules, 1.8)
+
+    def simulate(number, pending):
+        return [[measures(delay(*point), 2 * delay(*point)) for point in points]
+                for _, points in pending]
+
+    return cell, char.grow([cell], simulate)
+
+
+def steep(slew, load, k):
+    """A delay that bends sharply in transition and is straight in load."""
+    return 0.02 + 0.05 * math.exp(k * slew) + 5 * load
+
+
+def test_growth_past_nine_points_reaches_the_bound():
+    cell, rounds = synthetic("!A", lambda pin, state, s, c: steep(s, c, 3.0))
+    [arc] = cell.arcs
+    slews, loads = cell.grids[arc.name]
+    assert cell.status[arc.name] == "passed"
+    assert 9 < len(slews) <= 13 and loads == START_LOADS
+    assert cell.history[arc.name][-1]["worst"]["ratio"] <= 1
+
+    # every point added is a centre of the grid before it, and that centre was off
+    old = list(START_SLEWS)
+    for entry in cell.history[arc.name]:
+        assert entry["points"] == [len(old), len(loads)]
+        table = [[steep(s, c, 3.0) for c in loads] for s in old]
+        for added in entry["added"]:
+            assert added["axis"] == "transition"
+            k = grid.interval(old, added["value"])
+            assert added["value"] == grid.midpoint(old[k], old[k + 1])
+            off = max(grid.off(steep(added["value"], centre, 3.0),
+                               grid.bilinear(old, loads, table, added["value"], centre),
+                               RULES["check_pct"], RULES["check_ps"])
+                      for centre in (grid.midpoint(a, b) for a, b in zip(loads, loads[1:])))
+            assert off > 1
+        old = sorted(old + [added["value"] for added in entry["added"]])
+    assert old == slews and rounds == len(cell.history[arc.name])
+
+
+def test_growth_that_cannot_reach_the_bound_is_missed():
+    cell, _ = synthetic("!A", lambda pin, state, s, c: steep(s, c, 5.0))
+    [arc] = cell.arcs
+    slews, loads = cell.grids[arc.name]
+    assert cell.status[arc.name] == "missed"
+    assert len(slews) == len(loads) == 13
+    worst = cell.worst_miss()
+    assert worst is cell.history[arc.name][-1]["worst"] and worst["ratio"] > 1
+    assert worst["group"] == "default"
+
+
+def test_worst_miss_over_arcs_in_both_orders():
+    cell = char.Grids(logic.arcs("!(A&B)"), START_SLEWS, START_LOADS, RULES, 1.8)
+    names = [arc.name for arc in cell.arcs]
+    for ratios in ((1.5, 2.5), (2.5, 1.5)):
+        for name, ratio in zip(names, ratios):
+            cell.status[name] = "missed"
+            cell.history[name] = [{"worst": {"ratio": 9.0, "arc": name}},
+                                  {"worst": {"ratio": ratio, "arc": name}}]
+        worst = cell.worst_miss()
+        assert worst["ratio"] == 2.5 and worst["arc"] == names[ratios.index(2.5)]
+
+    # an arc that passed does not count, however far its earlier rounds were off
+    cell.status[names[0]] = "passed"
+    assert cell.worst_miss()["arc"] == names[1]
+    cell.status[names[1]] = "passed"
+    assert cell.worst_miss() is None
+
+
+# side states
+
+
+O21AI = "!((A1|A2)&B1)"
+
+
+def o21ai_cell():
+    """An o21ai cell whose B1 arc (negative unate, three side states) is filled at one
+    point. The input's rise gives the output's fall (d1) and its fall the output's rise
+    (d2), which takes twice as long. State 1 is slowest on the fall, state 2 on the
+    rise."""
+    cell = char.Grids(logic.arcs(O21AI), START_SLEWS, START_LOADS, RULES, 1.8)
+    arc = cell.arcs[2]
+    assert arc.pin == "B1" and arc.sense == "negative_unate" and len(arc.states) == 3
+    falls, rises = (0.030, 0.034, 0.031), (0.060, 0.058, 0.067)
+    for state, fall, rise in zip(arc.states, falls, rises):
+        cell.points[("B1", state, 0.1, 0.01)] = measures(fall, rise)
+    return cell, arc
+
+
+def test_edge_of_a_negative_unate_arc_with_several_states():
+    cell, arc = o21ai_cell()
+    assert cell.edge(arc, arc.states[0], 0.1, 0.01, "fall") == pytest.approx((0.030, 0.030))
+    assert cell.edge(arc, arc.states[0], 0.1, 0.01, "rise") == pytest.approx((0.060, 0.060))
+
+    tables, chosen = cell.table(arc, [0.1], [0.01])
+    assert tables["cell_fall"] == [[pytest.approx(0.034)]]
+    assert tables["cell_rise"] == [[pytest.approx(0.067)]]
+    assert chosen == {"rise": [[2]], "fall": [[1]]}
+
+    own, _ = cell.table(arc, [0.1], [0.01], arc.states[0])
+    assert own["cell_fall"] == [[pytest.approx(0.030)]]
+    assert own["rise_transition"] == [[pytest.approx(0.060)]]
+
+
+def test_conditions_of_side_states():
+    cell, arc = o21ai_cell()
+    assert [char.when(state) for state in arc.states] == ["!A1&A2", "A1&!A2", "A1&A2"]
+    assert cell.groups(arc) == [None, *arc.states]
+    assert cell.groups(cell.arcs[0]) == [None]
+
+
+def mux_cell(config):
+    """mux2 filled on a 2 by 2 grid. On A0 to X, the delay is longer and the slew shorter
+    with A1 low than with A1 high, so the default group's slew understates that of the A1
+    high state."""
+    cell = char.Grids(logic.arcs("(A0&!S)|(A1&S)"), [0.1, 0.3], [0.01, 0.04], RULES, 1.8)
+    cell.config, cell.corner, cell.name = config, "tt", "sky130_fd_sc_hd__mux2_1"
+    cell.output, cell.function = "X", "(A0&!S)|(A1&S)"
+    for arc in cell.arcs:
+        for k, state in enumerate(arc.states):
+            for i, s in enumerate((0.1, 0.3)):
+                for j, c in enumerate((0.01, 0.04)):
+                    delay = 0.05 + 0.1 * i + 0.2 * j + (0.01 if k == 0 else 0.0)
+                    slew = 0.03 + 0.05 * i + 0.4 * j + (0.0 if k == 0 else 0.006)
+                    first = 1.8 if arc.sense == "positive_unate" else 0.0
+                    cell.points[(arc.pin, state, s, c)] = {
+                        "d1": delay * 1e-9, "d2": 2 * delay * 1e-9,
+                        "t1": slew * 1e-9, "t2": 2 * slew * 1e-9,
+                        "e1": first, "e2": 1.8 - first, "q1": -2e-15, "q2": 2e-15}
+    arc = cell.arcs[0]
+    assert arc.pin == "A0" and [dict(s) for s in arc.states] == [{"A1": 0, "S": 0},
+                                                                  {"A1": 1, "S": 0}]
+    return cell, arc
+
+
+def test_conditional_tables_keep_each_state_slew(sky130):
+    cell, arc = mux_cell(sky130)
+    found = cell.conditional(arc)
+    assert [entry["when"] for entry in found] == ["!A1&!S", "A1&!S"]
+    assert [entry["state"] for entry in found] == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+
+    # the default group has the slower state's delay (A1 low) and that state's slew
+    tables, _ = cell.table(arc, [0.1, 0.3], [0.01, 0.04])
+    assert tables["cell_rise"] == [[pytest.approx(0.06), pytest.approx(0.26)],
+                                   [pytest.approx(0.16), pytest.approx(0.36)]]
+    assert tables["rise_transition"] == found[0]["tables"]["rise_transition"]
+    assert found[1]["tables"]["rise_transition"][0] == [pytest.approx(0.036),
+                                                        pytest.approx(0.436)]
+    assert found[1]["tables"]["cell_fall"][1][1] == pytest.approx(2 * 0.35)
+
+    # states that give the same tables get no groups
+    for point in list(cell.points):
+        if point[0] == "A0" and point[1] == arc.states[1]:
+            cell.points[point] = cell.points[(point[0], arc.states[0], *point[2:])]
+    assert cell.conditional(arc) == []
+
+
+def test_conditional_groups_in_a_library(sky130, tmp_path):
+    cell, _ = mux_cell(sky130)
+    data = char.library(cell, "written by the cell tests")
+    timing = data["cells"][0]["outputs"]["X"]["timing"]
+    assert [(entry["related_pin"], entry.get("when")) for entry in timing] == [
+        ("A0", None), ("A0", "!A1&!S"), ("A0", "A1&!S"),
+        ("A1", None), ("A1", "!A0&S"), ("A1", "A0&S"),
+        ("S", None), ("S", None)]
+    assert timing[2]["rise_transition"][0][1] == pytest.approx(0.436)
+    assert timing[0]["rise_transition"][0][1] == pytest.approx(0.430)
+
+    path = tmp_path / "mux2.lib"
+    liberty.write(path, data)
+    read = liberty.read(path)["cells"][0]["outputs"]["X"]["timing"]
+    assert [entry.get("when") for entry in read] == [entry.get("when") for entry in timing]
+    for written, back in zip(timing, read):
+        for name in liberty.TABLES:
+            assert back[name] == [pytest.approx(row, rel=1e-9) for row in written[name]]
+
+    (tmp_path / "read.tcl").write_text(f"read_liberty {path}\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and "Warning" not in said and "Error" not in said, said
+
+
+# pin capacitance
+
+
+def test_capacitance_is_the_mean_over_side_states():
+    cell, arc = o21ai_cell()
+    slew, load = cell.capacitance_point()
+    # charges of 3.6, 5.4 and 7.2 fC on the rise and 1.8, 3.6 and 9.0 fC on the fall
+    for k, state in enumerate(arc.states):
+        cell.points[("B1", state, slew, load)] = measures(
+            0.03, 0.06, q_rise=-(3.6 + 1.8 * k) * 1e-15, q_fall=(1.8, 3.6, 9.0)[k] * 1e-15)
+    for other in cell.arcs[:2]:
+        for state in other.states:
+            cell.points[(other.pin, state, slew, load)] = measures(0.03, 0.06)
+    found = cell.capacitance()["B1"]
+    # means of 2, 3 and 4 fF, and of 1, 2 and 5 fF
+    assert found["rise_capacitance"] == pytest.approx(0.003)
+    assert found["fall_capacitance"] == pytest.approx(0.0026666667)
+    assert found["capacitance"] == pytest.approx((0.003 + 0.0026666667) / 2)
+    assert cell.capacitance()["A1"]["capacitance"] == pytest.approx(2e-15 / 1.8 * 1e12)
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-15, 2e-15), (-2e-15, -2e-15)])
+def test_capacitance_of_the_wrong_sign_fails(rise, fall):
+    cell, arc = o21ai_cell()
+    slew, load = cell.capacitance_point()
+    for each in cell.arcs:
+        for k, state in enumerate(each.states):
+            wrong = each.pin == "B1" and k == 1
+            cell.points[(each.pin, state, slew, load)] = measures(
+                0.03, 0.06, q_rise=rise if wrong else -2e-15, q_fall=fall if wrong else 2e-15)
+    with pytest.raises(DataError, match="pin B1: input charge of the wrong sign"):
+        cell.capacitance()
+
+
+# reading a point
+
+
+READ_SENSES = {("A", ()): "negative_unate"}
+GOOD_POINT = {"d1": "1.5e-11", "d2": "2.5e-11", "t1": "2e-11", "t2": "3e-11",
+              "e1": "0.0", "e2": "1.8", "q1": "-3e-15", "q2": "3e-15"}
+
+
+def point_file(folder, values, extra=""):
+    text = "".join(f"{name} = {value}\n" for name, value in values.items()) + extra
+    (folder / "s4_meas.txt").write_text(text)
+    return char.read_point(1.8, READ_SENSES)(folder, 4, {"pin": "A", "state": ()})
+
+
+def test_read_point(tmp_path):
+    found = point_file(tmp_path, GOOD_POINT)
+    assert found["d1"] == 1.5e-11 and found["q2"] == 3e-15
+
+
+@pytest.mark.parametrize("change, extra, message", [
+    ({}, "d3 is 4\n", "unparsed line"),
+    ({"t2": None}, "", "lacks t2"),
+    ({"d2": "nan"}, "", "not finite"),
+    ({"q1": "-3e-15x"}, "", "unparsed value"),
+    # 1% of 1.8 V is 18 mV
+    ({"e1": "0.01801"}, "", "stood at 0.018 V"),
+    ({"e2": "1.78199"}, "", "stood at 1.782 V"),
+])
+def test_read_point_refuses(tmp_path, change, extra, message):
+    values = {k: v for k, v in {**GOOD_POINT, **change}.items() if v is not None}
+    with pytest.raises(ValueError, match=message):
+        point_file(tmp_path, values, extra)
+
+
+@pytest.mark.parametrize("change", [{"e1": "0.01799"}, {"e2": "1.78201"}])
+def test_read_point_takes_an_output_just_inside_its_rail(tmp_path, change):
+    assert point_file(tmp_path, {**GOOD_POINT, **change})
+
+
+def test_read_point_without_its_file(tmp_path):
+    with pytest.raises(ValueError, match="was not written"):
+        char.read_point(1.8, READ_SENSES)(tmp_path, 4, {"pin": "A", "state": ()})
+
+
 # slowest side state
 
 
@@ -227,7 +550,7 @@ def test_order_of_other_pins(order):
 
 def test_cell_that_misses_is_left_out(missed_run):
     _, build, printed = missed_run
-    assert not libraries(build.parent)
+    assert not (build / "lib" / "tt" / f"{BUF}.lib").exists()
     record = json.loads((build / "char" / "tt" / f"{BUF}.json").read_text())
     left_out = record["left_out"]
     assert left_out["arcs"] == ["A_positive_unate"]
@@ -271,15 +594,44 @@ def test_written_library_reads_back(passed_run):
 
 
 def test_missing_netlist(sky130, build_folder):
+    earlier = earlier_library(build_folder)
     with pytest.raises(DataError, match="run lutrim netlists"):
         char.run(sky130, "tt", ["buf_1"])
-    assert not libraries(build_folder)
+    unchanged(earlier)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "is empty"),
+    (f"* cut short\n.subckt {BUF} A VGND VNB VPB VPWR X\nX0 a b c d\n", "truncated"),
+])
+def test_garbled_netlist_names_its_path(sky130, built, text, message):
+    earlier = earlier_library(built)
+    path = netlists.netlist(sky130, "tt", "buf_1")
+    path.write_text(text)
+    with pytest.raises(DataError, match=message) as failure:
+        char.run(sky130, "tt", ["buf_1"])
+    assert str(path) in str(failure.value)
+    unchanged(earlier)
 
 
 def test_unknown_cell(built, capsys):
+    earlier = earlier_library(built)
     assert cli.main(["char", "--kit", "sky130", "--corner", "tt", "--cells", "nokit_cell"]) == 1
     assert "unknown cell nokit_cell" in capsys.readouterr().err
-    assert not libraries(built)
+    unchanged(earlier)
+
+
+def test_index_range_needs_the_kit_liberty_and_the_cell(sky130, tmp_path):
+    low, high = char.index_range(sky130, "buf_1")
+    assert low[0] < low[1] and high[0] < high[1]
+    with pytest.raises(KitError, match="has no cell sky130_fd_sc_hd__nokit_cell"):
+        char.index_range(sky130, "nokit_cell")
+
+    text = config.CONFIGS.joinpath("sky130.toml").read_text()
+    path = tmp_path / "sky130.toml"
+    path.write_text(text.replace("sky130_fd_sc_hd__tt_025C_1v80.lib", "nokit.lib", 1))
+    with pytest.raises(KitError, match="nokit.lib is missing"):
+        char.index_range(config.load("sky130", path), "buf_1")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -294,9 +646,10 @@ def test_garbled_fit_record(sky130, built, tmp_path, monkeypatch, text, message)
     record = tmp_path / "sky130_fit.json"
     record.write_text(text)
     monkeypatch.setattr(paths, "committed_fit", lambda kit: record)
+    earlier = earlier_library(built, "fit")
     with pytest.raises(DataError, match=message):
         char.run(sky130, "fit", ["buf_1"])
-    assert not libraries(built)
+    unchanged(earlier)
     assert not (built / "sky130" / "cards" / "fit.spice").exists()
 
 
@@ -324,6 +677,7 @@ def test_ngspice_failure(sky130, built, tmp_path, fault, logged):
     else:
         text = text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_nokit ")
     path.write_text(text)
+    earlier = earlier_library(built)
 
     with pytest.raises(SimulationError) as failure:
         char.run(small_config(tmp_path, 0.01), "tt", ["buf_1"])
@@ -331,7 +685,74 @@ def test_ngspice_failure(sky130, built, tmp_path, fault, logged):
     assert Path(failure.value.deck).is_file()
     assert f"deck: {failure.value.deck}" in message
     assert "last lines of the log" in message and logged in message
-    assert not libraries(built)
+    unchanged(earlier)
+
+    # the point that failed, by pin, side state, transition and load
+    assert re.search(rf"\(at {BUF} pin A, side state none, transition [\d.e-]+ ns, "
+                     rf"load [\d.e-]+ pF\)", message), message
+
+
+def test_interrupted_run_resumes_from_the_cache(built, tmp_path, monkeypatch, capsys):
+    # Five points, then at most six an axis: two rounds, the second on a 6 by 6 grid.
+    small = small_config(tmp_path, 0.01, most=6)
+    checks = char.Grids.check
+
+    def stop(self, arc):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(char.Grids, "check", stop)
+    with pytest.raises(KeyboardInterrupt):
+        char.run(small, "tt", ["buf_1"])
+    first = re.search(r"round 1: (\d+) points of 1 cells, (\d+) simulated",
+                      capsys.readouterr().out)
+    assert first and first.group(1) == first.group(2)
+    assert not (built / "sky130" / "char" / "tt" / f"{BUF}.json").exists()
+
+    monkeypatch.setattr(char.Grids, "check", checks)
+    states, _ = char.run(small, "tt", ["buf_1"])
+    printed = capsys.readouterr().out
+    assert f"round 1: {first.group(1)} points of 1 cells, 0 simulated" in printed
+    second = re.search(r"round 2: (\d+) points of 1 cells, (\d+) simulated", printed)
+    assert second and second.group(1) == second.group(2)
+
+    # every point the rerun holds is either one cached before the interrupt or one it ran
+    [cell] = states
+    assert cell.simulations == int(second.group(1))
+    assert len(cell.points) == int(first.group(1)) + int(second.group(1))
+    record = json.loads((built / "sky130" / "char" / "tt" / f"{BUF}.json").read_text())
+    assert record["simulations"] == cell.simulations
+
+
+# committed grids
+
+
+def test_committed_grids_are_simulated_unchecked(sky130, built):
+    committed = liberty.read(char.committed_lib(sky130, "tt", "buf_1"))
+    [default] = [arc for arc in committed["cells"][0]["outputs"]["X"]["timing"]
+                 if "when" not in arc]
+    states, left_out = char.run(sky130, "tt", ["buf_1"], committed=True)
+    assert not left_out
+    [cell] = states
+    [arc] = cell.arcs
+    assert cell.grids[arc.name] == (default["index_1"], default["index_2"])
+    assert cell.status[arc.name] == "unchecked" and not cell.history[arc.name]
+    assert cell.simulations == len(default["index_1"]) * len(default["index_2"])
+
+    record = json.loads((built / "sky130" / "char" / "tt" / f"{BUF}.json").read_text())
+    assert record["grids"] == "committed"
+    assert record["arcs"]["A_positive_unate"]["status"] == "unchecked"
+    written = liberty.read(built / "sky130" / "lib" / "tt" / f"{BUF}.lib")
+    [arc_read] = written["cells"][0]["outputs"]["X"]["timing"]
+    assert (arc_read["index_1"], arc_read["index_2"]) == (default["index_1"],
+                                                          default["index_2"])
+
+
+def test_committed_grids_need_the_committed_library(sky130, built, monkeypatch, tmp_path):
+    monkeypatch.setattr(char, "committed_lib", lambda config, corner, cell: tmp_path / "no.lib")
+    earlier = earlier_library(built)
+    with pytest.raises(DataError, match="no committed library .*no.lib; make libs writes it"):
+        char.run(sky130, "tt", ["buf_1"], committed=True)
+    unchanged(earlier)
 
 
 # input capacitance

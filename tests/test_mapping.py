@@ -99,6 +99,50 @@ def test_adder_maps_onto_the_cells(libs, tmp_path):
     assert merged.count('lu_table_template ("del_5x5")') == 1
 
 
+# side states of the arcs that have more than one, as the characteriser gives them in
+# its conditional timing groups
+CONDITIONS = {
+    "mux2_1": {("A0", "positive_unate"): ["!A1&!S", "A1&!S"],
+               ("A1", "positive_unate"): ["!A0&S", "A0&S"]},
+    "o21ai_2": {("B1", "negative_unate"): ["A1&!A2", "!A1&A2", "A1&A2"]},
+}
+
+
+def conditional(short):
+    """cell(short) with, after each default group, one group for each of its arc's side
+    states, with tables of their own."""
+    data = cell(short)
+    for pin in data["outputs"].values():
+        groups = []
+        for arc in pin["timing"]:
+            groups.append(arc)
+            for number, when in enumerate(CONDITIONS[short].get(
+                    (arc["related_pin"], arc["timing_sense"]), [])):
+                group = {**arc, "when": when}
+                for key in ("cell_rise", "cell_fall"):
+                    group[key] = [[v * (0.95 - 0.1 * number) for v in row] for row in arc[key]]
+                for key in ("rise_transition", "fall_transition"):
+                    group[key] = [[v * (1.1 + 0.2 * number) for v in row] for row in arc[key]]
+                groups.append(group)
+        pin["timing"] = groups
+    return data
+
+
+def test_adder_maps_onto_cells_with_conditional_groups(libs, tmp_path):
+    for short in CONDITIONS:
+        liberty.write(libs[short], {
+            "name": PREFIX + short, "header": "synthetic library with conditional groups",
+            "corner": "tt", "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+            "cells": [conditional(short)]})
+    folder = tmp_path / "map"
+    # check refuses any warning of ABC or Yosys, on reading the libraries or mapping
+    found = mapping.check(ADDER, sorted(libs.values()), "adder4", folder)
+    assert set(found) <= {PREFIX + short for short in CELLS}
+    merged = (folder / "abc.lib").read_text()
+    assert merged.count("when : ") == merged.count("sdf_cond : ") == 7
+    assert "8 cells (0 skipped" in (folder / "abc.log").read_text()
+
+
 def test_missing_cells_fail(libs, tmp_path):
     with pytest.raises(DataError, match="cell classes cannot be used"):
         mapping.check(ADDER, [libs["clkinv_4"]], "adder4", tmp_path / "map")
@@ -127,7 +171,9 @@ def test_function_of_an_absent_pin_fails(libs, tmp_path):
     text = path.read_text()
     assert 'function : "!(A&B)"' in text
     path.write_text(text.replace('function : "!(A&B)"', 'function : "!(A&Q)"'))
-    with pytest.raises(DataError, match="cannot find var"):
+    # our own reader refuses it, before ABC would ("cannot find var")
+    with pytest.raises(DataError, match=re.escape(f"Liberty file {path}: ") + ".*"
+                       + re.escape("function '!(A&Q)' names Q, not inputs of the cell")):
         mapping.check(ADDER, sorted(libs.values()), "adder4", tmp_path / "map")
 
 
@@ -219,28 +265,38 @@ def test_warning_lines():
         "Warning: Replacing m", "ABC: Warning: Templa", "ABC: Library \"x\" fro"]
 
 
-def write_corner(root, corner, shorts):
+def write_corner(root, corner, shorts, conditional=()):
+    """One library a cell. Each cell named in conditional gains two when groups on its
+    first arc."""
     folder = root / "libs" / "sky130" / corner
     folder.mkdir(parents=True)
     for short in shorts:
+        data = cell(short)
+        if short in conditional:
+            timing = data["outputs"][CELLS[short][0]]["timing"]
+            first = timing[0]
+            others = [pin for pin in data["inputs"] if pin != first["related_pin"]]
+            timing[1:1] = [{**first, "when": "&".join(others)},
+                           {**first, "when": "&".join("!" + pin for pin in others)}]
         liberty.write(folder / f"{PREFIX}{short}.lib", {
             "name": PREFIX + short, "header": "synthetic library for the figure tests",
             "corner": corner, "voltage": 1.8, "temperature": 25.0, "process": 1.0,
-            "cells": [cell(short)]})
+            "cells": [data]})
 
 
 def test_cell_figures_count_cells_and_arcs(tmp_path, monkeypatch, sky130):
     from lutrim import config, figures
     monkeypatch.setattr(config, "ROOT", tmp_path)
 
-    # mux2_1 has four timing groups (S in both senses), xnor2_1 four, buf_1 one
-    write_corner(tmp_path, "tt", ["buf_1", "mux2_1", "xnor2_1"])
+    # mux2_1 has four arcs (S in both senses), xnor2_1 four, buf_1 one, and mux2_1 at tt
+    # two when groups, which are no arcs of their own
+    write_corner(tmp_path, "tt", ["buf_1", "mux2_1", "xnor2_1"], conditional=["mux2_1"])
     write_corner(tmp_path, "ref", ["buf_1"])
     write_corner(tmp_path, "fit", ["xnor2_1", "buf_1"])
     found = figures.cell_figures(sky130)
-    assert found == {"cells_written_tt": 3, "arcs_written_tt": 9,
-                     "cells_written_ref": 1, "arcs_written_ref": 1,
-                     "cells_written_fit": 2, "arcs_written_fit": 5}
+    assert found == {"cells_written_tt": 3, "arcs_written_tt": 9, "when_groups_written_tt": 2,
+                     "cells_written_ref": 1, "arcs_written_ref": 1, "when_groups_written_ref": 0,
+                     "cells_written_fit": 2, "arcs_written_fit": 5, "when_groups_written_fit": 0}
 
     # a corner with no library is no zero
     shutil.rmtree(tmp_path / "libs" / "sky130" / "ref")
@@ -265,3 +321,182 @@ def test_map_figures_say_when_the_adder_does_not_map(tmp_path, capsys, sky130):
     # no libraries at all is a check that can't run
     assert cli.main(["map", "--kit", "sky130", "--corner", "fit", "--libs",
                      str(tmp_path / "none"), "--figures"]) == 1
+
+
+# garbled libraries: refused by our own reader, naming the file and the value
+
+def in_first_table(word):
+    """An edit that writes word in the third row of the file's first table."""
+    def edit(text):
+        rows = re.search(r"values \((.*?)\);", text, re.DOTALL)
+        row = re.findall(r'"[^"]*"', rows.group(1))[2]
+        values = row.strip('"').split(", ")
+        values[1] = word
+        return text.replace(row, '"' + ", ".join(values) + '"', 1)
+    return edit
+
+
+GARBLED = {
+    "nan in a table": ("nand2_1", in_first_table("nan"),
+                       f"cell {PREFIX}nand2_1 pin Y timing from A negative_unate "
+                       r"cell_rise\[2\]\[1\] is nan"),
+    "nan as a capacitance": ("nor2_1", lambda text: text.replace(
+        "rise_capacitance : 0.0019;", "rise_capacitance : nan;", 1),
+        f"cell {PREFIX}nor2_1 pin A rise_capacitance is nan"),
+    "nan as the area": ("o21ai_2", lambda text: re.sub(r"area : [^;]*;", "area : nan;", text),
+                        f"cell {PREFIX}o21ai_2 area is nan"),
+    "a missing closing brace": ("xnor2_1", lambda text: text.rstrip()[:-1],
+                                "a closing brace '}' is missing"),
+    "an empty file": ("buf_1", lambda text: "", "is empty"),
+}
+
+
+def garbled_copy(libs, tmp_path, garble):
+    """A folder of copies of the libraries, one of them garbled, and that one's path."""
+    short, edit, message = GARBLED[garble]
+    folder = tmp_path / "garbled"
+    folder.mkdir()
+    for path in libs.values():
+        shutil.copy(path, folder / path.name)
+    target = folder / libs[short].name
+    text = target.read_text()
+    garbled = edit(text)
+    assert garbled != text
+    target.write_text(garbled)
+    return folder, target, re.escape(f"Liberty file {target}") + ".*" + message
+
+
+@pytest.mark.parametrize("garble", GARBLED)
+def test_garbled_library_is_refused_naming_the_file(libs, tmp_path, garble):
+    folder, target, message = garbled_copy(libs, tmp_path, garble)
+    with pytest.raises(DataError, match=message) as refusal:
+        mapping.check(ADDER, sorted(folder.glob("*.lib")), "adder4", tmp_path / "map")
+    # a garbled library is a check that cannot run, not a design that does not map
+    assert not isinstance(refusal.value, mapping.MappingFailure)
+    with pytest.raises(DataError, match=message):
+        liberty.read(target)
+
+
+@pytest.mark.parametrize("garble", GARBLED)
+def test_map_command_refuses_a_garbled_library(libs, tmp_path, capsys, sky130, garble):
+    from lutrim import cli
+    folder, target, message = garbled_copy(libs, tmp_path, garble)
+    for figures in ([], ["--figures"]):
+        assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--libs", str(folder),
+                         *figures]) == 1
+        captured = capsys.readouterr()
+        assert re.search(message, captured.err), captured.err
+        assert "adder4_mapped" not in captured.out
+
+
+def test_split_refuses_a_cut_or_empty_file(libs, tmp_path):
+    cut = tmp_path / "cut.lib"
+    cut.write_text(libs["nand2_1"].read_text().rstrip()[:-1])
+    with pytest.raises(DataError, match=re.escape(f"{cut}: the library group is not closed")):
+        mapping.split(cut)
+    empty = tmp_path / "empty.lib"
+    empty.write_text("")
+    with pytest.raises(DataError, match=re.escape(f"{empty} holds no library group")):
+        mapping.split(empty)
+
+
+# the map folder: emptied before each map, and only when it is lutrim's own
+
+MAP_FILES = {"abc.lib", "abc.log", "map.ys", "yosys.log", "stat.txt", "netlist.v"}
+
+
+def listing(folder):
+    return {path.name: path.read_bytes() if path.is_file() else None
+            for path in sorted(folder.iterdir())}
+
+
+@pytest.mark.parametrize("failure", ["garbled library", "cell in two files", "no design",
+                                     "abc refuses"])
+def test_failed_map_leaves_no_file_of_an_earlier_run(libs, tmp_path, failure):
+    folder = tmp_path / "map"
+    mapping.check(ADDER, sorted(libs.values()), "adder4", folder)
+    good = listing(folder)
+    assert set(good) == MAP_FILES
+
+    chosen, design = sorted(libs.values()), ADDER
+    if failure == "garbled library":
+        path = libs["nand2_1"]
+        path.write_text(path.read_text().replace("area : 3.7536;", "area : nan;"))
+    elif failure == "cell in two files":
+        chosen.append(tmp_path / "again.lib")
+        shutil.copy(libs["nand2_1"], chosen[-1])
+    elif failure == "no design":
+        design = tmp_path / "absent.v"
+    else:
+        chosen = [libs["clkinv_4"]]
+    with pytest.raises(DataError):
+        mapping.check(design, chosen, "adder4", folder)
+
+    left = listing(folder)
+    # only a failure after ABC read the libraries leaves files, and those of its own run
+    assert set(left) == ({"abc.lib", "abc.log", "map.ys"} if failure == "abc refuses"
+                         else set())
+    assert all(left[name] != good[name] for name in left)
+
+
+def test_map_folder_that_is_not_lutrims_own_is_left_as_it_is(libs, tmp_path):
+    chosen = sorted(libs.values())
+    good = tmp_path / "good"
+    mapping.check(ADDER, chosen, "adder4", good)
+
+    # a user's folder, a map folder with a user's file in it, one with a subfolder
+    cases = [("notes.txt", []), ("notes.txt", sorted(good.iterdir())),
+             ("old", sorted(good.iterdir())), ("stat.txt", [])]
+    for number, (foreign, copies) in enumerate(cases):
+        folder = tmp_path / f"folder{number}"
+        folder.mkdir()
+        for path in copies:
+            shutil.copy(path, folder / path.name)
+        if foreign in ("old", "stat.txt"):
+            (folder / foreign).mkdir()
+            (folder / foreign / "kept.txt").write_text("a user's file\n")
+        else:
+            (folder / foreign).write_text("a user's file\n")
+        before = listing(folder)
+        with pytest.raises(DataError, match=re.escape(
+                f"map folder {folder} holds {foreign}, which no map writes")):
+            mapping.check(ADDER, chosen, "adder4", folder)
+        assert listing(folder) == before
+        if foreign in ("old", "stat.txt"):
+            assert (folder / foreign / "kept.txt").is_file()
+
+    # a file in place of the folder
+    not_folder = tmp_path / "file"
+    not_folder.write_text("a user's file\n")
+    with pytest.raises(DataError, match=f"map folder {not_folder} is not a folder"):
+        mapping.check(ADDER, chosen, "adder4", not_folder)
+    assert not_folder.read_text() == "a user's file\n"
+
+    # an empty folder, and a missing one, are lutrim's own
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert mapping.check(ADDER, chosen, "adder4", empty) == mapping.check(
+        ADDER, chosen, "adder4", tmp_path / "new" / "map")
+    assert set(listing(empty)) == MAP_FILES
+
+
+def test_map_inputs_in_the_map_folder_are_refused(libs, tmp_path, capsys, sky130):
+    from lutrim import cli, paths
+    folder = tmp_path / "libs"
+    assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--libs", str(folder)]) == 0
+    capsys.readouterr()
+    map_folder = (paths.build("sky130") / "map" / "tt").resolve()
+    good = listing(map_folder)
+    assert set(good) == MAP_FILES
+
+    # --libs naming the map folder itself would take its abc.lib as a library
+    assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--libs",
+                     str(map_folder)]) == 1
+    assert f"{map_folder / 'abc.lib'} lies in the map folder {map_folder}" \
+        in capsys.readouterr().err
+    assert listing(map_folder) == good
+
+    # and a design there would be lost too
+    with pytest.raises(DataError, match="lies in the map folder"):
+        mapping.check(map_folder / "netlist.v", sorted(libs.values()), "adder4", map_folder)
+    assert listing(map_folder) == good

@@ -80,38 +80,37 @@ def _node(pin):
     return pin.lower()
 
 
-class Cell:
-    """One cell's arcs, grids and simulated points at one corner."""
+def when(state):
+    """A side state as a Liberty condition, such as A1&!A2."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in state)
 
-    def __init__(self, config, corner, cell, card=None):
-        settings = config.section("cells")
-        self.config = config
-        self.corner = corner
-        self.cell = cell
-        self.name = netlists.full_name(config, cell)
-        self.netlist = netlists.netlist(config, corner, cell)
-        if not self.netlist.is_file():
-            raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
-        self.ports = netlists.ports(self.netlist.read_text(), self.name)
-        table = settings["functions"][cell]
-        self.output = table["output"]
-        self.function = table["function"]
-        parsed = logic.Function(self.function)
-        self.inputs = [p for p in self.ports if p in parsed.inputs]
-        missing = set(parsed.inputs) - set(self.inputs) | {self.output} - set(self.ports)
-        if missing:
-            raise DataError(f"{self.name} has no port {', '.join(sorted(missing))}")
-        self.arcs = logic.arcs(parsed, self.inputs)
-        (slew_low, slew_high), (load_low, load_high) = index_range(config, cell)
-        start = settings["start_points"]
-        self.start_slews = grid.spaced(slew_low, slew_high, start)
-        self.start_loads = grid.spaced(load_low, load_high, start)
-        self.grids = {arc.name: (self.start_slews, self.start_loads) for arc in self.arcs}
-        self.status = {arc.name: "growing" for arc in self.arcs}
-        self.history = {arc.name: [] for arc in self.arcs}
-        self.card = card
+
+def describe_state(state):
+    return " ".join(f"{pin}={level}" for pin, level in state) or "none"
+
+
+class Grids:
+    """The grids, simulated points and centre checks of a cell's arcs.
+
+    A point is (pin, side state, transition, load) and holds the measures of one
+    transient with a rising and a falling input edge."""
+
+    def __init__(self, arcs, start_slews, start_loads, rules, vdd):
+        self.arcs = arcs
+        self.start_slews = start_slews
+        self.start_loads = start_loads
+        self.rules = rules
+        self.vdd = vdd
+        self.grids = {arc.name: (start_slews, start_loads) for arc in arcs}
+        self.status = {arc.name: "growing" for arc in arcs}
+        self.history = {arc.name: [] for arc in arcs}
         self.points = {}
         self.simulations = 0
+
+    def fix(self, arc, slews, loads):
+        """Takes a grid as it is, with no centre check."""
+        self.grids[arc.name] = (list(slews), list(loads))
+        self.status[arc.name] = "unchecked"
 
     # points
 
@@ -121,26 +120,44 @@ class Cell:
 
     def centre_points(self, arc):
         """Centres of the grid cells, and the midpoints of their edges, which tell the
-        check which axis a failing centre should split."""
+        check which axis a failing centre should join."""
         slews, loads = self.grids[arc.name]
         found = [(s, c) for _, (s, c) in grid.centres(slews, loads)]
         found += [(grid.midpoint(a, b), c) for a, b in zip(slews, slews[1:]) for c in loads]
         found += [(s, grid.midpoint(a, b)) for s in slews for a, b in zip(loads, loads[1:])]
         return [(arc.pin, state, s, c) for state in arc.states for s, c in found]
 
+    def capacitance_points(self):
+        slew, load = self.capacitance_point()
+        return [(arc.pin, state, slew, load) for arc in self.arcs for state in arc.states]
+
+    def capacitance_point(self):
+        return self.start_slews[len(self.start_slews) // 2], self.start_loads[0]
+
+    def wanted(self, arc):
+        if self.status[arc.name] == "growing":
+            return self.grid_points(arc) + self.centre_points(arc)
+        if self.status[arc.name] == "unchecked":
+            return self.grid_points(arc)
+        return []
+
     def needed(self):
-        wanted = set()
+        wanted = set(self.capacitance_points())
         for arc in self.arcs:
-            if self.status[arc.name] == "growing":
-                wanted.update(point for point in self.grid_points(arc) + self.centre_points(arc)
-                              if point not in self.points)
-        return sorted(wanted)
+            wanted.update(self.wanted(arc))
+        return sorted(point for point in wanted if point not in self.points)
 
     # tables
 
-    def table(self, arc, slews, loads):
-        """The four tables of an arc at the given points, each taking the slowest side
-        state, with the state chosen at each point."""
+    def groups(self, arc):
+        """None for the default group, then each side state where there are several."""
+        return [None] + (list(arc.states) if len(arc.states) > 1 else [])
+
+    def table(self, arc, slews, loads, state=None):
+        """The four tables of an arc at the given points. The default group (state None)
+        takes at each point the delay of the slowest side state and that state's slew,
+        with the state chosen at each point."""
+        states = arc.states if state is None else (state,)
         tables = {name: [] for name in TABLES}
         chosen = {"rise": [], "fall": []}
         for s in slews:
@@ -148,11 +165,11 @@ class Cell:
             picks = {"rise": [], "fall": []}
             for c in loads:
                 for edge in ("rise", "fall"):
-                    candidates = [self.edge(arc, state, s, c, edge) for state in arc.states]
+                    candidates = [self.edge(arc, each, s, c, edge) for each in states]
                     k = slowest([d for d, _ in candidates])
                     rows[f"cell_{edge}"].append(candidates[k][0])
                     rows[f"{edge}_transition"].append(candidates[k][1])
-                    picks[edge].append(k)
+                    picks[edge].append(arc.states.index(states[k]))
             for name in TABLES:
                 tables[name].append(rows[name])
             for edge in picks:
@@ -160,39 +177,58 @@ class Cell:
         return tables, chosen
 
     def edge(self, arc, state, slew, load, edge):
-        """Delay and transition (ns) of one output edge at one point."""
+        """Delay and transition (ns) of one output edge at one point. The first measure
+        is of the output edge that the input's rise causes."""
         values = self.points[(arc.pin, state, slew, load)]
         first = "rise" if arc.sense == "positive_unate" else "fall"
         if edge == first:
             return values["d1"] * 1e9, values["t1"] * 1e9
         return values["d2"] * 1e9, values["t2"] * 1e9
 
-    def check(self, arc, pct, ps, most):
-        """The centre check of one arc; grows its grid where a centre is off."""
+    def conditional(self, arc):
+        """The tables of each side state, where the states give different tables."""
         slews, loads = self.grids[arc.name]
-        tables, _ = self.table(arc, slews, loads)
+        found = [{"when": when(state), "state": dict(state),
+                  "tables": self.table(arc, slews, loads, state)[0]}
+                 for state in self.groups(arc)[1:]]
+        if all(entry["tables"] == found[0]["tables"] for entry in found):
+            return []
+        return found
+
+    # centre check
+
+    def check(self, arc):
+        """The centre check of every group of one arc; grows its grid where a centre
+        is off by more than the bound."""
+        pct, ps, most = (self.rules[key] for key in ("check_pct", "check_ps", "most_points"))
+        slews, loads = self.grids[arc.name]
         marked_slews, marked_loads, failures, worst = {}, {}, [], None
-        for (i, j), (s, c) in grid.centres(slews, loads):
-            simulated, _ = self.table(arc, [s], [c])
-            for name in TABLES:
-                value = simulated[name][0][0]
-                estimate = grid.bilinear(slews, loads, tables[name], s, c)
-                ratio = grid.off(value, estimate, pct, ps)
-                entry = {"table": name, "transition": s, "load": c, "ngspice_ns": value,
-                         "interpolated_ns": estimate, "ratio": ratio,
-                         "error_ps": (estimate - value) * 1e3,
-                         "error_pct": (estimate - value) / value * 100 if value else math.inf}
-                if worst is None or ratio > worst["ratio"]:
-                    worst = entry
-                if ratio <= 1:
-                    continue
-                failures.append(entry)
-                bound = max(abs(value) * pct / 100, ps * 1e-3)
-                split = self.axes_to_split(arc, name, tables[name], i, j, bound, most)
-                if split[1]:
-                    marked_slews[i] = max(marked_slews.get(i, 0), ratio)
-                if split[2]:
-                    marked_loads[j] = max(marked_loads.get(j, 0), ratio)
+        for state in self.groups(arc):
+            group = "default" if state is None else when(state)
+            tables, _ = self.table(arc, slews, loads, state)
+            for (i, j), (s, c) in grid.centres(slews, loads):
+                simulated, _ = self.table(arc, [s], [c], state)
+                for name in TABLES:
+                    value = simulated[name][0][0]
+                    estimate = grid.bilinear(slews, loads, tables[name], s, c)
+                    ratio = grid.off(value, estimate, pct, ps)
+                    entry = {"group": group, "table": name, "transition": s, "load": c,
+                             "ngspice_ns": value, "interpolated_ns": estimate, "ratio": ratio,
+                             "error_ps": (estimate - value) * 1e3,
+                             "error_pct": ((estimate - value) / value * 100 if value
+                                           else math.inf)}
+                    if worst is None or ratio > worst["ratio"]:
+                        worst = entry
+                    if ratio <= 1:
+                        continue
+                    failures.append(entry)
+                    bound = max(abs(value) * pct / 100, ps * 1e-3)
+                    along = self.along(arc, state, name, tables[name], i, j)
+                    split = blamed(along, bound, (len(slews) >= most, len(loads) >= most))
+                    if split[0]:
+                        marked_slews[i] = max(marked_slews.get(i, 0), ratio)
+                    if split[1]:
+                        marked_loads[j] = max(marked_loads.get(j, 0), ratio)
         record = {"points": [len(slews), len(loads)],
                   "centres": (len(slews) - 1) * (len(loads) - 1), "off": len(failures),
                   "worst": worst, "added": []}
@@ -213,55 +249,118 @@ class Cell:
                 record["added"].append({"axis": axis, "value": value,
                                         "reason": f"centre ({cause['transition']:g} ns, "
                                                   f"{cause['load']:g} pF) of {cause['table']} "
-                                                  f"off by {cause['error_ps']:.2f} ps "
+                                                  f"({cause['group']} group) off by "
+                                                  f"{cause['error_ps']:.2f} ps "
                                                   f"({cause['error_pct']:.1f}%)"})
         self.grids[arc.name] = (new_slews, new_loads)
 
-    def axes_to_split(self, arc, name, table, i, j, bound, most):
-        """Each axis whose own interpolation, at the midpoints of the cell's edges along
-        it, is off by more than half the bound; else the one that is off more. An axis
-        that is already full hands its share to the other."""
+    def along(self, arc, state, name, table, i, j):
+        """The largest error of each axis's own interpolation at the midpoints of the grid
+        cell's edges along it."""
         slews, loads = self.grids[arc.name]
         middle_slew = grid.midpoint(slews[i], slews[i + 1])
         middle_load = grid.midpoint(loads[j], loads[j + 1])
-        along = {1: 0.0, 2: 0.0}
+        along = [0.0, 0.0]
         for jj in (j, j + 1):
-            value = self.table(arc, [middle_slew], [loads[jj]])[0][name][0][0]
+            value = self.table(arc, [middle_slew], [loads[jj]], state)[0][name][0][0]
             estimate = grid.bilinear(slews, loads, table, middle_slew, loads[jj])
-            along[1] = max(along[1], abs(value - estimate))
+            along[0] = max(along[0], abs(value - estimate))
         for ii in (i, i + 1):
-            value = self.table(arc, [slews[ii]], [middle_load])[0][name][0][0]
+            value = self.table(arc, [slews[ii]], [middle_load], state)[0][name][0][0]
             estimate = grid.bilinear(slews, loads, table, slews[ii], middle_load)
-            along[2] = max(along[2], abs(value - estimate))
-        split = {axis: along[axis] > bound / 2 for axis in along}
-        if not any(split.values()):
-            split[1 if along[1] >= along[2] else 2] = True
-        full = {1: len(slews) >= most, 2: len(loads) >= most}
-        for axis, other in ((1, 2), (2, 1)):
-            if split[axis] and full[axis]:
-                split[other] = True
-        return split
+            along[1] = max(along[1], abs(value - estimate))
+        return along
+
+    def worst_miss(self):
+        """The worst last-round centre over the arcs that missed."""
+        missed = [name for name, status in self.status.items() if status == "missed"]
+        if not missed:
+            return None
+        return max((self.history[name][-1]["worst"] for name in missed),
+                   key=lambda w: w["ratio"])
 
     def capacitance(self):
-        """Charge over swing of each input, at the lowest load and the middle transition of
-        the starting grid, as the mean over the side states that let an arc through."""
-        vdd = self.config.raw["kit"]["vdd"]
-        slew = self.start_slews[len(self.start_slews) // 2]
-        load = self.start_loads[0]
+        """Charge over swing of each input at the capacitance point, as the mean over the
+        side states that let an arc through."""
+        slew, load = self.capacitance_point()
         result = {}
-        for pin in self.inputs:
-            states = sorted({state for arc in self.arcs if arc.pin == pin for state in arc.states})
+        pins = dict.fromkeys(arc.pin for arc in self.arcs)
+        for pin in pins:
+            states = sorted({state for arc in self.arcs if arc.pin == pin
+                             for state in arc.states})
             rises, falls = [], []
             for state in states:
                 values = self.points[(pin, state, slew, load)]
-                rises.append(-values["q1"] / vdd * 1e12)
-                falls.append(values["q2"] / vdd * 1e12)
+                rises.append(-values["q1"] / self.vdd * 1e12)
+                falls.append(values["q2"] / self.vdd * 1e12)
             if min(rises + falls) <= 0:
-                raise DataError(f"{self.name} pin {pin}: input charge of the wrong sign")
+                raise DataError(f"pin {pin}: input charge of the wrong sign")
             rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
             result[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
                            "fall_capacitance": fall}
         return result
+
+
+def blamed(along, bound, full):
+    """The axes to split (transition, load): each whose own error at the edge midpoints
+    is over half the bound, else the one that is off more. A full axis hands its share
+    to the other."""
+    split = [along[0] > bound / 2, along[1] > bound / 2]
+    if not any(split):
+        split[0 if along[0] >= along[1] else 1] = True
+    for axis, other in ((0, 1), (1, 0)):
+        if split[axis] and full[axis]:
+            split[other] = True
+    return split
+
+
+class Cell(Grids):
+    """One cell's arcs, grids and simulated points at one corner."""
+
+    def __init__(self, config, corner, cell, card=None):
+        settings = config.section("cells")
+        self.config = config
+        self.corner = corner
+        self.cell = cell
+        self.name = netlists.full_name(config, cell)
+        self.netlist = netlists.netlist(config, corner, cell)
+        if not self.netlist.is_file():
+            raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
+        self.ports = netlists.read_ports(self.netlist, self.name)
+        table = settings["functions"][cell]
+        self.output = table["output"]
+        self.function = table["function"]
+        parsed = logic.Function(self.function)
+        self.inputs = [p for p in self.ports if p in parsed.inputs]
+        missing = set(parsed.inputs) - set(self.inputs) | {self.output} - set(self.ports)
+        if missing:
+            raise DataError(f"{self.name} has no port {', '.join(sorted(missing))}")
+        (slew_low, slew_high), (load_low, load_high) = index_range(config, cell)
+        start = settings["start_points"]
+        super().__init__(logic.arcs(parsed, self.inputs), grid.spaced(slew_low, slew_high, start),
+                         grid.spaced(load_low, load_high, start), settings,
+                         config.raw["kit"]["vdd"])
+        self.card = card
+
+    def take_committed(self, path):
+        """Every arc on the grid of the committed library's default group, unchecked."""
+        library = liberty.read(path)
+        cells = [c for c in library["cells"] if c["name"] == self.name]
+        if not cells or self.output not in cells[0]["outputs"]:
+            raise DataError(f"{path} holds no cell {self.name} with output {self.output}")
+        groups = {(arc["related_pin"], arc["timing_sense"]): arc
+                  for arc in cells[0]["outputs"][self.output]["timing"] if "when" not in arc}
+        for arc in self.arcs:
+            found = groups.get((arc.pin, arc.sense))
+            if found is None:
+                raise DataError(f"{path} has no timing group of {self.name} from {arc.pin} "
+                                f"({arc.sense})")
+            self.fix(arc, found["index_1"], found["index_2"])
+
+    def describe(self, values):
+        return (f"{self.name} pin {values['pin']}, side state "
+                f"{describe_state(values['state'])}, transition {values['slew']:g} ns, "
+                f"load {values['load']:g} pF")
 
     # the deck
 
@@ -295,7 +394,8 @@ class Cell:
                                step(settings, values["slew"]))
 
         return Job(deck, [], sets, kit.spiceinit(), f"{self.name} {self.corner}", files,
-                   block=block, read=read_point(vdd, senses))
+                   block=block, read=read_point(vdd, senses), fields=MEASURES,
+                   describe=self.describe)
 
 
 def slowest(delays):
@@ -404,59 +504,77 @@ def read_point(vdd, senses):
     return read
 
 
-def characterise(config, corner, cells=None, count=None):
+def committed_lib(config, corner, cell):
+    return ROOT / "libs" / config.kit / corner / f"{netlists.full_name(config, cell)}.lib"
+
+
+def characterise(config, corner, cells=None, count=None, committed=False):
     """Tables of every arc of the cells at one corner, grown until each centre check
-    holds or its axes are full."""
-    settings = config.section("cells")
+    holds or its axes are full. With committed, every arc takes the grid of the committed
+    library and is simulated once, with no centre check."""
     kit = adapter(config)
     chosen = netlists.cell_names(config, cells)
     card = card_file(config, corner)
     states = [Cell(config, corner, cell, card) for cell in chosen]
+    if committed:
+        for state in states:
+            path = committed_lib(config, corner, state.cell)
+            if not path.is_file():
+                raise DataError(f"no committed library {path}; make libs writes it")
+            state.take_committed(path)
     folder = paths.runs(config.kit, f"char_{corner}")
 
-    round_number = 0
-    while True:
-        pending = [(state, state.needed()) for state in states]
-        pending = [(state, points) for state, points in pending if points]
-        if not pending:
-            break
-        round_number += 1
-        # a large cell's points go to several sessions, so one cell does not hold up a round
-        parts = []
-        for state, points in pending:
-            count_parts = -(-len(points) // SESSION_POINTS)
-            for part in range(count_parts):
-                parts.append((state, points[part::count_parts], part))
-        jobs = [state.job(points, kit) for state, points, _ in parts]
-        folders = [folder / state.cell / f"s{part}" for state, _, part in parts]
+    def simulate(number, pending):
+        jobs = [cell.job(points, kit) for cell, points in pending]
         started = time.monotonic()
-        results = run_jobs(jobs, folders, count or workers())
-        print(f"  {corner} round {round_number}: "
-              f"{sum(len(points) for _, points in pending)} points of "
-              f"{len(pending)} cells ({time.monotonic() - started:.1f} s)", flush=True)
-        for (state, points, _), found in zip(parts, results):
-            for point, values in zip(points, found):
-                state.points[point] = values
-            state.simulations += len(points)
-        for state, _ in pending:
-            for arc in state.arcs:
-                if state.status[arc.name] == "growing" and not [
-                        p for p in state.grid_points(arc) + state.centre_points(arc)
-                        if p not in state.points]:
-                    state.check(arc, settings["check_pct"], settings["check_ps"],
-                                settings["most_points"])
+        # a large cell's points go to several sessions, so one cell does not hold up a round
+        results = run_jobs(jobs, [folder / cell.cell for cell, _ in pending],
+                           count or workers(), paths.cache(), SESSION_POINTS)
+        for (cell, _), job in zip(pending, jobs):
+            cell.simulations += job.simulated
+        print(f"  {corner} round {number}: "
+              f"{sum(len(points) for _, points in pending)} points of {len(pending)} cells, "
+              f"{sum(job.simulated for job in jobs)} simulated "
+              f"({time.monotonic() - started:.1f} s)", flush=True)
+        return results
+
+    grow(states, simulate)
     return states
 
 
+def grow(cells, simulate):
+    """Rounds of simulation and centre checks until no cell needs another point. simulate
+    takes the round's number and (cell, points) pairs and gives each pair's results.
+    Returns the count of rounds."""
+    number = 0
+    while True:
+        pending = [(cell, cell.needed()) for cell in cells]
+        pending = [(cell, points) for cell, points in pending if points]
+        if not pending:
+            return number
+        number += 1
+        for (cell, points), found in zip(pending, simulate(number, pending)):
+            cell.points.update(zip(points, found))
+        for cell, _ in pending:
+            for arc in cell.arcs:
+                if cell.status[arc.name] == "growing" and all(
+                        point in cell.points for point in cell.wanted(arc)):
+                    cell.check(arc)
+
+
 def library(state, header):
-    """The Liberty data of one characterised cell."""
+    """The Liberty data of one characterised cell: each arc's default group, followed by
+    a group for each side state where the states give different tables."""
     kit = state.config.raw["kit"]
     groups = []
     for arc in state.arcs:
         slews, loads = state.grids[arc.name]
         tables, _ = state.table(arc, slews, loads)
-        groups.append({"related_pin": arc.pin, "timing_sense": arc.sense,
-                       "index_1": slews, "index_2": loads, **tables})
+        base = {"related_pin": arc.pin, "timing_sense": arc.sense,
+                "index_1": slews, "index_2": loads}
+        groups.append({**base, **tables})
+        for entry in state.conditional(arc):
+            groups.append({**base, **entry["tables"], "when": entry["when"]})
     cell = {"name": state.name, "area": lef.area(state.name, lef_path(state.config)),
             "inputs": state.capacitance(),
             "outputs": {state.output: {"function": state.function, "timing": groups}}}
@@ -469,7 +587,7 @@ def lef_path(config):
     return adapter(config).pdk_root / config.section("cells")["lef"]
 
 
-def summary(state):
+def summary(state, committed=False):
     arcs = {}
     for arc in state.arcs:
         slews, loads = state.grids[arc.name]
@@ -478,9 +596,11 @@ def summary(state):
             "pin": arc.pin, "sense": arc.sense,
             "states": [dict(s) for s in arc.states],
             "status": state.status[arc.name], "index_1": slews, "index_2": loads,
-            "tables": tables, "slowest_state": chosen, "rounds": state.history[arc.name]}
+            "tables": tables, "slowest_state": chosen,
+            "conditional": state.conditional(arc), "rounds": state.history[arc.name]}
     return {"cell": state.name, "corner": state.corner, "function": state.function,
-            "output": state.output, "simulations": state.simulations, "arcs": arcs}
+            "output": state.output, "grids": "committed" if committed else "grown",
+            "simulations": state.simulations, "arcs": arcs}
 
 
 def lib_file(config, corner, cell):
@@ -491,35 +611,33 @@ def record_file(config, corner, cell):
     return paths.build(config.kit) / "char" / corner / f"{netlists.full_name(config, cell)}.json"
 
 
-def run(config, corner, cells=None):
-    """Characterises and writes each cell that passes its checks; the rest are left out
-    and named with their error."""
+def run(config, corner, cells=None, committed=False):
+    """Characterises and writes each cell whose arcs passed their checks (or took the
+    committed grids); the rest are left out and named with their error."""
     started = time.monotonic()
-    states = characterise(config, corner, cells)
+    states = characterise(config, corner, cells, committed=committed)
     stamp = made_by()
     header = f"written by {stamp['command']} at commit {stamp['commit']}"
     left_out = []
     with Outputs() as outputs:
         for state in states:
-            record = summary(state)
-            missed = [name for name, status in state.status.items() if status != "passed"]
+            record = summary(state, committed)
             path = lib_file(config, corner, state.cell)
-            if missed:
-                worst = max((state.history[name][-1]["worst"] for name in missed),
-                            key=lambda w: w["ratio"])
+            worst = state.worst_miss()
+            if worst is not None:
+                missed = [name for name, status in state.status.items() if status == "missed"]
                 record["left_out"] = {"arcs": missed, "worst": worst}
                 left_out.append((state.name, missed, worst))
-                path.unlink(missing_ok=True)
+                outputs.remove(path)
             else:
-                text = liberty.render(library(state, header))
-                outputs.write_text(path, text)
+                outputs.write_text(path, liberty.render(library(state, header)))
             record["made_by"] = stamp
             outputs.write_text(record_file(config, corner, state.cell),
                                json.dumps(record, indent=1) + "\n")
     for name, missed, worst in left_out:
         print(f"  left out of the {corner} library: {name} ({', '.join(missed)}; worst centre "
-              f"{worst['table']} off by {worst['error_ps']:.2f} ps, "
-              f"{worst['error_pct']:.1f}%)")
+              f"{worst['table']} of the {worst['group']} group off by "
+              f"{worst['error_ps']:.2f} ps, {worst['error_pct']:.1f}%)")
     written = len(states) - len(left_out)
     print(f"  {corner}: {written} of {len(states)} cells written "
           f"({time.monotonic() - started:.1f} s)")

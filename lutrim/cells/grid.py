@@ -20,10 +20,6 @@ def midpoint(low, high):
     return float(f"{(low + high) / 2:.6g}")
 
 
-def geometric_midpoint(low, high):
-    return float(f"{math.sqrt(low * high):.6g}")
-
-
 def interval(axis, value):
     """Index k of the interval axis[k] <= value <= axis[k + 1]; the last one takes its end."""
     if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
@@ -64,12 +60,12 @@ def off(simulated, interpolated, pct, ps):
 
 
 def grow(axis, marked, most):
-    """The axis with the geometric midpoints of the worst marked intervals, which keep
-    the series even in log. A round takes at most half the room left (at least one
-    point), so later rounds still have points to place where the first ones did not help.
+    """The axis with the midpoints of the worst marked intervals. The midpoint is the
+    centre that the check simulated, so the point added is the point that failed. A
+    round takes at most half the room left (at least one point), so later rounds still
+    have points to place where the first ones did not help.
 
     marked maps an interval number to its worst ratio."""
     room = most - len(axis)
     chosen = sorted(marked, key=lambda k: (-marked[k], k))[:max(room // 2, min(room, 1))]
-    return sorted(set(axis) | {geometric_midpoint(axis[k], axis[k + 1]) for k in chosen})
-
+    return sorted(set(axis) | {midpoint(axis[k], axis[k + 1]) for k in chosen})
