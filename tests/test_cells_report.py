@@ -1,26 +1,31 @@
+import copy
 import json
+import re
 
 import pytest
 
 from lutrim import paths
-from lutrim.cells import char, netlists, report
+from lutrim.cells import char, liberty, netlists, report
 from lutrim.errors import DataError
+from lutrim.files import digest
 
 CSV_HEAD = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
-# own_ps and kit_ps, whose errors are 10, 8, 2, 25 and 1.25 %
-KIT_ROWS = [("c1", "A-Y", "cell_rise", "0 0", "110.000", "100.000"),
-            ("c1", "A-Y", "cell_fall", "0 0", "46.000", "50.000"),
-            ("c1", "A-Y", "rise_transition", "0 1", "204.000", "200.000"),
-            ("c2", "B-Y", "cell_rise", "1 0", "30.000", "40.000"),
-            ("c2", "B-Y", "cell_fall", "1 1", "81.000", "80.000")]
+# own_ps and kit_ps; c1 errs by 2, 10 and 5 %, c2 by 1, 3 and 25 %, so the worst entry of
+# c1 is in the middle and that of c2 last (first when the rows are reversed)
+KIT_ROWS = [("c1", "A-Y", "cell_rise", "0 0", "102.000", "100.000"),
+            ("c1", "A-Y", "cell_fall", "0 1", "55.000", "50.000"),
+            ("c1", "A-Y", "rise_transition", "1 0", "190.000", "200.000"),
+            ("c2", "B-Y", "cell_rise", "1 0", "99.000", "100.000"),
+            ("c2", "B-Y", "cell_fall", "1 1", "103.000", "100.000"),
+            ("c2", "B-Y", "fall_transition", "2 1", "75.000", "100.000")]
 
 
-def kit_csv(path, rows=KIT_ROWS, extra=""):
+def kit_csv(path, rows=KIT_ROWS, extra="", head=CSV_HEAD):
     lines = [f"{cell},{arc},combinational,{table},{index},{own},{kit}\n"
              for cell, arc, table, index, own, kit in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(CSV_HEAD + "".join(lines) + extra)
+    path.write_text(head + "".join(lines) + extra)
     return path
 
 
@@ -32,6 +37,50 @@ def arc(index_1, rise, fall):
     return {"pin": "A", "sense": "positive_unate", "index_1": index_1, "index_2": [0.01, 0.03],
             "tables": {"cell_rise": ns(rise), "cell_fall": ns(fall),
                        "rise_transition": ns(rise), "fall_transition": ns(fall)}}
+
+
+def tables(rise, fall, rise_slew=None, fall_slew=None):
+    """Four tables from ps; the slews repeat the delays unless given."""
+    return {"cell_rise": ns(rise), "cell_fall": ns(fall),
+            "rise_transition": ns(rise if rise_slew is None else rise_slew),
+            "fall_transition": ns(fall if fall_slew is None else fall_slew)}
+
+
+def plus(rows, offset):
+    return [[value + offset for value in row] for row in rows]
+
+
+def centre(group="default"):
+    # a centre that interpolation hits exactly, so both errors and the ratio are zero
+    return {"group": group, "table": "cell_rise", "transition": 0.5, "load": 0.02,
+            "ngspice_ns": 0.25, "interpolated_ns": 0.25, "ratio": 0.0, "error_ps": 0.0,
+            "error_pct": 0.0}
+
+
+def missed_centre(group):
+    # 0.262 ns read where ngspice gave 0.25 ns: 12 ps and 4.8 %, over the 4 % bound
+    # (0.01 ns) by a ratio of 1.2
+    return {"group": group, "table": "cell_rise", "transition": 0.5, "load": 0.02,
+            "ngspice_ns": 0.25, "interpolated_ns": 0.262, "ratio": 1.2, "error_ps": 12.0,
+            "error_pct": 4.8}
+
+
+def arc_record(index_1, index_2, default, states=({},), conditional=(), status="passed",
+               group="default"):
+    shape = [len(index_1), len(index_2)]
+    return {"pin": "A", "sense": "positive_unate", "states": [dict(s) for s in states],
+            "status": status, "index_1": index_1, "index_2": index_2,
+            "tables": copy.deepcopy(default), "conditional": copy.deepcopy(list(conditional)),
+            "rounds": [{"points": shape, "centres": (shape[0] - 1) * (shape[1] - 1), "off": 0,
+                        "worst": centre(group), "added": []}]}
+
+
+def two_states(index_1, index_2, default, low, high, order=("!S", "S"), group="default"):
+    """An arc from A with the side input S, whose states S=0 and S=1 have their own tables."""
+    entries = {"!S": {"when": "!S", "state": {"S": 0}, "tables": low},
+               "S": {"when": "S", "state": {"S": 1}, "tables": high}}
+    return arc_record(index_1, index_2, default, [{"S": 0}, {"S": 1}],
+                      [entries[when] for when in order], group=group)
 
 
 # fit against ref
@@ -52,6 +101,39 @@ def test_fit_against_ref_on_two_grids():
     assert delay["pct"]["worst"] == pytest.approx(-13 / 170 * 100)
 
 
+def test_fit_against_ref_off_grid_in_both_axes():
+    # ref's grid is 0.1 0.2 0.4 ns by 0.01 0.02 0.04 pF. fit's has no 0.2 ns row and no
+    # 0.02 pF column, and its last intervals are 0.15 to 0.4 ns and 0.015 to 0.04 pF, so
+    # ref's 0.2 ns and 0.02 pF lie a fifth of the way into them (u = v = 0.2). Each fall
+    # table is its rise table plus 10 ps, so the fall differences repeat the rise ones.
+    rise_ref = [[98, 135, 205], [151, 196, 290], [226, 300, 390]]
+    rise_fit = [[100, 120, 200], [130, 155, 260], [230, 270, 400]]
+    ref = {"index_1": [0.1, 0.2, 0.4], "index_2": [0.01, 0.02, 0.04],
+           "tables": tables(rise_ref, plus(rise_ref, 10))}
+    fit = {"index_1": [0.1, 0.15, 0.4], "index_2": [0.01, 0.015, 0.04],
+           "tables": tables(rise_fit, plus(rise_fit, 10))}
+
+    # fit read at ref's points:
+    #   0.1 ns:  100, 120 + 0.2 * 80 = 136, 200
+    #   0.2 ns:  130 + 0.2 * 100 = 150,
+    #            0.64 * 155 + 0.16 * 270 + 0.16 * 260 + 0.04 * 400 = 200,
+    #            260 + 0.2 * 140 = 288
+    #   0.4 ns:  230, 270 + 0.2 * 130 = 296, 400
+    # fit - ref: +2 +1 -5, -1 +4 -2, +4 -4 +10
+    delay = report.compare(ref, fit)["delay"]
+    expected = [2, 1, -5, -1, 4, -2, 4, -4, 10]
+    in_ps, in_pct = delay["values"]
+    assert in_ps == pytest.approx(expected * 2)
+    refs = [value for row in rise_ref for value in row]
+    refs += [value + 10 for value in refs]
+    assert in_pct == pytest.approx([d / r * 100 for d, r in zip(expected * 2, refs)])
+
+    # sorted, each twice: -5 -4 -2 -1 +1 +2 +4 +4 +10; the largest share is 10 / 390
+    # (2.56 %) at rise, ahead of 10 / 400 at fall and -5 / 205
+    assert delay["ps"] == pytest.approx({"median": 1.0, "worst": 10.0})
+    assert delay["pct"]["worst"] == pytest.approx(10 / 390 * 100)
+
+
 def test_worst_in_either_order():
     for values in ([9.0, -3.0, 2.0, 1.0], [1.0, 2.0, -3.0, 9.0]):
         found = report.spread(values)
@@ -61,25 +143,130 @@ def test_worst_in_either_order():
         assert report.spread(values)["worst"] == -9.0
 
 
+# fit is read on a 2 by 2 grid at ref's 3 by 3 points; ref's 0.2 ns and 0.02 pF lie a
+# quarter of the way into fit's only interval of each axis (u = v = 0.25)
+REF_GRID = ([0.1, 0.2, 0.5], [0.01, 0.02, 0.05])
+FIT_GRID = ([0.1, 0.5], [0.01, 0.05])
+
+# state !S
+#   fit  100 180 / 260 420, read at ref's points as
+#        100 120 180 / 140 165 240 / 260 300 420
+#   ref  101 118 180 / 137 169 239 / 258 300 426
+#   fit - ref: -1 +2 0, +3 -4 +1, +2 0 -6
+# state S
+#   fit  90 150 / 200 330, read at ref's points as
+#        90 105 150 / 117.5 136.875 195 / 200 232.5 330
+#   ref  85 104 152 / 117.5 129.875 198 / 196 233.5 328
+#   fit - ref: +5 +1 -2, 0 +7 -3, +4 -1 +2
+# Each fall table is its rise table plus 10 ps at both corners, so the fall differences
+# repeat the rise ones.
+LOW_FIT = [[100, 180], [260, 420]]
+LOW_REF = [[101, 118, 180], [137, 169, 239], [258, 300, 426]]
+HIGH_FIT = [[90, 150], [200, 330]]
+HIGH_REF = [[85, 104, 152], [117.5, 129.875, 198], [196, 233.5, 328]]
+
+
+def state_records(fit_order=("S", "!S")):
+    low_ref, high_ref = tables(LOW_REF, plus(LOW_REF, 10)), tables(HIGH_REF, plus(HIGH_REF, 10))
+    low_fit, high_fit = tables(LOW_FIT, plus(LOW_FIT, 10)), tables(HIGH_FIT, plus(HIGH_FIT, 10))
+    # the default group repeats state !S
+    ref = two_states(*REF_GRID, low_ref, low_ref, high_ref)
+    fit = two_states(*FIT_GRID, low_fit, low_fit, high_fit, order=fit_order)
+    return {"ref": {"c": {"arcs": {"A_positive_unate": ref}}},
+            "fit": {"c": {"arcs": {"A_positive_unate": fit}}}}
+
+
+def test_fit_against_ref_per_state():
+    # fit lists its states in the other order, so they must be paired by their when
+    rows = report.fit_against_ref(state_records())
+    assert [row["group"] for row in rows] == ["default", "!S", "S"]
+    default, low, high = (row["delay"] for row in rows)
+
+    # !S sorted, each twice: -6 -4 -1 0 0 1 2 2 3; the worst % is -4 / 169
+    assert low["ps"] == pytest.approx({"median": 0.0, "worst": -6.0})
+    assert low["pct"]["worst"] == pytest.approx(-4 / 169 * 100)
+    assert default["ps"] == pytest.approx(low["ps"])
+
+    # S sorted, each twice: -3 -2 -1 0 1 2 4 5 7; the worst % is 5 / 85, above 7 / 129.875
+    assert high["ps"] == pytest.approx({"median": 1.0, "worst": 7.0})
+    assert high["pct"]["worst"] == pytest.approx(5 / 85 * 100)
+    assert rows[2]["delay"]["values"][0] == pytest.approx([5, 1, -2, 0, 7, -3, 4, -1, 2] * 2)
+
+    # a state at one corner only
+    with pytest.raises(DataError, match=r"c arc A_positive_unate has a group when 'S' at ref "
+                                        r"and none at fit"):
+        report.fit_against_ref(state_records(fit_order=("!S",)))
+
+
+# conditional groups
+
+# On a 2 by 2 grid the default group carries, at each point, the slew of the state with
+# the slower delay:
+#   rise  !S 50 80 / 70 120    S 55 76 / 70 130    default 50 76 / 70 120
+#   fall  !S 40 68 / 60 90     S 44 62 / 58 99     default 44 62 / 60 99
+# !S lies above the default at rise (0, 1) by 4 ps (5.26 %) and at fall (0, 1) by 6 ps
+# (6 / 62 = 9.68 %). S lies above at rise (0, 0) by 5 ps (10 %) and at rise (1, 1) by
+# 10 ps (8.33 %), so its largest excess in ps and in % are at different points.
+DELAYS = ([[30, 45], [52, 81]], [[28, 41], [49, 77]])
+SLEW_DEFAULT = tables(*DELAYS, [[50, 76], [70, 120]], [[44, 62], [60, 99]])
+SLEW_LOW = tables(*DELAYS, [[50, 80], [70, 120]], [[40, 68], [60, 90]])
+SLEW_HIGH = tables(*DELAYS, [[55, 76], [70, 130]], [[44, 62], [58, 99]])
+
+
+def test_conditional_groups_slew_excess():
+    arc_found = two_states([0.1, 0.5], [0.01, 0.05], SLEW_DEFAULT, SLEW_LOW, SLEW_HIGH)
+    records = {"tt": {"c": {"arcs": {"A_positive_unate": arc_found}}}, "ref": {}, "fit": {}}
+    rows = report.conditional_groups(records)
+    assert [row["when"] for row in rows] == ["!S", "S"]
+    low, high = rows
+
+    assert (low["larger"], low["entries"]) == (2, 8)
+    assert low["ps"] == pytest.approx(6.0)
+    assert low["pct"] == pytest.approx(6 / 62 * 100)
+
+    assert (high["larger"], high["entries"]) == (2, 8)
+    assert high["ps"] == pytest.approx(10.0)
+    assert high["pct"] == pytest.approx(10.0)
+
+    text = report.conditional_section(rows)
+    assert "| tt | c | A | positive_unate | !S | 2 of 8 | +9.68 | +6.00 |" in text
+    assert "| tt | c | A | positive_unate | S | 2 of 8 | +10.00 | +10.00 |" in text
+
+
 # tt against the kit
 
-def test_kit_error_per_cell(tmp_path):
-    summary = report.kit_summary(report.read_kit_csv(kit_csv(tmp_path / "kit.csv")))
+@pytest.mark.parametrize("rows", [KIT_ROWS, KIT_ROWS[::-1]], ids=["in order", "reversed"])
+def test_kit_error_per_cell(tmp_path, rows):
+    summary = report.kit_summary(report.read_kit_csv(kit_csv(tmp_path / "kit.csv", rows)))
     first, second = summary["cells"]["c1"], summary["cells"]["c2"]
-    assert (first["entries"], second["entries"]) == (3, 2)
-    assert first["median"] == pytest.approx(8.0)
+    assert summary["entries"] == 6
+    assert (first["entries"], second["entries"]) == (3, 3)
+
+    # c1: 2 10 5, c2: 1 3 25
+    assert first["median"] == pytest.approx(5.0)
     assert first["worst"] == pytest.approx(10.0)
-    assert first["where"]["table"] == "cell_rise"
-    assert second["median"] == pytest.approx((25.0 + 1.25) / 2)
+    assert (first["where"]["table"], first["where"]["index"]) == ("cell_fall", "0 1")
+    assert second["median"] == pytest.approx(3.0)
     assert second["worst"] == pytest.approx(25.0)
-    assert summary["pooled"] == pytest.approx(8.0)
+    assert (second["where"]["table"], second["where"]["index"]) == ("fall_transition", "2 1")
     assert report.kit_error(25.0, -5.0) == pytest.approx(600.0)
 
-    report.check_figure(summary, 8.0, "kit.csv")
-    # the median of |own - kit| / own would be 8.70 %
-    for figure in (8.7, 8.01):
-        with pytest.raises(DataError, match="definitions differ"):
-            report.check_figure(summary, figure, "kit.csv")
+
+def test_kit_csv_refuses_bad_input(tmp_path):
+    with pytest.raises(DataError, match=r"missing\.csv is missing; run signoff run"):
+        report.read_kit_csv(tmp_path / "missing.csv")
+    path = kit_csv(tmp_path / "header.csv", head=CSV_HEAD.replace("kit_ps", "lib_ps"))
+    with pytest.raises(DataError, match="the header is"):
+        report.read_kit_csv(path)
+    path = kit_csv(tmp_path / "garbled.csv", extra="c2,B-Y,combinational,cell_rise,0 0,4x.0,40\n")
+    with pytest.raises(DataError, match=r"garbled\.csv line 8: own_ps is not a number"):
+        report.read_kit_csv(path)
+    path = kit_csv(tmp_path / "short.csv", extra="c2,B-Y,combinational,cell_rise,0 0,40\n")
+    with pytest.raises(DataError, match=r"short\.csv line 8 has 6 fields"):
+        report.read_kit_csv(path)
+    path = kit_csv(tmp_path / "zero.csv", extra="c2,B-Y,combinational,cell_rise,0 0,40,0.000\n")
+    with pytest.raises(DataError, match=r"zero\.csv line 8: kit_ps is zero"):
+        report.read_kit_csv(path)
 
 
 def test_failed_measure_is_an_error(tmp_path):
@@ -91,39 +278,189 @@ def test_failed_measure_is_an_error(tmp_path):
     assert report.read_point(path, 1.8, 1.8) == pytest.approx({"delay": 250.0, "slew": 180.0})
 
 
+# records
+
+def record(config, cell, corner):
+    default = {key: [[0.1 + k, 0.2 + k], [0.3 + k, 0.4 + k]]
+               for k, key in enumerate(char.TABLES)}
+    return {"cell": netlists.full_name(config, cell), "corner": corner, "function": "A",
+            "output": "Y", "grids": "grown", "simulations": 4,
+            "made_by": {"command": "lutrim char", "commit": "test"},
+            "arcs": {"A_positive_unate": arc_record([0.1, 1.0], [0.01, 0.1], default)}}
+
+
+def state_record(config, cell, corner, group="default"):
+    found = record(config, cell, corner)
+    found["arcs"]["A_positive_unate"] = two_states([0.1, 0.5], [0.01, 0.05], SLEW_DEFAULT,
+                                                   SLEW_LOW, SLEW_HIGH, group=group)
+    return found
+
+
+def leave_out(found, group="default"):
+    found["arcs"]["A_positive_unate"]["status"] = "missed"
+    found["left_out"] = {"arcs": ["A_positive_unate"], "worst": missed_centre(group)}
+    return found
+
+
+def read_back(tmp_path, config, found):
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(found))
+    return report.read_record(path, found["corner"], netlists.full_name(config, "mux2_1"))
+
+
+COMMITTED = (r"so it was made on the committed libraries' grids without a centre check; "
+             r"make libs writes the records that this report reads")
+
+
+@pytest.mark.parametrize("status, message", [
+    ("unchecked", r"arc A_positive_unate has status 'unchecked', " + COMMITTED),
+    ("growing", r"arc A_positive_unate has status 'growing', not passed or missed"),
+    ("sideways", r"arc A_positive_unate has status 'sideways', not passed or missed")])
+def test_record_status_refused(sky130, tmp_path, status, message):
+    found = state_record(sky130, "mux2_1", "tt")
+    found["arcs"]["A_positive_unate"]["status"] = status
+    with pytest.raises(DataError, match=r"record\.json: " + message):
+        read_back(tmp_path, sky130, found)
+
+
+def test_record_on_committed_grids_refused(sky130, tmp_path):
+    found = state_record(sky130, "mux2_1", "tt")
+    found["grids"] = "committed"
+    with pytest.raises(DataError, match=r"record\.json: has grids 'committed', " + COMMITTED):
+        read_back(tmp_path, sky130, found)
+
+
+def test_record_passed_and_missed_accepted(sky130, tmp_path):
+    assert read_back(tmp_path, sky130, state_record(sky130, "mux2_1", "tt"))
+    assert read_back(tmp_path, sky130, leave_out(state_record(sky130, "mux2_1", "tt"), "S"))
+
+    # a missed arc must be the one left out
+    found = state_record(sky130, "mux2_1", "tt")
+    found["arcs"]["A_positive_unate"]["status"] = "missed"
+    with pytest.raises(DataError, match="missed, but the record leaves no arc out"):
+        read_back(tmp_path, sky130, found)
+
+
+def garble_when(arc_found):
+    arc_found["conditional"][1]["when"] = "!S"
+
+
+def garble_state(arc_found):
+    arc_found["conditional"][0]["state"] = {"S": True}
+
+
+def garble_shape(arc_found):
+    arc_found["conditional"][1]["tables"]["fall_transition"].pop()
+
+
+def garble_count(arc_found):
+    arc_found["conditional"].pop()
+
+
+def garble_group(arc_found):
+    arc_found["rounds"][0]["worst"]["group"] = 7
+
+
+def garble_named_group(arc_found):
+    arc_found["rounds"][0]["worst"]["group"] = "T"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_when, r"when '!S' holds state \{'S': 1\}, which the when does not name"),
+    (garble_state, r"when '!S' state gives S the level True, not 0 or 1"),
+    (garble_shape, r"when 'S' fall_transition has 1 rows but index_1 has 2"),
+    (garble_count, r"has 1 conditional groups for 2 side states"),
+    (garble_group, r"round 1 worst group is not text: 7"),
+    (garble_named_group, r"round 1 worst names group 'T', which is not a state of its arc")])
+def test_record_garbled_states_refused(sky130, tmp_path, garble, message):
+    found = state_record(sky130, "mux2_1", "tt")
+    garble(found["arcs"]["A_positive_unate"])
+    with pytest.raises(DataError, match=message):
+        read_back(tmp_path, sky130, found)
+
+
+# libraries
+
+def timing_groups(found):
+    """The timing groups of a record's arc as the Liberty reader gives them."""
+    arc_found = found["arcs"]["A_positive_unate"]
+    base = {"related_pin": "A", "timing_sense": "positive_unate",
+            "index_1": arc_found["index_1"], "index_2": arc_found["index_2"]}
+    groups = [{**base, **arc_found["tables"]}]
+    groups += [{**base, **entry["tables"], "when": entry["when"]}
+               for entry in arc_found["conditional"]]
+    return groups
+
+
+def state_library(config, groups):
+    name = netlists.full_name(config, "mux2_1")
+    path = report.libs_folder(config) / "tt" / f"{name}.lib"
+    cell = {"name": name, "outputs": {"X": {"function": "A", "timing": groups}}}
+    return path, {path: {"header": "test", "cells": [cell]}}
+
+
+def test_libs_hold_conditional_groups(sky130):
+    found = state_record(sky130, "mux2_1", "tt")
+    records = {"tt": {found["cell"]: found}}
+    _, libs = state_library(sky130, timing_groups(found))
+    written = report.check_libs(libs, records, "tt", report.libs_folder(sky130))
+    assert written[found["cell"]] == {"arcs": 1, "conditional": 2, "header": "test"}
+
+
+def test_libs_lack_a_when_group(sky130):
+    found = state_record(sky130, "mux2_1", "tt")
+    records = {"tt": {found["cell"]: found}}
+    path, libs = state_library(sky130, timing_groups(found)[:2])
+    message = (re.escape(f"{path}: {found['cell']} from A has no group when 'S', ") +
+               "which its record holds")
+    with pytest.raises(DataError, match=message):
+        report.check_libs(libs, records, "tt", report.libs_folder(sky130))
+
+
+def test_libs_hold_an_extra_when_group(sky130):
+    found = state_record(sky130, "mux2_1", "tt")
+    records = {"tt": {found["cell"]: found}}
+    groups = timing_groups(found)
+    groups.append({**groups[2], "when": "B&S"})
+    path, libs = state_library(sky130, groups)
+    message = (re.escape(f"{path}: {found['cell']} from A has a group when 'B&S', ") +
+               "which its record lacks")
+    with pytest.raises(DataError, match=message):
+        report.check_libs(libs, records, "tt", report.libs_folder(sky130))
+
+
+def test_libs_when_group_of_another_run(sky130):
+    found = state_record(sky130, "mux2_1", "tt")
+    records = {"tt": {found["cell"]: found}}
+    groups = timing_groups(found)
+    # state S's group carries state !S's slews
+    groups[2] = {**groups[2], "rise_transition": groups[1]["rise_transition"]}
+    _, libs = state_library(sky130, groups)
+    with pytest.raises(DataError, match="from A when 'S' does not hold the tables of its record"):
+        report.check_libs(libs, records, "tt", report.libs_folder(sky130))
+
+
 # inputs that stop the report
 
-def signoff_report(build, drop=None):
-    checks = {"reference": {"items": [{"name": "tt/extracted", "text": "8 % of 5 entries"}]},
+def signoff_report(build, drop=None, inputs=None):
+    # Sign-off's figure is 8 %, while the entries of KIT_ROWS have a median of 4 %. The
+    # report prints sign-off's figure as it stands and does not recompute it.
+    checks = {"reference": {"items": [{"name": "tt/extracted", "text": "8 % of 6 entries"}]},
               "arcs": {"items": []}}
     if drop:
         del checks[drop]
     folder = build / "signoff" / "sky130_cells"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps(
-        {"verdict": "PASS", "figures": {report.FIGURE: 8.0}, "checks": checks}))
+        {"verdict": "PASS", "figures": {report.FIGURE: 8.0}, "checks": checks,
+         "inputs": inputs or {}}))
     return folder
 
 
-def record(config, cell, corner):
-    tables = {key: [[0.1 + k, 0.2 + k], [0.3 + k, 0.4 + k]]
-              for k, key in enumerate(char.TABLES)}
-    worst = {"table": "cell_rise", "transition": 0.5, "load": 0.02, "ngspice_ns": 0.25,
-             "interpolated_ns": 0.25, "ratio": 0.0, "error_ps": 0.0, "error_pct": 0.0}
-    return {"cell": netlists.full_name(config, cell), "corner": corner, "function": "A",
-            "output": "Y", "simulations": 4,
-            "made_by": {"command": "lutrim char", "commit": "test"},
-            "arcs": {"A_positive_unate": {
-                "pin": "A", "sense": "positive_unate", "states": [{}], "status": "passed",
-                "index_1": [0.1, 1.0], "index_2": [0.01, 0.1], "tables": tables,
-                "rounds": [{"points": [2, 2], "centres": 1, "off": 0, "worst": worst,
-                            "added": []}]}}}
-
-
-def records(config, skip=None):
+def records(config, absent=None):
     for corner in netlists.CORNERS:
         for cell in netlists.cell_names(config):
-            if (corner, cell) == skip:
+            if (corner, cell) == absent:
                 continue
             path = char.record_file(config, corner, cell)
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -140,7 +477,7 @@ def fails(config, match):
 def test_missing_record(sky130, build_folder):
     folder = signoff_report(build_folder)
     kit_csv(folder / "models" / "reference.tt.csv")
-    records(sky130, skip=("fit", "nor3_1"))
+    records(sky130, absent=("fit", "nor3_1"))
     fails(sky130, r"fit/sky130_fd_sc_hd__nor3_1\.json is missing")
 
 
@@ -156,4 +493,64 @@ def test_garbled_csv_line(sky130, build_folder):
     kit_csv(folder / "models" / "reference.tt.csv",
             extra="c2,B-Y,combinational,cell_rise,0 0,3x.1,40\n")
     records(sky130)
-    fails(sky130, r"reference\.tt\.csv line 7: own_ps is not a number")
+    fails(sky130, r"reference\.tt\.csv line 8: own_ps is not a number")
+
+
+# the whole report
+
+def library_of(found):
+    """A whole library of one record's cell, with inputs A and S."""
+    caps = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
+    cell = {"name": found["cell"], "area": 3.75, "inputs": {"A": caps, "S": caps},
+            "outputs": {"Y": {"function": "A", "timing": timing_groups(found)}}}
+    return {"name": f"{found['cell']}__{found['corner']}", "header": "written for the test",
+            "corner": found["corner"], "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+            "cells": [cell]}
+
+
+def test_report_from_records_and_libraries(sky130, build_folder, tmp_path, monkeypatch):
+    libs = tmp_path / "libs" / "sky130"
+    monkeypatch.setattr(report, "libs_folder", lambda config: libs)
+
+    # mux2_1 has two states at every corner and misses its check at tt, where the worst
+    # centre is of state S; every other cell has one state
+    inputs = {}
+    for corner in netlists.CORNERS:
+        for cell in netlists.cell_names(sky130):
+            found = (state_record(sky130, cell, corner) if cell == "mux2_1"
+                     else record(sky130, cell, corner))
+            if (corner, cell) == ("tt", "mux2_1"):
+                leave_out(found, "S")
+            path = char.record_file(sky130, corner, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(found))
+            if "left_out" in found:
+                continue
+            lib = libs / corner / f"{found['cell']}.lib"
+            lib.parent.mkdir(parents=True, exist_ok=True)
+            liberty.write(lib, library_of(found))
+            inputs[lib.relative_to(tmp_path).as_posix()] = digest(lib)
+    folder = signoff_report(build_folder, inputs=inputs)
+    kit_csv(folder / "models" / "reference.tt.csv")
+
+    # the point run again stands in for ngspice
+    run = {"delay": 100.0, "slew": 50.0}
+    point = {"cell": netlists.full_name(sky130, "buf_1"), "pin": "A", "edge": "rise",
+             "slew": 0.1, "load": 0.01, "folder": "runs",
+             "rows": {corner: {"run": run, "table": run, "on_grid": True}
+                      for corner in ("ref", "fit")}}
+    monkeypatch.setattr(report, "direct_check", lambda config, found: point)
+
+    text = report.write(sky130).read_text()
+    most = sky130.section("cells")["most_points"]
+    assert "geometric midpoint" not in text
+    assert "the failing centre itself is added" in text
+    assert f"up to {most} points an axis" in text
+    assert f"Sign-off's figure {report.FIGURE} is\n8.0000%" in text
+    assert "| mux2_1 | A | positive_unate | S | +0.00 | +0.00 | +0.00 | +0.00 |  |" in text
+    for corner in netlists.CORNERS:
+        assert f"| {corner} | mux2_1 | A | positive_unate | S | 2 of 8 | +10.00 | +10.00 |" in text
+    assert "| tt | mux2_1 | A_positive_unate | S | cell_rise | 0.5 | 0.02 | 250.00 | 262.00 |" in text
+    assert "| tt | 7 | 7 | 0 |" in text
+    assert "| ref | 8 | 8 | 2 |" in text
+    assert "mux2_1 (cell_rise of the S group off by +12.00 ps, +4.8%)" in text

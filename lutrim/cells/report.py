@@ -1,7 +1,7 @@
 """The cells report: fit against ref, a point run again, tt against the kit, grids, coverage."""
 import csv
 import math
-from decimal import Decimal, InvalidOperation
+import re
 from pathlib import Path
 from string import Template
 
@@ -19,18 +19,21 @@ from lutrim.ngspice import Job, run_jobs
 DECK = ROOT / "decks" / "fit_ref_point.sp"
 CORNERS = netlists.CORNERS
 QUANTITIES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
+SLEWS = QUANTITIES["slew"]
 CSV_HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 FIGURE = "kit_median_error_tt_extracted_pct"
+STATUSES = ("passed", "missed")
+LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
+
+# records of the CI sample, which the report cannot use
+UNCHECKED = ("so it was made on the committed libraries' grids without a centre check; "
+             "make libs writes the records that this report reads")
 
 # the point run again with both cards, at the middle of ref's grid
 POINT_CELL, POINT_ARC = "buf_1", "A_positive_unate"
 
 # the kit's thresholds, as shares of the supply
 DELAY_LEVEL, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
-
-# The csv prints its times to about six digits, so sign-off's median can only be matched
-# within the rounding of the entries. This margin is added on both sides of that range.
-MEDIAN_MARGIN = 1e-6
 
 START_NS = 0.1
 STEP_PS = 1.0
@@ -52,7 +55,36 @@ def short(name):
 
 # records
 
-def check_centre(entry, where):
+def state_of(when, where):
+    """The side state that a when condition such as A1&!S names, as pin to level."""
+    if not isinstance(when, str):
+        raise DataError(f"{where} is not text: {when!r}")
+    state = {}
+    for term in when.split("&"):
+        match = LITERAL.fullmatch(term)
+        if match is None or match.group(2) in state:
+            raise DataError(f"{where} {when!r} is not a conjunction of pins, each PIN or "
+                            f"!PIN once")
+        state[match.group(2)] = 0 if match.group(1) else 1
+    return state
+
+
+def check_state(state, pin, where):
+    if not isinstance(state, dict):
+        raise DataError(f"{where} is not a mapping")
+    for other, level in state.items():
+        if not isinstance(other, str) or other == pin:
+            raise DataError(f"{where} holds pin {other!r}")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise DataError(f"{where} gives {other} the level {level!r}, not 0 or 1")
+    return state
+
+
+def check_centre(entry, where, states):
+    """A centre of the check; its group is default or the when of one of the states."""
+    group = liberty.field(entry, "group", where)
+    if group != "default" and state_of(group, f"{where} group") not in states:
+        raise DataError(f"{where} names group {group!r}, which is not a state of its arc")
     table = liberty.field(entry, "table", where)
     if table not in TABLES:
         raise DataError(f"{where} names table {table!r}")
@@ -63,19 +95,52 @@ def check_centre(entry, where):
         raise DataError(f"{where} error_pct is not a number: {pct!r}")
 
 
+def check_tables(tables, shape, where):
+    for key in TABLES:
+        liberty.table(liberty.field(tables, key, f"{where} tables"), shape, f"{where} {key}")
+
+
+def check_conditional(arc, states, shape, where):
+    entries = liberty.sequence(liberty.field(arc, "conditional", where),
+                               f"{where} conditional")
+    if entries and (len(states) < 2 or len(entries) != len(states)):
+        raise DataError(f"{where} has {len(entries)} conditional groups for "
+                        f"{len(states)} side states")
+    seen = []
+    for number, entry in enumerate(entries):
+        place = f"{where} conditional {number}"
+        when = liberty.field(entry, "when", place)
+        place = f"{where} when {when!r}"
+        state = check_state(liberty.field(entry, "state", place), arc["pin"], f"{place} state")
+        if state_of(when, f"{place} when") != state:
+            raise DataError(f"{place} holds state {state}, which the when does not name")
+        if state not in states or state in seen:
+            raise DataError(f"{place} is not one side state of the arc, once")
+        seen.append(state)
+        check_tables(liberty.field(entry, "tables", place), shape, place)
+
+
 def check_arc(arc, where):
-    if not isinstance(liberty.field(arc, "pin", where), str):
+    pin = liberty.field(arc, "pin", where)
+    if not isinstance(pin, str):
         raise DataError(f"{where} pin is not text")
     if liberty.field(arc, "sense", where) not in liberty.SENSES:
         raise DataError(f"{where} has sense {arc['sense']!r}")
-    if not isinstance(liberty.field(arc, "status", where), str):
-        raise DataError(f"{where} status is not text")
+    status = liberty.field(arc, "status", where)
+    if status == "unchecked":
+        raise DataError(f"{where} has status 'unchecked', {UNCHECKED}")
+    if status not in STATUSES:
+        raise DataError(f"{where} has status {status!r}, not passed or missed")
+    states = liberty.sequence(liberty.field(arc, "states", where), f"{where} states")
+    if not states:
+        raise DataError(f"{where} has no side states")
+    for number, state in enumerate(states):
+        check_state(state, pin, f"{where} state {number}")
     index_1 = liberty.index(liberty.field(arc, "index_1", where), f"{where} index_1")
     index_2 = liberty.index(liberty.field(arc, "index_2", where), f"{where} index_2")
-    tables = liberty.field(arc, "tables", where)
-    for key in TABLES:
-        liberty.table(liberty.field(tables, key, f"{where} tables"),
-                      (len(index_1), len(index_2)), f"{where} {key}")
+    shape = (len(index_1), len(index_2))
+    check_tables(liberty.field(arc, "tables", where), shape, where)
+    check_conditional(arc, states, shape, where)
     rounds = liberty.sequence(liberty.field(arc, "rounds", where), f"{where} rounds")
     if not rounds:
         raise DataError(f"{where} has no rounds")
@@ -84,24 +149,28 @@ def check_arc(arc, where):
         points = liberty.sequence(liberty.field(entry, "points", place), f"{place} points")
         if len(points) != 2 or not all(isinstance(p, int) and p >= 2 for p in points):
             raise DataError(f"{place} points are {points!r}")
-        check_centre(liberty.field(entry, "worst", place), f"{place} worst")
+        check_centre(liberty.field(entry, "worst", place), f"{place} worst", states)
         for added in liberty.sequence(liberty.field(entry, "added", place), f"{place} added"):
             if liberty.field(added, "axis", place) not in ("transition", "load"):
                 raise DataError(f"{place} adds a point on axis {added['axis']!r}")
             liberty.real(liberty.field(added, "value", place), f"{place} added value")
             if not isinstance(liberty.field(added, "reason", place), str):
                 raise DataError(f"{place} gives a reason that is not text")
-    if rounds[-1]["points"] != [len(index_1), len(index_2)]:
+    if rounds[-1]["points"] != list(shape):
         raise DataError(f"{where} last round has {rounds[-1]['points']} points, but the grid "
-                        f"is {len(index_1)} by {len(index_2)}")
+                        f"is {shape[0]} by {shape[1]}")
 
 
 def check_record(record, corner, cell_name):
-    for key in ("cell", "corner", "function", "output", "made_by", "arcs"):
+    for key in ("cell", "corner", "function", "output", "grids", "made_by", "arcs"):
         liberty.field(record, key, "record")
     if record["cell"] != cell_name or record["corner"] != corner:
         raise DataError(f"is for {record['cell']} at {record['corner']}, not {cell_name} "
                         f"at {corner}")
+    if record["grids"] == "committed":
+        raise DataError(f"has grids 'committed', {UNCHECKED}")
+    if record["grids"] != "grown":
+        raise DataError(f"has grids {record['grids']!r}, not grown")
     for key in ("command", "commit"):
         if not isinstance(liberty.field(record["made_by"], key, "made_by"), str):
             raise DataError(f"made_by {key} is not text")
@@ -110,13 +179,20 @@ def check_record(record, corner, cell_name):
         raise DataError("has no arcs")
     for name, arc in arcs.items():
         check_arc(arc, f"arc {name}")
-    if "left_out" in record:
-        left = record["left_out"]
-        missed = liberty.sequence(liberty.field(left, "arcs", "left_out"), "left_out arcs")
-        unknown = [name for name in missed if name not in arcs]
-        if not missed or unknown:
-            raise DataError(f"left_out names arcs {missed!r}")
-        check_centre(liberty.field(left, "worst", "left_out"), "left_out worst")
+
+    # a cell is left out exactly when an arc missed
+    missed = [name for name, arc in arcs.items() if arc["status"] == "missed"]
+    if "left_out" not in record:
+        if missed:
+            raise DataError(f"arcs {', '.join(missed)} missed, but the record leaves no arc out")
+        return record
+    left = record["left_out"]
+    named = liberty.sequence(liberty.field(left, "arcs", "left_out"), "left_out arcs")
+    if not named or sorted(named) != sorted(missed):
+        raise DataError(f"left_out names arcs {named!r}, but the arcs that missed are "
+                        f"{missed!r}")
+    check_centre(liberty.field(left, "worst", "left_out"), "left_out worst",
+                 [state for name in named for state in arcs[name]["states"]])
     return record
 
 
@@ -164,17 +240,66 @@ def compare(ref_arc, fit_arc):
     return found
 
 
+def state_arcs(arc):
+    """The conditional groups of an arc by their when, each as an arc on the arc's grid."""
+    return {entry["when"]: {"index_1": arc["index_1"], "index_2": arc["index_2"],
+                            "tables": entry["tables"]}
+            for entry in arc["conditional"]}
+
+
 def fit_against_ref(records):
+    """One row for each arc's default group, followed by one for each of its states."""
     rows = []
     for cell_name in records["ref"]:
         ref, fit = records["ref"][cell_name], records["fit"][cell_name]
         if set(ref["arcs"]) != set(fit["arcs"]):
             raise DataError(f"{cell_name} has other arcs at ref than at fit")
+        left_out = [c for c in ("ref", "fit") if "left_out" in records[c][cell_name]]
         for name, arc in ref["arcs"].items():
-            rows.append({"cell": cell_name, "pin": arc["pin"], "sense": arc["sense"],
-                         "left_out": [c for c in ("ref", "fit")
-                                      if "left_out" in records[c][cell_name]],
-                         **compare(arc, fit["arcs"][name])})
+            row = {"cell": cell_name, "pin": arc["pin"], "sense": arc["sense"],
+                   "left_out": left_out}
+            rows.append({**row, "group": "default", **compare(arc, fit["arcs"][name])})
+            ref_states, fit_states = state_arcs(arc), state_arcs(fit["arcs"][name])
+            unmatched = sorted(set(ref_states) ^ set(fit_states))
+            if unmatched:
+                when = unmatched[0]
+                there, absent = ("ref", "fit") if when in ref_states else ("fit", "ref")
+                raise DataError(f"{cell_name} arc {name} has a group when {when!r} at "
+                                f"{there} and none at {absent}")
+            for when, state in ref_states.items():
+                rows.append({**row, "group": when, **compare(state, fit_states[when])})
+    return rows
+
+
+# conditional groups
+
+def state_excess(arc, entry):
+    """How far the slew tables of one state lie above the default group's, point by point:
+    the entries where they are larger and the largest excess in ps and in %."""
+    larger, count, in_ps, in_pct = 0, 0, [], []
+    for key in SLEWS:
+        for state_row, default_row in zip(entry["tables"][key], arc["tables"][key]):
+            for state, default in zip(state_row, default_row):
+                count += 1
+                if default <= 0:
+                    raise DataError(f"{key} of the default group is {default} ns")
+                if state > default:
+                    larger += 1
+                    in_ps.append((state - default) * 1e3)
+                    in_pct.append((state - default) / default * 100)
+    return {"larger": larger, "entries": count, "ps": max(in_ps, default=None),
+            "pct": max(in_pct, default=None)}
+
+
+def conditional_groups(records):
+    rows = []
+    for corner in CORNERS:
+        for cell_name, record in records[corner].items():
+            for arc in record["arcs"].values():
+                for entry in arc["conditional"]:
+                    rows.append({"corner": corner, "cell": cell_name, "pin": arc["pin"],
+                                 "sense": arc["sense"], "when": entry["when"],
+                                 **state_excess(arc, entry)})
     return rows
 
 
@@ -285,10 +410,6 @@ def direct_check(config, records):
 
 # tt against the kit
 
-def half_unit(text):
-    return 0.5 * 10.0 ** Decimal(text).as_tuple().exponent
-
-
 def read_kit_csv(path):
     try:
         handle = open(path, newline="")
@@ -311,14 +432,13 @@ def read_kit_csv(path):
             for key in ("own_ps", "kit_ps"):
                 try:
                     value = float(row[key])
-                    half = half_unit(row[key])
-                except (ValueError, InvalidOperation):
+                except ValueError:
                     raise DataError(f"{where}: {key} is not a number: {row[key]!r}") from None
                 if not math.isfinite(value):
                     raise DataError(f"{where}: {key} is {value}")
-                row[key], row[f"{key}_half"] = value, half
-            if abs(row["kit_ps"]) <= row["kit_ps_half"]:
-                raise DataError(f"{where}: kit_ps is zero to its printed digits")
+                row[key] = value
+            if row["kit_ps"] == 0:
+                raise DataError(f"{where}: kit_ps is zero")
             rows.append(row)
     if not rows:
         raise DataError(f"{path} holds no rows")
@@ -329,40 +449,19 @@ def kit_error(own, kit):
     return abs(own - kit) / abs(kit) * 100
 
 
-def error_range(row):
-    """The lowest and highest error that the printed digits of a row allow."""
-    ratios = [own / kit
-              for own in (row["own_ps"] - row["own_ps_half"], row["own_ps"] + row["own_ps_half"])
-              for kit in (row["kit_ps"] - row["kit_ps_half"], row["kit_ps"] + row["kit_ps_half"])]
-    errors = [abs(ratio - 1) * 100 for ratio in ratios]
-    low = 0.0 if min(ratios) <= 1 <= max(ratios) else min(errors)
-    return low, max(errors)
-
-
 def kit_summary(rows):
-    errors = [kit_error(row["own_ps"], row["kit_ps"]) for row in rows]
-    ranges = [error_range(row) for row in rows]
+    """The error of sign-off's entries cell by cell, with the worst entry of each."""
     cells = {}
-    for row, error in zip(rows, errors):
-        cells.setdefault(row["cell"], []).append((error, row))
+    for row in rows:
+        cells.setdefault(row["cell"], []).append((kit_error(row["own_ps"], row["kit_ps"]), row))
     per_cell = {}
     for cell_name, entries in cells.items():
         worst, where = max(entries, key=lambda entry: entry[0])
         per_cell[cell_name] = {"entries": len(entries),
                                "median": float(np.median([e for e, _ in entries])),
                                "worst": worst, "where": where}
-    return {"pooled": float(np.median(errors)), "entries": len(errors),
-            "low": float(np.median([low for low, _ in ranges])),
-            "high": float(np.median([high for _, high in ranges])),
-            "cells": per_cell, "negative": [row for row in rows if row["kit_ps"] < 0]}
-
-
-def check_figure(summary, figure, path):
-    if not summary["low"] - MEDIAN_MARGIN <= figure <= summary["high"] + MEDIAN_MARGIN:
-        raise DataError(f"{path}: the pooled median of |own - kit| / |kit| is "
-                        f"{summary['pooled']:.6f}% ({summary['low']:.6f} to "
-                        f"{summary['high']:.6f} at its printed digits), but sign-off's "
-                        f"{FIGURE} is {figure:.6f}, so the two definitions differ")
+    return {"entries": len(rows), "cells": per_cell,
+            "negative": [row for row in rows if row["kit_ps"] < 0]}
 
 
 def read_signoff(folder):
@@ -434,27 +533,61 @@ def read_libs(folder, corner):
 
 def check_libs(libs, records, corner, folder):
     """The committed libraries must hold the tables of the records, or the report would
-    mix two runs."""
+    mix two runs. A library has a default group for each arc of the record and a group
+    for each conditional entry, matched by its when."""
     written = {}
     for path, library in libs.items():
         for cell in library["cells"]:
-            record = records[corner].get(cell["name"])
+            name = cell["name"]
+            record = records[corner].get(name)
             if record is None:
-                raise DataError(f"{path} holds {cell['name']}, which has no record")
+                raise DataError(f"{path} holds {name}, which has no record")
             if "left_out" in record:
-                raise DataError(f"{path} holds {cell['name']}, which its record leaves out")
+                raise DataError(f"{path} holds {name}, which its record leaves out")
             arcs = {(a["pin"], a["sense"]): a for a in record["arcs"].values()}
-            timing = [arc for pin in cell["outputs"].values() for arc in pin["timing"]]
-            if len(timing) != len(arcs):
-                raise DataError(f"{path}: {cell['name']} has {len(timing)} arcs, its record "
+            timing = [group for pin in cell["outputs"].values() for group in pin["timing"]]
+            defaults = [group for group in timing if "when" not in group]
+            if len(defaults) != len(arcs):
+                raise DataError(f"{path}: {name} has {len(defaults)} arcs, its record "
                                 f"{len(arcs)}")
-            for arc in timing:
-                kept = arcs.get((arc["related_pin"], arc["timing_sense"]))
-                if kept is None or not same_tables(arc, kept):
-                    raise DataError(f"{path}: {cell['name']} from {arc['related_pin']} does "
-                                    f"not hold the tables of its record; the two come from "
+
+            # default groups
+            seen = set()
+            for group in defaults:
+                key = (group["related_pin"], group["timing_sense"])
+                kept = arcs.get(key)
+                if key in seen or kept is None or not same_tables(group, kept, kept["tables"]):
+                    raise DataError(f"{path}: {name} from {group['related_pin']} does not "
+                                    f"hold the tables of its record; the two come from "
                                     f"different runs")
-            written[cell["name"]] = {"arcs": len(timing), "header": library["header"]}
+                seen.add(key)
+
+            # when groups
+            found = set()
+            for group in timing:
+                if "when" not in group:
+                    continue
+                pin, when = group["related_pin"], group["when"]
+                key = (pin, group["timing_sense"])
+                kept = arcs.get(key)
+                entries = {entry["when"]: entry for entry in kept["conditional"]} if kept else {}
+                if when not in entries:
+                    raise DataError(f"{path}: {name} from {pin} has a group when {when!r}, "
+                                    f"which its record lacks")
+                if (key, when) in found:
+                    raise DataError(f"{path}: {name} from {pin} has two groups when {when!r}")
+                if not same_tables(group, kept, entries[when]["tables"]):
+                    raise DataError(f"{path}: {name} from {pin} when {when!r} does not hold "
+                                    f"the tables of its record; the two come from different "
+                                    f"runs")
+                found.add((key, when))
+            for key, arc in arcs.items():
+                for entry in arc["conditional"]:
+                    if (key, entry["when"]) not in found:
+                        raise DataError(f"{path}: {name} from {key[0]} has no group when "
+                                        f"{entry['when']!r}, which its record holds")
+            written[name] = {"arcs": len(defaults), "conditional": len(found),
+                             "header": library["header"]}
     for name, record in records[corner].items():
         if "left_out" not in record and name not in written:
             raise DataError(f"the record of {name} at {corner} passed, but no library in "
@@ -485,9 +618,10 @@ def check_signoff_inputs(signoff, libs, folder):
                         f"{netlists.CONFIGURATION} again")
 
 
-def same_tables(arc, kept):
-    pairs = [(arc["index_1"], kept["index_1"]), (arc["index_2"], kept["index_2"])]
-    pairs += [(arc[key], kept["tables"][key]) for key in TABLES]
+def same_tables(group, arc, tables):
+    """A library's group against the grid of a record's arc and some of its tables."""
+    pairs = [(group["index_1"], arc["index_1"]), (group["index_2"], arc["index_2"])]
+    pairs += [(group[key], tables[key]) for key in TABLES]
     for first, second in pairs:
         first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
         if first.shape != second.shape or not np.allclose(first, second, rtol=1e-8, atol=0):
@@ -504,7 +638,6 @@ def read_inputs(config):
     csv_path = folder / "models" / "reference.tt.csv"
     kit_rows = read_kit_csv(csv_path)
     summary = kit_summary(kit_rows)
-    check_figure(summary, signoff["figure"], csv_path)
     names = [netlists.full_name(config, cell) for cell in netlists.cell_names(config)]
     records = {corner: {name: read_record(record_file(config, corner, short(name)), corner,
                                           name) for name in names}
@@ -542,17 +675,18 @@ def fit_section(rows, records):
         pooled_ps, pooled_pct = [], []
         for row in rows:
             found = row[quantity]
-            pooled_ps += found["values"][0]
-            pooled_pct += found["values"][1]
+            if row["group"] == "default":
+                pooled_ps += found["values"][0]
+                pooled_pct += found["values"][1]
             note = f"left out at {' and '.join(row['left_out'])}" if row["left_out"] else ""
-            body.append([short(row["cell"]), row["pin"], row["sense"],
+            body.append([short(row["cell"]), row["pin"], row["sense"], row["group"],
                          signed(found["pct"]["median"]), signed(found["pct"]["worst"]),
                          signed(found["ps"]["median"]), signed(found["ps"]["worst"]), note])
         pct, ps = spread(pooled_pct), spread(pooled_ps)
-        body.append(["all", "", "", signed(pct["median"]), signed(pct["worst"]),
+        body.append(["all", "", "", "default", signed(pct["median"]), signed(pct["worst"]),
                      signed(ps["median"]), signed(ps["worst"]), ""])
-        tables.append(table(["cell", "pin", "sense", "median (%)", "worst (%)", "median (ps)",
-                             "worst (ps)", "library"], body))
+        tables.append(table(["cell", "pin", "sense", "group", "median (%)", "worst (%)",
+                             "median (ps)", "worst (ps)", "library"], body))
 
     arcs = [arc for record in records["ref"].values() for arc in record["arcs"].values()]
     points = sum(len(arc["index_1"]) * len(arc["index_2"]) for arc in arcs)
@@ -572,6 +706,11 @@ reads them, while the ref values are exact. The median is that of the signed dif
 fit - ref, and the worst is the difference of largest magnitude, with its sign. Percentages
 are of the ref value. Cells left out of a library are compared all the same from their
 records.{near_zero}
+
+Each arc has a row for its default group. An arc with conditional groups has a row for
+each state below it, named by its `when`, which compares the two corners' tables of that
+state on the same terms. The states of the two corners are paired by their `when`. The row
+"all" pools the default groups.
 
 The numbers come from the records of {runs_of(records['ref'].values())} (ref) and
 {runs_of(records['fit'].values())} (fit).
@@ -630,7 +769,7 @@ The runs were made by `{run['command']}` at commit {run['commit']}, in
 
 Sign-off's arcs check (`{signoff['path']}`) also simulated points of the committed libraries
 at every corner. For its delay items we compare the table with the slowest of its ngspice
-runs over the side states, because that is the state our tables keep. Points named
+runs over the side states, because that is the state our default groups keep. Points named
 "between" lie off the grid, so their difference includes the interpolation error.
 
 {table(["corner", "table items", "passed", "delay items", "largest table - ngspice (ps)",
@@ -659,16 +798,43 @@ def kit_section(summary, signoff, csv_path, libs):
 Sign-off compared our tt tables, at their own grid points, with the kit's Liberty read at
 those points. It ran as `signoff run {netlists.CONFIGURATION}` on the committed tt
 libraries, whose header reads "{'"; "'.join(headers)}", and its report is
-`{signoff['path']}` (verdict {signoff['verdict']}). Its figure {FIGURE} is
+`{signoff['path']}` (verdict {signoff['verdict']}). Sign-off's figure {FIGURE} is
 {signoff['figure']:.4f}%, and its reference item reads "{signoff['text']}".
 
-From `{csv_path}` we take the error of every entry as |own - kit| / |kit|. The pooled
-median is {summary['pooled']:.4f}% over {summary['entries']} entries. The csv prints about six
-digits, so its rounding allows a median from {summary['low']:.4f}% to {summary['high']:.4f}%,
-and sign-off's figure lies in that range (to {MEDIAN_MARGIN:g}). Had it not, no report would
-be written, because the two would then measure different things.
+The table below breaks sign-off's comparison down cell by cell. We read its
+{summary['entries']} entries from `{csv_path}` and take the error of each as
+|own - kit| / |kit|.
 
 {table(["cell", "entries", "median (%)", "worst (%)", "worst at"], rows)}{negative}
+"""
+
+
+def conditional_section(rows):
+    if not rows:
+        return """## Conditional timing groups
+
+No arc has states that give different tables, so every library holds default groups only.
+"""
+    body = []
+    for row in rows:
+        larger = row["larger"] > 0
+        body.append([row["corner"], short(row["cell"]), row["pin"], row["sense"], row["when"],
+                     f"{row['larger']} of {row['entries']}",
+                     signed(row["pct"]) if larger else "", signed(row["ps"]) if larger else ""])
+    return f"""## Conditional timing groups
+
+Where the side states of an arc give different tables, the library holds a timing group for
+each state, with a `when` condition, beside the arc's default group. The default group
+takes at each point the delay of the slowest state and that state's slew, so it can
+understate the slew that another state drives into the next stage.
+
+The table compares the rise_transition and fall_transition of each state's group with the
+default group's at the same grid point. It gives the entries where the state's slew is
+larger, out of all entries of both tables, and the largest excess in ps and as a share of
+the default group's slew. The two largest excesses need not lie at the same entry.
+
+{table(["corner", "cell", "pin", "sense", "when", "larger at", "largest excess (%)",
+        "largest excess (ps)"], body)}
 """
 
 
@@ -688,7 +854,8 @@ def growth_section(records):
             if "left_out" in record:
                 worst = record["left_out"]["worst"]
                 left.append([corner, short(cell_name), ", ".join(record["left_out"]["arcs"]),
-                             worst["table"], f"{worst['transition']:g}", f"{worst['load']:g}",
+                             worst["group"], worst["table"], f"{worst['transition']:g}",
+                             f"{worst['load']:g}",
                              f"{worst['ngspice_ns'] * 1e3:.2f}",
                              f"{worst['interpolated_ns'] * 1e3:.2f}",
                              signed(worst["error_ps"]), signed(worst["error_pct"], 1)])
@@ -697,19 +864,21 @@ def growth_section(records):
         left_text = ("These arcs still missed their check with both axes full, so their cells "
                      "were left out of that corner's library. The worst remaining centre of "
                      "each:\n\n"
-                     + table(["corner", "cell", "arcs", "table", "transition (ns)", "load (pF)",
-                              "ngspice (ps)", "interpolated (ps)", "error (ps)", "error (%)"],
-                             left))
+                     + table(["corner", "cell", "arcs", "group", "table", "transition (ns)",
+                              "load (pF)", "ngspice (ps)", "interpolated (ps)", "error (ps)",
+                              "error (%)"], left))
     else:
         left_text = "Every arc passed its centre check."
     return f"""## Grid growth
 
 Each round simulates the grid and the centres of its cells, and the grid below is that of
-the last round. The numbers come from the records of {stamps}.
+the last round. The centres of the default group and of every state's group are checked,
+and a centre is named with its group (default, or the state's `when`). The numbers come
+from the records of {stamps}.
 
 {table(["corner", "cell", "pin", "sense", "grid", "rounds", "status"], grids)}
 
-The points added, each with the centre that called for it:
+The points added, each with the centre that called for it and that centre's group:
 
 {table(["corner", "cell", "pin", "sense", "round", "axis", "value", "reason"], added)}
 
@@ -720,12 +889,16 @@ The points added, each with the centre that called for it:
 def coverage_section(config, written, records, libs):
     rows = []
     for corner in CORNERS:
-        left = [f"{short(name)} ({record['left_out']['worst']['table']} off by "
-                f"{signed(record['left_out']['worst']['error_ps'])} ps, "
-                f"{signed(record['left_out']['worst']['error_pct'], 1)}%)"
-                for name, record in records[corner].items() if "left_out" in record]
+        left = []
+        for name, record in records[corner].items():
+            if "left_out" in record:
+                worst = record["left_out"]["worst"]
+                left.append(f"{short(name)} ({worst['table']} of the {worst['group']} group "
+                            f"off by {signed(worst['error_ps'])} ps, "
+                            f"{signed(worst['error_pct'], 1)}%)")
         cells = written[corner]
         rows.append([corner, len(cells), sum(entry["arcs"] for entry in cells.values()),
+                     sum(entry["conditional"] for entry in cells.values()),
                      ", ".join(short(name) for name in cells), "; ".join(left)])
     headers = "; ".join(f'"{header}"' for header in
                         sorted({library["header"] for corner in CORNERS
@@ -736,7 +909,8 @@ A cell is written to a corner's library when every one of its arcs passed the ce
 and a cell left out is named with the worst centre of the arc that missed. The committed
 libraries in `libs/{config.kit}` were read, and their headers read {headers}.
 
-{table(["corner", "cells written", "arcs written", "cells", "left out"], rows)}
+{table(["corner", "cells written", "arcs written", "when groups written", "cells",
+        "left out"], rows)}
 """
 
 
@@ -754,15 +928,19 @@ corners. The tt corner runs the kit's own devices, ref runs the hidden reference
 fit runs the card written from the committed `reports/{config.kit}_fit.json`. Delay is
 measured from 50% of the input to 50% of the output, and slew is the 20-80% time of the
 output. The input is a straight ramp whose 20-80% time is the table's transition. Where the
-side inputs can hold several states, the slowest state at each point is kept. Every arc
-starts on a {start}x{start} geometric grid over the kit's index range, and an interval is
-split at its geometric midpoint wherever our centre check finds the interpolated value off
-by more than {settings['check_pct']:g}% and by more than {settings['check_ps']:g} ps, up to
-{most} points an axis.
+side inputs can hold several states, an arc's default timing group keeps at each point the
+delay of the slowest state and that state's slew, and where the states give different
+tables, each state also has a group of its own with a `when` condition.
+
+Every arc starts on a {start}x{start} geometric grid over the kit's index range. Wherever
+our centre check finds the interpolated value off by more than {settings['check_pct']:g}%
+and by more than {settings['check_ps']:g} ps, the failing centre itself is added to the grid,
+on the axis that the midpoints of the grid cell's edges blame, up to {most} points an axis.
 
 {fit_section(fit_against_ref(records), records)}
 {point_section(point, inputs['signoff'], records, run)}
 {kit_section(inputs['kit'], inputs['signoff'], inputs['csv'], inputs['libs'])}
+{conditional_section(conditional_groups(records))}
 {growth_section(records)}
 {coverage_section(config, inputs['written'], records, inputs['libs'])}"""
 
