@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), and row P1 is a finding of our own, made while building Release 1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), and row P1 is a finding of our own, made while building Release 1.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R5
      - On clkinv_4, a 5 by 5 table misses the between-point bound at 7 of 16 cell centres, and growing every table to 9 by 9 pushes CI well past 60 minutes.
      - high
-     - Tables start at 5 by 5 in a geometric series over the kit's range and grow by geometric midpoints where our own centre check is off by more than 4% or 1.6 ps, up to nine points an axis. CI characterises a fixed sample (clkinv_4 and nand2_1) at every corner. clkinv_4 and nor2_1 still miss by a little at ref and fit and are left out there.
-     - tests/test_cells.py (interpolation, the centre check and the grid growth, a cell left out), reports/sky130_cells.md (every point added and why), and the two-core CI run in reports/ci_budget.md.
+     - Tables start at 5 by 5 in a geometric series over the kit's range. Where our own centre check is off by more than 4% or 1.6 ps, the centre that failed is added to the axis that its edge midpoints blame, up to thirteen points an axis. At nine points clkinv_4 and nor2_1 still missed at ref and fit, and with the centre itself as the new point all eight cells pass at every corner. CI characterises a fixed sample (clkinv_4 and nand2_1) on the committed grids with no growth rounds.
+     - tests/test_cells.py (interpolation, the axis rule, growth past nine points on a synthetic arc, an arc that misses at thirteen, a cell left out), reports/sky130_cells.md (every point added and why), and the two-core CI run in reports/ci_budget.md.
    * - R6
      - ASAP7 cell netlists do not run under OSDI as written, because ngspice rejects M instances and BSIM-CMG then rejects W.
      - high
@@ -102,6 +102,31 @@ This is the project's record of the findings in "Design review of the plan" and 
      - medium
      - The run's selection is the card ``sel`` (``*__sel``), which the device rows and the report use. The name ``fit`` is written only from ``reports/sky130_fit.json``, and ``lutrim card --name fit`` takes no other record.
      - tests/flow/test_committed_cards.py: after the flow, the ``fit`` card equals the card built from the committed record, also when this run's ``sel`` record is changed.
+   * - U1
+     - The kit's dfrtp_1 pulse widths at the 0.5 ns and 1.5 ns transition indices equal transition / 0.6, so the floor of the width search passes and the bracket check stops with an error. The flop would leave every library. On ASAP7 the floor is transition / 0.8, and three of seven kit widths lie below it.
+     - high
+     - Not built yet. When the floor passes, the floor is the width and the report marks the entry. Only a failing upper end is an error, and the floor follows the library's slew thresholds.
+     - Release 3 with dfrtp_1 (``lutrim:release3:dfrtp_1``), with a width probe at the largest index whose floor passes and one whose upper end fails.
+   * - U2
+     - The CI budget left out the flop's delay tables. With CLK to Q and RESET_B to Q grown as in the recorded run, the two-core total came to 55 to 79 minutes.
+     - high
+     - CI characterises its sample on the committed libraries' own indices with no growth rounds (``lutrim char --sample --grids committed``). Sign-off's rebuilt check holds the committed files to that sample, and ``make libs`` still grows every grid. The constraint searches that start from the committed bracket come with dfrtp_1.
+     - tests/test_cells.py (a cell on the committed grids is simulated once at every grid point, with no centre check, and a missing committed library fails), the growth tests above, the ``[[rebuilt]]`` entries of ``signoff/sky130_cells.toml`` in CI, and the two-core run in reports/ci_budget.md.
+   * - U3
+     - An ideal clock has no slew in the timing graph, so ``write_path_spice`` drives CLK with the first slew index (10 ps), while OpenSTA times CLK to Q at the 50 ps clock transition. The replay would be 2.1% fast for a reason outside the models.
+     - medium
+     - Not built yet. The replay builds its CLK ramp from the clock transition that ``path.tcl`` sets.
+     - The timing proof (``lutrim:release3:timing_proof``), with a test that the replay's CLK slew equals the slew ``report_dcalc`` uses for the CLK to Q arc.
+   * - U4
+     - On the kit's clkinv_4 tables the ring's stage slews settle within 0.1 fs and then cycle one unit of the last place apart, so a walk that stops on exact repetition reaches its limit at some corners only.
+     - medium
+     - Not built yet. The walk stops when a lap changes the slews by less than 0.01 ps, and reaching the 20-lap limit is an error.
+     - The ring oscillator (``lutrim:release3:ring_oscillator``), with a cycling case that stops by the tolerance and one that never settles and fails.
+   * - U5
+     - A library whose rise and fall sides are swapped leaves the ring estimate unchanged, and a swap of dfrtp_1's CLK to Q senses moves the path by 3%, which the 10% rows pass.
+     - medium
+     - Not built yet for the ring and the path. For the cell tables, the measure of the output edge that the input's rise causes goes to that edge's table, whatever the arc's sense. The ring estimator will be tested against a hand sum on tables whose rise and fall differ by a factor of two, and the replay's CLK to Q in each sense against ``report_dcalc``'s.
+     - tests/test_cells.py (a negative-unate arc of three side states whose rise and fall differ by a factor of two, read through the ``edge`` method that ``Cell`` takes from ``Grids``). The ring and the path with the timing proof (``lutrim:release3:timing_proof``, ``lutrim:release3:ring_oscillator``).
    * - P1
      - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
      - medium

@@ -85,9 +85,11 @@ The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1 and xnor
 
 The fit corner never reads the run's own selection `sel`, because a fit made again on another host can land on another card and the libraries must stay reproducible. `lutrim char --corner fit` writes the fit card from the committed record before it simulates.
 
-Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three), and each table entry keeps the slowest state. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
+Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 (A0 and A1 to X) the other state's slew was larger at most entries, by up to 18%. OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
-Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, the interval gains its geometric midpoint on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more), at most half the remaining room a round, up to nine points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
+Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
+
+Every finished point is cached in `build/cache/` as the device stages cache their sets, so `lutrim char` stopped by Ctrl-C resumes where it stopped. A failed measure names the point (pin, side state, transition and load) beside the deck and the end of the log.
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
 
