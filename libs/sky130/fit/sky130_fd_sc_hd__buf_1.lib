@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner fit at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner fit at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__buf_1__fit") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -33,7 +33,7 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+      "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
     );
     index_2 ( \
       "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -78,7 +78,7 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
         timing_type : "combinational";
         cell_rise ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -87,15 +87,15 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
             "0.06246172, 0.08201172, 0.1555063, 0.442703, 1.592647", \
             "0.07108042, 0.09041798, 0.1639394, 0.4514343, 1.601433", \
             "0.09631219, 0.1155498, 0.1889098, 0.4771184, 1.627559", \
-            "0.1137726, 0.1329528, 0.2066242, 0.4949386, 1.645687", \
+            "0.1192154, 0.1384225, 0.2119896, 0.5004861, 1.651322", \
             "0.1318734, 0.15135, 0.2245877, 0.5134721, 1.664483", \
-            "0.1438055, 0.1645851, 0.2376157, 0.526369, 1.677848", \
+            "0.1440606, 0.1656237, 0.2387431, 0.5272602, 1.678959", \
             "0.1325842, 0.1571461, 0.231381, 0.519184, 1.671255" \
           );
         }
         rise_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -104,15 +104,15 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
             "0.02919906, 0.05397616, 0.1545238, 0.558663, 2.181529", \
             "0.02921155, 0.05398306, 0.1545254, 0.5586633, 2.181529", \
             "0.03025961, 0.0545168, 0.1545389, 0.5586624, 2.181529", \
-            "0.03164683, 0.05544772, 0.155169, 0.558669, 2.18153", \
+            "0.0323224, 0.05571994, 0.1554238, 0.5586684, 2.18153", \
             "0.03452858, 0.0569521, 0.1557548, 0.559164, 2.181529", \
-            "0.04105536, 0.06107014, 0.1563912, 0.5599592, 2.18153", \
+            "0.04399704, 0.06316623, 0.1568472, 0.5601759, 2.181727", \
             "0.05297014, 0.07098104, 0.1589553, 0.5603381, 2.182353" \
           );
         }
         cell_fall ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -121,15 +121,15 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
             "0.08127574, 0.09245878, 0.1256909, 0.2403523, 0.6947661", \
             "0.09155454, 0.1026979, 0.135932, 0.2506054, 0.7050221", \
             "0.1339263, 0.1450151, 0.1783602, 0.2931677, 0.7476416", \
-            "0.1835349, 0.1953447, 0.2293572, 0.3443494, 0.7988598", \
+            "0.2026814, 0.2148907, 0.2497232, 0.3648741, 0.8193715", \
             "0.2588339, 0.2725822, 0.3094939, 0.426076, 0.8804446", \
-            "0.3717212, 0.3886335, 0.4308155, 0.5499488, 1.004932", \
+            "0.4148232, 0.43287, 0.4773431, 0.5976417, 1.052895", \
             "0.5427568, 0.5639411, 0.6152067, 0.7402474, 1.195793" \
           );
         }
         fall_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -138,9 +138,9 @@ library ("sky130_fd_sc_hd__buf_1__fit") {
             "0.01899473, 0.02809078, 0.06245231, 0.2059207, 0.7967322", \
             "0.0190177, 0.02811391, 0.0624598, 0.2059213, 0.7967324", \
             "0.01930961, 0.02835777, 0.06256289, 0.2059334, 0.7967333", \
-            "0.02194781, 0.0306948, 0.06350655, 0.2060056, 0.7967397", \
+            "0.02357653, 0.03191072, 0.06452856, 0.2061145, 0.7967383", \
             "0.0280684, 0.03651736, 0.06807372, 0.2072352, 0.7967402", \
-            "0.03711848, 0.04642861, 0.0763078, 0.2105234, 0.7972203", \
+            "0.04053791, 0.05030067, 0.07996238, 0.2116058, 0.7977662", \
             "0.05033923, 0.06127395, 0.09192315, 0.2160048, 0.7991333" \
           );
         }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner fit at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner fit at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__xnor2_1__fit") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -33,30 +33,20 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+      "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
     );
     index_2 ( \
       "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
-    );
-  }
-  lu_table_template ("del_7x8") {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
-    );
-    index_2 ( \
-      "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
     );
   }
   lu_table_template ("del_8x8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+      "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+      "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
     );
   }
   cell ("sky130_fd_sc_hd__xnor2_1") {
@@ -106,7 +96,7 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
         timing_type : "combinational";
         cell_rise ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -116,13 +106,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.09520663, 0.1085499, 0.1503506, 0.2868075, 0.7516788", \
             "0.1192, 0.1324271, 0.1742245, 0.3114707, 0.7768983", \
             "0.1661749, 0.1801009, 0.2225227, 0.3607334, 0.82714", \
-            "0.1891636, 0.2041624, 0.2475, 0.3855393, 0.85287", \
+            "0.1935113, 0.2090593, 0.2529234, 0.3909345, 0.8584727", \
             "0.1934408, 0.2110419, 0.2571838, 0.3953084, 0.8627284" \
           );
         }
         rise_transition ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -132,13 +122,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.0337271, 0.04908768, 0.1034622, 0.2942452, 0.9513125", \
             "0.03427711, 0.04945425, 0.1035476, 0.2942538, 0.951316", \
             "0.03887356, 0.05323806, 0.1055207, 0.2949733, 0.951321", \
-            "0.04476744, 0.05806398, 0.1079444, 0.2955422, 0.9518981", \
+            "0.04738951, 0.06036957, 0.1091707, 0.2957176, 0.9520991", \
             "0.05610138, 0.0685393, 0.1139627, 0.2965582, 0.9526052" \
           );
         }
         cell_fall ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -148,13 +138,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.1150222, 0.1249842, 0.1530902, 0.2371345, 0.518724", \
             "0.15772, 0.1676262, 0.1957164, 0.2798714, 0.5615488", \
             "0.2962406, 0.3072921, 0.3369245, 0.4220006, 0.7038325", \
-            "0.4260312, 0.4392869, 0.4723744, 0.5594753, 0.8416612", \
+            "0.4756918, 0.4897769, 0.524477, 0.6125821, 0.8949186", \
             "0.6226777, 0.6392913, 0.6790524, 0.7712103, 1.053517" \
           );
         }
         fall_transition ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -164,7 +154,7 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.0260031, 0.03492637, 0.06457959, 0.1690499, 0.5379403", \
             "0.02622294, 0.03514469, 0.06466724, 0.1690653, 0.5379439", \
             "0.03221284, 0.04039186, 0.06818365, 0.170041, 0.5379834", \
-            "0.04109255, 0.04931566, 0.07522163, 0.1729947, 0.5385607", \
+            "0.0445309, 0.05289038, 0.07854662, 0.1743387, 0.5389028", \
             "0.05500143, 0.06392775, 0.08936366, 0.1796481, 0.5399139" \
           );
         }
@@ -173,72 +163,76 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
         related_pin : "A";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("del_7x8") {
+        cell_rise ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.1181516, 0.1433035, 0.1730794, 0.227609, 0.3278148, 0.5125784, 0.854082, 1.486194", \
-            "0.1282954, 0.1537045, 0.1837571, 0.2386728, 0.3392681, 0.5243525, 0.8660863, 1.498344", \
-            "0.1670996, 0.1923835, 0.2223652, 0.2773214, 0.3781899, 0.5637551, 0.9060364, 1.538742", \
-            "0.2137807, 0.2389965, 0.2689225, 0.3237771, 0.4245458, 0.6101273, 0.9525758, 1.585578", \
-            "0.2941238, 0.3230435, 0.3552883, 0.4105368, 0.5113365, 0.6968895, 1.03939, 1.672603", \
-            "0.4224044, 0.4589742, 0.4985967, 0.5645631, 0.6730764, 0.8592322, 1.201986, 1.835401", \
-            "0.6231567, 0.673518, 0.7268029, 0.8124905, 0.9469833, 1.158317, 1.505734, 2.140015" \
+            "0.1181516, 0.1433035, 0.1856864, 0.227609, 0.3704187, 0.5125784, 0.9996551, 1.486194", \
+            "0.1282954, 0.1537045, 0.1964699, 0.2386728, 0.381974, 0.5243525, 1.011709, 1.498344", \
+            "0.1670996, 0.1923835, 0.2350712, 0.2773214, 0.4210193, 0.5637551, 1.051807, 1.538742", \
+            "0.2339107, 0.2592092, 0.3018292, 0.3439923, 0.4875509, 0.6303021, 1.118634, 1.60585", \
+            "0.2941238, 0.3230435, 0.3682789, 0.4105368, 0.5541477, 0.6968895, 1.185276, 1.672603", \
+            "0.3882159, 0.4226332, 0.4752856, 0.5231283, 0.6705048, 0.8134393, 1.301995, 1.789427", \
+            "0.4726419, 0.5125574, 0.5725166, 0.6260015, 0.7858017, 0.9297559, 1.41875, 1.906304", \
+            "0.6231567, 0.673518, 0.7477843, 0.8124905, 0.998793, 1.158317, 1.651993, 2.140015" \
           );
         }
-        rise_transition ("del_7x8") {
+        rise_transition ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.09570911, 0.1284683, 0.1677773, 0.2404793, 0.3749772, 0.6239016, 1.084757, 1.938286", \
-            "0.09568776, 0.1284456, 0.1677695, 0.2404885, 0.3749894, 0.6239081, 1.08476, 1.938287", \
-            "0.09564507, 0.1284278, 0.1677573, 0.2404681, 0.3749772, 0.6239001, 1.084771, 1.938299", \
-            "0.1000995, 0.130866, 0.1685618, 0.2404504, 0.3749873, 0.623907, 1.084756, 1.938302", \
-            "0.1190911, 0.147315, 0.1817981, 0.2483119, 0.3767753, 0.6239016, 1.084755, 1.938303", \
-            "0.1571508, 0.1877165, 0.2224731, 0.2837774, 0.4002358, 0.6318951, 1.084753, 1.938305", \
-            "0.2246445, 0.2601555, 0.2989712, 0.365148, 0.4790493, 0.6862954, 1.106195, 1.938348" \
+            "0.09570911, 0.1284683, 0.1845275, 0.2404793, 0.4323131, 0.6239016, 1.281295, 1.938286", \
+            "0.09568776, 0.1284456, 0.1845272, 0.2404885, 0.432324, 0.6239081, 1.281296, 1.938287", \
+            "0.09564507, 0.1284278, 0.1845135, 0.2404681, 0.4323105, 0.6239001, 1.28131, 1.938299", \
+            "0.1037742, 0.1337342, 0.1867158, 0.240882, 0.4323125, 0.6239022, 1.281294, 1.938304", \
+            "0.1190911, 0.147315, 0.1968707, 0.2483119, 0.4328562, 0.6239016, 1.281292, 1.938303", \
+            "0.1464357, 0.1763915, 0.2249229, 0.2718902, 0.4447545, 0.6275957, 1.281295, 1.938304", \
+            "0.1734181, 0.2050642, 0.255311, 0.3030363, 0.4659973, 0.6409232, 1.281289, 1.938304", \
+            "0.2246445, 0.2601555, 0.3147235, 0.365148, 0.5260906, 0.6862954, 1.293571, 1.938348" \
           );
         }
-        cell_fall ("del_7x8") {
+        cell_fall ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.0377577, 0.04561232, 0.05466256, 0.07091404, 0.1003291, 0.1540777, 0.2530366, 0.4359515", \
-            "0.04671265, 0.05464109, 0.06375256, 0.08006628, 0.1095184, 0.1632819, 0.262253, 0.4451713", \
-            "0.06912801, 0.07852928, 0.08871017, 0.1058972, 0.1356559, 0.1896643, 0.2887944, 0.4718142", \
-            "0.08558838, 0.09794632, 0.1109363, 0.1318946, 0.1655045, 0.2210164, 0.3205817, 0.503868", \
-            "0.1019304, 0.1191526, 0.1371022, 0.165527, 0.2089164, 0.2748131, 0.3794282, 0.5635741", \
-            "0.1101265, 0.1348429, 0.1604687, 0.2006919, 0.2611011, 0.3490137, 0.4768078, 0.6737581", \
-            "0.09127488, 0.1276547, 0.1651409, 0.2234903, 0.3100581, 0.433784, 0.6070217, 0.8515277" \
+            "0.0377577, 0.04561232, 0.0584481, 0.07091404, 0.1127539, 0.1540777, 0.2951759, 0.4359515", \
+            "0.04671265, 0.05464109, 0.06755692, 0.08006628, 0.1219506, 0.1632819, 0.3043938, 0.4451713", \
+            "0.06912801, 0.07852928, 0.09282048, 0.1058972, 0.1481677, 0.1896643, 0.3309699, 0.4718142", \
+            "0.0906375, 0.1042292, 0.1240181, 0.1411805, 0.1909043, 0.2345212, 0.376684, 0.5178065", \
+            "0.1019304, 0.1191526, 0.1441121, 0.165527, 0.2252761, 0.2748131, 0.422, 0.5635741", \
+            "0.1097063, 0.1324565, 0.1652333, 0.1931683, 0.2697796, 0.3308903, 0.4979495, 0.6428691", \
+            "0.1086671, 0.1362897, 0.1759931, 0.2096737, 0.3013574, 0.3735856, 0.5635458, 0.7195638", \
+            "0.09127488, 0.1276547, 0.1796461, 0.2234903, 0.3417421, 0.433784, 0.6692989, 0.8515277" \
           );
         }
-        fall_transition ("del_7x8") {
+        fall_transition ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.02429619, 0.03376246, 0.04497151, 0.06552692, 0.1033871, 0.1733989, 0.303103, 0.5434268", \
-            "0.02443095, 0.03393363, 0.04515596, 0.06569305, 0.1034921, 0.173439, 0.3031087, 0.5434244", \
-            "0.03110654, 0.03985947, 0.04974148, 0.06852161, 0.1045518, 0.1734804, 0.3031171, 0.5434299", \
-            "0.04284047, 0.05238515, 0.06297758, 0.08128615, 0.113787, 0.1778196, 0.3035575, 0.5434408", \
-            "0.06287025, 0.074905, 0.08751431, 0.108173, 0.1420861, 0.2005563, 0.3149224, 0.5450225", \
-            "0.09557393, 0.1115075, 0.1280302, 0.1540592, 0.1941812, 0.2573121, 0.3639733, 0.5703526", \
-            "0.1492309, 0.1709163, 0.1931728, 0.2277028, 0.279358, 0.3558971, 0.4732118, 0.6688306" \
+            "0.02429619, 0.03376246, 0.04972171, 0.06552692, 0.119512, 0.1733989, 0.3584348, 0.5434268", \
+            "0.02443095, 0.03393363, 0.04990463, 0.06569305, 0.1195968, 0.173439, 0.358437, 0.5434244", \
+            "0.03110654, 0.03985947, 0.05397858, 0.06852161, 0.1202271, 0.1734804, 0.3584473, 0.5434299", \
+            "0.04773462, 0.05788576, 0.07328558, 0.08754114, 0.1336575, 0.1816969, 0.3591191, 0.5434356", \
+            "0.06287025, 0.074905, 0.09254307, 0.108173, 0.1558022, 0.2005563, 0.3665097, 0.5450225", \
+            "0.08675962, 0.1016732, 0.1232296, 0.1417287, 0.1948272, 0.2413888, 0.3943543, 0.5604978", \
+            "0.1086709, 0.1261136, 0.1510814, 0.1722867, 0.2315564, 0.2813994, 0.4343839, 0.5887857", \
+            "0.1492309, 0.1709163, 0.2017573, 0.2277028, 0.2985615, 0.3558971, 0.519396, 0.6688306" \
           );
         }
       }
@@ -248,7 +242,7 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
         timing_type : "combinational";
         cell_rise ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -258,13 +252,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.09377916, 0.1070829, 0.1487058, 0.2846847, 0.7490584", \
             "0.120885, 0.1340311, 0.1756507, 0.312741, 0.7779399", \
             "0.1654854, 0.1792499, 0.2215113, 0.3604004, 0.826874", \
-            "0.1843439, 0.1991098, 0.2418986, 0.3799474, 0.8483053", \
+            "0.1868745, 0.2022366, 0.2454552, 0.3832797, 0.852015", \
             "0.1811703, 0.1987185, 0.2440813, 0.3814986, 0.8495761" \
           );
         }
         rise_transition ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -274,13 +268,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.03373798, 0.04910255, 0.1034769, 0.2942492, 0.9513169", \
             "0.0346941, 0.04969827, 0.1036295, 0.2942545, 0.9513188", \
             "0.03923372, 0.05358211, 0.1060701, 0.2960047, 0.9513261", \
-            "0.04594291, 0.05865574, 0.1081592, 0.2964985, 0.9528802", \
+            "0.04894567, 0.06125357, 0.1093353, 0.2965089, 0.9533244", \
             "0.05848933, 0.07007469, 0.1142668, 0.2970211, 0.9541933" \
           );
         }
         cell_fall ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -290,13 +284,13 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.1103419, 0.1187235, 0.1442283, 0.2258035, 0.5059904", \
             "0.1516844, 0.1602512, 0.1861069, 0.2678908, 0.5479869", \
             "0.2821736, 0.292424, 0.3208619, 0.4044619, 0.6842516", \
-            "0.4020855, 0.4145869, 0.446878, 0.5329408, 0.8137512", \
+            "0.4479179, 0.4613112, 0.4953655, 0.5826346, 0.8638389", \
             "0.5839426, 0.599867, 0.6392968, 0.7314352, 1.012389" \
           );
         }
         fall_transition ("del_6x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00171737, 0.00589873, 0.0202606, 0.0695901" \
@@ -306,7 +300,7 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
             "0.03078082, 0.04011497, 0.07015112, 0.1744437, 0.5434309", \
             "0.03120207, 0.04044057, 0.07021751, 0.1744524, 0.5434345", \
             "0.03539922, 0.04419029, 0.07318372, 0.1754163, 0.5434575", \
-            "0.04223517, 0.05157749, 0.07913916, 0.1773185, 0.5433057", \
+            "0.04523648, 0.05491832, 0.08231853, 0.1784556, 0.5433094", \
             "0.0543724, 0.06494946, 0.09304766, 0.1838717, 0.5437408" \
           );
         }
@@ -317,74 +311,74 @@ library ("sky130_fd_sc_hd__xnor2_1__fit") {
         timing_type : "combinational";
         cell_rise ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.1054027, 0.1307527, 0.1606167, 0.2152018, 0.3153912, 0.5000672, 0.841434, 1.473386", \
-            "0.1124609, 0.1381599, 0.1684437, 0.223613, 0.3244224, 0.5096121, 0.8513465, 1.483532", \
-            "0.150443, 0.1757705, 0.2058258, 0.2609039, 0.3619528, 0.5477191, 0.8901506, 1.522904", \
-            "0.1999035, 0.2249335, 0.254726, 0.3094637, 0.4101812, 0.5958078, 0.9383647, 1.571458", \
-            "0.2851422, 0.3156313, 0.3480068, 0.4023349, 0.5024061, 0.6874494, 1.029696, 1.662844", \
-            "0.4129165, 0.4547452, 0.4989277, 0.5694394, 0.6775525, 0.8613191, 1.202508, 1.83504", \
-            "0.4995779, 0.5487888, 0.6007226, 0.6834403, 0.8095982, 0.9998728, 1.34006, 1.971847", \
-            "0.606794, 0.6647092, 0.7258543, 0.8231737, 0.9711197, 1.188393, 1.529153, 2.159723" \
+            "0.1054027, 0.1307527, 0.1732459, 0.2152018, 0.3579761, 0.5000672, 0.9869621, 1.473386", \
+            "0.1124609, 0.1381599, 0.1812303, 0.223613, 0.3671707, 0.5096121, 0.9969542, 1.483532", \
+            "0.150443, 0.1757705, 0.2185651, 0.2609039, 0.4048418, 0.5477191, 1.035943, 1.522904", \
+            "0.221629, 0.2466476, 0.2889259, 0.330923, 0.4742701, 0.6169945, 1.105401, 1.592671", \
+            "0.2851422, 0.3156313, 0.3607174, 0.4023349, 0.5450429, 0.6874494, 1.17555, 1.662844", \
+            "0.3794178, 0.4183681, 0.4756167, 0.5251973, 0.6702512, 0.8120264, 1.299243, 1.786299", \
+            "0.4617594, 0.5078014, 0.5754286, 0.6337995, 0.7964058, 0.9375693, 1.42371, 1.910359", \
+            "0.606794, 0.6647092, 0.7498229, 0.8231737, 1.026142, 1.188393, 1.674135, 2.159723" \
           );
         }
         rise_transition ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.09560423, 0.128423, 0.1677609, 0.2404778, 0.3749784, 0.6239027, 1.084758, 1.938287", \
-            "0.09554016, 0.1283841, 0.1677485, 0.2404853, 0.3749893, 0.6239081, 1.08476, 1.938287", \
-            "0.09474475, 0.1280304, 0.1676328, 0.2404567, 0.3749726, 0.6239008, 1.084774, 1.938299", \
-            "0.10353, 0.132518, 0.1690822, 0.2400567, 0.3749765, 0.6239048, 1.084753, 1.938303", \
-            "0.1345051, 0.1604443, 0.1912584, 0.2528979, 0.3772158, 0.6238927, 1.084755, 1.938303", \
-            "0.1860434, 0.2195434, 0.2545133, 0.3102553, 0.4148775, 0.6349835, 1.084749, 1.938305", \
-            "0.2219488, 0.2605418, 0.300147, 0.3628498, 0.4623012, 0.663834, 1.089055, 1.938302", \
-            "0.2656102, 0.3109294, 0.3568005, 0.4281126, 0.5371737, 0.7207558, 1.115363, 1.938292" \
+            "0.09560423, 0.128423, 0.1845172, 0.2404778, 0.4323143, 0.6239027, 1.281296, 1.938287", \
+            "0.09554016, 0.1283841, 0.1845131, 0.2404853, 0.4323241, 0.6239081, 1.281296, 1.938287", \
+            "0.09474475, 0.1280304, 0.1844377, 0.2404567, 0.4323121, 0.6239008, 1.281312, 1.938299", \
+            "0.1098523, 0.137507, 0.1879235, 0.2410591, 0.4323113, 0.6239055, 1.281295, 1.938304", \
+            "0.1345051, 0.1604443, 0.2049664, 0.2528979, 0.4327784, 0.6238927, 1.281293, 1.938303", \
+            "0.1721965, 0.2039182, 0.2503415, 0.2915037, 0.4511828, 0.6284235, 1.281292, 1.938302", \
+            "0.2063142, 0.2426392, 0.2948185, 0.3400077, 0.4852636, 0.64922, 1.281287, 1.938304", \
+            "0.2656102, 0.3109294, 0.3744888, 0.4281126, 0.5783975, 0.7207558, 1.297319, 1.938292" \
           );
         }
         cell_fall ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.03137544, 0.03878635, 0.04750404, 0.06341875, 0.09254927, 0.146071, 0.2448294, 0.4275692", \
-            "0.04038712, 0.04815533, 0.0571338, 0.07331518, 0.1026516, 0.1562821, 0.2550887, 0.4378525", \
-            "0.05957626, 0.07005046, 0.08094515, 0.09877601, 0.1287205, 0.1828473, 0.2819723, 0.4649123", \
-            "0.07113064, 0.08545614, 0.09999033, 0.1226258, 0.1575818, 0.2137472, 0.3135346, 0.4968496", \
-            "0.07962247, 0.1000255, 0.1205233, 0.1518717, 0.1981279, 0.2661501, 0.371847, 0.55628", \
-            "0.07560561, 0.1054753, 0.1351481, 0.1800084, 0.2450423, 0.3369372, 0.4675347, 0.6659031", \
-            "0.06290229, 0.09942968, 0.1354654, 0.1895904, 0.2674563, 0.3763886, 0.5277455, 0.7460932", \
-            "0.03756261, 0.08244605, 0.1264561, 0.1921197, 0.2858394, 0.4158094, 0.5939583, 0.8417628" \
+            "0.03137544, 0.03878635, 0.05118852, 0.06341875, 0.1049055, 0.146071, 0.2869152, 0.4275692", \
+            "0.04038712, 0.04815533, 0.06089781, 0.07331518, 0.1150482, 0.1562821, 0.2971831, 0.4378525", \
+            "0.05957626, 0.07005046, 0.08525279, 0.09877601, 0.1412743, 0.1828473, 0.3241287, 0.4649123", \
+            "0.07422829, 0.09007292, 0.1122766, 0.1308837, 0.182751, 0.2270718, 0.3695651, 0.5107246", \
+            "0.07962247, 0.1000255, 0.1283511, 0.1518717, 0.2152087, 0.2661501, 0.4145236, 0.55628", \
+            "0.07844176, 0.1057838, 0.1433947, 0.1743294, 0.2562578, 0.3197948, 0.4896332, 0.6351629", \
+            "0.06936041, 0.1029625, 0.1488195, 0.1862829, 0.2846594, 0.3600417, 0.5541075, 0.711297", \
+            "0.03756261, 0.08244605, 0.1430473, 0.1921197, 0.3194498, 0.4158094, 0.6573817, 0.8417628" \
           );
         }
         fall_transition ("del_8x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00171737, 0.00318281, 0.00589873, 0.0109321, 0.0202606, 0.0375491, 0.0695901" \
+            "0.0005, 0.00171737, 0.00380805, 0.00589873, 0.0130797, 0.0202606, 0.0449254, 0.0695901" \
           );
           values ( \
-            "0.01832573, 0.02786804, 0.03923023, 0.06002078, 0.09808914, 0.1681639, 0.2977741, 0.5379358", \
-            "0.01874642, 0.02829646, 0.03967085, 0.06042385, 0.09836815, 0.168292, 0.2978098, 0.537946", \
-            "0.02737523, 0.03595587, 0.04573826, 0.06390497, 0.09969402, 0.1684606, 0.2979493, 0.5379977", \
-            "0.03957506, 0.0493947, 0.05991796, 0.07793142, 0.1098086, 0.1731588, 0.2984824, 0.5381061", \
-            "0.06025825, 0.07258701, 0.08533681, 0.1058582, 0.1393794, 0.1971636, 0.3104045, 0.539855", \
-            "0.09430544, 0.1104825, 0.127063, 0.1529304, 0.1926108, 0.2550215, 0.3607589, 0.565821", \
-            "0.1190863, 0.1377042, 0.1567089, 0.1862517, 0.2308982, 0.2987786, 0.4079432, 0.6022799", \
-            "0.1513763, 0.1727316, 0.1945813, 0.2284619, 0.2792725, 0.354825, 0.4711134, 0.6656505" \
+            "0.01832573, 0.02786804, 0.04404271, 0.06002078, 0.1142505, 0.1681639, 0.3530625, 0.5379358", \
+            "0.01874642, 0.02829646, 0.04448084, 0.06042385, 0.1144836, 0.168292, 0.3530859, 0.537946", \
+            "0.02737523, 0.03595587, 0.0497852, 0.06390497, 0.1153204, 0.1684606, 0.3531905, 0.5379977", \
+            "0.0446581, 0.05502084, 0.07047778, 0.08452912, 0.1298435, 0.177275, 0.3540547, 0.5381729", \
+            "0.06025825, 0.07258701, 0.09033307, 0.1058582, 0.1529199, 0.1971636, 0.3617503, 0.539855", \
+            "0.0850807, 0.1003053, 0.1219214, 0.1403126, 0.1927981, 0.2388337, 0.3903511, 0.5557747", \
+            "0.1080942, 0.1256942, 0.150586, 0.1716164, 0.230163, 0.2794388, 0.4311955, 0.5845728", \
+            "0.1513763, 0.1727316, 0.2030058, 0.2284619, 0.2981883, 0.354825, 0.5169889, 0.6656505" \
           );
         }
       }

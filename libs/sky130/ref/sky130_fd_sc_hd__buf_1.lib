@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner ref at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner ref at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__buf_1__ref") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -33,7 +33,7 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+      "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
     );
     index_2 ( \
       "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -78,7 +78,7 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
         timing_type : "combinational";
         cell_rise ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -87,15 +87,15 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
             "0.06254916, 0.08213417, 0.1557547, 0.4434367, 1.595322", \
             "0.07116142, 0.0905335, 0.1641805, 0.4521608, 1.604101", \
             "0.09637865, 0.1156483, 0.1891345, 0.4778314, 1.630214", \
-            "0.1138173, 0.1330314, 0.2068271, 0.4956304, 1.648321", \
+            "0.1192496, 0.1384903, 0.212182, 0.5011661, 1.653946", \
             "0.1318665, 0.1513753, 0.2247376, 0.5141099, 1.667066", \
-            "0.1436715, 0.1644837, 0.2376384, 0.5268813, 1.680304", \
+            "0.1438671, 0.1654622, 0.2387036, 0.5277095, 1.681352", \
             "0.1321675, 0.1567697, 0.2311217, 0.5194115, 1.673427" \
           );
         }
         rise_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -104,15 +104,15 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
             "0.02922207, 0.05401625, 0.1546299, 0.5590279, 2.182932", \
             "0.02923621, 0.0540242, 0.154631, 0.559028, 2.182932", \
             "0.03028504, 0.05455192, 0.1546469, 0.5590292, 2.182932", \
-            "0.03166041, 0.05548587, 0.1552691, 0.5590306, 2.182932", \
+            "0.03233818, 0.05575891, 0.1555287, 0.5590355, 2.182932", \
             "0.03454871, 0.05698574, 0.1558604, 0.5595284, 2.182933", \
-            "0.04109587, 0.06109665, 0.1564921, 0.5603199, 2.182933", \
+            "0.04400999, 0.06319812, 0.1569441, 0.5605366, 2.183127", \
             "0.05302294, 0.07102769, 0.1590363, 0.5606968, 2.183751" \
           );
         }
         cell_fall ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -121,15 +121,15 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
             "0.08141681, 0.09260512, 0.1258514, 0.2406205, 0.6955647", \
             "0.09168318, 0.102831, 0.1360791, 0.2508627, 0.7058073", \
             "0.1340205, 0.1451118, 0.1784696, 0.2933874, 0.7483895", \
-            "0.1836021, 0.1954144, 0.229437, 0.3445383, 0.7995768", \
+            "0.2027394, 0.2149495, 0.2497888, 0.3650506, 0.820076", \
             "0.2588406, 0.2725929, 0.3095224, 0.4262044, 0.8811007", \
-            "0.3715985, 0.3885163, 0.4307138, 0.5499477, 1.00545", \
+            "0.4146676, 0.4327093, 0.4771862, 0.5975842, 1.053354", \
             "0.5424946, 0.5636716, 0.6149056, 0.7400235, 1.196086" \
           );
         }
         fall_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -138,9 +138,9 @@ library ("sky130_fd_sc_hd__buf_1__ref") {
             "0.01899706, 0.02809251, 0.06246253, 0.206083, 0.7974477", \
             "0.01902289, 0.0281172, 0.06247004, 0.2060837, 0.7974479", \
             "0.01930392, 0.02836372, 0.06257193, 0.2060957, 0.7974506", \
-            "0.02195043, 0.03069443, 0.06351128, 0.2061626, 0.7974553", \
+            "0.02358714, 0.03191429, 0.06453124, 0.2062755, 0.797451", \
             "0.02807052, 0.03651821, 0.06808721, 0.2073901, 0.7974554", \
-            "0.03711401, 0.04641956, 0.07631195, 0.21067, 0.7979332", \
+            "0.04052929, 0.05026581, 0.07994548, 0.2117489, 0.7984733", \
             "0.05029255, 0.06121129, 0.09186205, 0.2161278, 0.7998404" \
           );
         }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner tt at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner tt at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__buf_1__tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -33,7 +33,7 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+      "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
     );
     index_2 ( \
       "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -78,7 +78,7 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
         timing_type : "combinational";
         cell_rise ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -87,15 +87,15 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
             "0.05366874, 0.06919667, 0.1269844, 0.3527083, 1.256699", \
             "0.06249891, 0.07783752, 0.1356787, 0.3616678, 1.265715", \
             "0.087349, 0.1027048, 0.1605453, 0.3870942, 1.29149", \
-            "0.1046043, 0.1200943, 0.1781127, 0.4048897, 1.309505", \
+            "0.1100468, 0.1256662, 0.1835909, 0.4105447, 1.315219", \
             "0.1229383, 0.1391371, 0.1969714, 0.4242248, 1.328999", \
-            "0.1368053, 0.1550589, 0.2133958, 0.4402735, 1.345608", \
+            "0.1384635, 0.1577211, 0.2165635, 0.4432393, 1.348735", \
             "0.1336199, 0.1561595, 0.2176144, 0.4438421, 1.34961" \
           );
         }
         rise_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -104,15 +104,15 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
             "0.02386551, 0.04338199, 0.1231417, 0.4441524, 1.733197", \
             "0.02388755, 0.04339708, 0.1231419, 0.4441525, 1.733197", \
             "0.02521865, 0.04423492, 0.1232327, 0.4441553, 1.733197", \
-            "0.02723794, 0.0453824, 0.1239578, 0.4441663, 1.733198", \
+            "0.02813278, 0.04589727, 0.1242096, 0.44431, 1.733197", \
             "0.03113281, 0.04771265, 0.1245047, 0.4448154, 1.733199", \
-            "0.03835219, 0.05331845, 0.1257987, 0.4455093, 1.733398", \
+            "0.04132889, 0.05594228, 0.1266238, 0.4455564, 1.733632", \
             "0.04996169, 0.06470467, 0.1301621, 0.445925, 1.734186" \
           );
         }
         cell_fall ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -121,15 +121,15 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
             "0.06835633, 0.07814048, 0.1074751, 0.2095492, 0.6144455", \
             "0.07827862, 0.0880232, 0.1173677, 0.2194629, 0.6243638", \
             "0.1177248, 0.1274806, 0.1570059, 0.2592784, 0.6642479", \
-            "0.1584741, 0.1692648, 0.2003466, 0.3030007, 0.7079688", \
+            "0.17356, 0.1847679, 0.2164373, 0.3196416, 0.7245739", \
             "0.2165679, 0.2292695, 0.2628809, 0.3677086, 0.7725718", \
-            "0.2990485, 0.3146864, 0.3532504, 0.4602142, 0.8662284", \
+            "0.3296685, 0.3463014, 0.3869372, 0.4950352, 0.9013522", \
             "0.4192341, 0.4385479, 0.4850768, 0.5974134, 1.003456" \
           );
         }
         fall_transition ("del_7x5") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.229116, 0.428616, 0.801825, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.275545, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
             "0.0005, 0.00200783, 0.00806272, 0.0323771, 0.130015" \
@@ -138,9 +138,9 @@ library ("sky130_fd_sc_hd__buf_1__tt") {
             "0.01643848, 0.02468197, 0.05594396, 0.1862662, 0.7211634", \
             "0.01646711, 0.02471598, 0.05595498, 0.1862668, 0.7211636", \
             "0.01719386, 0.0252292, 0.05614346, 0.1862871, 0.7211665", \
-            "0.02094756, 0.02865959, 0.05828482, 0.186492, 0.7211694", \
+            "0.02233411, 0.02992395, 0.05948152, 0.1868333, 0.7211704", \
             "0.02669796, 0.0342176, 0.0626178, 0.1885118, 0.7211719", \
-            "0.03503863, 0.04363257, 0.07052936, 0.1913068, 0.7223566", \
+            "0.03807847, 0.04713417, 0.07390514, 0.1924019, 0.7228991", \
             "0.04636782, 0.0566089, 0.08422877, 0.1965188, 0.7242827" \
           );
         }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner tt at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner tt at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__nand2_1__tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -29,14 +29,14 @@ library ("sky130_fd_sc_hd__nand2_1__tt") {
     voltage : 1.8;
     temperature : 25;
   }
-  lu_table_template ("del_9x9") {
+  lu_table_template ("del_9x11") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+      "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+      "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
     );
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
@@ -84,80 +84,80 @@ library ("sky130_fd_sc_hd__nand2_1__tt") {
         related_pin : "A";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("del_9x9") {
+        cell_rise ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.02879163, 0.03318443, 0.04193362, 0.05936647, 0.09456001, 0.1665727, 0.314914, 0.6212453, 1.254289", \
-            "0.03892985, 0.04320762, 0.05193568, 0.06959592, 0.1052367, 0.1776903, 0.3263448, 0.6328616, 1.266004", \
-            "0.05262068, 0.05696887, 0.06546307, 0.08293789, 0.1186097, 0.1912986, 0.3402125, 0.6469139, 1.280164", \
-            "0.07307671, 0.07936405, 0.09051614, 0.1090448, 0.1444169, 0.2171143, 0.3662678, 0.6732171, 1.306638", \
-            "0.1027189, 0.1116967, 0.1274937, 0.1535249, 0.1939762, 0.2662642, 0.4153894, 0.7225573, 1.3562", \
-            "0.1456377, 0.1584312, 0.1810285, 0.2181636, 0.2752556, 0.3596486, 0.5082055, 0.8152713, 1.449079", \
-            "0.2093024, 0.2270828, 0.2588785, 0.3117115, 0.3932176, 0.5124391, 0.6835349, 0.989749, 1.623293", \
-            "0.2529663, 0.2736776, 0.3109575, 0.3734748, 0.4707042, 0.6131089, 0.8157654, 1.128259, 1.7613", \
-            "0.3078799, 0.3318462, 0.3752273, 0.4486464, 0.5640882, 0.7342268, 0.9755882, 1.318315, 1.950489" \
+            "0.02879163, 0.03547747, 0.04193362, 0.05534426, 0.06851063, 0.09456001, 0.1498083, 0.2048892, 0.314914, 0.7846456, 1.254289", \
+            "0.03892985, 0.04547401, 0.05193568, 0.06551241, 0.07887516, 0.1052367, 0.1608557, 0.2161277, 0.3263448, 0.7963025, 1.266004", \
+            "0.05786347, 0.06526745, 0.07154937, 0.08487563, 0.09815327, 0.1245417, 0.1803732, 0.235823, 0.3462621, 0.8165334, 1.286326", \
+            "0.07307671, 0.08244527, 0.09051614, 0.1050533, 0.1181796, 0.1444169, 0.2002083, 0.2557113, 0.3662678, 0.8367681, 1.306638", \
+            "0.1137428, 0.12858, 0.1412763, 0.1640421, 0.1831028, 0.2148503, 0.2710498, 0.3263697, 0.4368993, 0.9077429, 1.377799", \
+            "0.1456377, 0.1646825, 0.1810285, 0.2103261, 0.2347697, 0.2752556, 0.342306, 0.3979604, 0.5082055, 0.9789436, 1.449079", \
+            "0.1925839, 0.2172836, 0.2386626, 0.2771972, 0.3094359, 0.3627697, 0.4504041, 0.5197366, 0.6338958, 1.103967, 1.574054", \
+            "0.233842, 0.2629218, 0.2882646, 0.3342642, 0.3729526, 0.4371315, 0.5425127, 0.6254858, 0.758352, 1.229429, 1.699305", \
+            "0.3078799, 0.3437338, 0.3752273, 0.4329651, 0.4820323, 0.5640882, 0.6995576, 0.806099, 0.9755882, 1.4813, 1.950489" \
           );
         }
-        rise_transition ("del_9x9") {
+        rise_transition ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.02393662, 0.02953354, 0.04110207, 0.06501467, 0.1144363, 0.2165933, 0.4277512, 0.8642224, 1.766429", \
-            "0.02402273, 0.02953279, 0.04110518, 0.0650145, 0.1144394, 0.2165931, 0.427752, 0.8642235, 1.766427", \
-            "0.02846352, 0.03277887, 0.04259548, 0.06502671, 0.114442, 0.2165963, 0.4277526, 0.8642243, 1.766429", \
-            "0.04047822, 0.04477697, 0.05222221, 0.0706382, 0.1152285, 0.2165973, 0.4277553, 0.8642249, 1.766429", \
-            "0.05874094, 0.06424105, 0.07437554, 0.09153684, 0.1275882, 0.2185557, 0.4277574, 0.8642282, 1.76643", \
-            "0.08588942, 0.09389658, 0.107832, 0.1309102, 0.1680798, 0.2420927, 0.4308306, 0.864229, 1.766429", \
-            "0.1250163, 0.1367377, 0.1572344, 0.1903101, 0.2406723, 0.3175801, 0.4725707, 0.8678798, 1.76643", \
-            "0.1507553, 0.1647316, 0.1894385, 0.2295377, 0.2898856, 0.3788723, 0.52481, 0.8889729, 1.766429", \
-            "0.1822048, 0.1986072, 0.2280353, 0.2764741, 0.3494767, 0.4546009, 0.6104936, 0.9383611, 1.769376" \
+            "0.02393662, 0.03251946, 0.04110207, 0.05943743, 0.07777166, 0.1144363, 0.1927667, 0.2710952, 0.4277512, 1.097088, 1.766429", \
+            "0.02402273, 0.03252311, 0.04110518, 0.0594388, 0.07777248, 0.1144394, 0.192767, 0.2710951, 0.427752, 1.097087, 1.766427", \
+            "0.03122327, 0.03739556, 0.04431379, 0.06051522, 0.07789411, 0.1144451, 0.1927707, 0.2710994, 0.4277532, 1.097089, 1.766429", \
+            "0.04047822, 0.04665877, 0.05222221, 0.06608208, 0.08154541, 0.1152285, 0.1927743, 0.2711016, 0.4277553, 1.097088, 1.766429", \
+            "0.06560502, 0.0748038, 0.08284112, 0.09749222, 0.1101528, 0.1356654, 0.2006742, 0.2730625, 0.4277621, 1.097092, 1.766428", \
+            "0.08588942, 0.09773322, 0.107832, 0.1260232, 0.1414653, 0.1680798, 0.2232568, 0.2876442, 0.4308306, 1.097089, 1.766429", \
+            "0.1149478, 0.1309381, 0.1445286, 0.1684874, 0.1883829, 0.2215732, 0.2786929, 0.3321859, 0.4572948, 1.097089, 1.766429", \
+            "0.1395942, 0.1589629, 0.175493, 0.204795, 0.2289042, 0.268483, 0.3346202, 0.3893053, 0.4998894, 1.099792, 1.76643", \
+            "0.1822048, 0.2067295, 0.2280353, 0.2662889, 0.2979261, 0.3494767, 0.4331048, 0.499678, 0.6104936, 1.139889, 1.769376" \
           );
         }
-        cell_fall ("del_9x9") {
+        cell_fall ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.02236406, 0.02541071, 0.0315573, 0.04399453, 0.06938381, 0.1216028, 0.2293636, 0.452015, 0.9121962", \
-            "0.03021045, 0.03328891, 0.03955089, 0.0521905, 0.07780358, 0.1301925, 0.238063, 0.4607722, 0.9209828", \
-            "0.03776032, 0.04198323, 0.04958237, 0.06259976, 0.08828248, 0.140782, 0.2487393, 0.4715063, 0.9317467", \
-            "0.04620074, 0.05204139, 0.06252482, 0.08016933, 0.1082956, 0.1607846, 0.2688035, 0.4916277, 0.9519076", \
-            "0.05413232, 0.06228988, 0.07687141, 0.1013025, 0.1398958, 0.1987489, 0.3066017, 0.5293951, 0.9896807", \
-            "0.05814637, 0.06949854, 0.08981778, 0.1238324, 0.1773727, 0.258097, 0.3781035, 0.6004398, 1.060538", \
-            "0.05105708, 0.06671862, 0.09486889, 0.1421651, 0.2167055, 0.3286512, 0.4925934, 0.7345621, 1.193696", \
-            "0.03937284, 0.05769321, 0.09066944, 0.1462666, 0.2341371, 0.3661793, 0.5589907, 0.8385439, 1.299435", \
-            "0.01876712, 0.04014453, 0.07869217, 0.1438502, 0.2472266, 0.4029692, 0.6301337, 0.957709, 1.444778" \
+            "0.02236406, 0.02701231, 0.0315573, 0.04111066, 0.05056983, 0.06938381, 0.1094342, 0.149426, 0.2293636, 0.5707931, 0.9121962", \
+            "0.03021045, 0.03491791, 0.03955089, 0.04926694, 0.0588432, 0.07780358, 0.117999, 0.1580585, 0.238063, 0.5795624, 0.9209828", \
+            "0.0401815, 0.04712259, 0.05317529, 0.06424956, 0.07388501, 0.09289739, 0.1331989, 0.1733248, 0.2533994, 0.5949921, 0.9364365", \
+            "0.04620074, 0.05492364, 0.06252482, 0.07639507, 0.08821139, 0.1082956, 0.1485653, 0.1887019, 0.2688035, 0.6104453, 0.9519076", \
+            "0.05595891, 0.06937036, 0.08101652, 0.1022137, 0.1201744, 0.1504247, 0.2015133, 0.2432335, 0.3231557, 0.6646951, 1.006151", \
+            "0.05814637, 0.07509908, 0.08981778, 0.1165853, 0.1392704, 0.1773727, 0.2414211, 0.2930691, 0.3781035, 0.7191756, 1.060538", \
+            "0.0541926, 0.07597754, 0.09495191, 0.1295326, 0.15886, 0.2081023, 0.2906256, 0.3568644, 0.4645842, 0.8150228, 1.156025", \
+            "0.04506531, 0.07074373, 0.09316612, 0.1341051, 0.1688859, 0.2273505, 0.3253194, 0.4038152, 0.5310614, 0.91148, 1.251905", \
+            "0.01876712, 0.05072682, 0.07869217, 0.1299168, 0.1735885, 0.2472266, 0.3708944, 0.4699496, 0.6301337, 1.097418, 1.444778" \
           );
         }
-        fall_transition ("del_9x9") {
+        fall_transition ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.01723271, 0.02106007, 0.02896259, 0.04528231, 0.07899779, 0.1486728, 0.2926794, 0.5903417, 1.20562", \
-            "0.01869721, 0.02199413, 0.02922869, 0.04528126, 0.07900061, 0.1486737, 0.292681, 0.5903424, 1.205619", \
-            "0.02492166, 0.02811897, 0.03390126, 0.04750181, 0.07910224, 0.1486767, 0.2926832, 0.5903442, 1.20562", \
-            "0.03444393, 0.03848895, 0.04585759, 0.05882658, 0.08527233, 0.1492342, 0.2926831, 0.5903476, 1.205622", \
-            "0.04986724, 0.05504945, 0.06452877, 0.08070765, 0.1081888, 0.1618132, 0.2936866, 0.5903507, 1.205626", \
-            "0.07330974, 0.08049511, 0.09322567, 0.1145903, 0.1491214, 0.205236, 0.3164809, 0.591394, 1.205626", \
-            "0.1087862, 0.1187849, 0.1365327, 0.1658999, 0.2120214, 0.2833252, 0.3967551, 0.6300194, 1.206126", \
-            "0.1331551, 0.1449282, 0.1658172, 0.2004677, 0.2545785, 0.3367473, 0.46371, 0.6839472, 1.221593", \
-            "0.16365, 0.1774212, 0.2019685, 0.2428282, 0.3065998, 0.402351, 0.5466667, 0.7749055, 1.267849" \
+            "0.01723271, 0.02309922, 0.02896259, 0.04147683, 0.05398701, 0.07899779, 0.1324232, 0.1858426, 0.2926794, 0.7491492, 1.20562", \
+            "0.01869721, 0.02381313, 0.02922869, 0.04146987, 0.05398854, 0.07900061, 0.1324241, 0.1858434, 0.292681, 0.749149, 1.205619", \
+            "0.0272135, 0.03247795, 0.03683837, 0.04643845, 0.05699971, 0.07984987, 0.1324303, 0.1858479, 0.292683, 0.7491515, 1.20562", \
+            "0.03444393, 0.04048973, 0.04585759, 0.05611977, 0.06516041, 0.08527233, 0.1336631, 0.1858487, 0.2926831, 0.7491523, 1.205622", \
+            "0.05587616, 0.06430238, 0.07175707, 0.08549111, 0.09739241, 0.1184058, 0.1578285, 0.2008799, 0.2967167, 0.7491559, 1.205625", \
+            "0.07330974, 0.08403453, 0.09322567, 0.1100072, 0.1243857, 0.1491214, 0.1931575, 0.2318629, 0.3164809, 0.7491581, 1.205626", \
+            "0.09945492, 0.1132915, 0.125211, 0.1466798, 0.1648448, 0.1955029, 0.2485085, 0.2931831, 0.3716515, 0.760024, 1.205623", \
+            "0.1225146, 0.1389156, 0.1530461, 0.1785501, 0.200027, 0.2360526, 0.297252, 0.3478953, 0.434446, 0.7918859, 1.212269", \
+            "0.16365, 0.1841876, 0.2019685, 0.2341404, 0.2612743, 0.3065998, 0.3825351, 0.4440703, 0.5466667, 0.891504, 1.267849" \
           );
         }
       }
@@ -165,80 +165,80 @@ library ("sky130_fd_sc_hd__nand2_1__tt") {
         related_pin : "B";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("del_9x9") {
+        cell_rise ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.03776772, 0.04192643, 0.05037645, 0.06754398, 0.1025925, 0.1745628, 0.3229129, 0.6292719, 1.262342", \
-            "0.04826609, 0.05247365, 0.06102628, 0.07836953, 0.1136383, 0.1858084, 0.3343086, 0.6407503, 1.273864", \
-            "0.06209612, 0.06625705, 0.07476483, 0.09209628, 0.1274295, 0.1997227, 0.34834, 0.6548768, 1.28804", \
-            "0.0868102, 0.09184964, 0.1012118, 0.1184323, 0.1536636, 0.2259812, 0.3747107, 0.6813523, 1.3146", \
-            "0.1229478, 0.1300411, 0.1431467, 0.1659561, 0.2035001, 0.2755931, 0.4242825, 0.7310027, 1.364334", \
-            "0.1753315, 0.1854217, 0.2041119, 0.2364254, 0.2887407, 0.3693006, 0.5175856, 0.8241615, 1.457512", \
-            "0.2517644, 0.2659818, 0.292406, 0.3384539, 0.4129906, 0.5262899, 0.6932799, 0.9991406, 1.632159", \
-            "0.3031018, 0.3197864, 0.3509718, 0.4056745, 0.4946333, 0.6298669, 0.8271389, 1.137873, 1.770417", \
-            "0.3666532, 0.3861393, 0.4226598, 0.4871799, 0.5929944, 0.7545208, 0.989312, 1.328111, 1.959862" \
+            "0.03776772, 0.04412305, 0.05037645, 0.06356133, 0.07662417, 0.1025925, 0.1578012, 0.2128784, 0.3229129, 0.7926819, 1.262342", \
+            "0.04826609, 0.05469637, 0.06102628, 0.07435069, 0.0875226, 0.1136383, 0.169013, 0.2241826, 0.3343086, 0.8041781, 1.273864", \
+            "0.0682685, 0.074593, 0.08086746, 0.09415264, 0.1073279, 0.1334939, 0.1889883, 0.2442393, 0.354467, 0.8244912, 1.294218", \
+            "0.0868102, 0.09437529, 0.1012118, 0.1144357, 0.1275519, 0.1536636, 0.2091518, 0.2644298, 0.3747107, 0.844834, 1.3146", \
+            "0.1364324, 0.1482763, 0.1588219, 0.1786154, 0.1957637, 0.2251912, 0.2805406, 0.3357046, 0.4459403, 0.9161709, 1.386008", \
+            "0.1753315, 0.1904883, 0.2041119, 0.2294604, 0.2513728, 0.2887407, 0.3524593, 0.4075572, 0.5175856, 0.9876676, 1.457512", \
+            "0.2318786, 0.2516954, 0.2695382, 0.3029094, 0.3318014, 0.3809052, 0.4639899, 0.5309582, 0.6435744, 1.113073, 1.582812", \
+            "0.2807055, 0.3042485, 0.3255173, 0.3654911, 0.4001722, 0.4592566, 0.559067, 0.6391273, 0.7688897, 1.238798, 1.708318", \
+            "0.3666532, 0.3960008, 0.4226598, 0.4731764, 0.5173402, 0.5929944, 0.7212362, 0.8239461, 0.989312, 1.490983, 1.959862" \
           );
         }
-        rise_transition ("del_9x9") {
+        rise_transition ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.03164209, 0.03726838, 0.04888564, 0.07287258, 0.1224132, 0.2247231, 0.4360581, 0.8727151, 1.775107", \
-            "0.03164484, 0.03726899, 0.04888654, 0.0728744, 0.1224106, 0.2247202, 0.436059, 0.8727174, 1.775107", \
-            "0.03345931, 0.03850715, 0.04930334, 0.07287982, 0.122413, 0.2247193, 0.4360552, 0.8727185, 1.775109", \
-            "0.04331107, 0.04732142, 0.05623836, 0.0765072, 0.1227463, 0.2247271, 0.4360582, 0.8727157, 1.77511", \
-            "0.06198597, 0.06731228, 0.07708908, 0.09431352, 0.1330757, 0.2260889, 0.4360611, 0.8727149, 1.775111", \
-            "0.09043056, 0.09777228, 0.1110788, 0.1336792, 0.1705326, 0.2475509, 0.4386004, 0.8727197, 1.77511", \
-            "0.1319207, 0.1427447, 0.1620034, 0.1938292, 0.2434569, 0.3201797, 0.4783529, 0.8759523, 1.775111", \
-            "0.1588162, 0.1719448, 0.1953209, 0.2338636, 0.2930058, 0.3815294, 0.5291596, 0.8962486, 1.775111", \
-            "0.1908813, 0.2066747, 0.2349614, 0.2817601, 0.3531634, 0.4574322, 0.6132138, 0.9445675, 1.777805" \
+            "0.03164209, 0.04026879, 0.04888564, 0.06727997, 0.08566319, 0.1224132, 0.2008677, 0.2792818, 0.4360581, 1.105643, 1.775107", \
+            "0.03164484, 0.04027209, 0.04888654, 0.06728044, 0.08566349, 0.1224106, 0.2008622, 0.2792826, 0.436059, 1.105645, 1.775107", \
+            "0.0352436, 0.04264633, 0.0503525, 0.06761122, 0.08567085, 0.1224126, 0.2008661, 0.2792777, 0.436055, 1.105646, 1.775109", \
+            "0.04331107, 0.04952619, 0.05623836, 0.07160774, 0.08798486, 0.1227463, 0.2008716, 0.2792841, 0.4360582, 1.105647, 1.77511", \
+            "0.06914013, 0.0779402, 0.08566219, 0.1001102, 0.1128431, 0.140279, 0.2073404, 0.280718, 0.4360665, 1.105646, 1.775109", \
+            "0.09043056, 0.1014719, 0.1110788, 0.1288067, 0.1441054, 0.1705326, 0.2282161, 0.2940106, 0.4386004, 1.105644, 1.77511", \
+            "0.1212617, 0.1360337, 0.1488459, 0.171925, 0.1913698, 0.2242348, 0.2812374, 0.3364947, 0.4636086, 1.105647, 1.775109", \
+            "0.1472101, 0.165315, 0.1809321, 0.2089882, 0.2324544, 0.2714516, 0.3372645, 0.3919065, 0.504862, 1.108042, 1.77511", \
+            "0.1908813, 0.2144749, 0.2349614, 0.2718724, 0.3026226, 0.3531634, 0.4360225, 0.5024037, 0.6132138, 1.146993, 1.777805" \
           );
         }
-        cell_fall ("del_9x9") {
+        cell_fall ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.02630651, 0.02929615, 0.03536776, 0.04773085, 0.07306535, 0.1252514, 0.2329944, 0.4556368, 0.9158135", \
-            "0.03381045, 0.03688035, 0.04308404, 0.05562854, 0.08114328, 0.1334598, 0.241287, 0.4639732, 0.9241721", \
-            "0.04107695, 0.04470333, 0.05164044, 0.06455121, 0.09021977, 0.1426764, 0.2505972, 0.4733415, 0.9335696", \
-            "0.05057413, 0.05528531, 0.0639637, 0.07942641, 0.1069585, 0.1596942, 0.267817, 0.4906821, 0.9509791", \
-            "0.06076919, 0.06740773, 0.07939353, 0.09989297, 0.1336866, 0.1911562, 0.2997973, 0.5229659, 0.9834302", \
-            "0.06802744, 0.0775954, 0.09480512, 0.1237394, 0.1696295, 0.2409617, 0.3589621, 0.5830015, 1.043937", \
-            "0.06460015, 0.07853393, 0.1034685, 0.1450875, 0.2101497, 0.3075709, 0.4539417, 0.6941198, 1.156521", \
-            "0.0547244, 0.07147487, 0.1014299, 0.1513603, 0.2291942, 0.3448692, 0.5143406, 0.7771561, 1.244925", \
-            "0.03605032, 0.05607083, 0.09188986, 0.1516296, 0.2447121, 0.3825715, 0.581913, 0.8772303, 1.365051" \
+            "0.02630651, 0.03087402, 0.03536776, 0.04485906, 0.05428532, 0.07306535, 0.1130872, 0.1530673, 0.2329944, 0.574413, 0.9158135", \
+            "0.03381045, 0.03849546, 0.04308404, 0.05272306, 0.06224662, 0.08114328, 0.1212768, 0.1613085, 0.241287, 0.5827586, 0.9241721", \
+            "0.04367274, 0.04949886, 0.05485131, 0.06538767, 0.0750904, 0.09413347, 0.1344377, 0.1745547, 0.254617, 0.5961907, 0.9376298", \
+            "0.05057413, 0.05763865, 0.0639637, 0.07601533, 0.08693104, 0.1069585, 0.147445, 0.1876574, 0.267817, 0.609507, 0.9509791", \
+            "0.06347371, 0.07448788, 0.08415221, 0.1019092, 0.1171655, 0.1434285, 0.1907628, 0.2330043, 0.3136439, 0.6559089, 0.9975331", \
+            "0.06802744, 0.08232531, 0.09480512, 0.1175614, 0.1369167, 0.1696295, 0.2258461, 0.2736037, 0.3589621, 0.7020873, 1.043937", \
+            "0.06691028, 0.08603921, 0.1026652, 0.1328408, 0.158339, 0.2010498, 0.2727138, 0.3309267, 0.4295395, 0.7823915, 1.124815", \
+            "0.05967698, 0.08287421, 0.1030093, 0.1395049, 0.1702734, 0.2216498, 0.3072176, 0.3757746, 0.4885528, 0.862059, 1.205295", \
+            "0.03605032, 0.06593987, 0.09188986, 0.1389333, 0.1785913, 0.2447121, 0.354329, 0.4413967, 0.581913, 1.011532, 1.365051" \
           );
         }
-        fall_transition ("del_9x9") {
+        fall_transition ("del_9x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00103352, 0.00213634, 0.00441591, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636" \
+            "0.0005, 0.00131817, 0.00213634, 0.00388422, 0.00563211, 0.00912787, 0.016596, 0.0240641, 0.0390004, 0.102818, 0.166636" \
           );
           values ( \
-            "0.01723765, 0.02106236, 0.02896183, 0.04528333, 0.07899781, 0.1486728, 0.2926795, 0.5903417, 1.20562", \
-            "0.01782044, 0.02142264, 0.02905164, 0.04529056, 0.07900091, 0.1486739, 0.2926807, 0.5903423, 1.205619", \
-            "0.02140959, 0.02464163, 0.03143192, 0.04645962, 0.07908692, 0.148675, 0.2926831, 0.5903443, 1.20562", \
-            "0.02875973, 0.03224777, 0.03915834, 0.05292435, 0.08256346, 0.1491839, 0.2926886, 0.5903468, 1.205622", \
-            "0.04179169, 0.04597251, 0.05372167, 0.06839965, 0.09662245, 0.15649, 0.2936653, 0.5903549, 1.205626", \
-            "0.0629425, 0.06819697, 0.0779888, 0.09545209, 0.1263335, 0.1840573, 0.3072459, 0.5916558, 1.205622", \
-            "0.09709302, 0.1039398, 0.1167421, 0.1391595, 0.1768418, 0.2408639, 0.3589633, 0.6150923, 1.206877", \
-            "0.1213638, 0.1292193, 0.143884, 0.1696718, 0.2125192, 0.2828035, 0.405334, 0.6486302, 1.217284", \
-            "0.1521061, 0.1610431, 0.1779294, 0.2077637, 0.2570787, 0.3359998, 0.4669208, 0.7087298, 1.245124" \
+            "0.01723765, 0.02310237, 0.02896183, 0.04147768, 0.05398627, 0.07899781, 0.132423, 0.1858425, 0.2926795, 0.7491493, 1.20562", \
+            "0.01782044, 0.02336769, 0.02905164, 0.04148883, 0.05399035, 0.07900091, 0.1324245, 0.1858436, 0.2926807, 0.749149, 1.205619", \
+            "0.02308237, 0.0282072, 0.03308542, 0.04407897, 0.05564135, 0.0795554, 0.1324297, 0.1858485, 0.2926843, 0.749151, 1.20562", \
+            "0.02875973, 0.03405068, 0.03915834, 0.04980908, 0.06023738, 0.08256346, 0.1333205, 0.1858801, 0.2926886, 0.749153, 1.205622", \
+            "0.04704573, 0.05367666, 0.05963873, 0.07156492, 0.08257172, 0.1035906, 0.1476395, 0.1949112, 0.2955568, 0.7491556, 1.205622", \
+            "0.0629425, 0.0708206, 0.0779888, 0.09158796, 0.1038355, 0.1263335, 0.1708519, 0.214185, 0.3072459, 0.7491588, 1.205622", \
+            "0.08790905, 0.09765002, 0.1063881, 0.1229224, 0.1374796, 0.1632965, 0.2114181, 0.2559356, 0.3422912, 0.7569519, 1.205673", \
+            "0.1106747, 0.1218647, 0.1319851, 0.1510371, 0.1677388, 0.1968819, 0.2496298, 0.2965849, 0.3846018, 0.7760394, 1.211439", \
+            "0.1521061, 0.1656123, 0.1779294, 0.2012939, 0.2217377, 0.2570787, 0.3191846, 0.3722813, 0.4669208, 0.8384835, 1.245124" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner tt at commit 38ba0f4814a6 */
+/* written by lutrim char --kit sky130 --corner tt at commit 299e7b1df114 */
 library ("sky130_fd_sc_hd__nor2_1__tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -29,24 +29,24 @@ library ("sky130_fd_sc_hd__nor2_1__tt") {
     voltage : 1.8;
     temperature : 25;
   }
-  lu_table_template ("del_9x8") {
+  lu_table_template ("del_9x10") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+      "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+      "0.0005, 0.00181109, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0393387, 0.0549156, 0.0860695" \
     );
   }
-  lu_table_template ("del_9x9") {
+  lu_table_template ("del_10x11") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+      "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.23215, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.000951601, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+      "0.0005, 0.00115555, 0.00181109, 0.00299834, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0549156, 0.0860695" \
     );
   }
   cell ("sky130_fd_sc_hd__nor2_1") {
@@ -94,80 +94,80 @@ library ("sky130_fd_sc_hd__nor2_1__tt") {
         related_pin : "A";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("del_9x8") {
+        cell_rise ("del_9x10") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00181109, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0393387, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.06220727, 0.08321026, 0.1087849, 0.1567045, 0.2470178, 0.4180853, 0.743031, 1.361009", \
-            "0.0717102, 0.09251015, 0.118146, 0.166396, 0.2572542, 0.4288857, 0.7542651, 1.372528", \
-            "0.08395298, 0.1045251, 0.1299783, 0.1780973, 0.2690273, 0.4409405, 0.7666683, 1.385215", \
-            "0.1059242, 0.1266225, 0.1519134, 0.1998066, 0.2905557, 0.4625234, 0.7885367, 1.407434", \
-            "0.1389227, 0.164303, 0.1923801, 0.2404598, 0.3310341, 0.5028343, 0.8289156, 1.448111", \
-            "0.1884932, 0.2215608, 0.2562529, 0.3131128, 0.4069879, 0.578819, 0.9048335, 1.524155", \
-            "0.2606808, 0.3067477, 0.3535499, 0.4264163, 0.539698, 0.7211107, 1.047551, 1.666987", \
-            "0.3097547, 0.3638536, 0.4188705, 0.5036082, 0.6317113, 0.8301905, 1.16036, 1.780094", \
-            "0.3721749, 0.4349187, 0.4991861, 0.5982566, 0.7456735, 0.9668486, 1.314377, 1.934879" \
+            "0.06220727, 0.08321026, 0.1202161, 0.1567045, 0.2223093, 0.2876607, 0.4180853, 0.6539638, 0.8896951, 1.361009", \
+            "0.0717102, 0.09251015, 0.1296473, 0.166396, 0.2324182, 0.2980751, 0.4288857, 0.6651171, 0.9010297, 1.372528", \
+            "0.08918313, 0.1097037, 0.1465281, 0.1831503, 0.2491769, 0.3149427, 0.4460074, 0.6825903, 0.9187266, 1.390481", \
+            "0.1059242, 0.1266225, 0.1632998, 0.1998066, 0.2657078, 0.3314304, 0.4625234, 0.6992421, 0.9355038, 1.407434", \
+            "0.1516043, 0.1787383, 0.22082, 0.2581263, 0.3239131, 0.3895191, 0.520477, 0.7571993, 0.9935845, 1.465789", \
+            "0.1884932, 0.2215608, 0.2705627, 0.3131128, 0.3821412, 0.4478353, 0.578819, 0.8155063, 1.051884, 1.524155", \
+            "0.2418821, 0.284616, 0.3456793, 0.3965588, 0.4765998, 0.5484109, 0.6809881, 0.9178786, 1.154298, 1.62661", \
+            "0.2882272, 0.3389381, 0.4110079, 0.4699781, 0.5605108, 0.6399883, 0.782352, 1.020291, 1.256881, 1.729299", \
+            "0.3721749, 0.4349187, 0.5249005, 0.5982566, 0.7086583, 0.8029094, 0.9668486, 1.224172, 1.461922, 1.934879" \
           );
         }
-        rise_transition ("del_9x8") {
+        rise_transition ("del_9x10") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00181109, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0393387, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.05179177, 0.07911892, 0.1131612, 0.1778851, 0.3009701, 0.5351542, 0.9807938, 1.828893", \
-            "0.05181543, 0.07912737, 0.1131712, 0.1778898, 0.3009767, 0.535152, 0.9807887, 1.82889", \
-            "0.0520063, 0.07916386, 0.1131784, 0.1778964, 0.3009853, 0.5351593, 0.9807897, 1.828885", \
-            "0.05638965, 0.08133747, 0.1136538, 0.1779149, 0.3009883, 0.5351672, 0.9807971, 1.828889", \
-            "0.07020261, 0.0927888, 0.122112, 0.1816717, 0.3010688, 0.5351742, 0.9808032, 1.828895", \
-            "0.09473958, 0.1191409, 0.148091, 0.2012044, 0.3111855, 0.5360513, 0.9808026, 1.828895", \
-            "0.1367664, 0.1645929, 0.1961699, 0.2520059, 0.3525864, 0.5576329, 0.9832185, 1.828896", \
-            "0.1651972, 0.1964043, 0.2310041, 0.2902229, 0.3937687, 0.5873771, 0.9959152, 1.828896", \
-            "0.1989434, 0.23461, 0.2737037, 0.3386971, 0.4477594, 0.6395889, 1.025784, 1.833802" \
+            "0.05179177, 0.07911892, 0.1285241, 0.1778851, 0.2672238, 0.3565422, 0.5351542, 0.8586027, 1.182036, 1.828893", \
+            "0.05181543, 0.07912737, 0.1285348, 0.1778898, 0.2672306, 0.3565476, 0.535152, 0.8585974, 1.182032, 1.82889", \
+            "0.05240076, 0.0792397, 0.1285443, 0.177898, 0.2672385, 0.3565566, 0.5351619, 0.8586035, 1.182033, 1.828886", \
+            "0.05638965, 0.08133747, 0.1287326, 0.1779149, 0.2672408, 0.3565609, 0.5351672, 0.8586073, 1.182038, 1.828889", \
+            "0.07595952, 0.0994449, 0.1406269, 0.1851172, 0.2695502, 0.3567311, 0.5351655, 0.8586111, 1.182044, 1.828894", \
+            "0.09473958, 0.1191409, 0.1609167, 0.2012044, 0.2801521, 0.3633036, 0.5360513, 0.8586095, 1.182042, 1.828895", \
+            "0.1256135, 0.1523047, 0.1963124, 0.2378693, 0.3105954, 0.3867723, 0.5493671, 0.8605381, 1.182044, 1.828894", \
+            "0.1529146, 0.1825598, 0.2299179, 0.2733371, 0.3479637, 0.4202444, 0.5729564, 0.8719971, 1.184972, 1.828894", \
+            "0.1989434, 0.23461, 0.2899977, 0.3386971, 0.4188944, 0.49432, 0.6395889, 0.9155329, 1.211905, 1.833802" \
           );
         }
-        cell_fall ("del_9x8") {
+        cell_fall ("del_9x10") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00181109, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0393387, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.01811144, 0.02293443, 0.02863938, 0.0391107, 0.05856041, 0.09511413, 0.1642879, 0.2956422", \
-            "0.02766803, 0.03234049, 0.03794788, 0.04839597, 0.06785897, 0.1044219, 0.1736069, 0.3049692", \
-            "0.03636165, 0.04274532, 0.04940725, 0.06003529, 0.07943056, 0.1159838, 0.1851622, 0.3165207", \
-            "0.04665625, 0.05557676, 0.06487079, 0.07943982, 0.1013786, 0.1377934, 0.206912, 0.3382372", \
-            "0.05748633, 0.06999063, 0.08308672, 0.103577, 0.1342164, 0.1785558, 0.2478657, 0.3790258", \
-            "0.06597224, 0.0835709, 0.1020522, 0.1310224, 0.1741971, 0.2362441, 0.3235327, 0.4557829", \
-            "0.06497468, 0.08984592, 0.115973, 0.1570015, 0.2181704, 0.3057213, 0.4279489, 0.5967697", \
-            "0.05669114, 0.08623354, 0.1173407, 0.1661875, 0.239051, 0.3432646, 0.4883543, 0.6878838", \
-            "0.03948339, 0.07454681, 0.1115222, 0.1696592, 0.2564608, 0.3805881, 0.5531032, 0.7894756" \
+            "0.01811144, 0.02293443, 0.03115599, 0.0391107, 0.0532584, 0.06726374, 0.09511413, 0.1453417, 0.1954745, 0.2956422", \
+            "0.02766803, 0.03234049, 0.04045056, 0.04839597, 0.06255332, 0.07656728, 0.1044219, 0.1546557, 0.2047979, 0.3049692", \
+            "0.03924372, 0.04627962, 0.05659096, 0.06517028, 0.07921502, 0.09320219, 0.1210423, 0.1712667, 0.2213992, 0.3215671", \
+            "0.04665625, 0.05557676, 0.06861566, 0.07943982, 0.0958752, 0.1100282, 0.1377934, 0.1879751, 0.2380873, 0.3382372", \
+            "0.06041462, 0.0742802, 0.09461767, 0.1114473, 0.1368605, 0.1582936, 0.1942201, 0.2469376, 0.2968664, 0.3968399", \
+            "0.06597224, 0.0835709, 0.1095375, 0.1310224, 0.1634172, 0.190689, 0.2362441, 0.3020686, 0.356135, 0.4557829", \
+            "0.06662831, 0.08961865, 0.1235907, 0.1517448, 0.1941745, 0.2298302, 0.2892602, 0.3747249, 0.444553, 0.5592093", \
+            "0.06096561, 0.08851745, 0.1292051, 0.1629443, 0.2138409, 0.2565776, 0.3277486, 0.42984, 0.5130326, 0.6491764", \
+            "0.03948339, 0.07454681, 0.1265118, 0.1696592, 0.2348092, 0.289533, 0.3805881, 0.5109357, 0.6168316, 0.7894756" \
           );
         }
-        fall_transition ("del_9x8") {
+        fall_transition ("del_9x10") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00181109, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0393387, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.01327704, 0.01890133, 0.02581248, 0.03891358, 0.06387253, 0.1114776, 0.2021535, 0.3747514", \
-            "0.01488108, 0.01967777, 0.02604208, 0.03880337, 0.06386002, 0.1114736, 0.2021534, 0.374752", \
-            "0.02071141, 0.02542989, 0.03055947, 0.04139952, 0.06432448, 0.1114758, 0.202153, 0.3747495", \
-            "0.02977327, 0.03610063, 0.04265107, 0.05294125, 0.07174022, 0.1135316, 0.2021622, 0.3747553", \
-            "0.04388661, 0.05254383, 0.06140278, 0.07519067, 0.095856, 0.1300558, 0.2074118, 0.3747615", \
-            "0.0652771, 0.07762069, 0.0900055, 0.1088062, 0.1365687, 0.1768943, 0.2408106, 0.3858743", \
-            "0.09848889, 0.1161933, 0.1337534, 0.1601609, 0.1983456, 0.2526845, 0.3300443, 0.4504756", \
-            "0.1213329, 0.142708, 0.1637801, 0.1952402, 0.2403771, 0.30404, 0.3936892, 0.5214479", \
-            "0.1497919, 0.1756469, 0.2010229, 0.2386598, 0.2923083, 0.3672394, 0.471747, 0.6189408" \
+            "0.01327704, 0.01890133, 0.02892386, 0.03891358, 0.05702343, 0.07516002, 0.1114776, 0.1772874, 0.2431084, 0.3747514", \
+            "0.01488108, 0.01967777, 0.02900086, 0.03880337, 0.05700009, 0.07515486, 0.1114736, 0.1772841, 0.2431088, 0.374752", \
+            "0.02299481, 0.02810251, 0.03569408, 0.04353622, 0.05917649, 0.07594884, 0.1114737, 0.1772887, 0.2431071, 0.3747512", \
+            "0.02977327, 0.03610063, 0.04532755, 0.05294125, 0.06627997, 0.08111793, 0.1135316, 0.1772903, 0.243111, 0.3747553", \
+            "0.04926793, 0.05881774, 0.0725194, 0.08365186, 0.1004978, 0.1148101, 0.1401692, 0.1918532, 0.2496659, 0.3750169", \
+            "0.0652771, 0.07762069, 0.09490936, 0.1088062, 0.1296622, 0.1472026, 0.1768943, 0.2225652, 0.2727012, 0.3858743", \
+            "0.08972641, 0.1060277, 0.128617, 0.1466478, 0.173304, 0.1955673, 0.2328324, 0.2873506, 0.33307, 0.4285466", \
+            "0.1113411, 0.1311207, 0.1583325, 0.1799212, 0.2116167, 0.2379209, 0.2816544, 0.3451137, 0.3978646, 0.4881956", \
+            "0.1497919, 0.1756469, 0.2109393, 0.2386598, 0.2791019, 0.3123631, 0.3672394, 0.4460334, 0.5108926, 0.6189408" \
           );
         }
       }
@@ -175,80 +175,84 @@ library ("sky130_fd_sc_hd__nor2_1__tt") {
         related_pin : "B";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("del_9x9") {
+        cell_rise ("del_10x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.23215, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.000951601, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00115555, 0.00181109, 0.00299834, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.05117107, 0.0586594, 0.07257861, 0.09839153, 0.1464875, 0.236874, 0.4079192, 0.7327797, 1.350642", \
-            "0.05851702, 0.06582063, 0.07958874, 0.1054648, 0.1539928, 0.2450916, 0.4168602, 0.7422657, 1.360478", \
-            "0.07066041, 0.0777865, 0.09130662, 0.1168898, 0.1652091, 0.2563742, 0.4284826, 0.7543069, 1.372851", \
-            "0.09435054, 0.1020596, 0.1151383, 0.140309, 0.188185, 0.2790152, 0.45113, 0.7772785, 1.396238", \
-            "0.1288964, 0.1393821, 0.1571474, 0.1858748, 0.2332854, 0.3234566, 0.4950799, 0.8211502, 1.440397", \
-            "0.1783598, 0.1927862, 0.2171976, 0.2564601, 0.31672, 0.4089836, 0.5795956, 0.9049266, 1.523954", \
-            "0.2509587, 0.2704364, 0.3036741, 0.3574899, 0.4401077, 0.561815, 0.74065, 1.064344, 1.682198", \
-            "0.3006517, 0.3229822, 0.3613133, 0.4238776, 0.5205155, 0.6630102, 0.8676025, 1.191555, 1.808283", \
-            "0.3633521, 0.3887341, 0.4325461, 0.5046711, 0.6171832, 0.7840019, 1.023055, 1.36664, 1.981703" \
+            "0.05117107, 0.06199609, 0.07257861, 0.09137288, 0.1098854, 0.1464875, 0.2121588, 0.277519, 0.4079192, 0.879411, 1.350642", \
+            "0.05851702, 0.06910145, 0.07958874, 0.09840378, 0.1170486, 0.1539928, 0.2202107, 0.2859663, 0.4168602, 0.8890212, 1.360478", \
+            "0.07623082, 0.0864766, 0.09672399, 0.1152262, 0.1336657, 0.1704054, 0.2365939, 0.3024713, 0.433669, 0.9065188, 1.378275", \
+            "0.09435054, 0.1051358, 0.1151383, 0.1334067, 0.1516811, 0.188185, 0.2541418, 0.3199307, 0.45113, 0.9242739, 1.396238", \
+            "0.1416595, 0.1580589, 0.1726786, 0.1960411, 0.2166904, 0.2532734, 0.3185062, 0.3838441, 0.5145671, 0.9875376, 1.459751", \
+            "0.1783598, 0.1989096, 0.2171976, 0.2464098, 0.2721028, 0.31672, 0.3844756, 0.449402, 0.5795956, 1.051856, 1.523954", \
+            "0.2319323, 0.2579623, 0.2812794, 0.3186048, 0.3514661, 0.4083957, 0.4935507, 0.5652757, 0.694949, 1.165751, 1.63734", \
+            "0.278879, 0.3090289, 0.3362015, 0.3799461, 0.4186092, 0.4857109, 0.5859986, 0.670128, 0.8113696, 1.28065, 1.751588", \
+            "0.3222434, 0.3557114, 0.3860108, 0.4350385, 0.4785691, 0.5543744, 0.6678738, 0.7630072, 0.9221933, 1.396204, 1.866422", \
+            "0.3633521, 0.3996083, 0.4325461, 0.4860606, 0.5337734, 0.6171832, 0.74245, 0.8475165, 1.023055, 1.512249, 1.981703" \
           );
         }
-        rise_transition ("del_9x9") {
+        rise_transition ("del_10x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.23215, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.000951601, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00115555, 0.00181109, 0.00299834, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.05175318, 0.06118917, 0.07911202, 0.1131603, 0.1778851, 0.3009702, 0.5351543, 0.9807938, 1.828893", \
-            "0.05164117, 0.06112795, 0.07909509, 0.1131669, 0.1778902, 0.3009766, 0.5351521, 0.9807887, 1.82889", \
-            "0.05211046, 0.06102384, 0.07893745, 0.1131477, 0.1778945, 0.3009847, 0.53516, 0.9807902, 1.828885", \
-            "0.06062419, 0.06803969, 0.08312653, 0.1141505, 0.1778698, 0.3009907, 0.5351668, 0.9807978, 1.828888", \
-            "0.08053691, 0.08916689, 0.1022918, 0.1278974, 0.1833703, 0.300908, 0.5351683, 0.9807986, 1.828895", \
-            "0.1084908, 0.119111, 0.1370976, 0.1669478, 0.2144721, 0.315749, 0.5356683, 0.9808024, 1.828895", \
-            "0.1499675, 0.1642405, 0.1882852, 0.2268392, 0.286582, 0.3789846, 0.56741, 0.9824397, 1.828895", \
-            "0.1765238, 0.1932453, 0.2214863, 0.2665993, 0.3353449, 0.438914, 0.61285, 0.9999083, 1.828894", \
-            "0.2083275, 0.22765, 0.2606059, 0.3136505, 0.3940758, 0.5123953, 0.6899398, 1.044955, 1.832403" \
+            "0.05175318, 0.0654461, 0.07911202, 0.1038279, 0.1285236, 0.1778851, 0.2672238, 0.3565423, 0.5351543, 1.182036, 1.828893", \
+            "0.05164117, 0.06539738, 0.07909509, 0.1038324, 0.1285335, 0.1778902, 0.2672306, 0.3565477, 0.5351521, 1.182032, 1.82889", \
+            "0.05354489, 0.06601475, 0.07899104, 0.1037307, 0.1285146, 0.177896, 0.2672405, 0.3565569, 0.5351626, 1.182032, 1.828886", \
+            "0.06062419, 0.07149779, 0.08312653, 0.1054194, 0.1288159, 0.1778698, 0.267242, 0.3565594, 0.5351668, 1.182038, 1.828888", \
+            "0.08740229, 0.1003112, 0.1121359, 0.1295426, 0.148181, 0.188944, 0.2700479, 0.3565818, 0.5351711, 1.182044, 1.828894", \
+            "0.1084908, 0.1235951, 0.1370976, 0.1591798, 0.1791968, 0.2144721, 0.2865125, 0.3656154, 0.5356683, 1.182042, 1.828895", \
+            "0.1393693, 0.1582929, 0.1751004, 0.2019025, 0.2256472, 0.2676984, 0.3332551, 0.4019997, 0.5547283, 1.182043, 1.828893", \
+            "0.1650612, 0.1873928, 0.2072007, 0.2386239, 0.2661842, 0.314166, 0.3877142, 0.4521259, 0.5909158, 1.184035, 1.828895", \
+            "0.1876528, 0.2128438, 0.2352924, 0.2709863, 0.302165, 0.355977, 0.4370991, 0.5071685, 0.6373346, 1.198121, 1.828895", \
+            "0.2083275, 0.2358953, 0.2606059, 0.3000947, 0.3346574, 0.3940758, 0.4827378, 0.5582456, 0.6899398, 1.222376, 1.832403" \
           );
         }
-        cell_fall ("del_9x9") {
+        cell_fall ("del_10x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.23215, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.000951601, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00115555, 0.00181109, 0.00299834, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.01534249, 0.01690238, 0.0197998, 0.02519607, 0.03531649, 0.05442971, 0.09069446, 0.1596416, 0.2908194", \
-            "0.02374192, 0.02573919, 0.0290835, 0.03456416, 0.04477711, 0.06397713, 0.1003064, 0.1692942, 0.3004961", \
-            "0.02984262, 0.03269351, 0.03745487, 0.04498819, 0.05634344, 0.07555086, 0.111902, 0.1809107, 0.3121263", \
-            "0.03622209, 0.04031154, 0.04710209, 0.05783637, 0.07393316, 0.09719664, 0.1336782, 0.202656, 0.3338617", \
-            "0.04136458, 0.04714944, 0.0568375, 0.07212868, 0.09499541, 0.1278228, 0.1739024, 0.2435523, 0.3746229", \
-            "0.04155534, 0.04979706, 0.06354264, 0.08530342, 0.117818, 0.1643803, 0.2292036, 0.3185494, 0.4513109", \
-            "0.02871249, 0.04041952, 0.05998313, 0.0908842, 0.1371188, 0.203261, 0.2950348, 0.4204783, 0.591567", \
-            "0.01269609, 0.02664251, 0.04995328, 0.08679792, 0.1419242, 0.2207745, 0.3301107, 0.4791783, 0.681542", \
-            "-0.01380649, 0.002778946, 0.03051538, 0.07439948, 0.1401078, 0.2341254, 0.3644487, 0.5418296, 0.7817254" \
+            "0.01534249, 0.01759617, 0.0197998, 0.02372544, 0.02760864, 0.03531649, 0.04919685, 0.06304098, 0.09069446, 0.1907702, 0.2908194", \
+            "0.02374192, 0.02658041, 0.0290835, 0.03307386, 0.03700439, 0.04477711, 0.05872682, 0.07261072, 0.1003064, 0.2004318, 0.3004961", \
+            "0.03174145, 0.03623949, 0.04019649, 0.04642863, 0.0518484, 0.06114522, 0.07536164, 0.08924839, 0.1169566, 0.2171089, 0.3171836", \
+            "0.03622209, 0.04200854, 0.04710209, 0.05511262, 0.06206044, 0.07393316, 0.09142902, 0.1060167, 0.1336782, 0.2337941, 0.3338617", \
+            "0.04218009, 0.05129693, 0.05933331, 0.07199807, 0.08298601, 0.1016872, 0.1290899, 0.1516873, 0.188969, 0.2925025, 0.3924198", \
+            "0.04155534, 0.05324835, 0.06354264, 0.07977218, 0.09383147, 0.117818, 0.1529089, 0.1817762, 0.2292036, 0.3516381, 0.4513109", \
+            "0.03340901, 0.04877862, 0.06231039, 0.08360065, 0.1020837, 0.1335748, 0.1796421, 0.217503, 0.2795288, 0.438441, 0.5544435", \
+            "0.02032782, 0.03878559, 0.05500781, 0.08057593, 0.1027541, 0.1405693, 0.1958693, 0.2412957, 0.3156664, 0.5054845, 0.6433353", \
+            "0.004278282, 0.02542865, 0.04403253, 0.07336274, 0.0988086, 0.1422038, 0.2056717, 0.2577924, 0.3430952, 0.5603713, 0.7176277", \
+            "-0.01380649, 0.00975698, 0.03051538, 0.06324833, 0.0916561, 0.1401078, 0.2109864, 0.2691997, 0.3644487, 0.606754, 0.7817254" \
           );
         }
-        fall_transition ("del_9x9") {
+        fall_transition ("del_10x11") {
           index_1 ( \
-            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.801825, 1.09669, 1.5" \
+            "0.01, 0.0349964, 0.0787352, 0.122474, 0.275545, 0.428616, 0.696462, 0.964308, 1.23215, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.000951601, 0.00181109, 0.00344687, 0.00656009, 0.0124852, 0.0237618, 0.0452235, 0.0860695" \
+            "0.0005, 0.00115555, 0.00181109, 0.00299834, 0.00418559, 0.00656009, 0.0108605, 0.0151609, 0.0237618, 0.0549156, 0.0860695" \
           );
           values ( \
-            "0.009454077, 0.01135486, 0.01498348, 0.02188801, 0.03503497, 0.06006121, 0.1076941, 0.1983495, 0.370887", \
-            "0.01266058, 0.01398594, 0.01679475, 0.0227254, 0.03508908, 0.06006218, 0.1076954, 0.1983503, 0.3708875", \
-            "0.01833637, 0.02016563, 0.02327515, 0.02834494, 0.03848734, 0.06083501, 0.1076995, 0.1983532, 0.3708882", \
-            "0.02736248, 0.02980625, 0.03388088, 0.04059413, 0.05109143, 0.06915829, 0.1101747, 0.1983551, 0.3708915", \
-            "0.04147412, 0.04478721, 0.05047345, 0.05945678, 0.07325969, 0.09405561, 0.127638, 0.2040878, 0.3708994", \
-            "0.06321677, 0.06797896, 0.07586772, 0.0883081, 0.1071428, 0.1348381, 0.175137, 0.2384488, 0.3825063", \
-            "0.09744733, 0.1042044, 0.1153366, 0.1328583, 0.1590476, 0.1969238, 0.2510121, 0.3282883, 0.4480855", \
-            "0.1215088, 0.1295203, 0.1428121, 0.1636174, 0.1946552, 0.2393018, 0.3025159, 0.3919337, 0.519706", \
-            "0.151957, 0.1615162, 0.1773677, 0.2021407, 0.2389601, 0.291742, 0.3659932, 0.4700715, 0.617132" \
+            "0.009454077, 0.01221791, 0.01498348, 0.01999393, 0.02500645, 0.03503497, 0.05319919, 0.07136353, 0.1076941, 0.2392899, 0.370887", \
+            "0.01266058, 0.01463106, 0.01679475, 0.02104493, 0.02556356, 0.03508908, 0.05320073, 0.0713651, 0.1076954, 0.2392906, 0.3708875", \
+            "0.02058318, 0.02339324, 0.02591832, 0.03003657, 0.03365356, 0.0409366, 0.05602758, 0.07249541, 0.1077005, 0.2392942, 0.3708886", \
+            "0.02736248, 0.03076904, 0.03388088, 0.03886666, 0.04329573, 0.05109143, 0.06389428, 0.0782744, 0.1101747, 0.239299, 0.3708915", \
+            "0.04688482, 0.0521822, 0.05681017, 0.06419298, 0.07059262, 0.08177149, 0.09864729, 0.1130508, 0.1381131, 0.2463205, 0.3712206", \
+            "0.06321677, 0.06997922, 0.07586772, 0.08517176, 0.09322955, 0.1071428, 0.1279016, 0.1454227, 0.175137, 0.2699782, 0.3825063", \
+            "0.08833568, 0.09717306, 0.1048747, 0.1169608, 0.1274531, 0.1453597, 0.1718366, 0.1939698, 0.2311188, 0.3313224, 0.4258708", \
+            "0.1109451, 0.1215402, 0.1307849, 0.1452384, 0.1577468, 0.1790699, 0.2104766, 0.2365605, 0.280063, 0.3960952, 0.486193", \
+            "0.1319879, 0.1441577, 0.1547479, 0.1713187, 0.1856367, 0.210005, 0.2457554, 0.2753861, 0.3245909, 0.4547734, 0.5536443", \
+            "0.151957, 0.1655251, 0.1773677, 0.1958522, 0.2118183, 0.2389601, 0.2787032, 0.3115726, 0.3659932, 0.5091342, 0.617132" \
           );
         }
       }
