@@ -49,7 +49,7 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
-| `lutrim char --corner C [--cells ... \| --sample]` | characterises the cells at one corner (all by default, `--sample` for the CI sample) and writes each cell that passes its grid check as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.6 min a corner for all eight cells on 8 cores (make libs at commit 38ba0f4) |
+| `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.2 to 4.2 min a corner for all eight cells on 8 cores, uncached |
 | `lutrim map --corner C [--libs DIR]` | maps `designs/adder4.v` with Yosys and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/` | about 2 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
@@ -85,7 +85,7 @@ The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1 and xnor
 
 The fit corner never reads the run's own selection `sel`, because a fit made again on another host can land on another card and the libraries must stay reproducible. `lutrim char --corner fit` writes the fit card from the committed record before it simulates.
 
-Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 (A0 and A1 to X) the other state's slew was larger at most entries, by up to 18%. OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
+Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 at tt, the A0 and A1 arcs' other states have a larger slew than the default group at 11 to 42 of 70 entries, by up to 17.7% (`reports/sky130_cells.md`). OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
 Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
 
@@ -93,9 +93,9 @@ Every finished point is cached in `build/cache/` as the device stages cache thei
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. It took 11 minutes on 8 cores for the committed libraries (commit 38ba0f4). Each library's first line names the command and the commit that wrote it. CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (16 minutes in all).
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 299e7b1, which took every point from the cache of an uncached run of the same decks just before it (4.2, 3.2 and 3.7 minutes at tt, ref and fit on 8 cores). CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`), and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
 
-In the committed libraries all eight cells pass at tt, and six at ref and fit. clkinv_4 and nor2_1 miss our centre check there by a little (4.1% and 1.86 ps at their worst centre) and are left out, so the adder cannot be mapped at those corners, because ABC needs an inverter. Both stand on the pending list with their errors. In the sign-off run of `reports/sky130_cells.md` (commit 305149a), the tt tables lie 4.17% from the kit's own at the median, against its 10% bound, and every table point it simulated lies within 5% or 2 ps of ngspice. That report gives the figures cell by cell.
+All eight cells pass their centre check at every corner, with 20 arcs and 7 conditional groups in each corner's libraries. The largest grid has 10 by 12 points (clkinv_4 at ref). In the sign-off run of `reports/sky130_cells.md` (commit a5a7064), the tt tables lie 4.43% from the kit's own at the median, against its 10% bound, and all 699 items of its arcs check passed: 648 delay and slew items at and between grid points (168 of them in conditional groups), each within 5% or 2 ps of ngspice, and 51 pin capacitances. That report gives the figures cell by cell. The adder maps onto each corner's libraries with `lutrim map`. Sign-off's own mapping row stands on the pending list as a tool row, because the mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
 ## Sign-off
 
