@@ -513,15 +513,14 @@ def characterise(config, corner, cells=None, count=None, committed=False):
     holds or its axes are full. With committed, every arc takes the grid of the committed
     library and is simulated once, with no centre check."""
     kit = adapter(config)
-    chosen = netlists.cell_names(config, cells)
     card = card_file(config, corner)
-    states = [Cell(config, corner, cell, card) for cell in chosen]
+    found = [Cell(config, corner, name, card) for name in netlists.cell_names(config, cells)]
     if committed:
-        for state in states:
-            path = committed_lib(config, corner, state.cell)
+        for cell in found:
+            path = committed_lib(config, corner, cell.cell)
             if not path.is_file():
                 raise DataError(f"no committed library {path}; make libs writes it")
-            state.take_committed(path)
+            cell.take_committed(path)
     folder = paths.runs(config.kit, f"char_{corner}")
 
     def simulate(number, pending):
@@ -538,8 +537,8 @@ def characterise(config, corner, cells=None, count=None, committed=False):
               f"({time.monotonic() - started:.1f} s)", flush=True)
         return results
 
-    grow(states, simulate)
-    return states
+    grow(found, simulate)
+    return found
 
 
 def grow(cells, simulate):
@@ -562,45 +561,45 @@ def grow(cells, simulate):
                     cell.check(arc)
 
 
-def library(state, header):
+def library(cell, header):
     """The Liberty data of one characterised cell: each arc's default group, followed by
     a group for each side state where the states give different tables."""
-    kit = state.config.raw["kit"]
+    kit = cell.config.raw["kit"]
     groups = []
-    for arc in state.arcs:
-        slews, loads = state.grids[arc.name]
-        tables, _ = state.table(arc, slews, loads)
+    for arc in cell.arcs:
+        slews, loads = cell.grids[arc.name]
+        tables, _ = cell.table(arc, slews, loads)
         base = {"related_pin": arc.pin, "timing_sense": arc.sense,
                 "index_1": slews, "index_2": loads}
         groups.append({**base, **tables})
-        for entry in state.conditional(arc):
+        for entry in cell.conditional(arc):
             groups.append({**base, **entry["tables"], "when": entry["when"]})
-    cell = {"name": state.name, "area": lef.area(state.name, lef_path(state.config)),
-            "inputs": state.capacitance(),
-            "outputs": {state.output: {"function": state.function, "timing": groups}}}
-    return {"name": f"{state.name}__{state.corner}", "header": header,
-            "corner": state.corner, "voltage": float(kit["vdd"]),
-            "temperature": float(kit["temp"]), "process": 1.0, "cells": [cell]}
+    data = {"name": cell.name, "area": lef.area(cell.name, lef_path(cell.config)),
+            "inputs": cell.capacitance(),
+            "outputs": {cell.output: {"function": cell.function, "timing": groups}}}
+    return {"name": f"{cell.name}__{cell.corner}", "header": header,
+            "corner": cell.corner, "voltage": float(kit["vdd"]),
+            "temperature": float(kit["temp"]), "process": 1.0, "cells": [data]}
 
 
 def lef_path(config):
     return adapter(config).pdk_root / config.section("cells")["lef"]
 
 
-def summary(state, committed=False):
+def summary(cell, committed=False):
     arcs = {}
-    for arc in state.arcs:
-        slews, loads = state.grids[arc.name]
-        tables, chosen = state.table(arc, slews, loads)
+    for arc in cell.arcs:
+        slews, loads = cell.grids[arc.name]
+        tables, chosen = cell.table(arc, slews, loads)
         arcs[arc.name] = {
             "pin": arc.pin, "sense": arc.sense,
             "states": [dict(s) for s in arc.states],
-            "status": state.status[arc.name], "index_1": slews, "index_2": loads,
+            "status": cell.status[arc.name], "index_1": slews, "index_2": loads,
             "tables": tables, "slowest_state": chosen,
-            "conditional": state.conditional(arc), "rounds": state.history[arc.name]}
-    return {"cell": state.name, "corner": state.corner, "function": state.function,
-            "output": state.output, "grids": "committed" if committed else "grown",
-            "simulations": state.simulations, "arcs": arcs}
+            "conditional": cell.conditional(arc), "rounds": cell.history[arc.name]}
+    return {"cell": cell.name, "corner": cell.corner, "function": cell.function,
+            "output": cell.output, "grids": "committed" if committed else "grown",
+            "simulations": cell.simulations, "arcs": arcs}
 
 
 def lib_file(config, corner, cell):
@@ -615,30 +614,30 @@ def run(config, corner, cells=None, committed=False):
     """Characterises and writes each cell whose arcs passed their checks (or took the
     committed grids); the rest are left out and named with their error."""
     started = time.monotonic()
-    states = characterise(config, corner, cells, committed=committed)
+    cells_found = characterise(config, corner, cells, committed=committed)
     stamp = made_by()
     header = f"written by {stamp['command']} at commit {stamp['commit']}"
     left_out = []
     with Outputs() as outputs:
-        for state in states:
-            record = summary(state, committed)
-            path = lib_file(config, corner, state.cell)
-            worst = state.worst_miss()
+        for cell in cells_found:
+            record = summary(cell, committed)
+            path = lib_file(config, corner, cell.cell)
+            worst = cell.worst_miss()
             if worst is not None:
-                missed = [name for name, status in state.status.items() if status == "missed"]
+                missed = [name for name, status in cell.status.items() if status == "missed"]
                 record["left_out"] = {"arcs": missed, "worst": worst}
-                left_out.append((state.name, missed, worst))
+                left_out.append((cell.name, missed, worst))
                 outputs.remove(path)
             else:
-                outputs.write_text(path, liberty.render(library(state, header)))
+                outputs.write_text(path, liberty.render(library(cell, header)))
             record["made_by"] = stamp
-            outputs.write_text(record_file(config, corner, state.cell),
+            outputs.write_text(record_file(config, corner, cell.cell),
                                json.dumps(record, indent=1) + "\n")
     for name, missed, worst in left_out:
         print(f"  left out of the {corner} library: {name} ({', '.join(missed)}; worst centre "
               f"{worst['table']} of the {worst['group']} group off by "
               f"{worst['error_ps']:.2f} ps, {worst['error_pct']:.1f}%)")
-    written = len(states) - len(left_out)
-    print(f"  {corner}: {written} of {len(states)} cells written "
+    written = len(cells_found) - len(left_out)
+    print(f"  {corner}: {written} of {len(cells_found)} cells written "
           f"({time.monotonic() - started:.1f} s)")
-    return states, left_out
+    return cells_found, left_out
