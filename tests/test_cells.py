@@ -647,10 +647,18 @@ def test_garbled_fit_record(sky130, built, tmp_path, monkeypatch, text, message)
     record.write_text(text)
     monkeypatch.setattr(paths, "committed_fit", lambda kit: record)
     earlier = earlier_library(built, "fit")
+    card = earlier_card(built)
     with pytest.raises(DataError, match=message):
         char.run(sky130, "fit", ["buf_1"])
     unchanged(earlier)
-    assert not (built / "sky130" / "cards" / "fit.spice").exists()
+    unchanged(card)
+
+
+def earlier_card(build):
+    path = build / "sky130" / "cards" / "fit.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* an earlier run's fit card\n")
+    return path, path.read_text()
 
 
 @pytest.mark.parametrize("value", ["NaN", "Infinity"])
@@ -659,9 +667,10 @@ def test_fit_record_that_is_not_finite(sky130, tmp_path, monkeypatch, build_fold
     record.write_text(json.dumps({"parameters": ["vth0"],
                                   "multipliers": {"nfet_01v8": {"vth0": float(value)}}}))
     monkeypatch.setattr(paths, "committed_fit", lambda kit: record)
+    card = earlier_card(build_folder)
     with pytest.raises(DataError, match="is not a positive number"):
         cards.write_fit(sky130)
-    assert not (build_folder / "sky130" / "cards" / "fit.spice").exists()
+    unchanged(card)
 
 
 @pytest.mark.parametrize("fault, logged", [

@@ -468,10 +468,14 @@ def records(config, absent=None):
 
 
 def fails(config, match):
+    """report.write refuses with match, and an earlier report stays as it was."""
+    earlier = paths.build(config.kit) / "cells.md"
+    earlier.parent.mkdir(parents=True, exist_ok=True)
+    earlier.write_text("# an earlier run's cell report\n")
     with pytest.raises(DataError, match=match):
         report.write(config)
-    assert not (paths.build(config.kit) / "cells.md").exists()
-    assert not list(paths.build(config.kit).glob("cells*"))
+    assert earlier.read_text() == "# an earlier run's cell report\n"
+    assert [path.name for path in paths.build(config.kit).glob("cells*")] == ["cells.md"]
 
 
 def test_missing_record(sky130, build_folder):

@@ -61,6 +61,9 @@ def test_write_refuses_a_truncated_extraction(sky130):
     source.parent.mkdir(parents=True)
     source.write_text(f".subckt {name} A VGND VNB VPB VPWR X\nX0 X A VGND VNB "
                       f"sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    earlier = netlists.netlist(sky130, "tt", "buf_1")
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("* an earlier run's netlist\n")
     with pytest.raises(DataError, match=re.escape(f"{source} has no .ends {name}")):
         netlists.write(sky130, ["buf_1"], run_extract=False)
-    assert not netlists.netlist(sky130, "tt", "buf_1").exists()
+    assert earlier.read_text() == "* an earlier run's netlist\n"
