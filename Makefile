@@ -50,7 +50,7 @@ check: install
 	$(STEP) sign-off of the cells, with the adder mapped at each corner
 	signoff run signoff/sky130_cells.toml
 	lutrim figures --kit sky130 --only cells
-	$(STEP) the adder mapped at each corner, in place of sign-off's mapping row
+	$(STEP) the adder mapped at each corner, standing in for the mapping row of sign-off
 	for corner in $(CORNERS); do lutrim map --kit sky130 --corner $$corner || exit 1; done
 	$(STEP) pending list
 	@echo "signoff/pending:"
