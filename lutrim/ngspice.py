@@ -218,7 +218,8 @@ class _Session:
         self.processes = processes
         self.deliver = deliver
         self.stamps = []
-        self.current = None
+        # the sets not yet read, whose first is the one a problem belongs to
+        self.waiting = []
 
     def run(self):
         """Seconds between the sets."""
@@ -240,20 +241,18 @@ class _Session:
             finally:
                 self.processes.end(process)
         if problem is not None:
-            if self.current is not None and self.job.describe is not None:
-                values = self.job.sets[self.current]
-                problem += f" (at {self.job.describe(values)})"
+            if self.waiting and self.job.describe is not None:
+                problem += f" (at {self.job.describe(self.job.sets[self.waiting[0]])})"
             raise SimulationError(problem, deck, _tail(path))
         return np.diff(np.array(self.stamps, dtype=float)) * 1e-9
 
     def follow(self, process, log):
         """The first problem in the log, or None."""
-        waiting = list(self.indices)
+        waiting = self.waiting = list(self.indices)
         error = None
         while True:
             if self.processes.stopped:
                 raise Stopped
-            self.current = waiting[0] if waiting else None
             finished = process.poll() is not None
             for line in log.lines(finished):
                 if error is None and ERROR_LINE.search(line):
