@@ -15,4 +15,4 @@ The table gives the mean RRMS of the earlier surrogate's curves against ngspice'
 | screened | pfet_01v8 | 0.7776 | 0.6176 | 87 | 2700 |
 | screened | pfet_01v8_hvt | 0.7958 | 0.6841 | 87 | 2700 |
 
-The figures are copied from `reports/sky130_release2.md` as committed at commit 959bcd8141e5 (`git show 959bcd8141e5:reports/sky130_release2.md`). That report, "SKY130 Release 2, first half", was written on the ci profile by `lutrim report --kit sky130` at commit 141e4a31183e, as the report itself states, and it does not name the flow build that it read. The next commit, c571818, committed the report again. That version was written by `lutrim report --kit sky130` at commit 959bcd8141e5 from the build of `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at the same commit, and it has the same table, figure for figure. That is the run that the Release 2 report meant by "the run of commit 959bcd8141e5", when it still printed these figures as its "previous design" columns. Every committed Release 2 report from commit 226a61f to commit c571818 has this table unchanged.
+The figures are those of the Release 2 report as committed at commit 959bcd8141e5 (`git show 959bcd8141e5:reports/sky130_release2.md`). That report was written on the ci profile by `lutrim report --kit sky130` at commit 141e4a31183e and does not name the build it read. The same report committed again at c571818 names that build, `LUTRIM_JOBS=1 lutrim run --kit sky130 --profile ci` at commit 959bcd8141e5, and holds the same table figure for figure.
