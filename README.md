@@ -93,7 +93,7 @@ Every finished point is cached in `build/cache/` as the device stages cache thei
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 299e7b1, which took every point from the cache of an uncached run of the same decks just before it (4.2, 3.2 and 3.7 minutes at tt, ref and fit on 8 cores). CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`), and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 299e7b1, which took every point from the cache of an uncached run of the same decks just before it (4.2, 3.2 and 3.7 minutes at tt, ref and fit on 8 cores). CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`), and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (12.8 minutes in all, at commit 0c60862).
 
 All eight cells pass their centre check at every corner, with 20 arcs and 7 conditional groups in each corner's libraries. The largest grid has 10 by 12 points (clkinv_4 at ref). In the sign-off run of `reports/sky130_cells.md` (commit a5a7064), the tt tables lie 4.43% from the kit's own at the median, against its 10% bound, and all 699 items of its arcs check passed: 648 delay and slew items at and between grid points (168 of them in conditional groups), each within 5% or 2 ps of ngspice, and 51 pin capacitances. That report gives the figures cell by cell. The adder maps onto each corner's libraries with `lutrim map`. Sign-off's own mapping row stands on the pending list as a tool row, because the mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
