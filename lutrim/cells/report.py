@@ -1,7 +1,6 @@
 """The cells report: fit against ref, a point run again, tt against the kit, grids, coverage."""
 import csv
 import math
-import re
 from pathlib import Path
 from string import Template
 
@@ -23,7 +22,6 @@ SLEWS = QUANTITIES["slew"]
 CSV_HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 FIGURE = "kit_median_error_tt_extracted_pct"
 STATUSES = ("passed", "missed")
-LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
 
 # records of the CI sample, which the report cannot use
 UNCHECKED = ("so it was made on the committed libraries' grids without a centre check; "
@@ -59,13 +57,12 @@ def state_of(when, where):
     """The side state that a when condition such as A1&!S names, as pin to level."""
     if not isinstance(when, str):
         raise DataError(f"{where} is not text: {when!r}")
-    state = {}
-    for term in when.split("&"):
-        match = LITERAL.fullmatch(term)
-        if match is None or match.group(2) in state:
-            raise DataError(f"{where} {when!r} is not a conjunction of pins, each PIN or "
-                            f"!PIN once")
-        state[match.group(2)] = 0 if match.group(1) else 1
+    if not liberty.WHEN.fullmatch(when):
+        raise DataError(f"{where} {when!r} is not a conjunction of pins, each PIN or !PIN")
+    pairs = liberty.literals(when)
+    state = {pin: int(level) for pin, level in pairs}
+    if len(state) != len(pairs):
+        raise DataError(f"{where} {when!r} names a pin more than once")
     return state
 
 
@@ -309,7 +306,7 @@ def point_job(config, corner, netlist, card, slew, load, sense):
     vdd = config.raw["kit"]["vdd"]
     kit = adapter(config)
     name = netlists.full_name(config, POINT_CELL)
-    ports = netlists.ports(netlist.read_text(), name)
+    ports = netlists.read_ports(netlist, name)
     output = config.section("cells")["functions"][POINT_CELL]["output"]
     inputs = [p for p in ports if p not in netlists.SUPPLY_NODES and p != output]
     if len(inputs) != 1:
