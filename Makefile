@@ -74,7 +74,10 @@ report: install
 libs: install
 	lutrim targets --kit sky130
 	lutrim netlists --kit sky130
-	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner || exit 1; done
+# a cell left out (status 3) stops here unless the pending list names it with its error
+	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner; status=$$?; \
+		if [ $$status -eq 3 ]; then lutrim pending --kit sky130 --left-out $$corner || exit 1; \
+		elif [ $$status -ne 0 ]; then exit $$status; fi; done
 	for corner in $(CORNERS); do rm -rf libs/sky130/$$corner && mkdir -p libs/sky130/$$corner \
 		&& cp build/sky130/lib/$$corner/*.lib libs/sky130/$$corner/ || exit 1; done
 	signoff run signoff/sky130_cells.toml

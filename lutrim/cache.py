@@ -1,3 +1,4 @@
+import contextlib
 import hashlib
 import io
 import os
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lutrim.errors import SimulationError
+from lutrim.errors import DataError, SimulationError
 
 
 def _strip(token):
@@ -122,7 +123,13 @@ class Cache:
         np.savez(buffer, **arrays)
         payload = buffer.getvalue()
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        tmp.write_bytes(hashlib.sha256(payload).hexdigest().encode() + b"\n" + payload)
-        tmp.replace(path)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp.write_bytes(hashlib.sha256(payload).hexdigest().encode() + b"\n" + payload)
+            tmp.replace(path)
+        except OSError as error:
+            with contextlib.suppress(OSError):
+                tmp.unlink()
+            raise DataError(f"cache folder {self.folder} cannot be written: "
+                            f"{error.strerror or error}") from None

@@ -6,6 +6,12 @@ from pathlib import Path
 from lutrim import config as config_module
 from lutrim.errors import DataError, LutrimError
 
+# the exit status of a characterisation that left a cell out of its library
+LEFT_OUT = 3
+
+# commands whose unit of work is the stage, each holding its own run folder
+DEVICE_STAGES = ("targets", "bank", "screen", "train", "fit", "speed")
+
 
 def _card(args, config):
     from lutrim import cards, paths
@@ -95,7 +101,13 @@ def _char(args, config):
     if args.sample and args.cells:
         raise DataError("--sample and --cells exclude each other")
     cells = config.section("cells")["ci_sample"] if args.sample else args.cells
-    char.run(config, args.corner, cells, committed=args.grids == "committed")
+    found, left_out = char.run(config, args.corner, cells, committed=args.grids == "committed")
+    if left_out:
+        # a script must see that a cell is missing from the library
+        print(f"lutrim: {len(left_out)} of {len(found)} cells left out of the {args.corner} "
+              f"library: " + "; ".join(char.miss(*entry) for entry in left_out),
+              file=sys.stderr)
+        return LEFT_OUT
 
 
 def _map(args, config):
@@ -127,9 +139,31 @@ def _map(args, config):
 
 def _pending(args):
     from lutrim import pending
+    if args.left_out:
+        if args.kit is None:
+            raise DataError("--left-out needs --kit, whose build holds the records")
+        _left_out(args, config_module.load(args.kit, args.config))
     rows = pending.check(args.file)
     print(f"{args.file}: {len(rows)} open rows, each an unbuilt part, a tool row or a "
           f"sign-off key that is no accuracy gate")
+
+
+def _left_out(args, config):
+    from lutrim import pending
+    from lutrim.cells import char, netlists
+    from lutrim.files import read_json
+    records = []
+    for name in netlists.cell_names(config):
+        path = char.record_file(config, args.left_out, name)
+        if not path.is_file():
+            continue
+        record = read_json(path, "characterisation record")
+        if "left_out" in record:
+            records.append((record["cell"], record["left_out"]["worst"]))
+    count = pending.left_out(args.file, Path(netlists.CONFIGURATION).stem, args.left_out,
+                             records)
+    print(f"{args.file}: every cell left out of the {args.left_out} library ({count}) "
+          f"stands with its measured error")
 
 
 def _run(args, config):
@@ -140,8 +174,16 @@ def _run(args, config):
         start = time.monotonic()
         args.set = set_name
         print(f"{name}{' --set ' + set_name if set_name else ''}:", flush=True)
-        stage(args, config)
+        with _held(config, name):
+            stage(args, config)
         print(f"{name} done ({time.monotonic() - start:.1f} s)", flush=True)
+
+
+def _held(config, stage):
+    """The lock on a device stage's run folder, which is its unit of work."""
+    from lutrim import paths
+    from lutrim.ngspice import hold
+    return hold(paths.runs(config.kit, stage))
 
 
 def parser():
@@ -206,18 +248,25 @@ def parser():
                            description="check the pending list's rows by key")
     check.add_argument("file", nargs="?", default="signoff/pending",
                        help="the list (default signoff/pending)")
-    check.set_defaults(func=_pending, kit=None)
+    check.add_argument("--left-out", choices=["tt", "ref", "fit"], metavar="CORNER",
+                       help="also require a row with its measured error for every cell "
+                            "that the build's last characterisation left out at CORNER")
+    check.add_argument("--kit", help="kit of the build (with --left-out)")
+    check.add_argument("--config", help="a configuration file in place of configs/KIT.toml")
+    check.set_defaults(func=_pending)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        if args.kit is None:
-            args.func(args)
-        else:
-            config = config_module.load(args.kit, args.config)
-            args.func(args, config)
+        if args.command == "pending":
+            return args.func(args) or 0
+        config = config_module.load(args.kit, args.config)
+        if args.command in DEVICE_STAGES:
+            with _held(config, args.command):
+                return args.func(args, config) or 0
+        return args.func(args, config) or 0
     except LutrimError as exc:
         print(f"lutrim: {exc}", file=sys.stderr)
         return 1
@@ -225,4 +274,3 @@ def main(argv=None):
         print("lutrim: interrupted; finished sets are cached, so a rerun resumes",
               file=sys.stderr)
         return 130
-    return 0

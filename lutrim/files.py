@@ -1,3 +1,4 @@
+import contextlib
 import hashlib
 import json
 import os
@@ -69,6 +70,16 @@ def check_digest(summary, key, path, what):
                         f"run the stage again")
 
 
+@contextlib.contextmanager
+def writing(folder):
+    """An error of the file system as one line that names the folder."""
+    try:
+        yield
+    except OSError as error:
+        raise DataError(f"folder {folder} cannot be written: {error.strerror or error}") \
+            from None
+
+
 class Outputs:
     """A stage's files, written under temporary names and renamed as a set when the
     stage ends, so an interrupt or a failure leaves the previous set whole."""
@@ -78,15 +89,21 @@ class Outputs:
         self.removals = []
 
     def temp(self, path):
+        """The temporary name of a file of the set. The name is tried once, so a folder
+        that cannot be written fails here with its name and not in the writer's call."""
         path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
         part = path.with_name(f"{path.stem}.part{path.suffix}")
+        with writing(path.parent):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            part.touch()
+            part.unlink()
         self.pairs.append((part, path))
         return part
 
     def write_text(self, path, text):
         part = self.temp(path)
-        part.write_text(text)
+        with writing(part.parent):
+            part.write_text(text)
         return part
 
     def remove(self, path):
@@ -99,14 +116,17 @@ class Outputs:
                 raise DataError(f"{part} was never written")
         # summaries last, so a partial rename leaves a summary whose digest fails
         for path in self.removals:
-            path.unlink(missing_ok=True)
+            with writing(path.parent):
+                path.unlink(missing_ok=True)
         for part, path in sorted(self.pairs, key=lambda pair: pair[1].suffix == ".json"):
-            part.replace(path)
+            with writing(path.parent):
+                part.replace(path)
         self.pairs, self.removals = [], []
 
     def discard(self):
         for part, _ in self.pairs:
-            part.unlink(missing_ok=True)
+            with contextlib.suppress(OSError):
+                part.unlink()
         self.pairs, self.removals = [], []
 
     def __enter__(self):

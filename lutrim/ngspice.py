@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import shutil
@@ -5,6 +6,7 @@ import subprocess
 import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -13,7 +15,7 @@ from typing import Callable, Optional
 import numpy as np
 
 from lutrim import cache
-from lutrim.errors import LutrimError, SimulationError
+from lutrim.errors import DataError, LutrimError, SimulationError
 
 PREAMBLE = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|\bnot found\b|too small|singular matrix|"
@@ -295,6 +297,29 @@ class _Session:
         return arrays
 
 
+@contextmanager
+def hold(folder):
+    """An exclusive lock on the run folder of one unit of work, for as long as the run
+    lasts. Two runs of one cell once shared their set folders and stopped each other
+    with an error that blamed a point that had not failed. The lock goes with the
+    process, so a killed run leaves nothing behind."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = os.open(folder, os.O_RDONLY | os.O_DIRECTORY)
+    except OSError as error:
+        raise DataError(f"run folder {folder} cannot be made: {error.strerror}") from None
+    try:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise LutrimError(f"run folder {folder} is held by another run of the same "
+                              f"unit of work; wait for it to end") from None
+        yield folder
+    finally:
+        os.close(handle)
+
+
 def workers():
     value = os.environ.get("LUTRIM_JOBS")
     if value is None:
@@ -303,6 +328,22 @@ def workers():
     if not value.isdigit() or int(value) < 1:
         raise LutrimError(f"LUTRIM_JOBS must be a positive whole number, not {value!r}")
     return int(value)
+
+
+def cached(store, key, job, index):
+    """A finished set from the cache, or None. An entry whose checksum holds but whose
+    values are not finite was written by something other than the runner, which never
+    delivers such a set, so it is refused by name."""
+    hit = store.get(key) if store else None
+    if hit is None:
+        return None
+    bad = sorted(name for name, value in hit.items() if not np.all(np.isfinite(value)))
+    if bad:
+        where = (job.describe(job.sets[index]) if job.describe is not None
+                 else f"set {index} of {job.label}")
+        raise DataError(f"cache file {store.path(key)} holds {', '.join(bad)} not finite, "
+                        f"for {where}; remove the file to simulate the set again")
+    return hit
 
 
 def run(job, folder, cache_folder, count=None):
@@ -315,7 +356,7 @@ def run(job, folder, cache_folder, count=None):
     results = [None] * len(job.sets)
     todo = []
     for index, key in enumerate(keys):
-        hit = store.get(key) if store else None
+        hit = cached(store, key, job, index)
         if hit is not None and set(hit) == {s.name for s in job.steps}:
             results[index] = hit
         else:
@@ -357,7 +398,7 @@ def run_jobs(jobs, folders, count=None, cache_folder=None, session_sets=None):
             keys = job_keys(job, folder / "s0")
         todo = []
         for index, key in enumerate(keys):
-            hit = store.get(key) if store else None
+            hit = cached(store, key, job, index)
             if hit is not None and (not job.fields or set(hit) == set(job.fields)):
                 results[number][index] = {name: value.item() if value.ndim == 0 else value
                                            for name, value in hit.items()}

@@ -141,3 +141,23 @@ def check(path):
         lines = "\n".join(f"  line {n}: {k}  {r}\n    {why}" for n, k, r, why in bad)
         raise DataError(f"{path} holds rows that may not be pending:\n{lines}")
     return rows
+
+
+def left_out(path, configuration, corner, records):
+    """Rows that a left-out cell needs: sign-off's key of its library entry, with the
+    measured error of its worst centre in the reason. records holds (cell, worst centre)
+    pairs; the cells whose row is missing are named with their error."""
+    rows = {key: reason for _, key, reason in read(path)}
+    missing = []
+    for cell, worst in records:
+        key = f"{configuration}:liberty:{cell}/{corner}/present"
+        error = f"{worst['error_ps']:.2f} ps"
+        if error not in rows.get(key, ""):
+            missing.append(f"  {key}  left out: {worst['table']} of the {worst['group']} "
+                           f"group at the centre ({worst['transition']:g} ns, "
+                           f"{worst['load']:g} pF) is {error} "
+                           f"({worst['error_pct']:.1f}%) from ngspice")
+    if missing:
+        raise DataError(f"{path} lacks the rows of cells left out of the {corner} library, "
+                        f"each with its measured error:\n" + "\n".join(missing))
+    return len(records)

@@ -2,17 +2,22 @@ import contextlib
 import io
 import json
 import math
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 
-from lutrim import cards, cli, config, ngspice, paths
+from lutrim import cache, cards, cli, config, ngspice, paths
 from lutrim.cells import char, grid, liberty, logic, netlists
-from lutrim.errors import ConfigError, DataError, KitError, SimulationError
+from lutrim.errors import ConfigError, DataError, KitError, LutrimError, SimulationError
 from lutrim.kits import adapter
 
 CASES = Path(__file__).parent / "cases"
@@ -27,9 +32,10 @@ TABLE = [[1.0, 1.5, 2.5, 4.0],
          [3.5, 4.6, 6.4, 9.9]]
 
 
-def small_config(folder, check_pct, most=5):
+def small_config(folder, check_pct, most=5, start=5):
     text = config.CONFIGS.joinpath("sky130.toml").read_text()
     for old, new in (("most_points = 13", f"most_points = {most}"),
+                     ("start_points = 5", f"start_points = {start}"),
                      ("check_pct = 4.0", f"check_pct = {check_pct}")):
         assert old in text, old
         text = text.replace(old, new, 1)
@@ -49,6 +55,9 @@ def earlier_library(build, corner="tt"):
 def unchanged(earlier):
     path, text = earlier
     assert path.read_text() == text
+    if path.suffix == ".lib":
+        # no other library, whole or partial, at any corner
+        assert sorted(path.parents[1].rglob("*.lib")) == [path]
 
 
 def copy_netlists(source, build):
@@ -151,9 +160,13 @@ def test_centre_ratio():
 
 
 def added_intervals(axis, grown):
-    added = sorted(set(grown) - set(axis))
-    assert set(axis) <= set(grown) and not set(added) & set(axis)
-    return [grid.interval(axis, point) for point in added]
+    """The intervals of axis that grow split, each at its own midpoint."""
+    assert set(axis) <= set(grown)
+    assert all(b > a for a, b in zip(grown, grown[1:]))
+    added = [point for point in grown if point not in axis]
+    found = [grid.interval(axis, point) for point in added]
+    assert added == [grid.midpoint(axis[k], axis[k + 1]) for k in found]
+    return found
 
 
 def test_grow_takes_the_worst_intervals_first():
@@ -836,3 +849,425 @@ def test_fit_corner_reads_the_committed_record(sky130, built):
     assert {name: (folder / name).read_bytes() for name in before} == before
     netlists.write(sky130, ["buf_1"], run_extract=False)
     assert {path.name: path.read_bytes() for path in fit_netlists} == netlists_before
+
+
+# worst, slowest and first, in both orders
+
+
+@pytest.mark.parametrize("marked, expected", [
+    ({1: 3.0, 2: 2.0}, [1]),
+    ({2: 2.0, 1: 3.0}, [1]),
+    ({1: 2.0, 2: 3.0}, [2]),
+    ({2: 3.0, 1: 2.0}, [2]),
+    # a tie goes to the lower interval, whatever the order of marking
+    ({1: 2.0, 2: 2.0}, [1]),
+    ({2: 2.0, 1: 2.0}, [1]),
+])
+def test_grow_with_room_for_one(marked, expected):
+    axis = [1.0, 2.0, 4.0, 8.0, 16.0]
+    assert added_intervals(axis, grid.grow(axis, marked, 6)) == expected
+
+
+@pytest.mark.parametrize("along, full, expected", [
+    # a tie with neither axis over half the bound goes to the transition
+    ((0.3, 0.3), (False, False), [True, False]),
+    ((0.3, 0.3), (True, False), [True, True]),
+    ((0.3, 0.3), (False, True), [True, False]),
+    # both axes full
+    ((0.6, 0.1), (True, True), [True, True]),
+    ((0.1, 0.6), (True, True), [True, True]),
+])
+def test_axes_blamed_on_a_tie_and_when_full(along, full, expected):
+    assert char.blamed(along, 1.0, full) == expected
+
+
+def four_points(cell, arc, falls, rises):
+    """Fills a 2 by 2 grid, each state's fall and rise delay at each point."""
+    for state, state_falls, state_rises in zip(arc.states, falls, rises):
+        for k, (s, c) in enumerate([(0.1, 0.01), (0.1, 0.04), (0.3, 0.01), (0.3, 0.04)]):
+            cell.points[("B1", state, s, c)] = measures(state_falls[k], state_rises[k])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_slowest_state_changes_from_point_to_point(order):
+    cell, arc = o21ai_cell()
+    # at each point another state is the slowest, on the fall and on the rise
+    falls = [[0.030, 0.050, 0.041, 0.062], [0.034, 0.049, 0.040, 0.063],
+             [0.031, 0.048, 0.042, 0.061]]
+    rises = [[0.070, 0.090, 0.081, 0.099], [0.071, 0.091, 0.080, 0.097],
+             [0.069, 0.092, 0.079, 0.098]]
+    four_points(cell, arc, [falls[k] for k in order], [rises[k] for k in order])
+    tables, chosen = cell.table(arc, [0.1, 0.3], [0.01, 0.04])
+    assert tables["cell_fall"] == [[pytest.approx(0.034), pytest.approx(0.050)],
+                                   [pytest.approx(0.042), pytest.approx(0.063)]]
+    assert tables["cell_rise"] == [[pytest.approx(0.071), pytest.approx(0.092)],
+                                   [pytest.approx(0.081), pytest.approx(0.099)]]
+
+    # the slew is the slowest state's own, which measures() makes equal to its delay
+    assert tables["fall_transition"] == tables["cell_fall"]
+    slowest_fall, slowest_rise = [[1, 0], [2, 1]], [[1, 2], [0, 0]]
+    assert chosen == {"fall": [[order.index(k) for k in row] for row in slowest_fall],
+                      "rise": [[order.index(k) for k in row] for row in slowest_rise]}
+
+
+def test_slowest_state_tie_takes_the_first():
+    cell, arc = o21ai_cell()
+    four_points(cell, arc, [[0.03] * 4, [0.04] * 4, [0.04] * 4],
+                [[0.08] * 4, [0.08] * 4, [0.07] * 4])
+    _, chosen = cell.table(arc, [0.1, 0.3], [0.01, 0.04])
+    assert chosen == {"fall": [[1, 1], [1, 1]], "rise": [[0, 0], [0, 0]]}
+
+
+def bent(weight):
+    """A delay that bends in transition only, scaled along the load by weight(load), which
+    is linear, so the load axis interpolates it exactly."""
+    return lambda pin, state, s, c: 1.0 + weight(c) * 0.05 * math.exp(3.0 * s)
+
+
+def first_round_worst(delay):
+    """The worst centre of the first round, worked out here from the start grid alone:
+    its interval, load and ratio."""
+    found = []
+    table = [[delay("A", (), s, c) for c in START_LOADS] for s in START_SLEWS]
+    for (i, j), (s, c) in grid.centres(START_SLEWS, START_LOADS):
+        ratio = grid.off(delay("A", (), s, c),
+                         grid.bilinear(START_SLEWS, START_LOADS, table, s, c),
+                         RULES["check_pct"], RULES["check_ps"])
+        found.append((ratio, i, c))
+    return max(found)
+
+
+@pytest.mark.parametrize("weight, load_interval", [
+    (lambda c: 1.0 + 20.0 * c, 3),
+    (lambda c: 1.0 + 20.0 * (0.17 - c), 0),
+])
+def test_worst_centre_and_reason_in_both_orders(weight, load_interval):
+    delay = bent(weight)
+    cell, _ = synthetic("!A", delay)
+    [arc] = cell.arcs
+    first = cell.history[arc.name][0]
+    ratio, interval, load = first_round_worst(delay)
+    assert load == grid.centres(START_SLEWS, START_LOADS)[load_interval][1][1]
+    assert first["worst"]["ratio"] == pytest.approx(ratio, rel=1e-12)
+    assert first["worst"]["load"] == load
+
+    # the point added in the worst interval names the worst centre of that interval
+    [added] = [entry for entry in first["added"]
+               if grid.interval(START_SLEWS, entry["value"]) == interval]
+    assert f"centre ({added['value']:g} ns, {load:g} pF)" in added["reason"]
+
+
+def test_worst_centre_tie_takes_the_first():
+    # the same delay at every load: every centre of an interval, in all four tables,
+    # lies exactly as far off
+    cell, _ = synthetic("!A", bent(lambda c: 1.0))
+    [arc] = cell.arcs
+    worst = cell.history[arc.name][0]["worst"]
+    assert worst["table"] == "cell_rise" and worst["group"] == "default"
+    assert worst["load"] == grid.midpoint(START_LOADS[0], START_LOADS[1])
+
+
+# clamps and refusals
+
+
+@pytest.mark.parametrize("slew, largest", [
+    (0.0199, 0.5), (0.02, 0.5), (0.0201, 0.5025),
+    (0.1999, 4.9975), (0.2, 5.0), (0.2001, 5.0),
+])
+def test_largest_time_step(sky130, slew, largest):
+    assert char.step(sky130.section("cells"), slew) == pytest.approx(largest, rel=1e-12)
+
+
+@pytest.mark.parametrize("load, settle", [
+    (0.0, 1.0), (0.085, 5.5), (0.1699, 1.0 + 9.0 * 0.1699 / 0.17), (0.17, 10.0),
+    (0.1701, 10.0),
+])
+def test_settle_time(sky130, load, settle):
+    assert char.settle(sky130.section("cells"), load, 0.17) == pytest.approx(settle, rel=1e-12)
+
+
+@pytest.mark.parametrize("load, highest", [(-1e-6, 0.17), (0.01, 0.0), (math.nan, 0.17)])
+def test_settle_time_refuses(sky130, load, highest):
+    with pytest.raises(DataError, match="no settle time"):
+        char.settle(sky130.section("cells"), load, highest)
+
+
+def test_capacitance_of_exactly_zero_fails():
+    cell, _ = o21ai_cell()
+    slew, load = cell.capacitance_point()
+    for each in cell.arcs:
+        for k, state in enumerate(each.states):
+            cell.points[(each.pin, state, slew, load)] = measures(
+                0.03, 0.06, q_fall=0.0 if (each.pin, k) == ("A2", 0) else 2e-15)
+    with pytest.raises(DataError, match="pin A2: input charge of the wrong sign"):
+        cell.capacitance()
+
+
+@pytest.mark.parametrize("low, high, count", [
+    (0.0, 1.5, 5), (-0.01, 1.5, 5), (1.5, 1.5, 5), (1.5, 0.01, 5), (0.01, 1.5, 1),
+])
+def test_spaced_refuses(low, high, count):
+    with pytest.raises(DataError, match="no index of"):
+        grid.spaced(low, high, count)
+
+
+def test_spaced_ends_on_its_bounds():
+    assert grid.spaced(0.01, 1.5, 2) == [0.01, 1.5]
+    points = grid.spaced(0.01, 0.16, 5)
+    assert points == [0.01, 0.02, 0.04, 0.08, 0.16]
+
+
+# one run a unit of work
+
+
+def char_command(corner, cell, *more):
+    return ["char", "--kit", "sky130", "--corner", corner, "--cells", cell,
+            "--grids", "committed", *more]
+
+
+def test_second_run_of_a_held_cell_stops(sky130, built, capsys):
+    earlier = earlier_library(built)
+    folder = char.run_folder(sky130, "tt") / "buf_1"
+    with ngspice.hold(folder):
+        assert cli.main(char_command("tt", "buf_1")) == 1
+        said = capsys.readouterr()
+        assert said.err == (f"lutrim: run folder {folder} is held by another run of the same "
+                            f"unit of work; wait for it to end\n")
+        unchanged(earlier)
+        assert not (built / "sky130" / "char").exists()
+
+        # another cell and another corner run beside it
+        assert cli.main(char_command("tt", "clkinv_4")) == 0
+        assert cli.main(char_command("fit", "buf_1")) == 0
+    assert cli.main(char_command("tt", "buf_1")) == 0
+
+    # two cells written one after the other into one corner both keep their libraries
+    assert sorted(path.name for path in (built / "sky130" / "lib" / "tt").iterdir()) == [
+        f"{BUF}.lib", f"{INVERTER}.lib"]
+    for path in (built / "sky130" / "lib" / "tt").iterdir():
+        assert liberty.read(path)["cells"][0]["name"] == path.stem
+
+
+def test_held_cell_of_another_build_does_not_block(sky130, built, extracted, tmp_path,
+                                                   monkeypatch):
+    with ngspice.hold(char.run_folder(sky130, "tt") / "buf_1"):
+        other = tmp_path / "other"
+        copy_netlists(extracted, other)
+        monkeypatch.setenv("LUTRIM_BUILD", str(other))
+        assert cli.main(char_command("tt", "buf_1")) == 0
+    assert (other / "sky130" / "lib" / "tt" / f"{BUF}.lib").is_file()
+
+
+def test_held_stage_stops_only_itself(sky130, build_folder, capsys):
+    with ngspice.hold(paths.runs("sky130", "targets")):
+        assert cli.main(["targets", "--kit", "sky130"]) == 1
+        assert "run folder" in capsys.readouterr().err
+        assert not (build_folder / "sky130" / "targets.npz").exists()
+
+        # the bank takes its own lock and stops only for want of targets
+        assert cli.main(["bank", "--kit", "sky130"]) == 1
+        assert "run lutrim targets" in capsys.readouterr().err
+
+
+def test_killed_run_leaves_nothing_to_clear(sky130, build_folder):
+    folder = char.run_folder(sky130, "tt") / "buf_1"
+    holder = subprocess.Popen(
+        [sys.executable, "-c", "import sys, time\nfrom lutrim import ngspice\n"
+                         "with ngspice.hold(sys.argv[1]):\n    print('held', flush=True)\n"
+                         "    time.sleep(600)\n", str(folder)],
+        stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline() == "held\n"
+        with pytest.raises(LutrimError, match="held by another run"):
+            with ngspice.hold(folder):
+                pass
+    finally:
+        holder.kill()
+        holder.wait()
+    with ngspice.hold(folder):
+        assert folder.is_dir()
+
+
+# exit status
+
+
+def test_left_out_cell_ends_with_status_3(built, tmp_path, capsys):
+    # two points an axis from the start, so the centre check has no room to grow
+    small = small_config(tmp_path, 4.0, most=2, start=2)
+    earlier = earlier_library(built)
+    command = ["char", "--kit", "sky130", "--config", str(small.path), "--corner", "tt",
+               "--cells", "buf_1"]
+    assert cli.main(command) == cli.LEFT_OUT
+    said = capsys.readouterr()
+    record = json.loads((built / "sky130" / "char" / "tt" / f"{BUF}.json").read_text())
+    worst = record["left_out"]["worst"]
+    assert said.err.splitlines() == [
+        f"lutrim: 1 of 1 cells left out of the tt library: {BUF} (A_positive_unate; worst "
+        f"centre {worst['table']} of the {worst['group']} group off by "
+        f"{worst['error_ps']:.2f} ps, {worst['error_pct']:.1f}%)"]
+
+    # the earlier library goes with the cell that missed
+    assert not earlier[0].exists()
+
+
+def test_run_whose_cells_all_pass_ends_0(built, tmp_path, capsys):
+    small = small_config(tmp_path, 100, most=2, start=2)
+    assert cli.main(["char", "--kit", "sky130", "--config", str(small.path), "--corner", "tt",
+                     "--cells", "buf_1"]) == 0
+    assert capsys.readouterr().err == ""
+    assert (built / "sky130" / "lib" / "tt" / f"{BUF}.lib").is_file()
+
+
+def left_out_record(build, corner, error_ps):
+    path = build / "sky130" / "char" / corner / f"{BUF}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": BUF, "left_out": {"arcs": ["A_positive_unate"], "worst": {
+        "table": "cell_rise", "group": "default", "transition": 0.615, "load": 0.0347,
+        "error_ps": error_ps, "error_pct": -4.1}}}))
+
+
+def pending_list(folder, rows):
+    shutil.copy(Path(config.ROOT) / "signoff" / "gates", folder / "gates")
+    for name in ("sky130_cells.toml", "sky130_fit.toml"):
+        (folder / name).write_text("")
+    path = folder / "pending"
+    path.write_text("".join(f"{key}  {reason}\n" for key, reason in rows))
+    return path
+
+
+@pytest.mark.parametrize("reason, status", [
+    ("left out: cell_rise at the centre (0.615 ns, 0.0347 pF) is -8.46 ps (-4.1%)", 0),
+    ("left out: cell_rise at the centre (0.615 ns, 0.0347 pF) is -8.47 ps (-4.1%)", 1),
+    ("left out", 1),
+])
+def test_left_out_cell_needs_its_row_with_its_error(build_folder, tmp_path, capsys, reason,
+                                                    status):
+    left_out_record(build_folder, "ref", -8.4649)
+    listed = pending_list(tmp_path, [(f"sky130_cells:liberty:{BUF}/ref/present", reason)])
+    assert cli.main(["pending", str(listed), "--kit", "sky130", "--left-out", "ref"]) == status
+    if status:
+        said = capsys.readouterr().err
+        assert f"sky130_cells:liberty:{BUF}/ref/present  left out" in said
+        assert "is -8.46 ps (-4.1%)" in said
+
+
+def test_left_out_row_of_another_corner_does_not_count(build_folder, tmp_path, capsys):
+    left_out_record(build_folder, "ref", -8.46)
+    listed = pending_list(tmp_path, [(f"sky130_cells:liberty:{BUF}/fit/present", "-8.46 ps")])
+    assert cli.main(["pending", str(listed), "--kit", "sky130", "--left-out", "ref"]) == 1
+    assert cli.main(["pending", str(listed), "--kit", "sky130", "--left-out", "fit"]) == 0
+
+
+# folders that cannot be written, and a cache entry that is not finite
+
+
+def test_library_folder_that_cannot_be_written(sky130, built, capsys):
+    blocked = built / "sky130" / "lib" / "tt"
+    blocked.parent.mkdir(parents=True)
+    blocked.write_text("a file where the library folder goes\n")
+    assert cli.main(char_command("tt", "buf_1")) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"lutrim: folder {blocked} cannot be written: "), line
+    assert blocked.read_text() == "a file where the library folder goes\n"
+    assert not (built / "sky130" / "char").exists()
+    assert not list(built.rglob("*.part*"))
+
+
+def test_cache_folder_that_cannot_be_written(sky130, built, capsys):
+    blocked = paths.cache()
+    blocked.write_text("a file where the cache goes\n")
+    assert cli.main(char_command("tt", "buf_1")) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"lutrim: cache folder {blocked} cannot be written: "), line
+    assert not (built / "sky130" / "lib").exists()
+    assert not (built / "sky130" / "char").exists()
+
+
+def test_cache_entry_that_is_not_finite(sky130, built, capsys):
+    assert cli.main(char_command("tt", "buf_1")) == 0
+    entries = sorted(paths.cache().rglob("*.npz"))
+    assert entries
+    store = cache.Cache(paths.cache())
+    for path in entries:
+        key = path.stem
+        values = store.get(key)
+        store.put(key, {**values, "d1": np.float64(np.nan)})
+
+    library = built / "sky130" / "lib" / "tt" / f"{BUF}.lib"
+    before = library.read_bytes()
+    assert cli.main(char_command("tt", "buf_1")) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    found = re.fullmatch(r"lutrim: cache file (\S+) holds d1 not finite, for (.*); remove the "
+                         r"file to simulate the set again", line)
+    assert found and Path(found.group(1)) in entries, line
+    assert re.fullmatch(rf"{BUF} pin A, side state none, transition [\d.e-]+ ns, "
+                        rf"load [\d.e-]+ pF", found.group(2)), line
+    assert library.read_bytes() == before
+
+
+# interrupt
+
+
+def cached_sets():
+    return len(list(paths.cache().rglob("*.npz")))
+
+
+def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted, tmp_path):
+    small = small_config(tmp_path, 100)
+    command = [sys.executable, "-m", "lutrim", "char", "--kit", "sky130", "--config",
+               str(small.path), "--corner", "tt", "--cells", "buf_1"]
+    # one session, so the interrupt falls inside it
+    environment = dict(os.environ, LUTRIM_JOBS="1")
+    running = subprocess.Popen(command, cwd=config.ROOT, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               start_new_session=True)
+    try:
+        for _ in range(2400):
+            if cached_sets() >= 5 and ngspice_children(running.pid):
+                break
+            time.sleep(0.05)
+        else:
+            pytest.fail("the run never reached five finished sets inside its session")
+
+        # Ctrl-C reaches ngspice as well as lutrim, as it does at a terminal
+        os.killpg(running.pid, signal.SIGINT)
+        printed, said = running.communicate(timeout=120)
+    finally:
+        if running.poll() is None:
+            running.kill()
+            running.wait()
+    assert running.returncode == 130, said
+    assert said == "lutrim: interrupted; finished sets are cached, so a rerun resumes\n"
+    assert not (built / "sky130" / "lib" / "tt").exists()
+    before = cached_sets()
+
+    resumed = subprocess.run(command, cwd=config.ROOT, env=environment, text=True,
+                             capture_output=True, timeout=600)
+    assert resumed.returncode == 0, resumed.stderr
+    found = re.search(r"round 1: (\d+) points of 1 cells, (\d+) simulated", resumed.stdout)
+    assert found and 0 < int(found.group(2)) == int(found.group(1)) - before < int(found.group(1))
+
+    # an uninterrupted run of the same command on a build of its own
+    other = tmp_path / "other"
+    copy_netlists(extracted, other)
+    whole = subprocess.run(command, cwd=config.ROOT, env={**environment, "LUTRIM_BUILD": str(other)},
+                           text=True, capture_output=True, timeout=600)
+    assert whole.returncode == 0, whole.stderr
+    assert "0 simulated" not in whole.stdout
+    assert ((built / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes()
+            == (other / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes())
+
+
+def ngspice_children(parent):
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name = stat[stat.index("(") + 1:stat.rindex(")")]
+        if name == "ngspice" and int(stat[stat.rindex(")") + 1:].split()[1]) == parent:
+            found.append(int(entry.name))
+    return found

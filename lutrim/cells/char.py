@@ -4,6 +4,7 @@ import json
 import math
 import re
 import time
+from contextlib import ExitStack
 from pathlib import Path
 from string import Template
 
@@ -13,7 +14,7 @@ from lutrim.config import ROOT
 from lutrim.errors import DataError, KitError
 from lutrim.files import Outputs, made_by
 from lutrim.kits import adapter
-from lutrim.ngspice import Job, run_jobs, workers
+from lutrim.ngspice import Job, hold, run_jobs, workers
 
 DECK = ROOT / "decks" / "cell_arcs.sp"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -412,9 +413,12 @@ def slowest(delays):
 
 
 def settle(settings, load, highest):
-    """Time (ns) the output is given after each input ramp, growing with the load."""
+    """Time (ns) the output is given after each input ramp, growing with the load up to
+    the highest of the kit's range."""
+    if not load >= 0 or not highest > 0:
+        raise DataError(f"no settle time for a load of {load} pF against {highest} pF")
     low, high = settings["settle_ns"]
-    return low + (high - low) * load / highest
+    return low + (high - low) * min(load / highest, 1.0)
 
 
 def step(settings, slew_ns):
@@ -521,7 +525,7 @@ def characterise(config, corner, cells=None, count=None, committed=False):
             if not path.is_file():
                 raise DataError(f"no committed library {path}; make libs writes it")
             cell.take_committed(path)
-    folder = paths.runs(config.kit, f"char_{corner}")
+    folder = run_folder(config, corner)
 
     def simulate(number, pending):
         jobs = [cell.job(points, kit) for cell, points in pending]
@@ -610,33 +614,49 @@ def record_file(config, corner, cell):
     return paths.build(config.kit) / "char" / corner / f"{netlists.full_name(config, cell)}.json"
 
 
+def run_folder(config, corner):
+    return paths.runs(config.kit, f"char_{corner}")
+
+
+def miss(name, missed, worst):
+    """A left-out cell, its arcs that missed and its worst centre, in one line."""
+    return (f"{name} ({', '.join(missed)}; worst centre {worst['table']} of the "
+            f"{worst['group']} group off by {worst['error_ps']:.2f} ps, "
+            f"{worst['error_pct']:.1f}%)")
+
+
 def run(config, corner, cells=None, committed=False):
     """Characterises and writes each cell whose arcs passed their checks (or took the
-    committed grids); the rest are left out and named with their error."""
+    committed grids); the rest are left out and named with their error. Each cell's
+    library and record are renamed into place on their own, so a run never touches
+    another cell's files."""
     started = time.monotonic()
-    cells_found = characterise(config, corner, cells, committed=committed)
-    stamp = made_by()
-    header = f"written by {stamp['command']} at commit {stamp['commit']}"
-    left_out = []
-    with Outputs() as outputs:
+    names = netlists.cell_names(config, cells)
+    with ExitStack() as held:
+        for name in names:
+            held.enter_context(hold(run_folder(config, corner) / name))
+        cells_found = characterise(config, corner, names, committed=committed)
+        stamp = made_by()
+        header = f"written by {stamp['command']} at commit {stamp['commit']}"
+        left_out = []
         for cell in cells_found:
             record = summary(cell, committed)
             path = lib_file(config, corner, cell.cell)
             worst = cell.worst_miss()
-            if worst is not None:
-                missed = [name for name, status in cell.status.items() if status == "missed"]
-                record["left_out"] = {"arcs": missed, "worst": worst}
-                left_out.append((cell.name, missed, worst))
-                outputs.remove(path)
-            else:
-                outputs.write_text(path, liberty.render(library(cell, header)))
-            record["made_by"] = stamp
-            outputs.write_text(record_file(config, corner, cell.cell),
-                               json.dumps(record, indent=1) + "\n")
+            with Outputs() as outputs:
+                if worst is not None:
+                    missed = [name for name, status in cell.status.items()
+                              if status == "missed"]
+                    record["left_out"] = {"arcs": missed, "worst": worst}
+                    left_out.append((cell.name, missed, worst))
+                    outputs.remove(path)
+                else:
+                    outputs.write_text(path, liberty.render(library(cell, header)))
+                record["made_by"] = stamp
+                outputs.write_text(record_file(config, corner, cell.cell),
+                                   json.dumps(record, indent=1) + "\n")
     for name, missed, worst in left_out:
-        print(f"  left out of the {corner} library: {name} ({', '.join(missed)}; worst centre "
-              f"{worst['table']} of the {worst['group']} group off by "
-              f"{worst['error_ps']:.2f} ps, {worst['error_pct']:.1f}%)")
+        print(f"  left out of the {corner} library: {miss(name, missed, worst)}")
     written = len(cells_found) - len(left_out)
     print(f"  {corner}: {written} of {len(cells_found)} cells written "
           f"({time.monotonic() - started:.1f} s)")
