@@ -143,6 +143,13 @@ def test_worst_in_either_order():
         assert report.spread(values)["worst"] == -9.0
 
 
+def test_worst_of_a_tie_is_the_first():
+    assert report.spread([2.0, -2.0]) == {"median": 0.0, "worst": 2.0}
+    assert report.spread([-2.0, 2.0]) == {"median": 0.0, "worst": -2.0}
+    with pytest.raises(DataError, match="no differences to summarise"):
+        report.spread([])
+
+
 # fit is read on a 2 by 2 grid at ref's 3 by 3 points; ref's 0.2 ns and 0.02 pF lie a
 # quarter of the way into fit's only interval of each axis (u = v = 0.25)
 REF_GRID = ([0.1, 0.2, 0.5], [0.01, 0.02, 0.05])
@@ -233,6 +240,16 @@ def test_conditional_groups_slew_excess():
     assert "| tt | c | A | positive_unate | S | 2 of 8 | +10.00 | +10.00 |" in text
 
 
+@pytest.mark.parametrize("value", [0.0, -0.004])
+def test_state_excess_refuses_a_default_slew_not_above_zero(value):
+    default = copy.deepcopy(SLEW_DEFAULT)
+    default["fall_transition"][1][0] = value
+    arc_found = two_states([0.1, 0.5], [0.01, 0.05], default, SLEW_LOW, SLEW_HIGH)
+    with pytest.raises(DataError, match=re.escape(
+            f"fall_transition[1][0] of the default group is {value} ns")):
+        report.state_excess(arc_found, arc_found["conditional"][0])
+
+
 # tt against the kit
 
 @pytest.mark.parametrize("rows", [KIT_ROWS, KIT_ROWS[::-1]], ids=["in order", "reversed"])
@@ -267,6 +284,36 @@ def test_kit_csv_refuses_bad_input(tmp_path):
     path = kit_csv(tmp_path / "zero.csv", extra="c2,B-Y,combinational,cell_rise,0 0,40,0.000\n")
     with pytest.raises(DataError, match=r"zero\.csv line 8: kit_ps is zero"):
         report.read_kit_csv(path)
+
+
+# sign-off's arcs items: at tt, the middle delay item is off by -4 ps (-4.04 %) against
+# its slowest run, the others by +1 and +3 ps; the slew item, off by 30 ps, is no delay item
+SIGNOFF_ARCS = [
+    {"name": "c/tt/delay/A_rise/rise", "corner": "tt", "kind": "delay", "status": "pass",
+     "table": 100.0, "ngspice": [98.0, 99.0]},
+    {"name": "c/tt/delay/A_fall/fall", "corner": "tt", "kind": "delay", "status": "pass",
+     "table": 95.0, "ngspice": [99.0, 97.0]},
+    {"name": "c/tt/delay/B_rise/rise", "corner": "tt", "kind": "delay", "status": "fail",
+     "table": 53.0, "ngspice": [50.0]},
+    {"name": "c/tt/slew/A_rise/rise", "corner": "tt", "kind": "slew", "status": "fail",
+     "table": 80.0, "ngspice": [50.0]},
+    {"name": "c/ref/delay/A_rise/rise", "corner": "ref", "kind": "delay", "status": "fail",
+     "table": 90.0, "ngspice": [88.0]},
+]
+
+
+@pytest.mark.parametrize("items", [SIGNOFF_ARCS, SIGNOFF_ARCS[::-1]],
+                         ids=["in order", "reversed"])
+def test_signoff_arcs_worst_delay(items):
+    found = report.signoff_arcs(items)
+    assert set(found) == {"tt", "ref"}
+    tt, ref = found["tt"], found["ref"]
+    assert (tt["items"], tt["passed"], tt["delays"]) == (4, 2, 3)
+    assert tt["worst"] == (pytest.approx(-4.0), pytest.approx(-4 / 99 * 100),
+                           "c/tt/delay/A_fall/fall")
+    assert (ref["items"], ref["passed"], ref["delays"]) == (1, 0, 1)
+    assert ref["worst"] == (pytest.approx(2.0), pytest.approx(2 / 88 * 100),
+                            "c/ref/delay/A_rise/rise")
 
 
 def test_failed_measure_is_an_error(tmp_path):
@@ -377,6 +424,38 @@ def test_record_garbled_states_refused(sky130, tmp_path, garble, message):
     garble(found["arcs"]["A_positive_unate"])
     with pytest.raises(DataError, match=message):
         read_back(tmp_path, sky130, found)
+
+
+def negative_entry(where, key, value):
+    def garble(arc_found):
+        tables = (arc_found["tables"] if where == "default"
+                  else arc_found["conditional"][1]["tables"])
+        tables[key][1][0] = value
+    return garble
+
+
+@pytest.mark.parametrize("where, key, message", [
+    ("default", "rise_transition", "arc A_positive_unate rise_transition[1][0] (transition "
+                                   "0.5 ns, load 0.01 pF) is -0.002 ns; a transition cannot be "
+                                   "negative"),
+    ("S", "fall_transition", "arc A_positive_unate when 'S' fall_transition[1][0] (transition "
+                             "0.5 ns, load 0.01 pF) is -0.002 ns; a transition cannot be "
+                             "negative"),
+])
+def test_record_negative_transition_refused(sky130, tmp_path, where, key, message):
+    found = state_record(sky130, "mux2_1", "tt")
+    negative_entry(where, key, -0.002)(found["arcs"]["A_positive_unate"])
+    with pytest.raises(DataError, match=r"record\.json: " + re.escape(message)):
+        read_back(tmp_path, sky130, found)
+
+
+def test_record_negative_delay_taken(sky130, tmp_path):
+    found = state_record(sky130, "mux2_1", "tt")
+    negative_entry("default", "cell_fall", -0.0021)(found["arcs"]["A_positive_unate"])
+    negative_entry("S", "cell_rise", -0.0013)(found["arcs"]["A_positive_unate"])
+    read = read_back(tmp_path, sky130, found)["arcs"]["A_positive_unate"]
+    assert read["tables"]["cell_fall"][1][0] == -0.0021
+    assert read["conditional"][1]["tables"]["cell_rise"][1][0] == -0.0013
 
 
 # libraries

@@ -189,11 +189,47 @@ def unknown_sense(library):
     first_arc(library)["timing_sense"] = "both_unate"
 
 
+def long_table(library):
+    rows = first_arc(library)["cell_rise"]
+    rows.append(list(rows[-1]))
+
+
+def inf_value(library):
+    first_arc(library)["cell_fall"][1][2] = float("inf")
+
+
+def missing_index(library):
+    del first_arc(library)["index_2"]
+
+
+def negative(key):
+    def fault(library):
+        first_arc(library)[key][2][3] = -0.0004
+    return fault
+
+
+def unparsed_function(library):
+    library["cells"][0]["outputs"]["Y"]["function"] = "!(A&B"
+
+
+# the entry (2, 3) of the first arc
+TRANSITION, LOAD = grid(0.01, 2.3, 5)[2], grid(0.0005, 2.7, 5)[3]
+NEGATIVE = re.escape(f"[2][3] (transition {TRANSITION:g} ns, load {LOAD:g} pF) is -0.0004 ns; "
+                     "a transition cannot be negative")
+
+
 @pytest.mark.parametrize("fault, message", [
     (short_table, "cell_rise has 4 rows but index_1 has 5 points"),
+    (long_table, "cell_rise has 6 rows but index_1 has 5 points"),
     (short_row, "fall_transition row 1 has 4 values but index_2 has 5 points"),
     (flat_index, "index_2 does not increase at point 2"),
     (nan_value, r"rise_transition\[1\]\[1\] is nan"),
+    (inf_value, r"cell_fall\[1\]\[2\] is inf, not a finite number"),
+    (missing_index, f"cell {NAND2} pin Y timing from A negative_unate lacks 'index_2'"),
+    (negative("rise_transition"), "negative_unate rise_transition" + NEGATIVE),
+    (negative("fall_transition"), "negative_unate fall_transition" + NEGATIVE),
+    (unparsed_function, re.escape(f"cell {NAND2} pin Y function cannot be parsed: "
+                                  "function '!(A&B' ends too early")),
     (nan_capacitance, "pin B fall_capacitance is nan"),
     (missing_area, f"cell {AND2} lacks 'area'"),
     (missing_table, "lacks 'cell_fall'"),
@@ -205,6 +241,20 @@ def test_invalid_input_fails_and_writes_nothing(tmp_path, fault, message):
     with pytest.raises(DataError, match=message):
         liberty.write(tmp_path / "test.lib", library)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_negative_delay_and_zero_transition_are_taken(tmp_path):
+    library = two_cells()
+    timing = first_arc(library)
+    timing["cell_rise"][4][0] = -0.0021
+    timing["cell_fall"][4][1] = -0.0013
+    timing["fall_transition"][0][0] = 0.0
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    read = first_arc(liberty.read(path))
+    assert read["cell_rise"][4][0] == -0.0021
+    assert read["cell_fall"][4][1] == -0.0013
+    assert read["fall_transition"][0][0] == 0.0
 
 
 @pytest.fixture(scope="module")
@@ -296,8 +346,6 @@ def test_conditional_groups_round_trip(tmp_path):
             rows = re.search(key + r" \(.*?values \((.*?)\);", group, re.DOTALL).group(1)
             values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
             same(written[key], values, key)
-    for key in ("rise_transition", "fall_transition"):
-        assert len({tuple(map(tuple, g[key])) for g in timing[:3]}) == 3
     # the groups of one arc share its template
     assert path.read_text().count('lu_table_template ("del_5x5")') == 1
 
@@ -306,6 +354,13 @@ def test_conditional_groups_round_trip(tmp_path):
     read_timing = read["cells"][2]["outputs"]["X"]["timing"]
     assert [arc.get("when") for arc in read_timing] == [arc.get("when") for arc in timing]
     assert all("when" not in arc for arc in read["cells"][0]["outputs"]["Y"]["timing"])
+
+    # read back, the three groups from A0 carry three different slew tables, each its own
+    for key in ("rise_transition", "fall_transition"):
+        for group, written in zip(read_timing[:3], timing[:3]):
+            same(written[key], group[key], key)
+        found = [group[key] for group in read_timing[:3]]
+        assert found[0] != found[1] and found[1] != found[2] and found[0] != found[2]
 
 
 def test_opensta_reads_conditions_and_takes_the_largest_slew(tmp_path):
@@ -338,14 +393,22 @@ def test_opensta_reads_conditions_and_takes_the_largest_slew(tmp_path):
         wanted = sorted(g[f"{sense}_transition"][i][j] for g in (default, low, high))
         assert found == pytest.approx(wanted, rel=1e-6), output
 
-    # the path takes the default's delay, the largest, and the slew of A1&!S, the largest
+    # the path takes the largest delay and the largest slew of report_dcalc's groups, the
+    # default group's delay and the slew of A1&!S as the file holds them
+    groups = {group.get("when"): group
+              for group in liberty.read(tmp_path / "test.lib")["cells"][2]["outputs"]["X"]
+              ["timing"] if group["related_pin"] == "A0"}
     paths = re.findall(r"^\s+(\S+)\s+(\S+)\s+\S+ (\^|v) u1/X \(", output, re.MULTILINE)
     assert len(paths) == 2, output
     for slew, delay, edge in paths:
         sense = "rise" if edge == "^" else "fall"
-        assert high[f"{sense}_transition"][i][j] > default[f"{sense}_transition"][i][j]
+        dcalc = [(float(d), float(s)) for e, d, s in edges if e == edge]
+        assert float(delay) == pytest.approx(max(d for d, _ in dcalc), rel=1e-6)
+        assert float(slew) == pytest.approx(max(s for _, s in dcalc), rel=1e-6)
+        assert float(delay) == pytest.approx(groups[None][f"cell_{sense}"][i][j], rel=1e-6)
+        assert float(slew) == pytest.approx(groups["A1&!S"][f"{sense}_transition"][i][j],
+                                            rel=1e-6)
         assert float(slew) == pytest.approx(high[f"{sense}_transition"][i][j], rel=1e-6)
-        assert default[f"cell_{sense}"][i][j] > high[f"cell_{sense}"][i][j]
         assert float(delay) == pytest.approx(default[f"cell_{sense}"][i][j], rel=1e-6)
 
 
@@ -378,6 +441,15 @@ def two_defaults(library):
     del mux_timing(library)[1]["when"]
 
 
+def non_unate(when):
+    """The negative S arc made non_unate, its group's condition set to when."""
+    def fault(library):
+        for group in mux_timing(library)[-2:]:
+            group["timing_sense"] = "non_unate"
+        mux_timing(library)[-1]["when"] = when
+    return fault
+
+
 WHERE = f"cell {MUX2} pin X timing from A0 positive_unate"
 
 
@@ -397,6 +469,17 @@ WHERE = f"cell {MUX2} pin X timing from A0 positive_unate"
     (two_defaults, f"cell {MUX2} pin X has two positive_unate timing groups from A0 with "
                    r"no when \(two default groups\)"),
     (no_default, f"{WHERE} when '!A1&!S' has no default group"),
+    (set_when(2, "A1&S"), re.escape(f"{WHERE} when 'A1&S' blocks its own arc: in no input "
+                                    "state that it allows does '(A0&!S)|(A1&S)' follow A0")),
+    (set_when(1, "!S"), re.escape(f"cell {MUX2} pin X timing from A0 positive_unate has "
+                                  "groups when '!S' and when 'A1&!S', which overlap: the "
+                                  "state !S&A1 satisfies both")),
+    (set_when(5, "A0&A1"), "from S positive_unate when 'A0&A1' blocks its own arc: .* "
+                           "follow S$"),
+    (set_when(7, "!A0&A1"), "from S negative_unate when '!A0&A1' blocks its own arc: .* "
+                            "invert S$"),
+    (non_unate("A0&A1"), "from S non_unate when 'A0&A1' blocks its own arc: .* "
+                         "follow or invert S$"),
 ])
 def test_invalid_condition_fails_and_writes_nothing(tmp_path, fault, message):
     library = with_conditions()
@@ -404,6 +487,24 @@ def test_invalid_condition_fails_and_writes_nothing(tmp_path, fault, message):
     with pytest.raises(DataError, match=message):
         liberty.write(tmp_path / "test.lib", library)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_conditions_that_let_their_arc_through_are_taken(tmp_path):
+    library = with_conditions()
+    # A0 under !S with A1 left free, and S non_unate in a state where X inverts it
+    timing = mux_timing(library)
+    timing[1]["when"] = "!S"
+    del timing[2]
+    non_unate("A0&!A1")(library)
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    read = mux_timing(liberty.read(path))
+    assert [(group["related_pin"], group["timing_sense"], group.get("when"))
+            for group in read] == [
+        ("A0", "positive_unate", None), ("A0", "positive_unate", "!S"),
+        ("A1", "positive_unate", None), ("S", "positive_unate", None),
+        ("S", "positive_unate", "!A0&A1"), ("S", "non_unate", None),
+        ("S", "non_unate", "A0&!A1")]
 
 
 def edit_group(old, new, count=1):
@@ -441,18 +542,64 @@ def test_reader_holds_when_to_sdf_cond(tmp_path, edit, message):
         liberty.read(path)
 
 
+def condition(when, sdf):
+    return f'when : "{when}";\n        sdf_cond : "{sdf}";'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (condition("A1&!S", "A1 == 1'b1 && S == 1'b0"), condition("A1&S", "A1 == 1'b1 && S == 1'b1"),
+     "timing from A0 positive_unate when 'A1&S' blocks its own arc: in no input state that "
+     "it allows does '(A0&!S)|(A1&S)' follow A0"),
+    (condition("!A1&!S", "A1 == 1'b0 && S == 1'b0"), condition("!S", "S == 1'b0"),
+     "timing from A0 positive_unate has groups when '!S' and when 'A1&!S', which overlap: "
+     "the state !S&A1 satisfies both"),
+])
+def test_reader_refuses_conditions_that_cannot_hold(tmp_path, old, new, message):
+    path = tmp_path / "test.lib"
+    liberty.write(path, with_conditions())
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DataError, match=re.escape(f"Liberty file {path}: cell {MUX2} pin X "
+                                                  + message)):
+        liberty.read(path)
+
+
 # garbled files: each refusal names the file and what is wrong in it
 
-def in_table(word):
-    """An edit that writes word in the third row of the first table (cell_rise of
-    nand2_1 from A)."""
+def in_table(word, key="cell_rise"):
+    """An edit that writes word in the third row of the first table of key (of nand2_1
+    from A)."""
     def edit(text):
-        rows = re.search(r"cell_rise \(.*?values \((.*?)\);", text, re.DOTALL)
+        rows = re.search(key + r" \(.*?values \((.*?)\);", text, re.DOTALL)
         row = re.findall(r'"[^"]*"', rows.group(1))[2]
         values = row.strip('"').split(", ")
         values[1] = word
         return text.replace(row, '"' + ", ".join(values) + '"', 1)
     return edit
+
+
+def rows_of_first_table(change):
+    """An edit of the rows of the first cell_rise table, as a list of quoted rows."""
+    def edit(text):
+        found = re.search(r"cell_rise \(.*?values \((.*?)\);", text, re.DOTALL)
+        rows = change(re.findall(r'"[^"]*"', found.group(1)))
+        return text[:found.start(1)] + " " + ", ".join(rows) + " " + text[found.end(1):]
+    return edit
+
+
+def without_index_2(text):
+    """The first cell_rise table without its index_2."""
+    start = text.index("cell_rise (")
+    found = re.compile(r"\n\s*index_2 \(.*?\);", re.DOTALL).search(text, start)
+    return text[:found.start()] + text[found.end():]
+
+
+# the entry (2, 1) of nand2_1 from A
+ENTRY = re.escape(f"[2][1] (transition {grid(0.01, 2.3, 5)[2]:g} ns, load "
+                  f"{grid(0.0005, 2.7, 5)[1]:g} pF) is -0.0004 ns; a transition cannot be "
+                  "negative")
+FROM_A = f"cell {NAND2} pin Y timing from A negative_unate"
 
 
 GARBLED = {
@@ -473,6 +620,25 @@ GARBLED = {
     "a word in a table": (in_table("0.1x"),
                           f"cell {NAND2} pin Y timing from A negative_unate cell_rise "
                           "values row 2 value 1 is not a number: '0.1x'"),
+    "inf in a table": (in_table("inf"), rf"{FROM_A} cell_rise\[2\]\[1\] is inf, not a "
+                                        "finite number"),
+    "a negative rise transition": (in_table("-0.0004", "rise_transition"),
+                                   f"{FROM_A} rise_transition{ENTRY}"),
+    "a negative fall transition": (in_table("-0.0004", "fall_transition"),
+                                   f"{FROM_A} fall_transition{ENTRY}"),
+    "index_2 missing": (without_index_2, f"{FROM_A} cell_rise has 0 index_2 attributes, "
+                                         "not one"),
+    "a row short": (rows_of_first_table(lambda rows: rows[:-1]),
+                    f"{FROM_A} cell_rise has 4 rows but index_1 has 5 points"),
+    "a row too many": (rows_of_first_table(lambda rows: rows + rows[-1:]),
+                       f"{FROM_A} cell_rise has 6 rows but index_1 has 5 points"),
+    "a value short in a row": (rows_of_first_table(
+        lambda rows: rows[:1] + [rows[1].rsplit(",", 1)[0] + '"'] + rows[2:]),
+        f"{FROM_A} cell_rise row 1 has 4 values but index_2 has 5 points"),
+    "a function that does not parse": (
+        lambda text: text.replace('function : "!(A&B)";', 'function : "!(A B)";'),
+        re.escape(f"cell {NAND2} pin Y function cannot be parsed: function '!(A B)': "
+                  "unbalanced parentheses")),
 }
 
 

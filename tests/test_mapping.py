@@ -236,16 +236,19 @@ def test_generic_cells_fail():
     assert mapping.mapped(STAT, "adder4") == mapping.counts(STAT)
 
 
-@pytest.mark.parametrize("garbled", [
-    STAT.replace("       20   135.08 cells", "       21   135.08 cells"),
-    STAT.replace("    8    70.08   sky130_fd_sc_hd__xnor2_1", "    8  xnor2_1 (8)"),
-    STAT.replace("cells\n", "cels\n"),
-    STAT.replace("=== adder4 ===", "=== other ==="),
-    STAT[:STAT.index("=== adder4")],
-    "",
+@pytest.mark.parametrize("garbled, message", [
+    (STAT.replace("       20   135.08 cells", "       21   135.08 cells"),
+     "stat output lists 20 cells by type but gives a total of 21"),
+    (STAT.replace("    8    70.08   sky130_fd_sc_hd__xnor2_1", "    8  xnor2_1 (8)"),
+     "stat output lists 12 cells by type but gives a total of 20"),
+    (STAT.replace("cells\n", "cels\n"), "stat output gives no cell total"),
+    (STAT.replace("=== adder4 ===", "=== other ==="),
+     "stat output holds 0 matching modules, not one"),
+    (STAT[:STAT.index("=== adder4")], "stat output holds 0 matching modules, not one"),
+    ("", "stat output holds 0 matching modules, not one"),
 ])
-def test_garbled_stat_fails(garbled):
-    with pytest.raises(DataError):
+def test_garbled_stat_fails(garbled, message):
+    with pytest.raises(DataError, match=message):
         mapping.counts(garbled, "adder4")
 
 
@@ -266,8 +269,8 @@ def test_warning_lines():
 
 
 def write_corner(root, corner, shorts, conditional=()):
-    """One library a cell. Each cell named in conditional gains two when groups on its
-    first arc."""
+    """One library a cell. Each cell named in conditional gains a when group on its first
+    arc for each side state of CONDITIONS."""
     folder = root / "libs" / "sky130" / corner
     folder.mkdir(parents=True)
     for short in shorts:
@@ -275,9 +278,8 @@ def write_corner(root, corner, shorts, conditional=()):
         if short in conditional:
             timing = data["outputs"][CELLS[short][0]]["timing"]
             first = timing[0]
-            others = [pin for pin in data["inputs"] if pin != first["related_pin"]]
-            timing[1:1] = [{**first, "when": "&".join(others)},
-                           {**first, "when": "&".join("!" + pin for pin in others)}]
+            states = CONDITIONS[short][(first["related_pin"], first["timing_sense"])]
+            timing[1:1] = [{**first, "when": when} for when in states]
         liberty.write(folder / f"{PREFIX}{short}.lib", {
             "name": PREFIX + short, "header": "synthetic library for the figure tests",
             "corner": corner, "voltage": 1.8, "temperature": 25.0, "process": 1.0,
@@ -400,7 +402,8 @@ def test_split_refuses_a_cut_or_empty_file(libs, tmp_path):
         mapping.split(empty)
 
 
-# the map folder: emptied before each map, and only when it is lutrim's own
+# the map folder: replaced by a fresh one only when the map succeeds, and only when it is
+# lutrim's own
 
 MAP_FILES = {"abc.lib", "abc.log", "map.ys", "yosys.log", "stat.txt", "netlist.v"}
 
@@ -410,15 +413,24 @@ def listing(folder):
             for path in sorted(folder.iterdir())}
 
 
-@pytest.mark.parametrize("failure", ["garbled library", "cell in two files", "no design",
-                                     "abc refuses"])
-def test_failed_map_leaves_no_file_of_an_earlier_run(libs, tmp_path, failure):
-    folder = tmp_path / "map"
+def around(folder):
+    return sorted(path.name for path in folder.parent.iterdir())
+
+
+@pytest.mark.parametrize("failure, message", [
+    ("garbled library", f"cell {PREFIX}nand2_1 area is nan"),
+    ("cell in two files", f"cell {PREFIX}nand2_1 is defined twice"),
+    ("no design", "design not found"),
+    ("abc refuses", "cell classes cannot be used"),
+    ("yosys refuses", r"yosys exited with status[\s\S]*\$_DFF_P_"),
+])
+def test_failed_map_keeps_the_last_good_one(libs, tmp_path, failure, message):
+    folder = tmp_path / "maps" / "tt"
     mapping.check(ADDER, sorted(libs.values()), "adder4", folder)
     good = listing(folder)
     assert set(good) == MAP_FILES
 
-    chosen, design = sorted(libs.values()), ADDER
+    chosen, design, top = sorted(libs.values()), ADDER, "adder4"
     if failure == "garbled library":
         path = libs["nand2_1"]
         path.write_text(path.read_text().replace("area : 3.7536;", "area : nan;"))
@@ -427,16 +439,65 @@ def test_failed_map_leaves_no_file_of_an_earlier_run(libs, tmp_path, failure):
         shutil.copy(libs["nand2_1"], chosen[-1])
     elif failure == "no design":
         design = tmp_path / "absent.v"
-    else:
+    elif failure == "abc refuses":
         chosen = [libs["clkinv_4"]]
-    with pytest.raises(DataError):
-        mapping.check(design, chosen, "adder4", folder)
+    else:
+        design, top = tmp_path / "register.v", "register"
+        design.write_text("module register (input clk, input d, output reg q);\n"
+                          "    always @(posedge clk) q <= ~d;\n"
+                          "endmodule\n")
+    with pytest.raises(DataError, match=message):
+        mapping.check(design, chosen, top, folder)
 
-    left = listing(folder)
-    # only a failure after ABC read the libraries leaves files, and those of its own run
-    assert set(left) == ({"abc.lib", "abc.log", "map.ys"} if failure == "abc refuses"
-                         else set())
-    assert all(left[name] != good[name] for name in left)
+    assert listing(folder) == good
+    assert around(folder) == ["tt"]
+
+
+def test_good_map_replaces_the_last_one(libs, tmp_path):
+    folder = tmp_path / "maps" / "tt"
+    first = mapping.check(ADDER, sorted(libs.values()), "adder4", folder)
+    before = listing(folder)
+
+    kept = [libs[short] for short in ("clkinv_4", "buf_1", "nand2_1")]
+    second = mapping.check(ADDER, kept, "adder4", folder)
+    assert set(second) <= {PREFIX + short for short in ("clkinv_4", "buf_1", "nand2_1")}
+    assert second != first
+    after = listing(folder)
+    assert set(after) == MAP_FILES
+    assert around(folder) == ["tt"]
+
+    # the same map made in a folder of its own: the script names no fresh folder
+    alone = tmp_path / "alone"
+    assert mapping.check(ADDER, kept, "adder4", alone) == second
+    for name in ("abc.lib", "map.ys", "stat.txt", "netlist.v"):
+        assert after[name] == listing(alone)[name] != before[name], name
+
+
+def test_folders_of_a_killed_run(libs, tmp_path):
+    folder = tmp_path / "maps" / "tt"
+    chosen = sorted(libs.values())
+    mapping.check(ADDER, chosen, "adder4", folder)
+
+    # a killed run's own files beside the folder are removed
+    for suffix in ("part", "old"):
+        left = folder.with_name(f"tt.{suffix}")
+        left.mkdir()
+        (left / "abc.lib").write_text("library (cut")
+    mapping.check(ADDER, chosen, "adder4", folder)
+    assert around(folder) == ["tt"]
+    good = listing(folder)
+
+    # a user's file in either is refused and left as it is
+    for suffix in ("part", "old"):
+        left = folder.with_name(f"tt.{suffix}")
+        left.mkdir()
+        (left / "notes.txt").write_text("a user's file\n")
+        with pytest.raises(DataError, match=re.escape(
+                f"map folder {left} holds notes.txt, which no map writes")):
+            mapping.check(ADDER, chosen, "adder4", folder)
+        assert listing(left) == {"notes.txt": b"a user's file\n"}
+        assert listing(folder) == good
+        shutil.rmtree(left)
 
 
 def test_map_folder_that_is_not_lutrims_own_is_left_as_it_is(libs, tmp_path):
@@ -496,7 +557,12 @@ def test_map_inputs_in_the_map_folder_are_refused(libs, tmp_path, capsys, sky130
         in capsys.readouterr().err
     assert listing(map_folder) == good
 
-    # and a design there would be lost too
+    # and a design there would be lost too, as would one in the fresh folder
     with pytest.raises(DataError, match="lies in the map folder"):
         mapping.check(map_folder / "netlist.v", sorted(libs.values()), "adder4", map_folder)
+    fresh = map_folder.with_name("tt.part")
+    with pytest.raises(DataError, match=re.escape(
+            f"{fresh / 'adder4.v'} lies in the map folder {fresh}")):
+        mapping.check(fresh / "adder4.v", sorted(libs.values()), "adder4", map_folder)
     assert listing(map_folder) == good
+    assert around(map_folder) == ["tt"]

@@ -1,5 +1,6 @@
 """NLDM Liberty of characterised cells, written and read with liberty-parser."""
 
+import itertools
 import math
 import numbers
 import os
@@ -9,10 +10,15 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from lutrim.errors import DataError
+from lutrim.cells.logic import Function
+from lutrim.errors import ConfigError, DataError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+# what the output does to the related pin in each sense
+FOLLOWS = {"positive_unate": "follow", "negative_unate": "invert",
+           "non_unate": "follow or invert"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TRANSITIONS = ("rise_transition", "fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 LIBRARY_KEYS = ("name", "header", "corner", "voltage", "temperature", "process", "cells")
 UNITS = (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
@@ -93,6 +99,23 @@ def table(rows, shape, where):
     return checked
 
 
+def arc_tables(found, index_1, index_2, where, holder=None):
+    """The four tables of a timing group on its indices. A delay may be negative, as in
+    the kit's own tables at slow ramps into light loads, but a transition may not."""
+    shape = (len(index_1), len(index_2))
+    checked = {}
+    for key in TABLES:
+        checked[key] = table(field(found, key, holder or where), shape, f"{where} {key}")
+    for key in TRANSITIONS:
+        for i, row in enumerate(checked[key]):
+            for j, entry in enumerate(row):
+                if entry < 0:
+                    raise DataError(f"{where} {key}[{i}][{j}] (transition {index_1[i]:g} ns, "
+                                    f"load {index_2[j]:g} pF) is {entry:g} ns; a transition "
+                                    f"cannot be negative")
+    return checked
+
+
 def literals(when):
     """The (pin, level) pairs of a when condition, in its own order."""
     return [(word.lstrip("!"), not word.startswith("!")) for word in when.split("&")]
@@ -118,6 +141,28 @@ def check_when(when, related, inputs, where):
     if twice:
         raise DataError(f"{where} when {when!r} names {', '.join(twice)} more than once")
     return when
+
+
+def lets_through(function, related, sense, when, inputs):
+    """Whether some setting of the inputs that a when condition leaves free gives the arc
+    its sense."""
+    fixed = dict(literals(when))
+    free = sorted(set(inputs) - set(fixed) - {related})
+    for levels in itertools.product((False, True), repeat=len(free)):
+        state = {**fixed, **dict(zip(free, levels))}
+        low, high = function({**state, related: False}), function({**state, related: True})
+        if low != high and (sense == "non_unate" or high == (sense == "positive_unate")):
+            return True
+    return False
+
+
+def overlap(first, second):
+    """A state that satisfies two when conditions, as a condition itself, or None."""
+    levels = dict(literals(first))
+    for pin, level in literals(second):
+        if levels.setdefault(pin, level) != level:
+            return None
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
 
 
 def check(library):
@@ -178,6 +223,10 @@ def check_output(data, inputs, where):
     if unknown:
         raise DataError(f"{where} function {function!r} names {', '.join(unknown)}, "
                         f"not inputs of the cell")
+    try:
+        parsed = Function(function)
+    except ConfigError as exc:
+        raise DataError(f"{where} function cannot be parsed: {exc}") from None
     arcs = []
     for i, arc in enumerate(sequence(field(data, "timing", where), f"{where} timing")):
         arc_where = f"{where} timing {i}"
@@ -193,12 +242,14 @@ def check_output(data, inputs, where):
         arc_where = f"{arc_where} {sense}"
         if "when" in arc:
             checked["when"] = check_when(arc["when"], related, inputs, arc_where)
+            if not lets_through(parsed, related, sense, checked["when"], inputs):
+                raise DataError(f"{arc_where} when {checked['when']!r} blocks its own arc: "
+                                f"in no input state that it allows does {function!r} "
+                                f"{FOLLOWS[sense]} {related}")
             arc_where = f"{arc_where} when {checked['when']}"
         checked["index_1"] = index(field(arc, "index_1", arc_where), f"{arc_where} index_1")
         checked["index_2"] = index(field(arc, "index_2", arc_where), f"{arc_where} index_2")
-        shape = (len(checked["index_1"]), len(checked["index_2"]))
-        for key in TABLES:
-            checked[key] = table(field(arc, key, arc_where), shape, f"{arc_where} {key}")
+        checked.update(arc_tables(arc, checked["index_1"], checked["index_2"], arc_where))
         arcs.append(checked)
 
     # one group per related pin, sense and condition (its literals in any order), and a
@@ -215,6 +266,20 @@ def check_output(data, inputs, where):
             raise DataError(f"{where} has two {key[1]} timing groups from {key[0]} with "
                             f"{condition}")
         seen[key] = when
+
+    # a timer picks the group whose condition holds, so no state may satisfy two of them
+    conditional = [arc for arc in arcs if "when" in arc]
+    for number, first in enumerate(conditional):
+        for second in conditional[number + 1:]:
+            if (first["related_pin"], first["timing_sense"]) != \
+                    (second["related_pin"], second["timing_sense"]):
+                continue
+            both = overlap(first["when"], second["when"])
+            if both is not None:
+                raise DataError(f"{where} timing from {first['related_pin']} "
+                                f"{first['timing_sense']} has groups when {first['when']!r} "
+                                f"and when {second['when']!r}, which overlap: the state "
+                                f"{both} satisfies both")
     for arc in arcs:
         related, sense, when = arc["related_pin"], arc["timing_sense"], arc.get("when")
         if when is not None and (related, sense, None) not in seen:

@@ -35,15 +35,48 @@ UNKNOWN_AREA = re.compile(r"Area for cell type \\?(\S+) is unknown")
 def check(design, libs, top=None, folder=None):
     """Map a design onto the given Liberty files and return its cell counts by type.
 
-    The folder is emptied first, so that a map that fails leaves none of an earlier
-    run's files beside its own."""
+    The map runs in a fresh folder beside the given one, which takes its place only when
+    the map succeeds, so a map that fails leaves an earlier run's folder as it was."""
     if folder is None:
         folder = Path(os.environ.get("LUTRIM_BUILD", "build")) / "map"
     folder = Path(folder).resolve()
+    fresh, old = beside(folder, "part"), beside(folder, "old")
     libs = [Path(lib).resolve() for lib in libs]
     design = Path(design).resolve()
-    clear(folder, [design, *libs])
+    for path in [design, *libs]:
+        for place in (folder, fresh, old):
+            if place == path or place in path.parents:
+                raise DataError(f"{path} lies in the map folder {place}, which each map "
+                                f"replaces; give the inputs from elsewhere")
+    own_files(folder)
+    discard(old)
+    discard(fresh)
+    try:
+        fresh.mkdir(parents=True)
+    except OSError as error:
+        raise DataError(f"map folder {fresh} cannot be made: {error}") from None
 
+    try:
+        found = run(design, libs, top, fresh)
+    except BaseException:
+        shutil.rmtree(fresh, ignore_errors=True)
+        raise
+
+    # the earlier map is moved aside rather than emptied, so the folder is never half made
+    try:
+        if folder.exists():
+            os.rename(folder, old)
+        os.rename(fresh, folder)
+    except OSError as error:
+        if old.exists() and not folder.exists():
+            os.rename(old, folder)
+        shutil.rmtree(fresh, ignore_errors=True)
+        raise DataError(f"map folder {folder} cannot be replaced by {fresh}: {error}") from None
+    discard(old)
+    return found
+
+
+def run(design, libs, top, folder):
     if not libs:
         raise DataError("no Liberty library was given to map onto")
     missing = [str(lib) for lib in libs if not lib.is_file()]
@@ -63,7 +96,7 @@ def check(design, libs, top=None, folder=None):
     merged = folder / "abc.lib"
     merged.write_text(merge(libs))
 
-    script.write_text(yosys_script(design, libs, top, merged, folder))
+    script.write_text(yosys_script(design, libs, top, merged.name))
 
     # Both tools run in a private, short TMPDIR. ABC hangs under a long one, and Yosys
     # keeps converted libraries in TMPDIR keyed on path and mtime, which go stale when a
@@ -79,65 +112,71 @@ def check(design, libs, top=None, folder=None):
         (folder / "abc.log").write_text(said)
         complaints = [line.strip() for line in said.splitlines() if abc_problem(line)]
         if reading.returncode < 0:
-            raise MappingFailure(failure(f"yosys-abc crashed (signal {-reading.returncode}) reading "
-                                    "the libraries", folder / "abc.log", said.splitlines()[-15:]))
+            raise MappingFailure(failure(f"yosys-abc crashed (signal {-reading.returncode}) "
+                                         "reading the libraries", said.splitlines()[-15:]))
         if reading.returncode != 0 or complaints:
-            raise MappingFailure(failure("ABC could not use the libraries", folder / "abc.log",
-                                    complaints or said.splitlines()[-15:]))
+            raise MappingFailure(failure("ABC could not use the libraries",
+                                         complaints or said.splitlines()[-15:]))
 
-        done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)], **options)
+        done = subprocess.run(["yosys", "-q", "-l", log.name, "-s", script.name], **options)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
 
     text = log.read_text(errors="replace") if log.is_file() else ""
     if done.returncode != 0:
         errors = [line for line in (text + done.stderr).splitlines() if "ERROR" in line]
-        raise MappingFailure(failure(f"yosys exited with status {done.returncode}", log,
-                                errors or (text + done.stderr).splitlines()[-15:]))
+        raise MappingFailure(failure(f"yosys exited with status {done.returncode}",
+                                     errors or (text + done.stderr).splitlines()[-15:]))
     noted = warnings(text)
     if noted:
-        raise MappingFailure(failure("yosys or ABC warned while mapping", log, noted))
+        raise MappingFailure(failure("yosys or ABC warned while mapping", noted))
 
     if not stat_file.is_file():
-        raise DataError(failure("yosys wrote no statistics", log, text.splitlines()[-15:]))
-    try:
-        return mapped(stat_file.read_text(), top)
-    except MappingFailure as error:
-        raise MappingFailure(f"{error} (log {log})") from None
-    except DataError as error:
-        raise DataError(f"{error} (log {log})") from None
+        raise DataError(failure("yosys wrote no statistics", text.splitlines()[-15:]))
+    return mapped(stat_file.read_text(), top)
 
 
-def clear(folder, inputs):
-    """Empty a map folder of an earlier run's files, creating it if need be.
+def beside(folder, suffix):
+    return folder.with_name(f"{folder.name}.{suffix}")
 
-    Only a folder that holds nothing but files of the names in OWN_FILES is taken for
-    lutrim's own; any other entry (a file of another name, a subfolder) is refused and
-    nothing is deleted, and so is a folder that holds one of the map's own inputs."""
-    if folder.exists() and not folder.is_dir():
+
+def own_files(folder):
+    """The entries of a map folder, which must all be files of the names in OWN_FILES.
+
+    Any other entry (a file of another name, a subfolder) means that the folder is not
+    lutrim's own, and it is refused and left as it is. A missing folder has no entries."""
+    if folder.is_symlink() or (folder.exists() and not folder.is_dir()):
         raise DataError(f"map folder {folder} is not a folder")
-    for path in inputs:
-        if folder == path or folder in path.parents:
-            raise DataError(f"{path} lies in the map folder {folder}, which is emptied "
-                            f"before each map; give the inputs from elsewhere")
+    if not folder.exists():
+        return []
     try:
-        if not folder.exists():
-            folder.mkdir(parents=True)
-            return
         entries = sorted(folder.iterdir())
-        foreign = [entry.name for entry in entries if entry.name not in OWN_FILES
-                   or (entry.is_dir() and not entry.is_symlink())]
-        if foreign:
-            raise DataError(f"map folder {folder} holds {', '.join(foreign)}, which no map "
-                            f"writes, so it is not lutrim's own and is left as it is; a "
-                            f"map folder holds only {', '.join(OWN_FILES)}")
+    except OSError as error:
+        raise DataError(f"map folder {folder} cannot be read: {error}") from None
+    foreign = [entry.name for entry in entries if entry.name not in OWN_FILES
+               or (entry.is_dir() and not entry.is_symlink())]
+    if foreign:
+        raise DataError(f"map folder {folder} holds {', '.join(foreign)}, which no map "
+                        f"writes, so it is not lutrim's own and is left as it is; a "
+                        f"map folder holds only {', '.join(OWN_FILES)}")
+    return entries
+
+
+def discard(folder):
+    """Remove a map folder that an earlier run left, if it is lutrim's own."""
+    entries = own_files(folder)
+    try:
         for entry in entries:
             entry.unlink()
+        if folder.exists():
+            folder.rmdir()
     except OSError as error:
-        raise DataError(f"map folder {folder} cannot be emptied: {error}") from None
+        raise DataError(f"map folder {folder} cannot be removed: {error}") from None
 
 
-def yosys_script(design, libs, top, merged, folder):
+def yosys_script(design, libs, top, merged):
+    """The Yosys script, which names its own outputs relative to the map folder that it
+    runs in, so that it still holds once the folder is swapped in."""
     each = " ".join(f'-liberty "{lib}"' for lib in libs)
     reader = "read_slang" if design.suffix == ".sv" else "read_verilog"
     lines = [f'{reader} "{design}"']
@@ -147,8 +186,8 @@ def yosys_script(design, libs, top, merged, folder):
         f"dfflibmap {each}",
         f'abc -liberty "{merged}"',
         "opt_clean",
-        f'tee -o "{folder / "stat.txt"}" stat {each}',
-        f'write_verilog -noattr "{folder / "netlist.v"}"',
+        f'tee -o stat.txt stat {each}',
+        "write_verilog -noattr netlist.v",
     ]
     return "\n".join(lines) + "\n"
 
@@ -320,5 +359,5 @@ def unit(value):
     return ",".join(words)
 
 
-def failure(title, log, lines):
-    return "\n  ".join([f"{title} (log {log}):", *lines])
+def failure(title, lines):
+    return "\n  ".join([f"{title}:", *lines])

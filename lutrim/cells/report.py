@@ -92,12 +92,11 @@ def check_centre(entry, where, states):
         raise DataError(f"{where} error_pct is not a number: {pct!r}")
 
 
-def check_tables(tables, shape, where):
-    for key in TABLES:
-        liberty.table(liberty.field(tables, key, f"{where} tables"), shape, f"{where} {key}")
+def check_tables(tables, index_1, index_2, where):
+    liberty.arc_tables(tables, index_1, index_2, where, f"{where} tables")
 
 
-def check_conditional(arc, states, shape, where):
+def check_conditional(arc, states, index_1, index_2, where):
     entries = liberty.sequence(liberty.field(arc, "conditional", where),
                                f"{where} conditional")
     if entries and (len(states) < 2 or len(entries) != len(states)):
@@ -114,7 +113,7 @@ def check_conditional(arc, states, shape, where):
         if state not in states or state in seen:
             raise DataError(f"{place} is not one side state of the arc, once")
         seen.append(state)
-        check_tables(liberty.field(entry, "tables", place), shape, place)
+        check_tables(liberty.field(entry, "tables", place), index_1, index_2, place)
 
 
 def check_arc(arc, where):
@@ -136,8 +135,8 @@ def check_arc(arc, where):
     index_1 = liberty.index(liberty.field(arc, "index_1", where), f"{where} index_1")
     index_2 = liberty.index(liberty.field(arc, "index_2", where), f"{where} index_2")
     shape = (len(index_1), len(index_2))
-    check_tables(liberty.field(arc, "tables", where), shape, where)
-    check_conditional(arc, states, shape, where)
+    check_tables(liberty.field(arc, "tables", where), index_1, index_2, where)
+    check_conditional(arc, states, index_1, index_2, where)
     rounds = liberty.sequence(liberty.field(arc, "rounds", where), f"{where} rounds")
     if not rounds:
         raise DataError(f"{where} has no rounds")
@@ -275,11 +274,12 @@ def state_excess(arc, entry):
     the entries where they are larger and the largest excess in ps and in %."""
     larger, count, in_ps, in_pct = 0, 0, [], []
     for key in SLEWS:
-        for state_row, default_row in zip(entry["tables"][key], arc["tables"][key]):
-            for state, default in zip(state_row, default_row):
+        for i, (state_row, default_row) in enumerate(zip(entry["tables"][key],
+                                                         arc["tables"][key])):
+            for j, (state, default) in enumerate(zip(state_row, default_row)):
                 count += 1
                 if default <= 0:
-                    raise DataError(f"{key} of the default group is {default} ns")
+                    raise DataError(f"{key}[{i}][{j}] of the default group is {default} ns")
                 if state > default:
                     larger += 1
                     in_ps.append((state - default) * 1e3)
