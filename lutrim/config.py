@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from lutrim.cells.logic import Function
 from lutrim.errors import ConfigError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,6 +210,17 @@ def _number(value, where, path):
     return float(value)
 
 
+def _range(pair, where, path):
+    """A [lowest, highest] pair of positive numbers, which may be equal."""
+    if not (isinstance(pair, list) and len(pair) == 2):
+        raise ConfigError(f"{path.name}: {where} must be [lowest, highest], not {pair!r}")
+    for value in pair:
+        if not POSITIVE.test(value):
+            raise ConfigError(f"{path.name}: {where} must hold positive numbers, not {value!r}")
+    if pair[0] > pair[1]:
+        raise ConfigError(f"{path.name}: {where} lowest {pair[0]} is above highest {pair[1]}")
+
+
 def load(kit, path=None):
     path = Path(path) if path else CONFIGS / f"{kit}.toml"
     if not path.is_file():
@@ -306,15 +318,17 @@ def load(kit, path=None):
         _known(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
         _require(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
         _kinds(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
+        try:
+            Function(table["function"])
+        except ConfigError as error:
+            raise ConfigError(f"{path.name}: cells.functions.{name} {error}") from None
     for name in cells["ci_sample"]:
         if name not in cells["functions"]:
             raise ConfigError(f"{path.name}: cells.ci_sample names {name}, which has no function")
-    if not 2 <= cells["start_points"] <= cells["most_points"]:
-        raise ConfigError(f"{path.name}: cells needs 2 <= start_points <= most_points")
+    if cells["most_points"] < cells["start_points"]:
+        raise ConfigError(f"{path.name}: cells.most_points is {cells['most_points']}, below "
+                          f"cells.start_points {cells['start_points']}")
     for key in ("settle_ns", "step_ps"):
-        pair = cells[key]
-        if not (isinstance(pair, list) and len(pair) == 2
-                and 0 < _number(pair[0], f"cells.{key}", path) <= _number(pair[1], f"cells.{key}", path)):
-            raise ConfigError(f"{path.name}: cells.{key} must be [lowest, highest], both positive")
+        _range(cells[key], f"cells.{key}", path)
 
     return Config(path, raw, kit, devices, geometries, held_out, bounds)

@@ -69,6 +69,12 @@ def cell_figures(config):
 
 def lines(config, only=None):
     from lutrim import fit
+    from lutrim.score import stage_targets
+
+    # the cell figures read the committed libraries alone, so they need no targets
+    if only != "cells":
+        stage_targets(config)
+
     if only == "cells":
         figures = cell_figures(config)
     elif only == "fit":

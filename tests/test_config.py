@@ -150,3 +150,63 @@ def test_range_edges(tmp_path, old, inside, outside, message):
 ])
 def test_every_section_checks_its_kinds(tmp_path, old, new, message):
     assert load_error(tmp_path, old, new) == f"sky130.toml: {message}"
+
+
+@pytest.mark.parametrize("inside, outside, message", [
+    ("most_points = 5", "most_points = 4",
+     "cells.most_points is 4, below cells.start_points 5"),
+    ("start_points = 13", "start_points = 14",
+     "cells.most_points is 13, below cells.start_points 14"),
+    ("check_pct = 0.01", "check_pct = 0", "cells.check_pct must be a positive number, not 0"),
+    ("check_pct = 0.01", "check_pct = -4.0",
+     "cells.check_pct must be a positive number, not -4.0"),
+    ("check_ps = 0.01", "check_ps = 0.0", "cells.check_ps must be a positive number, not 0.0"),
+    ("check_ps = 0.01", "check_ps = -1.6", "cells.check_ps must be a positive number, not -1.6"),
+])
+def test_cell_limits(tmp_path, inside, outside, message):
+    key = inside.split()[0]
+    old = next(line for line in TEXT.splitlines() if line.startswith(f"{key} = "))
+    config.load("sky130", edited(tmp_path, old, inside))
+    assert load_error(tmp_path, old, outside) == f"sky130.toml: {message}"
+
+
+@pytest.mark.parametrize("key, old", [("settle_ns", "[1.0, 10.0]"), ("step_ps", "[0.5, 5.0]")])
+@pytest.mark.parametrize("pair, message", [
+    ("[2.0, 2.0]", None),
+    ("[2.0, 1.9]", "{key} lowest 2.0 is above highest 1.9"),
+    ("[0, 2.0]", "{key} must hold positive numbers, not 0"),
+    ("[-0.5, 2.0]", "{key} must hold positive numbers, not -0.5"),
+    ("[2.0]", "{key} must be [lowest, highest], not [2.0]"),
+    ("[1.0, 2.0, 3.0]", "{key} must be [lowest, highest], not [1.0, 2.0, 3.0]"),
+    ('[1.0, "2.0"]', "{key} must hold positive numbers, not '2.0'"),
+    ("[1.0, inf]", "{key} must hold positive numbers, not inf"),
+    ("[true, 2.0]", "{key} must hold positive numbers, not True"),
+    ("2.0", "{key} must be [lowest, highest], not 2.0"),
+])
+def test_cell_ranges(tmp_path, key, old, pair, message):
+    path = edited(tmp_path, f"{key} = {old}", f"{key} = {pair}")
+    if message is None:
+        assert config.load("sky130", path).section("cells")[key] == [2.0, 2.0]
+        return
+    with pytest.raises(ConfigError) as failure:
+        config.load("sky130", path)
+    assert str(failure.value) == f"sky130.toml: cells.{message.format(key=key)}"
+
+
+def test_ci_sample_cell_without_a_function(tmp_path):
+    old = 'ci_sample = ["clkinv_4", "nand2_1"]'
+    assert load_error(tmp_path, old, 'ci_sample = ["clkinv_4", "nokit"]') == \
+        "sky130.toml: cells.ci_sample names nokit, which has no function"
+
+
+@pytest.mark.parametrize("function, problem", [
+    ("!(A&&B", "function '!(A&&B': unexpected '&'"),
+    ("!(A&B", "function '!(A&B' ends too early"),
+    ("!(A&B))", "function '!(A&B))': unexpected ')'"),
+    ("!(A+B)", "function '!(A+B)': unknown symbol '+'"),
+])
+def test_function_that_does_not_parse_is_refused_at_load(tmp_path, function, problem):
+    old = 'nand2_1 = { output = "Y", function = "!(A&B)" }'
+    new = f'nand2_1 = {{ output = "Y", function = "{function}" }}'
+    assert load_error(tmp_path, old, new) == \
+        f"sky130.toml: cells.functions.nand2_1 {problem}"

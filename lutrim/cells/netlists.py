@@ -21,13 +21,16 @@ def full_name(config, cell):
 
 
 def cell_names(config, chosen=None):
+    """Short names in the configuration's order, from short or full names."""
     known = list(config.section("cells")["functions"])
     if not chosen:
         return known
-    unknown = [c for c in chosen if c not in known]
+    prefix = full_name(config, "")
+    short = {c: c[len(prefix):] if c.startswith(prefix) else c for c in chosen}
+    unknown = [c for c in chosen if short[c] not in known]
     if unknown:
         raise DataError(f"unknown cell {', '.join(unknown)} (cells: {', '.join(known)})")
-    return [c for c in known if c in chosen]
+    return [c for c in known if c in short.values()]
 
 
 def extracted(config):
@@ -81,17 +84,17 @@ def read_ports(path, name):
 
 
 def rename(text, config, card):
-    """The netlist with every fitted device named as the card's."""
-    models = {device.model for device in config.devices}
-    lines = []
+    """The netlist with every fitted device named as the card's. A device line may go on
+    over continuation lines, and its model may stand on any of them."""
+    models = "|".join(re.escape(device.model) for device in config.devices)
+    model = re.compile(rf"(?<![^\s+])({models})(?!\S)", re.IGNORECASE)
+    lines, device = [], False
     for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "xX":
-            model = next((f for f in fields[1:] if "=" not in f and f in models), None)
-            if model is not None:
-                index = fields.index(model)
-                fields[index] = f"{model}__{card}"
-                line = " ".join(fields)
+        start = line.lstrip()[:1]
+        if start and start not in "*+":
+            device = start in "xX"
+        if device and start != "*":
+            line = model.sub(rf"\g<1>__{card}", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
 
