@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), and row P1 is a finding of our own, made while building Release 1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), rows V1 to V5 from the review of the power, ASAP7 Release 2 and repair changes ("Review of the power, ASAP7 Release 2 and repair changes"), and row P1 is a finding of our own, made while building Release 1.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R3
      - Yosys cannot map the four-bit counter with the six cells alone, because ABC finds no buffer and no two-input NAND or NOR.
      - high
-     - buf_1, nand2_1 and nor2_1 are characterised with the six. ``lutrim map`` maps ``designs/adder4.v`` with abc onto each corner's libraries and fails on a generic cell or a library warning. The counter needs dfrtp_1 and is not built yet.
-     - tests/test_mapping.py (the adder maps onto the eight cells, a set with clkinv_4 alone fails, and so does a library that makes ABC or Yosys warn), and the spec row ``adder4_mapped`` of ``signoff/sky130_cells.toml`` at every corner in CI. It fails at ref and fit, where clkinv_4 is left out, and stands on the pending list.
+     - buf_1, nand2_1 and nor2_1 are characterised with the six. ``lutrim map`` maps ``designs/adder4.v`` with abc onto each corner's libraries and fails on a generic cell or a library warning. The adder now maps at every corner. The counter needs dfrtp_1 and is not built yet.
+     - tests/test_mapping.py (the adder maps onto the eight cells, a set with clkinv_4 alone fails, and so does a library that makes ABC or Yosys warn), and ``lutrim map`` at each corner in ``make check``. Sign-off's spec row ``adder4_mapped`` stands on the pending list as a 'tool:' row, because sign-off takes a mapping that prints the same figures at every corner for a bench that no corner bears on, and ``lutrim map`` at each corner stands in for it.
    * - R4
      - A setup probe that violates leaves Q unswitched, and the empty measure stops the stage as an error. The kit's own tables go negative (down to -0.5 ns), so a search that starts at 0 cannot reach them.
      - high
@@ -127,6 +127,31 @@ This is the project's record of the findings in "Design review of the plan" and 
      - medium
      - Not built yet for the ring and the path. For the cell tables, the measure of the output edge that the input's rise causes goes to that edge's table, whatever the arc's sense. The ring estimator will be tested against a hand sum on tables whose rise and fall differ by a factor of two, and the replay's CLK to Q in each sense against ``report_dcalc``'s.
      - tests/test_cells.py (a negative-unate arc of three side states whose rise and fall differ by a factor of two, read through the ``edge`` method that ``Cell`` takes from ``Grids``). The ring and the path with the timing proof (``lutrim:release3:timing_proof``, ``lutrim:release3:ring_oscillator``).
+   * - V1
+     - clkinv_4 at 0.01 ns and 0.0198 pF. Keying ``rise_power`` on the input's edge, or taking the whole C x VDD^2 from the rising edge, keeps the sum of the two entries, so sign-off, ``report_power`` and a rise plus fall hand check all pass a swapped or mis-split edge.
+     - high
+     - Not built yet. Our own check will compare each edge's entry with its own hand sum from a separate transient, and one hidden-power pair of nand2_1 the same way. Cells with no side state that holds the output get no hidden-power table.
+     - Power (``lutrim:release3:power``), with the per-edge comparison.
+   * - V2
+     - dfrtp_1 with RESET_B high settles with Q high whatever CLK and D are, so four leakage states would be read at Q = 1 under a ``when`` that also claims Q = 0, while the kit's tables show the stored value changing leakage by 1.95 to 2.59 times.
+     - high
+     - Not built yet. A flop's state will be set by an edge and read at the end of a settled transient, with ``when`` naming Q (twelve states for dfrtp_1).
+     - Power with dfrtp_1 (``lutrim:release3:power``, ``lutrim:release3:dfrtp_1``), with one state read with Q set each way and a separate run.
+   * - V3
+     - Our leakage at gmin 1e-15 against sign-off's runs at ngspice's default 1e-12 differs by an artefact (clkinv_4 with A high 0.036 against 0.016 nW, nand2_1 with both inputs low about 180 times).
+     - medium
+     - Not built yet. Every cell simulation will run with gmin at 1e-15 from the kit's configuration, and the cells' sign-off configurations will carry the same value in ``[spice] options``.
+     - Power (``lutrim:release3:power``), with its sign-off run.
+   * - V4
+     - Nine cells by three corners run as 27 array tasks on one build. A lock per stage would let one run and stop 26, and a folder swap per run would leave a corner's library folder with only the last cell. Two runs of one cell on one build shared their set folders and stopped each other with an error that blamed a point that had not failed.
+     - high
+     - A run holds an exclusive ``flock`` on the run folder of its unit of work (``runs/STAGE`` for a device stage, ``runs/char_CORNER/CELL`` for characterisation), and a second run of the same unit stops at once with one line that names the folder. Each cell's library and record are renamed into place on their own, and a left-out cell's earlier library is removed in the same step. ``lutrim char`` ends with status 3 when a cell is left out, and ``make libs`` stops there unless the pending list names the cell with its measured error. ``lutrim map`` maps into a fresh folder beside its folder of one corner and swaps it in only on success.
+     - tests/test_cells.py (a held cell stops a second run of it while another cell, another corner and another build run, a held stage stops only itself, a killed holder leaves nothing to clear, two cells written one after the other keep their libraries, status 3 and its pending row), tests/test_mapping.py (a refused map after a good one leaves the good map's files byte for byte).
+   * - V5
+     - The device stages move into ``lutrim/devices/`` while ``tests/faults/`` still patch the flat paths, so sign-off's fault builds fail to apply and each fault fails as a crash. With fuzz 2 a stale hunk can also land on a similar line and plant another bug.
+     - medium
+     - Not built yet. The patches will be regenerated in the move's own commit, and a unit test will apply each to a clean copy with ``patch -p1 --dry-run --fuzz=0``.
+     - The layout move with ASAP7 Release 2 (``lutrim:asap7:release2``), with that unit test and sign-off's fault runs.
    * - P1
      - With ngspice's default reltol of 1e-3, the currents of one device moved by up to 1e-3 of the curve's peak depending on the other devices in the same matrix. A bank sample and the same card written alone then disagreed by 1e-5 in RRMS.
      - medium

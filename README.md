@@ -46,17 +46,19 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim run [--profile P]` | targets, both banks, screening, both surrogates and the fit in order | as above | 6.4 min |
 | `lutrim speed [--profile P]` | times lutrim's runner against a bare ngspice loop, and the uncached bank at one and two workers, on two pinned cores | `speed.json` | 102 s |
 | `lutrim report` | writes the release reports and the I-V plots | `release1.md`, `release2.md`, `plots/DEVICE_GEOMETRY.png` | about 8 s |
-| `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner | standard output | under 1 s |
+| `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner (`--only cells` reads only `libs/`, so it needs no build) | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
-| `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.2 to 4.2 min a corner for all eight cells on 8 cores, uncached (the run behind make libs at commit 299e7b1) |
+| `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.2 to 4.2 min a corner for all eight cells on 8 cores, uncached (the run behind make libs at commit 299e7b1) |
 | `lutrim map --corner C [--libs DIR]` | maps `designs/adder4.v` with Yosys and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/` | about 2 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
-| `lutrim pending [FILE]` | checks the pending list (`signoff/pending` by default) by key | standard output | under 1 s |
+| `lutrim pending [FILE] [--kit KIT --left-out C]` | checks the pending list (`signoff/pending` by default) by key, and with `--left-out` also that every cell the build's last characterisation left out at corner C stands on it under sign-off's key for its library entry, with its measured error | standard output | under 1 s |
 
-A stage that runs before its inputs exist names the command that makes them, and a stage fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
+A stage that runs before its inputs exist names the command that makes them, and a stage (`lutrim figures` too) fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
 
 The `ci` profile draws 200 bank samples. The `full` profile draws 2,000, of which the first 200 are the ci bank and the rest a second Latin hypercube with its own seed, so a larger bank can never lose the ci bank's best card. Profiles, geometries, bias plan, bounds and seeds are in `configs/sky130.toml`. Each ngspice session runs in its own worker folder (`runs/STAGE/wN`), and results are cached per set in `build/cache/`.
+
+A run holds an exclusive lock (`flock`) on the run folder of its unit of work for as long as it runs: `runs/STAGE` for a device stage and `runs/char_CORNER/CELL` for each cell it characterises. A second run of the same unit on the same build stops at once with one line that names the folder. Other cells, corners, stages and builds run side by side, so the cells of a library can be characterised as the tasks of a scheduler's array job on a shared build. The lock goes with the process, so a killed run leaves nothing to clear. A folder that cannot be written, the cache's included, stops a run with one line that names it, and a cache entry whose values are not finite is refused with the point and the file.
 
 For example, the bank-best cards can be rebuilt from their committed records:
 
@@ -87,15 +89,15 @@ The fit corner never reads the run's own selection `sel`, because a fit made aga
 
 Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 at tt, the A0 and A1 arcs' other states have a larger slew than the default group at 11 to 42 of 70 entries, by up to 17.7% (`reports/sky130_cells.md`). OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
-Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library and stands on the pending list with its error. `reports/sky130_cells.md` lists every point added and why.
+Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library, its earlier library is removed, and `lutrim char` ends with status 3 after writing every cell that passed. Each cell's library and record are renamed into place on their own, so a run of one cell never touches another's files. `make libs` stops at a left-out cell unless `signoff/pending` names it under sign-off's key for its library entry (`sky130_cells:liberty:CELL/CORNER/present`) with its measured error in ps, which `lutrim pending --left-out` checks. `reports/sky130_cells.md` lists every point added and why.
 
 Every finished point is cached in `build/cache/` as the device stages cache their sets, so `lutrim char` stopped by Ctrl-C resumes where it stopped. A failed measure names the point (pin, side state, transition and load) beside the deck and the end of the log.
 
-The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with.
+The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
 
 `make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 299e7b1, which took every point from the cache of an uncached run of the same decks just before it (4.2, 3.2 and 3.7 minutes at tt, ref and fit on 8 cores). CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`), and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (12.8 minutes in all, at commit 0c60862).
 
-All eight cells pass their centre check at every corner, with 20 arcs and 7 conditional groups in each corner's libraries. The largest grid has 10 by 12 points (clkinv_4 at ref). In the sign-off run of `reports/sky130_cells.md` (commit a5a7064), the tt tables lie 4.43% from the kit's own at the median, against its 10% bound, and all 699 items of its arcs check passed: 648 delay and slew items at and between grid points (168 of them in conditional groups), each within 5% or 2 ps of ngspice, and 51 pin capacitances. That report gives the figures cell by cell. The adder maps onto each corner's libraries with `lutrim map`. Sign-off's own mapping row stands on the pending list as a tool row, because the mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
+All eight cells pass their centre check at every corner, with 20 arcs and 7 conditional groups in each corner's libraries. The largest grid has 10 by 12 points (clkinv_4 at ref). In the sign-off run of `reports/sky130_cells.md` (commit a5a7064), the tt tables lie 4.43% from the kit's own at the median, against its 10% bound, and all 699 items of its arcs check passed: 648 delay and slew items at and between grid points (168 of them in conditional groups), each within 5% or 2 ps of ngspice, and 51 pin capacitances. That report gives the figures cell by cell. The adder maps onto each corner's libraries with `lutrim map`, which maps into a fresh folder beside `map/CORNER` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping row stands on the pending list as a tool row, because the mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
 ## Sign-off
 
