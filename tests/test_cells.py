@@ -19,6 +19,7 @@ from lutrim import cache, cards, cli, config, ngspice, paths
 from lutrim.cells import char, grid, liberty, logic, netlists
 from lutrim.errors import ConfigError, DataError, KitError, LutrimError, SimulationError
 from lutrim.kits import adapter
+from processes import ngspice_children
 
 CASES = Path(__file__).parent / "cases"
 BUF = "sky130_fd_sc_hd__buf_1"
@@ -1257,17 +1258,3 @@ def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted
     assert ((built / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes()
             == (other / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes())
 
-
-def ngspice_children(parent):
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            stat = (entry / "stat").read_text()
-        except OSError:
-            continue
-        name = stat[stat.index("(") + 1:stat.rindex(")")]
-        if name == "ngspice" and int(stat[stat.rindex(")") + 1:].split()[1]) == parent:
-            found.append(int(entry.name))
-    return found

@@ -1,12 +1,12 @@
 import _thread
 import os
 import threading
-from pathlib import Path
 
 import pytest
 
 from lutrim import bank, bench, cards, ngspice, paths
 from lutrim.kits import adapter
+from processes import ngspice_children
 
 RING = """* three-stage ring of BSIM4 inverters
 .model nch nmos level=54
@@ -22,22 +22,6 @@ x3 n3 n1 vdd inv
 .ic v(n1)=0
 .end
 """
-
-
-def ngspice_children():
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            stat = (entry / "stat").read_text()
-        except OSError:
-            continue
-        name = stat[stat.index("(") + 1:stat.rindex(")")]
-        parent = int(stat[stat.rindex(")") + 1:].split()[1])
-        if name == "ngspice" and parent == os.getpid():
-            found.append(entry.name)
-    return found
 
 
 def test_session_runs_one_thread(tmp_path):
