@@ -316,6 +316,16 @@ def test_signoff_arcs_worst_delay(items):
                             "c/ref/delay/A_rise/rise")
 
 
+def test_signoff_arcs_negative_and_zero_delays():
+    # table -2.0 ps against ngspice's -3.0 ps lies 1 ps and 33% above it
+    negative = {"name": "c/tt/delay/A2_rise/rise", "corner": "tt", "kind": "delay",
+                "status": "pass", "table": -2.0, "ngspice": [-3.0, -3.5]}
+    assert report.signoff_arcs([negative])["tt"]["worst"] == (
+        pytest.approx(1.0), pytest.approx(100 / 3), "c/tt/delay/A2_rise/rise")
+    with pytest.raises(DataError, match="A2_rise/rise has a slowest ngspice delay of 0"):
+        report.signoff_arcs([{**negative, "ngspice": [0.0, -1.0]}])
+
+
 def test_failed_measure_is_an_error(tmp_path):
     path = tmp_path / "s0_point.txt"
     path.write_text("delay = 2.5e-10\nsettled = 1.8\n")

@@ -513,7 +513,13 @@ def signoff_arcs(items):
             continue
         entry["delays"] += 1
         slowest = max(item["ngspice"])
-        off = (item["table"] - slowest, (item["table"] - slowest) / slowest * 100, item["name"])
+        if slowest == 0:
+            raise DataError(f"sign-off's arcs item {item['name']} has a slowest ngspice delay "
+                            f"of 0, against which no error in % can be given")
+        # a delay can be negative at a slow ramp into a light load, and its error keeps
+        # the sign of table minus ngspice
+        off = (item["table"] - slowest, (item["table"] - slowest) / abs(slowest) * 100,
+               item["name"])
         if entry["worst"] is None or abs(off[0]) > abs(entry["worst"][0]):
             entry["worst"] = off
     return found
