@@ -1,6 +1,5 @@
 """NLDM Liberty of characterised cells, written and read with liberty-parser."""
 
-import itertools
 import math
 import numbers
 import os
@@ -10,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from lutrim.cells.logic import Function
+from lutrim.cells import logic
 from lutrim.errors import ConfigError, DataError
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -143,16 +142,17 @@ def check_when(when, related, inputs, where):
     return when
 
 
-def lets_through(function, related, sense, when, inputs):
-    """Whether some setting of the inputs that a when condition leaves free gives the arc
-    its sense."""
-    fixed = dict(literals(when))
-    free = sorted(set(inputs) - set(fixed) - {related})
-    for levels in itertools.product((False, True), repeat=len(free)):
-        state = {**fixed, **dict(zip(free, levels))}
-        low, high = function({**state, related: False}), function({**state, related: True})
-        if low != high and (sense == "non_unate" or high == (sense == "positive_unate")):
-            return True
+def lets_through(function, related, sense, when):
+    """Whether some side state that lets the arc through in its sense agrees with a when
+    condition."""
+    fixed = literals(when)
+    for arc in logic.arcs(function):
+        if arc.pin != related or sense not in ("non_unate", arc.sense):
+            continue
+        for state in arc.states:
+            levels = dict(state)
+            if all(levels.get(pin, level) == level for pin, level in fixed):
+                return True
     return False
 
 
@@ -224,7 +224,7 @@ def check_output(data, inputs, where):
         raise DataError(f"{where} function {function!r} names {', '.join(unknown)}, "
                         f"not inputs of the cell")
     try:
-        parsed = Function(function)
+        parsed = logic.Function(function)
     except ConfigError as exc:
         raise DataError(f"{where} function cannot be parsed: {exc}") from None
     arcs = []
@@ -242,7 +242,7 @@ def check_output(data, inputs, where):
         arc_where = f"{arc_where} {sense}"
         if "when" in arc:
             checked["when"] = check_when(arc["when"], related, inputs, arc_where)
-            if not lets_through(parsed, related, sense, checked["when"], inputs):
+            if not lets_through(parsed, related, sense, checked["when"]):
                 raise DataError(f"{arc_where} when {checked['when']!r} blocks its own arc: "
                                 f"in no input state that it allows does {function!r} "
                                 f"{FOLLOWS[sense]} {related}")
