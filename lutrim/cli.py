@@ -151,17 +151,8 @@ def _pending(args):
 def _left_out(args, config):
     from lutrim import pending
     from lutrim.cells import char, netlists
-    from lutrim.files import read_json
-    records = []
-    for name in netlists.cell_names(config):
-        path = char.record_file(config, args.left_out, name)
-        if not path.is_file():
-            continue
-        record = read_json(path, "characterisation record")
-        if "left_out" in record:
-            records.append((record["cell"], record["left_out"]["worst"]))
     count = pending.left_out(args.file, Path(netlists.CONFIGURATION).stem, args.left_out,
-                             records)
+                             char.left_out(config, args.left_out))
     print(f"{args.file}: every cell left out of the {args.left_out} library ({count}) "
           f"stands with its measured error")
 

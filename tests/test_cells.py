@@ -1159,6 +1159,27 @@ def test_left_out_row_of_another_corner_does_not_count(build_folder, tmp_path, c
     assert cli.main(["pending", str(listed), "--kit", "sky130", "--left-out", "fit"]) == 0
 
 
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:-5], "characterisation record .*buf_1.json: Expecting"),
+    (lambda text: text.replace('"error_ps": -8.46, ', ""), "worst lacks 'error_ps'"),
+    (lambda text: text.replace('"error_ps": -8.46', '"error_ps": "-8.46"'),
+     "worst error_ps is not a number"),
+    (lambda text: text.replace('"error_pct": -4.1', '"error_pct": null'),
+     "worst error_pct is not a number"),
+    (lambda text: text.replace('"cell": ', '"name": '), "lacks 'cell'"),
+])
+def test_garbled_left_out_record_fails(build_folder, tmp_path, capsys, garble, message):
+    left_out_record(build_folder, "ref", -8.46)
+    path = build_folder / "sky130" / "char" / "ref" / f"{BUF}.json"
+    text = path.read_text()
+    assert garble(text) != text
+    path.write_text(garble(text))
+    listed = pending_list(tmp_path, [(f"sky130_cells:liberty:{BUF}/ref/present", "-8.46 ps")])
+    assert cli.main(["pending", str(listed), "--kit", "sky130", "--left-out", "ref"]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert re.search(message, line), line
+
+
 # folders that cannot be written, and a cache entry that is not finite
 
 

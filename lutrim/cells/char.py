@@ -12,7 +12,7 @@ from lutrim import cards, paths
 from lutrim.cells import grid, lef, liberty, logic, netlists
 from lutrim.config import ROOT
 from lutrim.errors import DataError, KitError
-from lutrim.files import Outputs, made_by
+from lutrim.files import Outputs, made_by, read_json
 from lutrim.kits import adapter
 from lutrim.ngspice import Job, hold, run_jobs, workers
 
@@ -612,6 +612,34 @@ def lib_file(config, corner, cell):
 
 def record_file(config, corner, cell):
     return paths.build(config.kit) / "char" / corner / f"{netlists.full_name(config, cell)}.json"
+
+
+def left_out(config, corner):
+    """(cell, worst centre) of every cell that the build's last characterisation at a
+    corner left out, from the records."""
+    found = []
+    for name in netlists.cell_names(config):
+        path = record_file(config, corner, name)
+        if not path.is_file():
+            continue
+        where = f"characterisation record {path}"
+        record = read_json(path, "characterisation record")
+        cell = liberty.name(liberty.field(record, "cell", where), f"{where} cell")
+        if "left_out" not in record:
+            continue
+        worst = liberty.field(liberty.field(record, "left_out", where), "worst",
+                              f"{where} left_out")
+        for key in ("table", "group"):
+            if not isinstance(liberty.field(worst, key, f"{where} worst"), str):
+                raise DataError(f"{where} worst {key} is not text")
+        for key in ("transition", "load", "error_ps"):
+            liberty.real(liberty.field(worst, key, f"{where} worst"), f"{where} worst {key}")
+        # a centre whose ngspice value is 0 has an error of inf %
+        pct = liberty.field(worst, "error_pct", f"{where} worst")
+        if isinstance(pct, bool) or not isinstance(pct, (int, float)) or math.isnan(pct):
+            raise DataError(f"{where} worst error_pct is not a number: {pct!r}")
+        found.append((cell, worst))
+    return found
 
 
 def run_folder(config, corner):
