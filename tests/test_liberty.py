@@ -653,3 +653,565 @@ def test_garbled_file_fails_naming_the_file(tmp_path, garble):
     path.write_text(garbled)
     with pytest.raises(DataError, match=re.escape(f"Liberty file {path}") + ".*" + message):
         liberty.read(path)
+
+
+# flip-flops
+
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+CLOCK_SLEWS, DATA_SLEWS, SLOW_SLEWS = grid(0.01, 3.1, 3), grid(0.015, 4.3, 3), grid(0.02, 5.1, 2)
+
+
+def check_table(seed, index_1, index_2, offset=0.0):
+    """A timing check table, every value its own, shifted down by offset."""
+    return [[0.01 * math.sqrt(2 + 1000 * seed + 10 * i + j) - offset
+             for j in range(len(index_2))] for i in range(len(index_1))]
+
+
+def widths(seed, index_1):
+    return [0.001 * math.sqrt(3 + 1000 * seed + j) for j in range(len(index_1))]
+
+
+def flop():
+    """A library of one made-up flop with the pins of dfrtp_1. Its setup fall and hold
+    rise tables are below zero and its hold fall table crosses zero, the hold table runs
+    on other indices than the setup table, and the removal table is 3 by 2."""
+    rising = {**arc("CLK", "non_unate", grid(0.01, 2.3, 5), grid(0.0005, 2.7, 6), 11),
+              "timing_type": "rising_edge"}
+    clear = arc("RESET_B", "positive_unate", grid(0.012, 2.2, 5), grid(0.0006, 2.6, 6), 12)
+    del clear["cell_rise"], clear["rise_transition"]
+    clear["timing_type"] = "clear"
+    setup = {"related_pin": "CLK", "timing_type": "setup_rising",
+             "index_1": CLOCK_SLEWS, "index_2": DATA_SLEWS,
+             "rise_constraint": check_table(21, CLOCK_SLEWS, DATA_SLEWS, 1.4147),
+             "fall_constraint": check_table(22, CLOCK_SLEWS, DATA_SLEWS, 1.4841)}
+    hold_clock, hold_data = grid(0.012, 2.9, 3), grid(0.017, 3.7, 3)
+    hold = {"related_pin": "CLK", "timing_type": "hold_rising",
+            "index_1": hold_clock, "index_2": hold_data,
+            "rise_constraint": check_table(23, hold_clock, hold_data, 1.5174),
+            "fall_constraint": check_table(24, hold_clock, hold_data, 1.5493)}
+    return {
+        "name": "lutrim_test_tt", "header": "written by the liberty tests", "corner": "tt",
+        "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+        "cells": [{
+            "name": DFRTP, "area": 25.024,
+            "ff": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+            "inputs": {
+                "CLK": {**caps(0.0017813, 0.0018651, 0.0016975), "clock": True,
+                        "constraints": [{"related_pin": "CLK", "timing_type": "min_pulse_width",
+                                         "index_1": CLOCK_SLEWS,
+                                         "rise_constraint": widths(31, CLOCK_SLEWS),
+                                         "fall_constraint": widths(32, CLOCK_SLEWS)}]},
+                "D": {**caps(0.0019723, 0.0020089, 0.0019357), "constraints": [setup, hold]},
+                "RESET_B": {**caps(0.0035917, 0.0036283, 0.0035551), "constraints": [
+                    {"related_pin": "CLK", "timing_type": "recovery_rising",
+                     "index_1": CLOCK_SLEWS, "index_2": DATA_SLEWS,
+                     "rise_constraint": check_table(25, CLOCK_SLEWS, DATA_SLEWS, 1.5)},
+                    {"related_pin": "CLK", "timing_type": "removal_rising",
+                     "index_1": CLOCK_SLEWS, "index_2": SLOW_SLEWS,
+                     "rise_constraint": check_table(26, CLOCK_SLEWS, SLOW_SLEWS, 1.6)},
+                    {"related_pin": "RESET_B", "timing_type": "min_pulse_width",
+                     "index_1": DATA_SLEWS, "fall_constraint": widths(33, DATA_SLEWS)}]}},
+            "outputs": {"Q": {"function": "IQ", "timing": [rising, clear]}},
+        }],
+    }
+
+
+def rounded(data):
+    """Every number as the writer prints it."""
+    if isinstance(data, dict):
+        return {key: rounded(value) for key, value in data.items()}
+    if isinstance(data, list):
+        return [rounded(value) for value in data]
+    if isinstance(data, float):
+        return float(f"{data:.10g}")
+    return data
+
+
+def flop_pin(library, pin):
+    cell = library["cells"][0]
+    return cell["inputs"][pin] if pin in cell["inputs"] else cell["outputs"][pin]
+
+
+def template(text, name):
+    found = re.search(r'lu_table_template \("' + name + r'"\) \{(.*?)\n  \}', text, re.DOTALL)
+    assert found, name
+    return {key: [float(v) for v in values.split(",")]
+            for key, values in re.findall(r'(index_\d) \( \\\n\s*"([^"]*)"', found.group(1))}
+
+
+def test_flop_round_trip_gives_every_value(tmp_path):
+    library = flop()
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    assert liberty.read(path) == rounded(library)
+
+    # each template takes the indices of the first table of its shape
+    setup = flop_pin(library, "D")["constraints"][0]
+    text = path.read_text()
+    assert template(text, "vio_3x3") == rounded({"index_1": setup["index_1"],
+                                                 "index_2": setup["index_2"]})
+    removal = flop_pin(library, "RESET_B")["constraints"][1]
+    assert template(text, "vio_3x2") == rounded({"index_1": removal["index_1"],
+                                                 "index_2": removal["index_2"]})
+    assert template(text, "width_3") == rounded({"index_1": CLOCK_SLEWS})
+    assert re.search(r'lu_table_template \("width_3"\) \{\n\s*variable_1 : '
+                     r'related_pin_transition;\n\s*index_1', text)
+    assert re.search(r'ff \("IQ", "IQ_N"\) \{\n\s*clocked_on : "CLK";\n\s*next_state : "D";\n'
+                     r'\s*clear : "!RESET_B";\n\s*\}', text)
+
+    # a row of values runs along index_2, the constrained pin's transition
+    block = text[text.index('timing_type : "setup_rising";'):]
+    rows = re.search(r"rise_constraint \(.*?values \( \\\n(.*?)\);", block, re.DOTALL)
+    first = re.findall(r'"([^"]*)"', rows.group(1))[0]
+    assert [float(v) for v in first.split(",")] == rounded(setup["rise_constraint"][0])
+
+
+def test_opensta_reads_flop_without_warning(tmp_path):
+    liberty.write(tmp_path / "test.lib", flop())
+    (tmp_path / "check.tcl").write_text(
+        f"read_liberty test.lib\nreport_lib_cell lutrim_test_tt/{DFRTP}\nexit\n")
+    output = run(["sta", "-no_init", "-no_splash", "check.tcl"], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+    assert re.search(r"^\s*RESET_B input", output, re.MULTILINE), output
+
+
+FLOP_TOP = ("module top (clk, d, rst, q);\n  input clk, d, rst;\n  output q;\n"
+            f"  {DFRTP} u1 (.CLK(clk), .D(d), .RESET_B(rst), .Q(q));\nendmodule\n")
+
+
+@pytest.mark.parametrize("pin, position, key, report, label", [
+    ("D", 0, "rise_constraint", "max -rise_to u1/D", "setup"),
+    ("D", 0, "fall_constraint", "max -fall_to u1/D", "setup"),
+    ("D", 1, "rise_constraint", "min -rise_to u1/D", "hold"),
+    ("D", 1, "fall_constraint", "min -fall_to u1/D", "hold"),
+    ("RESET_B", 0, "rise_constraint", "max -rise_to u1/RESET_B", "recovery"),
+    ("RESET_B", 1, "rise_constraint", "min -rise_to u1/RESET_B", "removal"),
+])
+def test_opensta_takes_each_check_at_its_table_point(tmp_path, pin, position, key, report,
+                                                     label):
+    library = flop()
+    liberty.write(tmp_path / "test.lib", library)
+    (tmp_path / "top.v").write_text(FLOP_TOP)
+    check = flop_pin(library, pin)["constraints"][position]
+    port = {"D": "d", "RESET_B": "rst"}[pin]
+    # the clock's slew picks the row and the pin's slew the column; a transposed table
+    # would give another value, since the two indices differ
+    i, j = 2, 1
+    (tmp_path / "check.tcl").write_text("\n".join([
+        "read_liberty test.lib",
+        "read_verilog top.v",
+        "link_design top",
+        "create_clock -name clk -period 10 [get_ports clk]",
+        f"set_clock_transition {check['index_1'][i]:.10g} [get_clocks clk]",
+        f"set_input_transition {check['index_2'][j]:.10g} [get_ports {port}]",
+        f"set_input_delay 1 -clock clk [get_ports {port}]",
+        f"report_checks -path_delay {report} -format full -digits 9",
+    ]) + "\n")
+    output = run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+
+    # a setup or recovery time is printed as the amount taken off the required time
+    found = re.findall(rf"^\s*(\S+)\s+\S+\s+library {label} time$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    sign = -1 if label in ("setup", "recovery") else 1
+    assert sign * float(found[0]) == pytest.approx(check[key][i][j], rel=1e-6, abs=1e-9)
+
+
+def test_opensta_takes_the_clock_pulse_width_at_its_slew(tmp_path):
+    library = flop()
+    liberty.write(tmp_path / "test.lib", library)
+    (tmp_path / "top.v").write_text(FLOP_TOP)
+    width = flop_pin(library, "CLK")["constraints"][0]
+    (tmp_path / "check.tcl").write_text("\n".join([
+        "read_liberty test.lib",
+        "read_verilog top.v",
+        "link_design top",
+        "create_clock -name clk -period 10 [get_ports clk]",
+        f"set_clock_transition {CLOCK_SLEWS[1]:.10g} [get_clocks clk]",
+        "report_check_types -min_pulse_width -verbose -digits 9",
+    ]) + "\n")
+    output = run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+
+    # the high pulse is the rise_constraint and the low pulse the fall_constraint
+    found = re.findall(r"^\s*(\S+)\s+required pulse width \((high|low)\)$", output,
+                       re.MULTILINE)
+    assert len(found) == 1, output
+    key = {"high": "rise_constraint", "low": "fall_constraint"}[found[0][1]]
+    assert float(found[0][0]) == pytest.approx(width[key][1], rel=1e-6)
+
+
+def test_yosys_reads_flop_without_warning(tmp_path):
+    liberty.write(tmp_path / "test.lib", flop())
+    output = run(["yosys", "-p", "read_liberty -lib test.lib"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 1 cell types from liberty file." in output, output
+
+
+def constraint(pin, position):
+    return lambda library: flop_pin(library, pin)["constraints"][position]
+
+
+def q_arc(position):
+    return lambda library: flop_pin(library, "Q")["timing"][position]
+
+
+def setting(find, key, value):
+    """A fault that sets key of the part that find picks."""
+    def fault(library):
+        find(library)[key] = value
+    return fault
+
+
+def removing(find, key):
+    def fault(library):
+        del find(library)[key]
+    return fault
+
+
+def transposed(rows):
+    return [list(column) for column in zip(*rows)]
+
+
+def zero_width(library):
+    constraint("CLK", 0)(library)["rise_constraint"][1] = 0.0
+
+
+def width_short(library):
+    constraint("CLK", 0)(library)["fall_constraint"].pop()
+
+
+def setup_row_short(library):
+    constraint("D", 0)(library)["rise_constraint"].pop()
+
+
+def setup_value_short(library):
+    constraint("D", 0)(library)["fall_constraint"][2].pop()
+
+
+def removal_transposed(library):
+    removal = constraint("RESET_B", 1)(library)
+    removal["rise_constraint"] = transposed(removal["rise_constraint"])
+
+
+def nan_hold(library):
+    constraint("D", 1)(library)["rise_constraint"][0][1] = float("nan")
+
+
+def clear_with_rise(library):
+    q_arc(1)(library)["cell_rise"] = q_arc(1)(library)["cell_fall"]
+
+
+def second_rising_edge(library):
+    timing = flop_pin(library, "Q")["timing"]
+    timing.append(dict(timing[0]))
+
+
+def ff_key(key, value):
+    return setting(lambda library: library["cells"][0]["ff"], key, value)
+
+
+SETUP = f"cell {DFRTP} pin D timing from CLK setup_rising"
+CLEAR = f"cell {DFRTP} pin Q timing from RESET_B positive_unate clear"
+RISING = f"cell {DFRTP} pin Q timing from CLK non_unate rising_edge"
+WIDTH = f"cell {DFRTP} pin CLK timing from CLK min_pulse_width"
+
+
+@pytest.mark.parametrize("fault, message", [
+    # pulse widths
+    (zero_width,
+     re.escape(f"{WIDTH} rise_constraint[1] (transition 0.031 ns) is 0 ns; a pulse width "
+               "must be positive")),
+    (width_short,
+     f"{WIDTH} fall_constraint has 2 values but index_1 has 3 points"),
+    (setting(constraint("CLK", 0), "index_2", DATA_SLEWS),
+     f"{WIDTH} has index_2; a min_pulse_width table has index_1 only"),
+    (setting(constraint("CLK", 0), "index_1", CLOCK_SLEWS[:1]),
+     f"{WIDTH} index_1 has 1 points; a table needs at least 2"),
+    (setting(constraint("RESET_B", 2), "related_pin", "CLK"),
+     f"pin RESET_B timing from CLK min_pulse_width is related to CLK; a min_pulse_width is "
+     "related to the pin itself"),
+    # 2-D checks
+    (setup_row_short,
+     f"{SETUP} rise_constraint has 2 rows but index_1 has 3 points"),
+    (removal_transposed,
+     "removal_rising rise_constraint has 2 rows but index_1 has 3 points"),
+    (setup_value_short,
+     f"{SETUP} fall_constraint row 2 has 2 values but index_2 has 3 points"),
+    (removing(constraint("D", 0), "index_2"), f"{SETUP} lacks 'index_2'"),
+    (setting(constraint("D", 0), "index_2", [0.015, 0.06, 0.06]),
+     f"{SETUP} index_2 does not increase at point 2"),
+    (nan_hold,
+     r"pin D timing from CLK hold_rising rise_constraint\[0\]\[1\] is nan"),
+    (setting(constraint("D", 0), "timing_type", "setup_falling"),
+     "pin D constraint 0 timing_type 'setup_falling' is not one of setup_rising, hold_rising, "
+     "recovery_rising, removal_rising, min_pulse_width"),
+    (setting(constraint("D", 0), "related_pin", "RESET_B"),
+     "pin D timing from RESET_B setup_rising is related to RESET_B, not to the clock pin CLK"),
+    (setting(constraint("D", 0), "related_pin", "D"),
+     "pin D timing from D setup_rising is related to the pin itself"),
+    (setting(constraint("D", 0), "timing_type", "recovery_rising"),
+     "pin D timing from CLK recovery_rising is on D, but the ff's clear '!RESET_B' does not "
+     "name it"),
+    (setting(constraint("D", 1), "timing_type", "setup_rising"),
+     f"cell {DFRTP} pin D has two setup_rising timing groups from CLK"),
+    (removing(constraint("RESET_B", 0), "rise_constraint"),
+     "pin RESET_B timing from CLK recovery_rising has neither rise_constraint nor "
+     "fall_constraint"),
+    # clock pins
+    (setting(lambda library: flop_pin(library, "D"), "clock", True),
+     f"cell {DFRTP} has a second clock pin D; the ff is clocked on CLK alone"),
+    (removing(lambda library: flop_pin(library, "CLK"), "clock"),
+     f"cell {DFRTP} pin CLK clocks the ff but is not marked clock"),
+    (setting(lambda library: flop_pin(library, "CLK"), "clock", False),
+     f"cell {DFRTP} pin CLK clock is False; mark the clock pin with True"),
+    # the ff group
+    (ff_key("clocked_on", "!CLK"), f"cell {DFRTP} ff clocked_on '!CLK' is not a single input"),
+    (ff_key("next_state", "E"), f"cell {DFRTP} ff next_state 'E' names E, not inputs"),
+    (ff_key("next_state", "D&"), re.escape(f"cell {DFRTP} ff next_state cannot be parsed: "
+                                           "function 'D&' ends too early")),
+    (ff_key("clear", "!RESET"), f"cell {DFRTP} ff clear '!RESET' names RESET, not inputs"),
+    (ff_key("preset", "!SET_B"), f"cell {DFRTP} ff has 'preset'; an ff group takes "
+                                 "clocked_on, next_state, clear only"),
+    (removing(lambda library: library["cells"][0]["ff"], "clear"),
+     "pin RESET_B timing from CLK recovery_rising is on RESET_B, but the ff group has no "
+     "clear"),
+    # output arcs
+    (setting(lambda library: flop_pin(library, "Q"), "function", "D"),
+     f"cell {DFRTP} pin Q function 'D' names D; the output of a cell with an ff group "
+     "follows IQ or IQ_N only"),
+    (clear_with_rise,
+     f"{CLEAR} has cell_rise; a clear arc has cell_fall and fall_transition only"),
+    (removing(q_arc(1), "fall_transition"), f"{CLEAR} lacks 'fall_transition'"),
+    (setting(q_arc(1), "timing_sense", "negative_unate"),
+     "timing from RESET_B negative_unate clear has timing_sense negative_unate; a clear arc "
+     "is positive_unate"),
+    (setting(q_arc(1), "related_pin", "D"),
+     "timing from D positive_unate clear is related to D, but the ff's clear '!RESET_B' "
+     "does not name it"),
+    (setting(q_arc(0), "when", "D"), f"{RISING} has when 'D'; a rising_edge arc takes none"),
+    (setting(q_arc(0), "related_pin", "D"),
+     "timing from D non_unate rising_edge is related to D, not to the clock pin CLK"),
+    (setting(q_arc(0), "timing_sense", "positive_unate"),
+     "timing from CLK positive_unate rising_edge has timing_sense positive_unate; a "
+     "rising_edge arc is non_unate"),
+    (setting(q_arc(0), "timing_type", "falling_edge"),
+     "pin Q timing from CLK non_unate timing_type 'falling_edge' is not one of combinational, "
+     "rising_edge, clear"),
+    (removing(q_arc(0), "timing_type"),
+     "pin Q timing from CLK non_unate is combinational, but the output of a cell with an ff "
+     "group has rising_edge and clear arcs only"),
+    (second_rising_edge,
+     f"cell {DFRTP} pin Q has two non_unate rising_edge timing groups from CLK with no when"),
+])
+def test_invalid_flop_fails_and_writes_nothing(tmp_path, fault, message):
+    library = flop()
+    fault(library)
+    with pytest.raises(DataError, match=message):
+        liberty.write(tmp_path / "test.lib", library)
+    assert list(tmp_path.iterdir()) == []
+
+
+def iq_function(library):
+    library["cells"][0]["outputs"]["Y"]["function"] = "IQ"
+
+
+def clock_on(library):
+    library["cells"][0]["inputs"]["A"]["clock"] = True
+
+
+def pulse_width_on(library):
+    library["cells"][0]["inputs"]["A"]["constraints"] = [
+        {"related_pin": "A", "timing_type": "min_pulse_width", "index_1": CLOCK_SLEWS,
+         "rise_constraint": widths(31, CLOCK_SLEWS)}]
+
+
+def rising_edge_arc(library):
+    first_arc(library)["timing_type"] = "rising_edge"
+
+
+@pytest.mark.parametrize("fault, message", [
+    (iq_function, re.escape(f"cell {NAND2} pin Y function 'IQ' names IQ, the state of an ff "
+                            "group, but the cell has no ff group")),
+    (clock_on, f"cell {NAND2} pin A is marked clock but the cell has no ff group"),
+    (pulse_width_on, f"cell {NAND2} pin A timing from A min_pulse_width needs an ff group"),
+    (rising_edge_arc, f"cell {NAND2} pin Y timing from A negative_unate rising_edge needs an "
+                      "ff group"),
+])
+def test_sequential_parts_without_ff_fail(tmp_path, fault, message):
+    library = two_cells()
+    fault(library)
+    with pytest.raises(DataError, match=message):
+        liberty.write(tmp_path / "test.lib", library)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_tiny_pulse_width_is_taken(tmp_path):
+    library = flop()
+    constraint("CLK", 0)(library)["rise_constraint"][1] = 1e-12
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    assert constraint("CLK", 0)(liberty.read(path))["rise_constraint"][1] == 1e-12
+
+
+# garbled flop files
+
+def after(marker, old, new):
+    """An edit of the first old after marker."""
+    def edit(text):
+        start = text.index(marker)
+        assert old in text[start:]
+        return text[:start] + text[start:].replace(old, new, 1)
+    return edit
+
+
+def rows_after(marker, key, change):
+    """An edit of the rows of the first key table after marker, each a list of words."""
+    def edit(text):
+        found = re.compile(key + r" \(.*?values \((.*?)\);", re.DOTALL).search(
+            text, text.index(marker))
+        rows = [row.split(", ") for row in re.findall(r'"([^"]*)"', found.group(1))]
+        written = ", ".join('"' + ", ".join(row) + '"' for row in change(rows))
+        return text[:found.start(1)] + " " + written + " " + text[found.end(1):]
+    return edit
+
+
+def block(text, start_text, indent, after_index=0):
+    """Start and end of the group that begins with start_text, closed at indent."""
+    start = text.index(start_text, after_index)
+    close = "\n" + " " * indent + "}\n"
+    return start, text.index(close, start) + len(close)
+
+
+def dropping_index_2(marker):
+    """An edit that drops the index_2 of the first table after marker."""
+    def edit(text):
+        found = re.compile(r"\n\s*index_2 \(.*?\);", re.DOTALL).search(text, text.index(marker))
+        return text[:found.start()] + text[found.end():]
+    return edit
+
+
+def clear_with_cell_rise(text):
+    start, end = block(text, "        cell_fall (", 8, text.index('timing_type : "clear";'))
+    return text[:start] + text[start:end].replace("cell_fall", "cell_rise", 1) + text[start:]
+
+
+def dropping(marker, start_text):
+    """An edit that drops the first table group that begins with start_text after
+    marker."""
+    def edit(text):
+        start, end = block(text, start_text, 8, text.index(marker))
+        return text[:start] + text[end:]
+    return edit
+
+
+def second_ff(text):
+    start, end = block(text, "    ff (", 4)
+    return text[:end] + text[start:end] + text[end:]
+
+
+SETUP_TYPE, CLEAR_TYPE = 'timing_type : "setup_rising";', 'timing_type : "clear";'
+RISING_TYPE = 'timing_type : "rising_edge";'
+RESET_WIDTH = 'related_pin : "RESET_B";\n        timing_type : "min_pulse_width";'
+
+FLOP_GARBLED = {
+    "an unknown arc type": (after(RISING_TYPE, "rising_edge", "falling_edge"),
+                            "pin Q timing from CLK non_unate timing_type 'falling_edge' is not "
+                            "one of combinational, rising_edge, clear"),
+    "an unknown check type": (after(SETUP_TYPE, "setup_rising", "setup_falling"),
+                              "pin D timing from CLK setup_falling timing_type 'setup_falling' "
+                              "is not one of setup_rising"),
+    "a clear arc with cell_rise": (clear_with_cell_rise,
+                                   f"{CLEAR} has a cell_rise group; a clear group has "
+                                   "cell_fall and fall_transition only"),
+    "a clear arc with rise_transition": (
+        after(CLEAR_TYPE, "fall_transition (", "rise_transition ("),
+        f"{CLEAR} has a rise_transition group; a clear group has cell_fall and "
+        "fall_transition only"),
+    "a clear arc without fall_transition": (dropping(CLEAR_TYPE, "        fall_transition ("),
+                                            f"{CLEAR} has 0 fall_transition groups, not one"),
+    "a rising_edge arc without cell_fall": (dropping(RISING_TYPE, "        cell_fall ("),
+                                            f"{RISING} has 0 cell_fall groups, not one"),
+    "a cell_rise in a check": (after(SETUP_TYPE, "fall_constraint (", "cell_rise ("),
+                               f"{SETUP} has a cell_rise group; a setup_rising group has "
+                               "rise_constraint and fall_constraint only"),
+    "a check row short": (rows_after(SETUP_TYPE, "rise_constraint", lambda rows: rows[:-1]),
+                          f"{SETUP} rise_constraint has 2 rows but index_1 has 3 points"),
+    "a transposed check": (rows_after('timing_type : "removal_rising";', "rise_constraint",
+                                      transposed),
+                           "pin RESET_B timing from CLK removal_rising rise_constraint has 2 "
+                           "rows but index_1 has 3 points"),
+    "a zero pulse width": (rows_after(RESET_WIDTH, "fall_constraint",
+                                      lambda rows: [["0"] + rows[0][1:]]),
+                           re.escape("pin RESET_B timing from RESET_B min_pulse_width "
+                                     "fall_constraint[0] (transition 0.015 ns) is 0 ns; a "
+                                     "pulse width must be positive")),
+    "two rows of pulse widths": (rows_after(RESET_WIDTH, "fall_constraint",
+                                            lambda rows: rows + rows),
+                                 "min_pulse_width fall_constraint values is not one list"),
+    "a check without index_2": (dropping_index_2(SETUP_TYPE),
+                                f"{SETUP} rise_constraint has 0 index_2 attributes, not one"),
+    "a pulse width with index_2": (after(RESET_WIDTH, "          values (",
+                                         '          index_2 ("1, 2, 3");\n          values ('),
+                                   "min_pulse_width fall_constraint has index_2; a "
+                                   "min_pulse_width table has index_1 only"),
+    "a check with when": (after(SETUP_TYPE, SETUP_TYPE, SETUP_TYPE + '\n        when : "D";'),
+                          f"{SETUP} has when 'D'; a timing check takes none"),
+    "other state names": (after("ff (", '"IQ_N"', '"QN"'),
+                          re.escape(f"cell {DFRTP} ff ('IQ', 'QN') does not name its state")),
+    "two ff groups": (second_ff, f"cell {DFRTP} has 2 ff groups; a cell takes at most one"),
+    "an ff function that does not parse": (
+        after("ff (", 'next_state : "D";', 'next_state : "D&";'),
+        re.escape(f"cell {DFRTP} ff next_state cannot be parsed: function 'D&' ends too early")),
+    "an ff function on a non-input": (after("ff (", 'next_state : "D";', 'next_state : "E";'),
+                                      f"cell {DFRTP} ff next_state 'E' names E, not inputs"),
+    "an ff with a preset": (after("ff (", 'next_state : "D";',
+                                  'next_state : "D";\n      preset : "!RESET_B";'),
+                            f"cell {DFRTP} ff has preset; an ff group takes clocked_on, "
+                            "next_state, clear only"),
+    "no clock pin": (after('pin ("CLK")', '      clock : "true";\n', ""),
+                     f"cell {DFRTP} pin CLK clocks the ff but is not marked clock"),
+    "a second clock pin": (after('pin ("D")', 'direction : "input";',
+                                 'direction : "input";\n      clock : "true";'),
+                           f"cell {DFRTP} has a second clock pin D"),
+    "a clock of another value": (after('pin ("CLK")', 'clock : "true";', 'clock : "yes";'),
+                                 f"cell {DFRTP} pin CLK clock is 'yes', not \"true\" or "
+                                 "\"false\""),
+    "a rising_edge arc with when": (after(RISING_TYPE, RISING_TYPE, RISING_TYPE
+                                          + '\n        when : "D";\n        sdf_cond : '
+                                          "\"D == 1'b1\";"),
+                                    f"{RISING} has when 'D'; a rising_edge arc takes none"),
+}
+
+
+@pytest.mark.parametrize("garble", FLOP_GARBLED)
+def test_garbled_flop_file_fails_naming_the_file(tmp_path, garble):
+    edit, message = FLOP_GARBLED[garble]
+    path = tmp_path / "test.lib"
+    liberty.write(path, flop())
+    text = path.read_text()
+    garbled = edit(text)
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(DataError, match=re.escape(f"Liberty file {path}: ") + ".*" + message):
+        liberty.read(path)
+
+
+def test_clock_false_reads_as_no_clock(tmp_path):
+    path = tmp_path / "test.lib"
+    liberty.write(path, flop())
+    text = path.read_text()
+    marked = after('pin ("D")', 'direction : "input";',
+                   'direction : "input";\n      clock : "false";')(text)
+    assert marked != text
+    path.write_text(marked)
+    assert liberty.read(path) == rounded(flop())
+
+
+# committed libraries
+
+def test_committed_libraries_render_as_committed():
+    paths = sorted((Path(__file__).parents[1] / "libs" / "sky130").glob("*/*.lib"))
+    assert {"tt", "ref", "fit"} <= {path.parent.name for path in paths}
+    for path in paths:
+        assert liberty.render(liberty.read(path)) == path.read_text(), path

@@ -17,6 +17,15 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 FOLLOWS = {"positive_unate": "follow", "negative_unate": "invert",
            "non_unate": "follow or invert"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# tables of an output arc by its timing_type (a clear only drives the output low)
+ARC_TABLES = {"combinational": TABLES, "rising_edge": TABLES,
+              "clear": ("cell_fall", "fall_transition")}
+# timing checks on an input pin, the 2-D ones against the clock
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+CONSTRAINTS = CHECKS + ("min_pulse_width",)
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+STATES = ("IQ", "IQ_N")
+FF_KEYS = ("clocked_on", "next_state", "clear")
 TRANSITIONS = ("rise_transition", "fall_transition")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 LIBRARY_KEYS = ("name", "header", "corner", "voltage", "temperature", "process", "cells")
@@ -39,6 +48,10 @@ def number(value):
 
 def template_name(shape):
     return f"del_{shape[0]}x{shape[1]}"
+
+
+def constraint_template(shape):
+    return f"vio_{shape[0]}x{shape[1]}" if len(shape) == 2 else f"width_{shape[0]}"
 
 
 # checks
@@ -98,14 +111,16 @@ def table(rows, shape, where):
     return checked
 
 
-def arc_tables(found, index_1, index_2, where, holder=None):
-    """The four tables of a timing group on its indices. A delay may be negative, as in
-    the kit's own tables at slow ramps into light loads, but a transition may not."""
+def arc_tables(found, index_1, index_2, where, holder=None, keys=TABLES):
+    """The tables of a timing group on its indices. A delay may be negative, as in the
+    kit's own tables at slow ramps into light loads, but a transition may not."""
     shape = (len(index_1), len(index_2))
     checked = {}
-    for key in TABLES:
+    for key in keys:
         checked[key] = table(field(found, key, holder or where), shape, f"{where} {key}")
     for key in TRANSITIONS:
+        if key not in checked:
+            continue
         for i, row in enumerate(checked[key]):
             for j, entry in enumerate(row):
                 if entry < 0:
@@ -201,6 +216,34 @@ def check_cell(cell, position):
         pin_where = f"{where} pin {name(pin, f'{where} input name')}"
         checked_inputs[pin] = {key: real(field(caps, key, pin_where), f"{pin_where} {key}")
                                for key in CAPACITANCES}
+        if "clock" in caps:
+            if caps["clock"] is not True:
+                raise DataError(f"{pin_where} clock is {caps['clock']!r}; mark the clock pin "
+                                f"with True and leave the key out on every other pin")
+            checked_inputs[pin]["clock"] = True
+
+    ff = None
+    if "ff" in cell:
+        ff = check_ff(cell["ff"], checked_inputs, f"{where} ff")
+    clocks = [pin for pin, data in checked_inputs.items() if data.get("clock")]
+    if ff is None and clocks:
+        raise DataError(f"{where} pin {clocks[0]} is marked clock but the cell has no ff group")
+    if ff is not None:
+        for pin in clocks:
+            if pin != ff["clocked_on"]:
+                raise DataError(f"{where} has a second clock pin {pin}; the ff is clocked on "
+                                f"{ff['clocked_on']} alone")
+        if not clocks:
+            raise DataError(f"{where} pin {ff['clocked_on']} clocks the ff but is not marked "
+                            f"clock")
+
+    for pin, caps in inputs.items():
+        constraints = caps.get("constraints")
+        if constraints is None:
+            continue
+        constraints = check_constraints(constraints, pin, ff, f"{where} pin {pin}")
+        if constraints:
+            checked_inputs[pin]["constraints"] = constraints
 
     outputs = field(cell, "outputs", where)
     if not isinstance(outputs, dict) or not outputs:
@@ -210,19 +253,146 @@ def check_cell(cell, position):
         pin_where = f"{where} pin {name(pin, f'{where} output name')}"
         if pin in checked_inputs:
             raise DataError(f"{pin_where} is both an input and an output")
-        checked_outputs[pin] = check_output(data, set(checked_inputs), pin_where)
-    return {"name": cell_name, "area": area, "inputs": checked_inputs,
-            "outputs": checked_outputs}
+        checked_outputs[pin] = check_output(data, set(checked_inputs), ff, pin_where)
+    checked = {"name": cell_name, "area": area}
+    if ff is not None:
+        checked["ff"] = ff
+    checked.update(inputs=checked_inputs, outputs=checked_outputs)
+    return checked
 
 
-def check_output(data, inputs, where):
+def check_ff(ff, inputs, where):
+    """The clocked_on, next_state and clear functions of a flip-flop, each over the
+    cell's inputs."""
+    if not isinstance(ff, dict):
+        raise DataError(f"{where} is not a mapping")
+    unknown = [key for key in ff if key not in FF_KEYS]
+    if unknown:
+        raise DataError(f"{where} has {', '.join(map(repr, unknown))}; an ff group takes "
+                        f"{', '.join(FF_KEYS)} only")
+    for state in STATES:
+        if state in inputs:
+            raise DataError(f"{where} names its state {state}, which is also an input pin")
+    checked = {}
+    for key in FF_KEYS:
+        if key == "clear" and key not in ff:
+            continue
+        function = field(ff, key, where)
+        if not isinstance(function, str) or not function.strip() or '"' in function:
+            raise DataError(f"{where} {key} is not a Boolean expression: {function!r}")
+        try:
+            parsed = logic.Function(function)
+        except ConfigError as exc:
+            raise DataError(f"{where} {key} cannot be parsed: {exc}") from None
+        unknown = [pin for pin in parsed.inputs if pin not in inputs]
+        if unknown:
+            raise DataError(f"{where} {key} {function!r} names {', '.join(unknown)}, "
+                            f"not inputs of the cell")
+        checked[key] = function
+    if not NAME.fullmatch(checked["clocked_on"]):
+        raise DataError(f"{where} clocked_on {checked['clocked_on']!r} is not a single input "
+                        f"pin")
+    return checked
+
+
+def unclear(ff, pin):
+    """Why a pin has no part in the ff's clear, or None if it has."""
+    if "clear" not in ff:
+        return "the ff group has no clear"
+    if pin not in logic.Function(ff["clear"]).inputs:
+        return f"the ff's clear {ff['clear']!r} does not name it"
+    return None
+
+
+def check_constraints(constraints, pin, ff, where):
+    """The timing checks on an input pin. A 2-D check runs on the clock pin's transition
+    (index_1) and this pin's own (index_2), and its values may be negative, as the kit's
+    setup and hold are. A pulse width runs on this pin's transition alone."""
+    checked = []
+    for i, constraint in enumerate(sequence(constraints, f"{where} constraints")):
+        constraint_where = f"{where} constraint {i}"
+        related = field(constraint, "related_pin", constraint_where)
+        kind = field(constraint, "timing_type", constraint_where)
+        if kind not in CONSTRAINTS:
+            raise DataError(f"{constraint_where} timing_type {kind!r} is not one of "
+                            f"{', '.join(CONSTRAINTS)}")
+        constraint_where = f"{where} timing from {related} {kind}"
+        if ff is None:
+            raise DataError(f"{constraint_where} needs an ff group; the cell has none")
+        out = {"related_pin": related, "timing_type": kind}
+
+        if kind in CHECKS:
+            if related == pin:
+                raise DataError(f"{constraint_where} is related to the pin itself; a {kind} "
+                                f"is related to the clock pin {ff['clocked_on']}")
+            if related != ff["clocked_on"]:
+                raise DataError(f"{constraint_where} is related to {related}, not to the clock "
+                                f"pin {ff['clocked_on']}")
+            reason = unclear(ff, pin) if kind in ("recovery_rising", "removal_rising") else None
+            if reason:
+                raise DataError(f"{constraint_where} is on {pin}, but {reason}")
+        else:
+            if related != pin:
+                raise DataError(f"{constraint_where} is related to {related}; a "
+                                f"min_pulse_width is related to the pin itself")
+            if "index_2" in constraint:
+                raise DataError(f"{constraint_where} has index_2; a min_pulse_width table "
+                                f"has index_1 only")
+
+        out["index_1"] = index(field(constraint, "index_1", constraint_where),
+                               f"{constraint_where} index_1")
+        if kind in CHECKS:
+            out["index_2"] = index(field(constraint, "index_2", constraint_where),
+                                   f"{constraint_where} index_2")
+        keys = [key for key in CONSTRAINT_TABLES if key in constraint]
+        if not keys:
+            raise DataError(f"{constraint_where} has neither rise_constraint nor "
+                            f"fall_constraint")
+        for key in keys:
+            key_where = f"{constraint_where} {key}"
+            if kind in CHECKS:
+                out[key] = table(constraint[key], (len(out["index_1"]), len(out["index_2"])),
+                                 key_where)
+                continue
+            values = sequence(constraint[key], key_where)
+            if len(values) != len(out["index_1"]):
+                raise DataError(f"{key_where} has {len(values)} values but index_1 has "
+                                f"{len(out['index_1'])} points")
+            out[key] = [real(v, f"{key_where}[{j}]") for j, v in enumerate(values)]
+            for j, width in enumerate(out[key]):
+                if width <= 0:
+                    raise DataError(f"{key_where}[{j}] (transition {out['index_1'][j]:g} ns) "
+                                    f"is {width:g} ns; a pulse width must be positive")
+        checked.append(out)
+
+    seen = set()
+    for out in checked:
+        key = (out["related_pin"], out["timing_type"])
+        if key in seen:
+            raise DataError(f"{where} has two {key[1]} timing groups from {key[0]}")
+        seen.add(key)
+    return checked
+
+
+def check_output(data, inputs, ff, where):
     function = field(data, "function", where)
     if not isinstance(function, str) or not function.strip() or '"' in function:
         raise DataError(f"{where} function is not a Boolean expression: {function!r}")
-    unknown = sorted(set(NAME.findall(function)) - inputs)
-    if unknown:
-        raise DataError(f"{where} function {function!r} names {', '.join(unknown)}, "
-                        f"not inputs of the cell")
+    names = set(NAME.findall(function))
+    if ff is not None:
+        unknown = sorted(names - set(STATES))
+        if unknown:
+            raise DataError(f"{where} function {function!r} names {', '.join(unknown)}; the "
+                            f"output of a cell with an ff group follows IQ or IQ_N only")
+    else:
+        states = [state for state in STATES if state in names and state not in inputs]
+        if states:
+            raise DataError(f"{where} function {function!r} names {', '.join(states)}, the "
+                            f"state of an ff group, but the cell has no ff group")
+        unknown = sorted(names - inputs)
+        if unknown:
+            raise DataError(f"{where} function {function!r} names {', '.join(unknown)}, "
+                            f"not inputs of the cell")
     try:
         parsed = logic.Function(function)
     except ConfigError as exc:
@@ -240,6 +410,18 @@ def check_output(data, inputs, where):
                             f"{', '.join(SENSES)}")
         checked = {"related_pin": related, "timing_sense": sense}
         arc_where = f"{arc_where} {sense}"
+        kind = arc.get("timing_type", "combinational")
+        if kind not in ARC_TABLES:
+            raise DataError(f"{arc_where} timing_type {kind!r} is not one of "
+                            f"{', '.join(ARC_TABLES)}")
+        if kind == "combinational":
+            if ff is not None:
+                raise DataError(f"{arc_where} is combinational, but the output of a cell with "
+                                f"an ff group has rising_edge and clear arcs only")
+        else:
+            checked["timing_type"] = kind
+            arc_where = f"{arc_where} {kind}"
+            check_sequential(arc, kind, ff, arc_where)
         if "when" in arc:
             checked["when"] = check_when(arc["when"], related, inputs, arc_where)
             if not lets_through(parsed, related, sense, checked["when"]):
@@ -249,21 +431,24 @@ def check_output(data, inputs, where):
             arc_where = f"{arc_where} when {checked['when']}"
         checked["index_1"] = index(field(arc, "index_1", arc_where), f"{arc_where} index_1")
         checked["index_2"] = index(field(arc, "index_2", arc_where), f"{arc_where} index_2")
-        checked.update(arc_tables(arc, checked["index_1"], checked["index_2"], arc_where))
+        checked.update(arc_tables(arc, checked["index_1"], checked["index_2"], arc_where,
+                                  keys=ARC_TABLES[kind]))
         arcs.append(checked)
 
-    # one group per related pin, sense and condition (its literals in any order), and a
-    # default group (no when) beside any conditional one, since a timer falls back to it
+    # one group per related pin, sense, type and condition (its literals in any order),
+    # and a default group (no when) beside any conditional one, since a timer falls back
+    # to it
     seen = {}
     for arc in arcs:
-        when = arc.get("when")
-        key = (arc["related_pin"], arc["timing_sense"],
+        when, kind = arc.get("when"), arc.get("timing_type", "combinational")
+        key = (arc["related_pin"], arc["timing_sense"], kind,
                frozenset(literals(when)) if when is not None else None)
         if key in seen:
             first = seen[key]
             condition = (f"when {first!r} and when {when!r}" if when is not None
                          else "no when (two default groups)")
-            raise DataError(f"{where} has two {key[1]} timing groups from {key[0]} with "
+            label = key[1] if kind == "combinational" else f"{key[1]} {kind}"
+            raise DataError(f"{where} has two {label} timing groups from {key[0]} with "
                             f"{condition}")
         seen[key] = when
 
@@ -282,10 +467,38 @@ def check_output(data, inputs, where):
                                 f"{both} satisfies both")
     for arc in arcs:
         related, sense, when = arc["related_pin"], arc["timing_sense"], arc.get("when")
-        if when is not None and (related, sense, None) not in seen:
+        if when is not None and (related, sense, "combinational", None) not in seen:
             raise DataError(f"{where} timing from {related} {sense} when {when!r} has no "
                             f"default group (without when) of its related pin and sense")
     return {"function": function, "timing": arcs}
+
+
+def check_sequential(arc, kind, ff, where):
+    """A rising_edge arc comes from the clock pin and a clear arc from a pin of the
+    clear; neither takes a condition."""
+    if ff is None:
+        raise DataError(f"{where} needs an ff group; the cell has none")
+    sense = arc["timing_sense"]
+    if kind == "rising_edge":
+        if sense != "non_unate":
+            raise DataError(f"{where} has timing_sense {sense}; a rising_edge arc is "
+                            f"non_unate")
+        if arc["related_pin"] != ff["clocked_on"]:
+            raise DataError(f"{where} is related to {arc['related_pin']}, not to the clock "
+                            f"pin {ff['clocked_on']}")
+    else:
+        if sense != "positive_unate":
+            raise DataError(f"{where} has timing_sense {sense}; a clear arc is "
+                            f"positive_unate, its output falling as the pin falls")
+        reason = unclear(ff, arc["related_pin"])
+        if reason:
+            raise DataError(f"{where} is related to {arc['related_pin']}, but {reason}")
+    if "when" in arc:
+        raise DataError(f"{where} has when {arc['when']!r}; a {kind} arc takes none")
+    extra = [key for key in TABLES if key in arc and key not in ARC_TABLES[kind]]
+    if extra:
+        raise DataError(f"{where} has {', '.join(extra)}; a {kind} arc has "
+                        f"{' and '.join(ARC_TABLES[kind])} only")
 
 
 # writer
@@ -301,6 +514,21 @@ def table_group(key, arc):
         Attribute("index_1", [quoted(arc["index_1"])]),
         Attribute("index_2", [quoted(arc["index_2"])]),
         Attribute("values", [quoted(row) for row in arc[key]]),
+    ])
+
+
+def constraint_group(key, constraint):
+    if "index_2" in constraint:
+        shape = (len(constraint["index_1"]), len(constraint["index_2"]))
+        return Group(key, [EscapedString(constraint_template(shape))], [
+            Attribute("index_1", [quoted(constraint["index_1"])]),
+            Attribute("index_2", [quoted(constraint["index_2"])]),
+            Attribute("values", [quoted(row) for row in constraint[key]]),
+        ])
+    shape = (len(constraint["index_1"]),)
+    return Group(key, [EscapedString(constraint_template(shape))], [
+        Attribute("index_1", [quoted(constraint["index_1"])]),
+        Attribute("values", [quoted(constraint[key])]),
     ])
 
 
@@ -320,39 +548,59 @@ def cell_group(cell):
         attributes.append(Attribute("voltage_name", EscapedString(supply)))
         pg_pins.append(Group("pg_pin", [EscapedString(supply)], attributes))
 
+    flops = []
+    if "ff" in cell:
+        flops.append(Group("ff", [EscapedString(state) for state in STATES], [
+            Attribute(key, EscapedString(cell["ff"][key])) for key in FF_KEYS
+            if key in cell["ff"]]))
+
     pins = []
     for pin, caps in cell["inputs"].items():
-        pins.append(pin_group(pin, [Attribute("direction", EscapedString("input"))]
-                              + [Attribute(key, number(caps[key])) for key in CAPACITANCES]))
+        attributes = [Attribute("direction", EscapedString("input"))]
+        attributes += [Attribute(key, number(caps[key])) for key in CAPACITANCES]
+        if caps.get("clock"):
+            attributes.append(Attribute("clock", EscapedString("true")))
+        checks = [Group("timing", [], [
+            Attribute("related_pin", EscapedString(constraint["related_pin"])),
+            Attribute("timing_type", EscapedString(constraint["timing_type"])),
+        ], [constraint_group(key, constraint) for key in CONSTRAINT_TABLES
+            if key in constraint]) for constraint in caps.get("constraints", [])]
+        pins.append(pin_group(pin, attributes, checks))
     for pin, data in cell["outputs"].items():
         arcs = []
         for arc in data["timing"]:
+            kind = arc.get("timing_type", "combinational")
             attributes = [
                 Attribute("related_pin", EscapedString(arc["related_pin"])),
                 Attribute("timing_sense", EscapedString(arc["timing_sense"])),
-                Attribute("timing_type", EscapedString("combinational")),
+                Attribute("timing_type", EscapedString(kind)),
             ]
             if "when" in arc:
                 attributes += [Attribute("when", EscapedString(arc["when"])),
                                Attribute("sdf_cond", EscapedString(sdf_cond(arc["when"])))]
             arcs.append(Group("timing", [], attributes,
-                              [table_group(key, arc) for key in TABLES]))
+                              [table_group(key, arc) for key in ARC_TABLES[kind]]))
         pins.append(pin_group(pin, [
             Attribute("direction", EscapedString("output")),
             Attribute("function", EscapedString(data["function"])),
         ], arcs))
     return Group("cell", [EscapedString(cell["name"])], [Attribute("area", number(cell["area"]))],
-                 pg_pins + pins)
+                 flops + pg_pins + pins)
 
 
 def library_group(library):
     # ABC reads no table without its template's own indices, so each template takes
     # those of the first table of its shape, and every table repeats its own
-    shapes = {}
+    shapes, checks = {}, {}
     for cell in library["cells"]:
         for data in cell["outputs"].values():
             for arc in data["timing"]:
                 shapes.setdefault((len(arc["index_1"]), len(arc["index_2"])), arc)
+        for caps in cell["inputs"].values():
+            for constraint in caps.get("constraints", []):
+                shape = tuple(len(constraint[key]) for key in ("index_1", "index_2")
+                              if key in constraint)
+                checks.setdefault(shape, constraint)
     attributes = [
         Attribute("delay_model", EscapedString("table_lookup")),
         *[Attribute(key, EscapedString(unit)) for key, unit in UNITS],
@@ -386,6 +634,16 @@ def library_group(library):
         Attribute("index_1", [quoted(shapes[shape]["index_1"])]),
         Attribute("index_2", [quoted(shapes[shape]["index_2"])]),
     ]) for shape in sorted(shapes)]
+    for shape in sorted(checks, key=lambda shape: (-len(shape), shape)):
+        if len(shape) == 2:
+            variables = [Attribute("variable_1", "related_pin_transition"),
+                         Attribute("variable_2", "constrained_pin_transition")]
+        else:
+            variables = [Attribute("variable_1", "related_pin_transition")]
+        templates.append(Group("lu_table_template", [EscapedString(constraint_template(shape))],
+                               variables + [Attribute(key, [quoted(checks[shape][key])])
+                                            for key in ("index_1", "index_2")
+                                            if key in checks[shape]]))
     return Group("library", [EscapedString(library["name"])], attributes,
                  [conditions] + templates + [cell_group(cell) for cell in library["cells"]])
 
@@ -482,15 +740,39 @@ def read_condition(group, where):
     return when
 
 
+def strange_tables(group, keys, kind, where):
+    """Refuses a table group that a timing group of its type does not have."""
+    for key in TABLES + CONSTRAINT_TABLES:
+        if key not in keys and group.get_groups(key):
+            raise DataError(f"{where} has a {key} group; a {kind} group has "
+                            f"{' and '.join(keys)} only")
+
+
+def one_list(group, key, where):
+    found = rows(group, key, where)
+    if len(found) != 1:
+        raise DataError(f"{where} {key} is not one list")
+    return found[0]
+
+
 def read_arc(group, where):
     arc = {"related_pin": text(one(group, "related_pin", where)),
            "timing_sense": text(one(group, "timing_sense", where))}
     where = f"{where} from {arc['related_pin']} {arc['timing_sense']}"
+    kind = at_most_one(group, "timing_type", where)
+    kind = "combinational" if kind is None else kind
+    if kind not in ARC_TABLES:
+        raise DataError(f"{where} timing_type {kind!r} is not one of {', '.join(ARC_TABLES)}")
+    if kind != "combinational":
+        arc["timing_type"] = kind
+        where = f"{where} {kind}"
     when = read_condition(group, where)
     if when is not None:
         arc["when"] = when
         where = f"{where} when {when}"
-    for key in TABLES:
+    keys = ARC_TABLES[kind]
+    strange_tables(group, keys, kind, where)
+    for key in keys:
         table_data = one_group(group, key, where)
         index_1 = rows(table_data, "index_1", f"{where} {key}")
         index_2 = rows(table_data, "index_2", f"{where} {key}")
@@ -499,22 +781,97 @@ def read_arc(group, where):
         if "index_1" not in arc:
             arc["index_1"], arc["index_2"] = index_1[0], index_2[0]
         elif (index_1[0], index_2[0]) != (arc["index_1"], arc["index_2"]):
-            raise DataError(f"{where} {key} has other indices than {TABLES[0]}")
+            raise DataError(f"{where} {key} has other indices than {keys[0]}")
         arc[key] = rows(table_data, "values", f"{where} {key}")
     return arc
+
+
+def read_constraint(group, where):
+    constraint = {"related_pin": text(one(group, "related_pin", where)),
+                  "timing_type": text(one(group, "timing_type", where))}
+    kind = constraint["timing_type"]
+    where = f"{where} from {constraint['related_pin']} {kind}"
+    if kind not in CONSTRAINTS:
+        raise DataError(f"{where} timing_type {kind!r} is not one of {', '.join(CONSTRAINTS)}")
+    when = at_most_one(group, "when", where)
+    if when is not None:
+        raise DataError(f"{where} has when {when!r}; a timing check takes none")
+    strange_tables(group, CONSTRAINT_TABLES, kind, where)
+    first = None
+    for key in CONSTRAINT_TABLES:
+        if not group.get_groups(key):
+            continue
+        table_data = one_group(group, key, where)
+        key_where = f"{where} {key}"
+        indices = {"index_1": one_list(table_data, "index_1", key_where)}
+        if kind in CHECKS:
+            indices["index_2"] = one_list(table_data, "index_2", key_where)
+            constraint[key] = rows(table_data, "values", key_where)
+        else:
+            if table_data.get_attributes("index_2"):
+                raise DataError(f"{key_where} has index_2; a min_pulse_width table has "
+                                f"index_1 only")
+            constraint[key] = one_list(table_data, "values", key_where)
+        if first is None:
+            first = key
+            constraint.update(indices)
+        elif any(constraint[key_name] != points for key_name, points in indices.items()):
+            raise DataError(f"{key_where} has other indices than {first}")
+    return constraint
+
+
+def read_clock(pin, where):
+    """True for clock : "true"; nothing for "false" or no clock attribute."""
+    found = at_most_one(pin, "clock", where)
+    if found not in (None, "true", "false"):
+        raise DataError(f"{where} clock is {found!r}, not \"true\" or \"false\"")
+    return found == "true"
+
+
+def read_ff(group, where):
+    found = group.get_groups("ff")
+    if len(found) > 1:
+        raise DataError(f"{where} has {len(found)} ff groups; a cell takes at most one")
+    if not found:
+        return None
+    ff = found[0]
+    states = [text(arg) for arg in ff.args]
+    if states != list(STATES):
+        raise DataError(f"{where} ff ({', '.join(map(repr, states))}) does not name its state "
+                        f"(\"IQ\", \"IQ_N\")")
+    where = f"{where} ff"
+    unknown = sorted({attribute.name for attribute in ff.attributes} - set(FF_KEYS))
+    if unknown:
+        raise DataError(f"{where} has {', '.join(unknown)}; an ff group takes "
+                        f"{', '.join(FF_KEYS)} only")
+    out = {key: text(one(ff, key, where)) for key in FF_KEYS[:2]}
+    clear = at_most_one(ff, "clear", where)
+    if clear is not None:
+        out["clear"] = clear
+    return out
 
 
 def read_cell(group):
     cell = {"name": text(group.args[0]) if group.args else ""}
     where = f"cell {cell['name']}"
     cell["area"] = value(group, "area", where)
+    ff = read_ff(group, where)
+    if ff is not None:
+        cell["ff"] = ff
     cell["inputs"], cell["outputs"] = {}, {}
     for pin in group.get_groups("pin"):
         pin_name = text(pin.args[0]) if pin.args else ""
         pin_where = f"{where} pin {pin_name}"
         direction = text(one(pin, "direction", pin_where))
         if direction == "input":
-            cell["inputs"][pin_name] = {key: value(pin, key, pin_where) for key in CAPACITANCES}
+            data = {key: value(pin, key, pin_where) for key in CAPACITANCES}
+            if read_clock(pin, pin_where):
+                data["clock"] = True
+            constraints = [read_constraint(check, f"{pin_where} timing")
+                           for check in pin.get_groups("timing")]
+            if constraints:
+                data["constraints"] = constraints
+            cell["inputs"][pin_name] = data
         elif direction == "output":
             cell["outputs"][pin_name] = {
                 "function": text(one(pin, "function", pin_where)),
