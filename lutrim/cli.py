@@ -119,9 +119,10 @@ def _map(args, config):
     if not libs:
         raise DataError(f"no libraries in {folder}")
     name = Path(args.design).stem
+    # a folder a design, since sign-off may map the adder and the counter at once
     try:
         found = mapping.check(args.design, libs, args.top,
-                              paths.build(config.kit) / "map" / args.corner)
+                              paths.build(config.kit) / "map" / args.corner / name)
     except mapping.MappingFailure as failure:
         if not args.figures:
             raise

@@ -44,13 +44,14 @@ def surrogate_figures(config):
 
 
 def cell_figures(config):
-    """Cells, arcs (default timing groups) and conditional timing groups in the committed
-    libraries of each corner."""
+    """Cells, arcs (default timing groups), conditional timing groups and constraint
+    tables (setup, hold, recovery, removal and pulse width, each sense its own) in the
+    committed libraries of each corner."""
     from lutrim.cells import liberty, netlists
     from lutrim.config import ROOT
     figures = {}
     for corner in netlists.CORNERS:
-        cells = arcs = conditional = 0
+        cells = arcs = conditional = constraints = 0
         libraries = sorted((ROOT / "libs" / config.kit / corner).glob("*.lib"))
         if not libraries:
             raise DataError(f"no libraries in libs/{config.kit}/{corner}; run make libs")
@@ -61,9 +62,13 @@ def cell_figures(config):
                     groups = [group for group in pin["timing"] if "when" in group]
                     conditional += len(groups)
                     arcs += len(pin["timing"]) - len(groups)
+                for pin in cell["inputs"].values():
+                    constraints += sum(table in group for group in pin.get("constraints", [])
+                                       for table in ("rise_constraint", "fall_constraint"))
         figures[f"cells_written_{corner}"] = cells
         figures[f"arcs_written_{corner}"] = arcs
         figures[f"when_groups_written_{corner}"] = conditional
+        figures[f"constraint_tables_written_{corner}"] = constraints
     return figures
 
 

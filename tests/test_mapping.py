@@ -1,5 +1,6 @@
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +9,7 @@ from lutrim.config import ROOT
 from lutrim.errors import DataError
 
 ADDER = ROOT / "designs" / "adder4.v"
+COUNTER = ROOT / "designs" / "counter.v"
 PREFIX = "sky130_fd_sc_hd__"
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.008, 0.03, 0.1]
@@ -214,8 +216,192 @@ def test_flop_without_a_flop_cell_fails(libs, tmp_path):
     design.write_text("module register (input clk, input d, output reg q);\n"
                       "    always @(posedge clk) q <= ~d;\n"
                       "endmodule\n")
-    with pytest.raises(DataError, match=r"exited with status[\s\S]*\$_DFF_P_"):
+    with pytest.raises(mapping.MappingFailure, match=re.escape(
+            "the libraries hold no flip-flop for the design's flops, so dfflibmap left "
+            "1 $_DFF_P_ as generic cells:\n") + ".*type \\$_DFF_P_"):
         mapping.check(design, sorted(libs.values()), "register", tmp_path / "map")
+
+
+# the flop, written here with made-up tables so that no Liberty writer for flops is needed
+
+FLOP = "dfrtp_1"
+CHECK_SLEWS = [0.01, 0.15, 1.5]
+
+
+def quoted(values):
+    return '"' + ", ".join(f"{value:.6g}" for value in values) + '"'
+
+
+def group(head, lines):
+    return [f"{head} {{", *("  " + line for line in lines), "}"]
+
+
+def lookup(kind, template, rows, *indices):
+    """A table group that repeats its template's indices, as ABC needs."""
+    lines = [f"index_{number} ({quoted(index)});" for number, index in enumerate(indices, 1)]
+    lines.append(f"values ({', '.join(quoted(row) for row in rows)});")
+    return group(f'{kind} ("{template}")', lines)
+
+
+def constraint(related, kind, offset):
+    if kind == "min_pulse_width":
+        tables = ["width_3", [[offset + 0.2 * slew for slew in CHECK_SLEWS]], CHECK_SLEWS]
+    else:
+        tables = ["check_3x3", [[offset + 0.1 * clock + 0.05 * data for data in CHECK_SLEWS]
+                                for clock in CHECK_SLEWS], CHECK_SLEWS, CHECK_SLEWS]
+    lines = [f'related_pin : "{related}";', f'timing_type : "{kind}";']
+    for key in ("rise_constraint", "fall_constraint"):
+        lines += lookup(key, *tables)
+    return group("timing ()", lines)
+
+
+def delay(related, sense, kind, keys):
+    lines = [f'related_pin : "{related}";', f'timing_sense : "{sense}";',
+             f'timing_type : "{kind}";']
+    for key in keys:
+        lines += lookup(key, "del_5x5", table(0.3, 0.1, 4.0), SLEWS, LOADS)
+    return group("timing ()", lines)
+
+
+def flop_library(clear=True):
+    """A library of the flop alone, in the units and thresholds that liberty.render
+    writes, with or without its clear."""
+    name = PREFIX + FLOP
+    lines = ['delay_model : "table_lookup";', 'time_unit : "1ns";', 'voltage_unit : "1V";',
+             'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
+             'pulling_resistance_unit : "1kohm";', "capacitive_load_unit (1, pf);",
+             "nom_process : 1;", "nom_voltage : 1.8;", "nom_temperature : 25;"]
+    for sense in ("rise", "fall"):
+        lines += [f"input_threshold_pct_{sense} : 50;", f"output_threshold_pct_{sense} : 50;",
+                  f"slew_lower_threshold_pct_{sense} : 20;",
+                  f"slew_upper_threshold_pct_{sense} : 80;"]
+    lines += ["slew_derate_from_library : 1;", "voltage_map (VPWR, 1.8);",
+              "voltage_map (VGND, 0);", "voltage_map (VPB, 1.8);", "voltage_map (VNB, 0);",
+              'default_operating_conditions : "tt";']
+    lines += group('operating_conditions ("tt")',
+                   ["process : 1;", "voltage : 1.8;", "temperature : 25;"])
+    for template, variables, indices in [
+            ("del_5x5", ["input_net_transition", "total_output_net_capacitance"],
+             [SLEWS, LOADS]),
+            ("check_3x3", ["related_pin_transition", "constrained_pin_transition"],
+             [CHECK_SLEWS, CHECK_SLEWS]),
+            ("width_3", ["related_pin_transition"], [CHECK_SLEWS])]:
+        lines += group(f'lu_table_template ("{template}")',
+                       [f"variable_{number} : {variable};"
+                        for number, variable in enumerate(variables, 1)]
+                       + [f"index_{number} ({quoted(index)});"
+                          for number, index in enumerate(indices, 1)])
+
+    def pin(pin_name, direction, *extra):
+        caps = ["capacitance : 0.002;", "rise_capacitance : 0.0021;",
+                "fall_capacitance : 0.0019;"] if direction == "input" else []
+        return group(f'pin ("{pin_name}")', [f'direction : "{direction}";', *caps, *extra])
+
+    body = [f"area : {lef.area(name)};"]
+    body += group('ff ("IQ", "IQ_N")', ['clocked_on : "CLK";', 'next_state : "D";']
+                  + (['clear : "!RESET_B";'] if clear else []))
+    body += pin("CLK", "input", 'clock : "true";', *constraint("CLK", "min_pulse_width", 0.2))
+    body += pin("D", "input", *constraint("CLK", "setup_rising", 0.1),
+                *constraint("CLK", "hold_rising", -0.05))
+    if clear:
+        body += pin("RESET_B", "input", *constraint("CLK", "recovery_rising", 0.15),
+                    *constraint("CLK", "removal_rising", 0.25),
+                    *constraint("RESET_B", "min_pulse_width", 0.3))
+    clear_arc = delay("RESET_B", "positive_unate", "clear", ["cell_fall", "fall_transition"])
+    body += pin("Q", "output", 'function : "IQ";',
+                *delay("CLK", "non_unate", "rising_edge", liberty.TABLES),
+                *(clear_arc if clear else []))
+    lines += group(f'cell ("{name}")', body)
+    return "/* synthetic flop library for the mapping tests */\n" + \
+        "\n".join(group(f'library ("{name}")', lines)) + "\n"
+
+
+def add_flop(folder, monkeypatch, clear=True):
+    path = folder / f"{PREFIX}{FLOP}.lib"
+    path.write_text(flop_library(clear))
+    liberty.read(path)
+    return path
+
+
+@pytest.fixture
+def flop(libs, monkeypatch):
+    """The flop's library beside the eight others."""
+    return add_flop(libs["buf_1"].parent, monkeypatch)
+
+
+def test_counter_maps_onto_the_flop(libs, flop, tmp_path):
+    folder = tmp_path / "map"
+    found = mapping.check(COUNTER, [*libs.values(), flop], "counter", folder)
+    assert found[PREFIX + FLOP] == 4
+    assert set(found) <= {PREFIX + short for short in [*CELLS, FLOP]}
+    assert not any(name.startswith("$") for name in mapping.counts(
+        (folder / "stat.txt").read_text(), "counter"))
+    assert "$_" not in (folder / "netlist.v").read_text()
+
+    # ABC did print its two lines about the flop, which the map let pass
+    said = (folder / "abc.log").read_text()
+    assert f'skipped sequential cell "{PREFIX}{FLOP}"' in said
+    assert "has 8 cells (1 skipped: 1 seq; 0 tri-state; 0 no func; 0 dont_use;" in said
+
+
+def test_adder_maps_beside_the_flop(libs, flop, tmp_path):
+    found = mapping.check(ADDER, [*libs.values(), flop], "adder4", tmp_path / "map")
+    assert found
+    assert set(found) <= {PREFIX + short for short in CELLS}
+
+
+@pytest.mark.parametrize("flop_cell", ["none", "without clear"])
+def test_counter_without_a_flop_fails(libs, tmp_path, monkeypatch, flop_cell):
+    if flop_cell == "without clear":
+        assert "clear" not in liberty.read(add_flop(tmp_path / "libs", monkeypatch,
+                                                    clear=False))["cells"][0]["ff"]
+    with pytest.raises(mapping.MappingFailure) as refusal:
+        mapping.check(COUNTER, sorted((tmp_path / "libs").glob("*.lib")), "counter",
+                      tmp_path / "map")
+    lines = str(refusal.value).splitlines()
+    assert lines[0] == ("the libraries hold no flip-flop for the design's flops, so "
+                        "dfflibmap left 4 $_DFF_PN0_ as generic cells:")
+    assert len(lines) == 2 and "(type $_DFF_PN0_) cannot be legalized" in lines[1]
+
+
+def test_map_figures_say_when_the_counter_does_not_map(libs, tmp_path, capsys, sky130,
+                                                       monkeypatch):
+    from lutrim import cli
+    command = ["map", "--kit", "sky130", "--corner", "tt", "--libs", str(tmp_path / "libs"),
+               "--figures", "--design", str(COUNTER), "--top", "counter"]
+    assert cli.main(command) == 0
+    captured = capsys.readouterr()
+    assert "counter_mapped = 0" in captured.out.splitlines()
+    assert captured.err.startswith("lutrim: the libraries hold no flip-flop for the "
+                                   "design's flops, so dfflibmap left 4 $_DFF_PN0_")
+
+    add_flop(tmp_path / "libs", monkeypatch)
+    assert cli.main(command) == 0
+    assert "counter_mapped = 1" in capsys.readouterr().out.splitlines()
+
+
+# a cell that ABC skips for anything but being a flop: the neighbours of the two lines
+# that a flop's library adds to ABC's reading
+
+@pytest.mark.parametrize("short, edit, skipped", [
+    ("mux2_1", lambda text: text.replace("    area :", "    dont_use : true;\n    area :"),
+     "due to dont_use attribute"),
+    ("nor3_1", lambda text: text.replace('function : "!(A|B|C)";',
+                                         'function : "!(A|B|C)";\n      three_state : "A";'),
+     "skipped three-state cell"),
+])
+def test_cell_skipped_beside_the_flop_fails(libs, flop, tmp_path, short, edit, skipped):
+    path = libs[short]
+    text = path.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(mapping.MappingFailure) as refusal:
+        mapping.check(COUNTER, [*libs.values(), flop], "counter", tmp_path / "map")
+    message = str(refusal.value)
+    assert message.startswith("ABC could not use the libraries:")
+    assert f'"{PREFIX}{short}"' in message and skipped in message
+    assert "has 7 cells (2 skipped: 1 seq;" in message
+    assert "skipped sequential cell" not in message
 
 
 def test_stat_counts():
@@ -268,6 +454,86 @@ def test_warning_lines():
         "Warning: Replacing m", "ABC: Warning: Templa", "ABC: Library \"x\" fro"]
 
 
+SUMMARY = 'Library "x" from "abc.lib" has 8 cells ({}).  Time =     0.00 sec'
+
+
+@pytest.mark.parametrize("line, problem", [
+    # the two lines of a flop's library
+    ('Scl_LibertyReadGenlib() skipped sequential cell "sky130_fd_sc_hd__dfrtp_1".', False),
+    (SUMMARY.format("1 skipped: 1 seq; 0 tri-state; 0 no func; 0 dont_use; 0 with 2 outputs; "
+                    "0 with 3+ outputs"), False),
+    (SUMMARY.format("0 skipped: 0 seq; 0 tri-state; 0 no func; 0 dont_use"), False),
+    # their neighbours
+    ('Scl_LibertyReadGenlib() skipped three-state cell "sky130_fd_sc_hd__ebufn_1".', True),
+    ('Scl_LibertyReadGenlib() skipped cell "sky130_fd_sc_hd__mux2_1" due to dont_use '
+     'attribute.', True),
+    ('Scl_LibertyReadGenlib() skipped cell "sky130_fd_sc_hd__buf_1" without logic function.',
+     True),
+    ('Scl_LibertyReadGenlib() skipped sequential cell "sky130_fd_sc_hd__dfrtp_1". And more.',
+     True),
+    (SUMMARY.format("2 skipped: 1 seq; 1 tri-state; 0 no func; 0 dont_use"), True),
+    (SUMMARY.format("2 skipped: 1 seq; 0 tri-state; 0 no func; 1 dont_use"), True),
+    (SUMMARY.format("1 skipped: 0 seq; 0 tri-state; 1 no func; 0 dont_use"), True),
+    (SUMMARY.format("1 skipped: 1 seq; 0 tri-state; 0 no func; 0 dont_use; 1 with 2 outputs"),
+     True),
+    # garbled: counts that do not add up, a reason without a count, no seq at all
+    (SUMMARY.format("2 skipped: 1 seq; 0 tri-state; 0 no func; 0 dont_use"), True),
+    (SUMMARY.format("1 skipped: 1 seq; tri-state"), True),
+    (SUMMARY.format("1 skipped: 1 sequential"), True),
+    (SUMMARY.format("0 skipped"), True),
+])
+def test_abc_lines_of_a_flop_library(line, problem):
+    assert mapping.abc_problem(line) is problem
+    assert bool(mapping.warnings("ABC: " + line)) is problem
+
+
+SYNTH_STAT = """
+11.27. Printing statistics.
+
+=== counter ===
+
+        +----------Local Count, excluding submodules.
+        |
+        7 wires
+        3 ports
+       {total} cells
+        1   $_AND_
+        {flops}   $_DFF_PN0_
+        {latches}   $_DLATCH_P_
+        2   $_XOR_
+
+11.28. Executing CHECK pass (checking for obvious problems).
+"""
+DFFLIBMAP = "\n12. Executing DFFLIBMAP pass (mapping DFF/DLATCH cells to sequential cells).\n"
+
+
+def synth_stat(flops, latches):
+    return SYNTH_STAT.format(total=3 + flops + latches, flops=flops, latches=latches)
+
+
+def test_flops_left_for_dfflibmap():
+    # the last statistics before dfflibmap count, in either order of two runs
+    assert mapping.flops(synth_stat(4, 1) + DFFLIBMAP, "counter") == {
+        "$_DFF_PN0_": 4, "$_DLATCH_P_": 1}
+    assert mapping.flops(synth_stat(1, 4) + synth_stat(4, 1) + DFFLIBMAP, "counter") == {
+        "$_DFF_PN0_": 4, "$_DLATCH_P_": 1}
+    assert mapping.flops(synth_stat(4, 1) + synth_stat(1, 4) + DFFLIBMAP, "counter") == {
+        "$_DFF_PN0_": 1, "$_DLATCH_P_": 4}
+    assert mapping.flops(synth_stat(4, 1) + DFFLIBMAP + synth_stat(1, 4)) == {
+        "$_DFF_PN0_": 4, "$_DLATCH_P_": 1}
+
+    # no dfflibmap, no statistics before it, none of a flop, a garbled count
+    with pytest.raises(DataError, match="holds no statistics of synth before dfflibmap"):
+        mapping.flops(synth_stat(4, 1), "counter")
+    with pytest.raises(DataError, match="holds no statistics of synth before dfflibmap"):
+        mapping.flops(DFFLIBMAP + synth_stat(4, 1), "counter")
+    with pytest.raises(DataError, match="statistics of synth show none"):
+        mapping.flops(synth_stat(0, 0).replace("        0   $_DFF_PN0_\n", "")
+                      .replace("        0   $_DLATCH_P_\n", "") + DFFLIBMAP, "counter")
+    with pytest.raises(DataError, match="lists 8 cells by type but gives a total of 9"):
+        mapping.flops(synth_stat(4, 1).replace("8 cells", "9 cells") + DFFLIBMAP, "counter")
+
+
 def write_corner(root, corner, shorts, conditional=()):
     """One library a cell. Each cell named in conditional gains a when group on its first
     arc for each side state of CONDITIONS."""
@@ -295,10 +561,16 @@ def test_cell_figures_count_cells_and_arcs(tmp_path, monkeypatch, sky130):
     write_corner(tmp_path, "tt", ["buf_1", "mux2_1", "xnor2_1"], conditional=["mux2_1"])
     write_corner(tmp_path, "ref", ["buf_1"])
     write_corner(tmp_path, "fit", ["xnor2_1", "buf_1"])
+    # the flop at ref has two arcs and twelve constraint tables: setup, hold, recovery,
+    # removal and two pulse widths, each with a rise and a fall table
+    add_flop(tmp_path / "libs" / "sky130" / "ref", monkeypatch)
     found = figures.cell_figures(sky130)
     assert found == {"cells_written_tt": 3, "arcs_written_tt": 9, "when_groups_written_tt": 2,
-                     "cells_written_ref": 1, "arcs_written_ref": 1, "when_groups_written_ref": 0,
-                     "cells_written_fit": 2, "arcs_written_fit": 5, "when_groups_written_fit": 0}
+                     "constraint_tables_written_tt": 0,
+                     "cells_written_ref": 2, "arcs_written_ref": 3, "when_groups_written_ref": 0,
+                     "constraint_tables_written_ref": 12,
+                     "cells_written_fit": 2, "arcs_written_fit": 5, "when_groups_written_fit": 0,
+                     "constraint_tables_written_fit": 0}
 
     # a corner with no library is no zero
     shutil.rmtree(tmp_path / "libs" / "sky130" / "ref")
@@ -422,7 +694,8 @@ def around(folder):
     ("cell in two files", f"cell {PREFIX}nand2_1 is defined twice"),
     ("no design", "design not found"),
     ("abc refuses", "cell classes cannot be used"),
-    ("yosys refuses", r"yosys exited with status[\s\S]*\$_DFF_P_"),
+    ("no flop cell", r"hold no flip-flop for the design's flops[\s\S]*\$_DFF_P_"),
+    ("yosys refuses", r"yosys exited with status 1:\n.*cut.v:1: ERROR: syntax error"),
 ])
 def test_failed_map_keeps_the_last_good_one(libs, tmp_path, failure, message):
     folder = tmp_path / "maps" / "tt"
@@ -441,11 +714,14 @@ def test_failed_map_keeps_the_last_good_one(libs, tmp_path, failure, message):
         design = tmp_path / "absent.v"
     elif failure == "abc refuses":
         chosen = [libs["clkinv_4"]]
-    else:
+    elif failure == "no flop cell":
         design, top = tmp_path / "register.v", "register"
         design.write_text("module register (input clk, input d, output reg q);\n"
                           "    always @(posedge clk) q <= ~d;\n"
                           "endmodule\n")
+    else:
+        design, top = tmp_path / "cut.v", "cut"
+        design.write_text("module cut (input a, output b);\n    assign b = \n")
     with pytest.raises(DataError, match=message):
         mapping.check(design, chosen, top, folder)
 
@@ -546,7 +822,7 @@ def test_map_inputs_in_the_map_folder_are_refused(libs, tmp_path, capsys, sky130
     folder = tmp_path / "libs"
     assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--libs", str(folder)]) == 0
     capsys.readouterr()
-    map_folder = (paths.build("sky130") / "map" / "tt").resolve()
+    map_folder = (paths.build("sky130") / "map" / "tt" / "adder4").resolve()
     good = listing(map_folder)
     assert set(good) == MAP_FILES
 
@@ -560,9 +836,9 @@ def test_map_inputs_in_the_map_folder_are_refused(libs, tmp_path, capsys, sky130
     # and a design there would be lost too, as would one in the fresh folder
     with pytest.raises(DataError, match="lies in the map folder"):
         mapping.check(map_folder / "netlist.v", sorted(libs.values()), "adder4", map_folder)
-    fresh = map_folder.with_name("tt.part")
+    fresh = map_folder.with_name("adder4.part")
     with pytest.raises(DataError, match=re.escape(
             f"{fresh / 'adder4.v'} lies in the map folder {fresh}")):
         mapping.check(fresh / "adder4.v", sorted(libs.values()), "adder4", map_folder)
     assert listing(map_folder) == good
-    assert around(map_folder) == ["tt"]
+    assert around(map_folder) == ["adder4"]

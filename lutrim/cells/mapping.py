@@ -22,14 +22,20 @@ UNITS = ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
 
 # ABC prints this for every combinational design, so it says nothing about a library.
 HARMLESS = ("The network is combinational",)
+# ABC maps the logic alone and skips each flip-flop, which dfflibmap has mapped before it.
+# A cell skipped for any other reason (three-state, dont_use, no function) is a complaint.
+SKIPPED_FLOP = re.compile(r'Scl_LibertyReadGenlib\(\) skipped sequential cell "[^"]*"\.')
+SKIPPED = re.compile(r"has \d+ cells \((\d+) skipped: ([^()]*)\)")
 
-ABC_PROBLEM = re.compile(r"warning|error|cannot|can't|fail|not find|not found", re.IGNORECASE)
-NO_FUNCTION = re.compile(r"(\d+) no func")
+ABC_PROBLEM = re.compile(r"warning|error|cannot|can't|fail|not find|not found|skipped",
+                         re.IGNORECASE)
 GROUP_HEAD = re.compile(r"(\w+)\s*\(\s*\"?([^()\"]*?)\"?\s*\)\s*$")
 MODULE = re.compile(r"^=== (\S+) ===$")
 TOTAL = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+cells$")
 ROW = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+(\S+)$")
 UNKNOWN_AREA = re.compile(r"Area for cell type \\?(\S+) is unknown")
+LEGALIZE = re.compile(r"cannot be legalized")
+FLOP = re.compile(r"\$_(?:S?DFF|ALDFF|DLATCH|SR)")
 
 
 def check(design, libs, top=None, folder=None):
@@ -125,6 +131,13 @@ def run(design, libs, top, folder):
     text = log.read_text(errors="replace") if log.is_file() else ""
     if done.returncode != 0:
         errors = [line for line in (text + done.stderr).splitlines() if "ERROR" in line]
+        # dfflibmap stops Yosys at the first flop that no library cell can take, and
+        # every ERROR line is both in the log and on stderr
+        if any(LEGALIZE.search(line) for line in errors):
+            left = ", ".join(f"{count} {name}" for name, count in flops(text, top).items())
+            raise MappingFailure(failure(
+                f"the libraries hold no flip-flop for the design's flops, so dfflibmap "
+                f"left {left} as generic cells", list(dict.fromkeys(errors))))
         raise MappingFailure(failure(f"yosys exited with status {done.returncode}",
                                      errors or (text + done.stderr).splitlines()[-15:]))
     noted = warnings(text)
@@ -205,12 +218,43 @@ def warnings(text):
 
 
 def abc_problem(message):
-    if any(note in message for note in HARMLESS):
+    message = message.strip()
+    if any(note in message for note in HARMLESS) or SKIPPED_FLOP.fullmatch(message):
         return False
-    if (match := NO_FUNCTION.search(message)) and int(match.group(1)):
-        return True
     # quoted names and paths can hold any word, so only the rest is searched
-    return bool(ABC_PROBLEM.search(re.sub(r'"[^"]*"', '""', message)))
+    bare = re.sub(r'"[^"]*"', '""', message)
+    if summary := SKIPPED.search(bare):
+        if not flops_alone(int(summary.group(1)), summary.group(2)):
+            return True
+        bare = bare[:summary.start()] + bare[summary.end():]
+    return bool(ABC_PROBLEM.search(bare))
+
+
+def flops_alone(skipped, reasons):
+    """Whether ABC's count of skipped cells, as '1 seq; 0 tri-state; ...', holds
+    flip-flops and nothing else."""
+    found = {}
+    for reason in reasons.split(";"):
+        match = re.fullmatch(r"\s*(\d+)\s+(.+?)\s*", reason)
+        if not match:
+            return False
+        found[match.group(2)] = int(match.group(1))
+    return found.get("seq") == skipped and sum(found.values()) == skipped
+
+
+def flops(log, top=None):
+    """The generic flip-flops and latches that synth left for dfflibmap, by type, from
+    the statistics that synth prints last."""
+    end = log.find("Executing DFFLIBMAP pass")
+    start = log.rfind("Printing statistics.", 0, end) if end >= 0 else -1
+    if start < 0:
+        raise DataError("the yosys log holds no statistics of synth before dfflibmap")
+    found = counts(log[start:end], top)
+    left = {name: found[name] for name in sorted(found) if FLOP.match(name)}
+    if not left:
+        raise DataError("dfflibmap could not map a flip-flop, but the statistics of synth "
+                        "show none")
+    return left
 
 
 def mapped(text, top=None):
