@@ -1,6 +1,7 @@
 import hashlib
 import json
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -106,13 +107,20 @@ SCHEMA = {
     "profiles": None,
     "cells": {"library": TEXT, "liberty": TEXT, "lef": TEXT, "start_points": POINTS,
               "most_points": POINTS, "check_pct": POSITIVE, "check_ps": POSITIVE,
-              "settle_ns": None, "step_ps": None, "ci_sample": TEXTS, "functions": TABLE},
+              "settle_ns": None, "step_ps": None, "ci_sample": TEXTS, "functions": TABLE,
+              "sequential": TABLE},
 }
 DEVICE_KEYS = {"model": TEXT, "polarity": None, "flavour": None}
 GEOMETRY_KEYS = {"w", "l"}
 PROFILE_KEYS = {"bank_samples": COUNT, "bank_seed": SEED}
 PROFILE_OPTIONAL = {"extends": TEXT}
 FUNCTION_KEYS = {"output": TEXT, "function": TEXT}
+FLOP_KEYS = {"clocked_on": TEXT, "next_state": TEXT, "clear": TEXT}
+SEQUENTIAL_KEYS = {"separation_ns": NUMBERS, "widest_ns": POSITIVE, "most_steps": COUNT,
+                   "degrade_pct": POSITIVE, "load": POSITIVE, "quiet_ns": POSITIVE,
+                   "data_transition": POSITIVE, "bracket_ns": POSITIVE, "step_ps": POSITIVE,
+                   "level": number("a number in (0, 0.5)", lambda v: 0 < v < 0.5)}
+PIN = re.compile(r"[A-Za-z_]\w*")
 
 # what the targets depend on, so a stage can tell whether they were made for it
 TARGET_PARTS = ("kit", "devices", "geometries", "split", "bias", "reference", "scoring",
@@ -221,6 +229,28 @@ def _range(pair, where, path):
         raise ConfigError(f"{path.name}: {where} lowest {pair[0]} is above highest {pair[1]}")
 
 
+def _flop(table, where, path):
+    """A flop: its output names the state IQ, it is clocked on one pin, its next state is
+    a function and it is cleared by one pin held low."""
+    _require(table, FLOP_KEYS, where, path)
+    if table["function"].strip() != "IQ":
+        raise ConfigError(f"{path.name}: {where} function of a flop is its state IQ, "
+                          f"not {table['function']!r}")
+    if not PIN.fullmatch(table["clocked_on"].strip()):
+        raise ConfigError(f"{path.name}: {where} clocked_on must be one pin, not "
+                          f"{table['clocked_on']!r}")
+    if not re.fullmatch(r"\s*!\s*[A-Za-z_]\w*\s*", table["clear"]):
+        raise ConfigError(f"{path.name}: {where} clear must be one pin held low, such as "
+                          f"!RESET_B, not {table['clear']!r}")
+    try:
+        Function(table["next_state"])
+    except ConfigError as error:
+        raise ConfigError(f"{path.name}: {where} next_state {error}") from None
+    if not PIN.fullmatch(table["next_state"].strip()):
+        raise ConfigError(f"{path.name}: {where} next_state must be one pin, not "
+                          f"{table['next_state']!r}")
+
+
 def load(kit, path=None):
     path = Path(path) if path else CONFIGS / f"{kit}.toml"
     if not path.is_file():
@@ -314,14 +344,26 @@ def load(kit, path=None):
 
     cells = raw["cells"]
     for name, table in cells["functions"].items():
-        _table(table, f"cells.functions.{name}", path)
-        _known(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
-        _require(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
-        _kinds(table, FUNCTION_KEYS, f"cells.functions.{name}", path)
+        where = f"cells.functions.{name}"
+        _table(table, where, path)
+        _known(table, FUNCTION_KEYS | FLOP_KEYS, where, path)
+        _require(table, FUNCTION_KEYS, where, path)
+        _kinds(table, FUNCTION_KEYS | FLOP_KEYS, where, path)
+        if any(key in table for key in FLOP_KEYS):
+            _flop(table, where, path)
+            continue
         try:
             Function(table["function"])
         except ConfigError as error:
-            raise ConfigError(f"{path.name}: cells.functions.{name} {error}") from None
+            raise ConfigError(f"{path.name}: {where} {error}") from None
+    sequential = cells["sequential"]
+    _known(sequential, SEQUENTIAL_KEYS, "cells.sequential", path)
+    _require(sequential, SEQUENTIAL_KEYS, "cells.sequential", path)
+    _kinds(sequential, SEQUENTIAL_KEYS, "cells.sequential", path)
+    low, high = (sequential["separation_ns"] + [None, None])[:2]
+    if len(sequential["separation_ns"]) != 2 or not low < 0 < high:
+        raise ConfigError(f"{path.name}: cells.sequential.separation_ns must be [lowest, "
+                          f"highest] with 0 between them, not {sequential['separation_ns']!r}")
     for name in cells["ci_sample"]:
         if name not in cells["functions"]:
             raise ConfigError(f"{path.name}: cells.ci_sample names {name}, which has no function")

@@ -20,8 +20,11 @@ from lutrim.errors import DataError, LutrimError, SimulationError
 PREAMBLE = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|\bnot found\b|too small|singular matrix|"
                         r"no convergence|unknown (parameter|subckt|model)|"
-                        r"could not find|cannot (open|find)", re.IGNORECASE)
+                        r"could not find|cannot (open|find)|non-increasing", re.IGNORECASE)
 MARKER = re.compile(r"lutrim set (\d+) done")
+# what ngspice prints for a measure whose crossing never came
+MISSED = re.compile(r"^error: measure\s+(\w+)\s+\w+\(\w+\)\s*:\s*out of interval$",
+                    re.IGNORECASE)
 
 # ngspice 45 runs device evaluation on two OpenMP threads unless told otherwise, and it
 # ignores OMP_NUM_THREADS. Two threads a session spin against each other when every core
@@ -30,6 +33,18 @@ THREADS = "set num_threads=1\n"
 
 # seconds between looks at a running session's log
 POLL = 0.1
+
+
+class NoTransition:
+    """The value of a measure whose output never crossed its level."""
+
+    def __repr__(self):
+        return "no transition"
+
+
+NO_TRANSITION = NoTransition()
+# the cache's name for a measure that found no transition
+MISSED_SUFFIX = ".no_transition"
 
 
 @dataclass
@@ -58,6 +73,9 @@ class Job:
     # an error
     fields: tuple = ()
     describe: Optional[Callable] = None
+    # Measures that may find no crossing. Their failure is the "no transition" outcome,
+    # handed to read as the set of names that missed, and no other error is forgiven.
+    may_miss: tuple = ()
 
     def text(self, folder):
         """The deck with each @name@ replaced by its file's path from the run folder.
@@ -222,6 +240,7 @@ class _Session:
         self.stamps = []
         # the sets not yet read, whose first is the one a problem belongs to
         self.waiting = []
+        self.missed = set()
 
     def run(self):
         """Seconds between the sets."""
@@ -257,6 +276,10 @@ class _Session:
                 raise Stopped
             finished = process.poll() is not None
             for line in log.lines(finished):
+                missed = MISSED.match(line)
+                if missed and missed.group(1).lower() in self.job.may_miss:
+                    self.missed.add(missed.group(1).lower())
+                    continue
                 if error is None and ERROR_LINE.search(line):
                     error = line
                 marker = MARKER.search(line)
@@ -286,7 +309,12 @@ class _Session:
 
     def read_set(self, index):
         if self.job.read is not None:
-            arrays = self.job.read(self.folder, index, self.job.sets[index])
+            if self.job.may_miss:
+                arrays = self.job.read(self.folder, index, self.job.sets[index],
+                                       frozenset(self.missed))
+            else:
+                arrays = self.job.read(self.folder, index, self.job.sets[index])
+            self.missed = set()
             self.stamps.append(time.time_ns())
             return arrays
         arrays = {}
@@ -346,6 +374,26 @@ def cached(store, key, job, index):
     return hit
 
 
+def packed(arrays):
+    """A set's results as the cache holds them, a measure with no transition as a flag."""
+    return {(name + MISSED_SUFFIX if value is NO_TRANSITION else name):
+            (1.0 if value is NO_TRANSITION else value) for name, value in arrays.items()}
+
+
+def unpacked(hit, job):
+    """A cached set's results, or None when it flags a measure that may not miss."""
+    found = {}
+    for name, value in hit.items():
+        if name.endswith(MISSED_SUFFIX):
+            name = name[:-len(MISSED_SUFFIX)]
+            if name not in job.may_miss:
+                return None
+            found[name] = NO_TRANSITION
+        else:
+            found[name] = value.item() if value.ndim == 0 else value
+    return found
+
+
 def run(job, folder, cache_folder, count=None):
     """Results of every set of a job, each a dict of step name to table."""
     version()
@@ -399,9 +447,10 @@ def run_jobs(jobs, folders, count=None, cache_folder=None, session_sets=None):
         todo = []
         for index, key in enumerate(keys):
             hit = cached(store, key, job, index)
+            if hit is not None:
+                hit = unpacked(hit, job)
             if hit is not None and (not job.fields or set(hit) == set(job.fields)):
-                results[number][index] = {name: value.item() if value.ndim == 0 else value
-                                           for name, value in hit.items()}
+                results[number][index] = hit
             else:
                 todo.append(index)
         job.simulated = len(todo)
@@ -409,7 +458,7 @@ def run_jobs(jobs, folders, count=None, cache_folder=None, session_sets=None):
         def deliver(index, arrays, number=number, keys=keys):
             results[number][index] = arrays
             if store:
-                store.put(keys[index], arrays)
+                store.put(keys[index], packed(arrays))
 
         parts = -(-len(todo) // session_sets) if session_sets else min(len(todo), 1)
         for part in range(parts):

@@ -103,7 +103,7 @@ def test_bool_is_not_a_number(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ('held_out = ["g2"]', 'held_out = "g2"', "split.held_out must be a list of text, not 'g2'"),
-    ('ci_sample = ["clkinv_4", "nand2_1"]', 'ci_sample = "clkinv_4"',
+    ('ci_sample = ["clkinv_4", "nand2_1", "dfrtp_1"]', 'ci_sample = "clkinv_4"',
      "cells.ci_sample must be a list of text, not 'clkinv_4'"),
     ("hidden = [128, 128]", "hidden = [128, 0]",
      "surrogate.hidden must be a positive whole number in every entry, not 0"),
@@ -194,7 +194,7 @@ def test_cell_ranges(tmp_path, key, old, pair, message):
 
 
 def test_ci_sample_cell_without_a_function(tmp_path):
-    old = 'ci_sample = ["clkinv_4", "nand2_1"]'
+    old = 'ci_sample = ["clkinv_4", "nand2_1", "dfrtp_1"]'
     assert load_error(tmp_path, old, 'ci_sample = ["clkinv_4", "nokit"]') == \
         "sky130.toml: cells.ci_sample names nokit, which has no function"
 
@@ -210,3 +210,37 @@ def test_function_that_does_not_parse_is_refused_at_load(tmp_path, function, pro
     new = f'nand2_1 = {{ output = "Y", function = "{function}" }}'
     assert load_error(tmp_path, old, new) == \
         f"sky130.toml: cells.functions.nand2_1 {problem}"
+
+
+FLOP_LINE = ('dfrtp_1 = { output = "Q", function = "IQ", clocked_on = "CLK", '
+             'next_state = "D", clear = "!RESET_B" }')
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('function = "IQ"', 'function = "D"', "function of a flop is its state IQ, not 'D'"),
+    ('clocked_on = "CLK"', 'clocked_on = "!CLK"', "clocked_on must be one pin, not '!CLK'"),
+    ('clear = "!RESET_B"', 'clear = "RESET_B"', "clear must be one pin held low, such as "
+                                                 "!RESET_B, not 'RESET_B'"),
+    ('next_state = "D"', 'next_state = "D&"', "next_state function 'D&' ends too early"),
+    ('next_state = "D"', 'next_state = "D&E"', "next_state must be one pin, not 'D&E'"),
+    (', clear = "!RESET_B"', "", "[cells.functions.dfrtp_1] lacks clear"),
+])
+def test_garbled_flop_entry(tmp_path, old, new, problem):
+    assert load_error(tmp_path, FLOP_LINE, FLOP_LINE.replace(old, new)).endswith(problem)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("separation_ns = [-1.5, 1.5]", "separation_ns = [0.0, 1.5]",
+     "separation_ns must be [lowest, highest] with 0 between them, not [0.0, 1.5]"),
+    ("separation_ns = [-1.5, 1.5]", "separation_ns = [-1.5, -0.1]",
+     "separation_ns must be [lowest, highest] with 0 between them, not [-1.5, -0.1]"),
+    ("separation_ns = [-1.5, 1.5]", "separation_ns = [-1.5]",
+     "separation_ns must be [lowest, highest] with 0 between them, not [-1.5]"),
+    ("level = 0.1", "level = 0.5", "cells.sequential.level must be a number in (0, 0.5)"),
+    ("most_steps = 13", "most_steps = 0", "cells.sequential.most_steps must be a positive "
+                                          "whole number"),
+    ("bracket_ns = 0.1", "bracket_ns = 0.1\nbraket_ns = 0.1", "braket_ns"),
+    ("bracket_ns = 0.1\n", "", "[cells.sequential] lacks bracket_ns"),
+])
+def test_garbled_sequential_settings(tmp_path, old, new, problem):
+    assert problem in load_error(tmp_path, old, new)

@@ -9,7 +9,7 @@ from pathlib import Path
 from string import Template
 
 from lutrim import cards, paths
-from lutrim.cells import grid, lef, liberty, logic, netlists
+from lutrim.cells import flop, grid, lef, liberty, logic, netlists
 from lutrim.config import ROOT
 from lutrim.errors import DataError, KitError
 from lutrim.files import Outputs, made_by, read_json
@@ -34,6 +34,7 @@ STEPS_PER_TRANSITION = 40
 
 # points in one ngspice session, which loads the kit's models in about 3 s
 SESSION_POINTS = 150
+SESSION_LEAST = 20
 
 
 def card_file(config, corner):
@@ -50,8 +51,8 @@ def card_file(config, corner):
     raise DataError(f"unknown corner {corner!r} (corners: {', '.join(netlists.CORNERS)})")
 
 
-def index_range(config, cell):
-    """The lowest and highest input transition and load of the kit's own tables for a cell."""
+def kit_cell_text(config, cell):
+    """The group of a cell in the kit's Liberty, and the file's name for messages."""
     kit = adapter(config)
     path = kit.pdk_root / config.section("cells")["liberty"]
     if not path.is_file():
@@ -62,7 +63,13 @@ def index_range(config, cell):
     if start < 0:
         raise KitError(f"{path.name} has no cell {name}")
     end = text.find("\n    cell (", start + 1)
-    body = text[start:end if end > 0 else len(text)]
+    return text[start:end if end > 0 else len(text)], path.name
+
+
+def index_range(config, cell):
+    """The lowest and highest input transition and load of the kit's own tables for a cell."""
+    body, where = kit_cell_text(config, cell)
+    name = netlists.full_name(config, cell)
     ranges = []
     for key in ("index_1", "index_2"):
         values = []
@@ -72,7 +79,7 @@ def index_range(config, cell):
             if found:
                 values += [float(v) for v in found.group(1).split(",")]
         if not values:
-            raise KitError(f"{path.name}: no {key} in the timing tables of {name}")
+            raise KitError(f"{where}: no {key} in the timing tables of {name}")
         ranges.append((min(values), max(values)))
     return ranges
 
@@ -150,6 +157,14 @@ class Grids:
 
     # tables
 
+    def edges_of(self, arc):
+        """The output edges an arc has tables for."""
+        return ("rise", "fall")
+
+    def tables_of(self, arc):
+        return tuple(name for name in TABLES
+                     if any(edge in name.split("_") for edge in self.edges_of(arc)))
+
     def groups(self, arc):
         """None for the default group, then each side state where there are several."""
         return [None] + (list(arc.states) if len(arc.states) > 1 else [])
@@ -159,19 +174,20 @@ class Grids:
         takes at each point the delay of the slowest side state and that state's slew,
         with the state chosen at each point."""
         states = arc.states if state is None else (state,)
-        tables = {name: [] for name in TABLES}
-        chosen = {"rise": [], "fall": []}
+        names, edges = self.tables_of(arc), self.edges_of(arc)
+        tables = {name: [] for name in names}
+        chosen = {edge: [] for edge in edges}
         for s in slews:
-            rows = {name: [] for name in TABLES}
-            picks = {"rise": [], "fall": []}
+            rows = {name: [] for name in names}
+            picks = {edge: [] for edge in edges}
             for c in loads:
-                for edge in ("rise", "fall"):
+                for edge in edges:
                     candidates = [self.edge(arc, each, s, c, edge) for each in states]
                     k = slowest([d for d, _ in candidates])
                     rows[f"cell_{edge}"].append(candidates[k][0])
                     rows[f"{edge}_transition"].append(candidates[k][1])
                     picks[edge].append(arc.states.index(states[k]))
-            for name in TABLES:
+            for name in names:
                 tables[name].append(rows[name])
             for edge in picks:
                 chosen[edge].append(picks[edge])
@@ -209,7 +225,7 @@ class Grids:
             tables, _ = self.table(arc, slews, loads, state)
             for (i, j), (s, c) in grid.centres(slews, loads):
                 simulated, _ = self.table(arc, [s], [c], state)
-                for name in TABLES:
+                for name in self.tables_of(arc):
                     value = simulated[name][0][0]
                     estimate = grid.bilinear(slews, loads, tables[name], s, c)
                     ratio = grid.off(value, estimate, pct, ps)
@@ -399,6 +415,206 @@ class Cell(Grids):
                    describe=self.describe)
 
 
+class Flop(Grids):
+    """The flop at one corner: its CLK to Q and clear arcs on grids as for the other
+    cells, then its capacitances, constraints and pulse widths from searches."""
+
+    def __init__(self, config, corner, cell, card=None):
+        settings = config.section("cells")
+        self.config = config
+        self.corner = corner
+        self.cell = cell
+        self.name = netlists.full_name(config, cell)
+        self.netlist = netlists.netlist(config, corner, cell)
+        if not self.netlist.is_file():
+            raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
+        self.ports = netlists.read_ports(self.netlist, self.name)
+        table = settings["functions"][cell]
+        self.pins = flop.pins_of(table)
+        self.output = table["output"]
+        self.function = table["function"]
+        self.ff = {key: table[key] for key in ("clocked_on", "next_state", "clear")}
+        self.inputs = [self.pins.clock, self.pins.data, self.pins.clear]
+        missing = set(self.inputs + [self.output]) - set(self.ports)
+        if missing:
+            raise DataError(f"{self.name} has no port {', '.join(sorted(missing))}")
+        self.sequential = settings["sequential"]
+        (slew_low, slew_high), (load_low, load_high) = index_range(config, cell)
+        start = settings["start_points"]
+        arcs = [logic.Arc(self.pins.clock, "non_unate", ((),)),
+                logic.Arc(self.pins.clear, "positive_unate", ((),))]
+        super().__init__(arcs, grid.spaced(slew_low, slew_high, start),
+                         grid.spaced(load_low, load_high, start), settings,
+                         config.raw["kit"]["vdd"])
+        self.timing_types = {arcs[0].name: "rising_edge", arcs[1].name: "clear"}
+        text, where = kit_cell_text(config, cell)
+        self.constraint_index = flop.constraint_index(text, where, self.name)
+        self.card = card
+        self.committed = None
+        self.searches = []
+        self.charges = {}
+        self.probe_rounds = 0
+
+    def edges_of(self, arc):
+        return ("fall",) if self.timing_types[arc.name] == "clear" else ("rise", "fall")
+
+    def edge(self, arc, state, slew, load, edge):
+        """The clock arc measures Q falling first (d1) and rising next (d2); the clear
+        arc measures Q falling alone."""
+        values = self.points[(arc.pin, state, slew, load)]
+        if edge == "fall":
+            return values["d1"] * 1e9, values["t1"] * 1e9
+        return values["d2"] * 1e9, values["t2"] * 1e9
+
+    def capacitance_points(self):
+        return []
+
+    def conditional(self, arc):
+        return []
+
+    def take_committed(self, path):
+        """Every arc on the grid of the committed library, unchecked, and the committed
+        constraints as the brackets of the searches."""
+        library = liberty.read(path)
+        cells = [c for c in library["cells"] if c["name"] == self.name]
+        if not cells or self.output not in cells[0]["outputs"]:
+            raise DataError(f"{path} holds no cell {self.name} with output {self.output}")
+        groups = {(arc["related_pin"], arc.get("timing_type")): arc
+                  for arc in cells[0]["outputs"][self.output]["timing"]}
+        for arc in self.arcs:
+            found = groups.get((arc.pin, self.timing_types[arc.name]))
+            if found is None:
+                raise DataError(f"{path} has no {self.timing_types[arc.name]} group of "
+                                f"{self.name} from {arc.pin}")
+            self.fix(arc, found["index_1"], found["index_2"])
+        self.committed = {}
+        for pin, data in cells[0]["inputs"].items():
+            for group in data.get("constraints", []):
+                for table in ("rise_constraint", "fall_constraint"):
+                    if table in group:
+                        self.committed[(pin, group["timing_type"], table)] = group
+        if self.committed and any(
+                group["index_1"] != self.constraint_index
+                for group in self.committed.values() if "index_1" in group):
+            raise DataError(f"{path}: the constraint index of {self.name} is not the "
+                            f"kit's {self.constraint_index}")
+
+    def describe(self, values):
+        if "kind" in values:
+            return (f"{self.name} {values['kind']} probe at {values['value']:g} ns, "
+                    f"{self.pins.clock} transition {values['clock']:g} ns, pin transition "
+                    f"{values['slew']:g} ns")
+        return (f"{self.name} pin {values['pin']}, transition {values['slew']:g} ns, "
+                f"load {values['load']:g} pF")
+
+    # delay points
+
+    def job(self, points, kit):
+        settings = self.config.section("cells")
+        side = self.sequential["data_transition"]
+        probes = []
+        for pin, state, slew, load in points:
+            kind = "clear" if pin == self.pins.clear else "rising_edge"
+            probe = flop.arc_probe(self.pins, kind, slew, load,
+                                   settle(settings, load, self.start_loads[-1]), side,
+                                   self.vdd)
+            probes.append((probe, {"pin": pin, "state": state, "slew": slew, "load": load}))
+        return flop.probe_job(self, kit, probes, self.describe,
+                              lambda values: self.sequential["step_ps"])
+
+    # probes
+
+    def probe_searches(self):
+        """A search for every point of every constraint table and pulse width."""
+        index = self.constraint_index
+        found = []
+        for role, timing_type, table, kind in flop.CONSTRAINTS:
+            pin = self.pins.role(role)
+            for clock_slew in index:
+                for slew in index:
+                    bracket = self.bracket(pin, timing_type, table, index.index(clock_slew),
+                                           index.index(slew))
+                    found.append(((pin, timing_type, table), flop.Search(
+                        kind, clock_slew, slew, self.sequential, bracket,
+                        f"{self.name} {pin} {timing_type} {table} at {self.pins.clock} "
+                        f"{clock_slew:g} ns, {pin} {slew:g} ns")))
+        for role, table, kind in flop.WIDTHS:
+            pin = self.pins.role(role)
+            for slew in index:
+                bracket = self.bracket(pin, "min_pulse_width", table, index.index(slew))
+                found.append(((pin, "min_pulse_width", table), flop.Search(
+                    kind, slew, slew, self.sequential, bracket,
+                    f"{self.name} {pin} min_pulse_width {table} at {slew:g} ns")))
+        return found
+
+    def bracket(self, pin, timing_type, table, i, j=None):
+        if self.committed is None:
+            return None
+        group = self.committed.get((pin, timing_type, table))
+        if group is None:
+            raise DataError(f"the committed library has no {timing_type} {table} of "
+                            f"{self.name} pin {pin}")
+        return group[table][i] if j is None else group[table][i][j]
+
+    def probe_job(self, kit, values_list):
+        probes = []
+        for values in values_list:
+            if values["kind"].startswith("capacitance"):
+                pin = values["kind"].split(":", 1)[1]
+                probe = flop.capacitance_probe(self.pins, pin, values["slew"],
+                                               values["load"], self.sequential["quiet_ns"],
+                                               self.vdd)
+            else:
+                probe = flop.constraint_probe(self.pins, values["kind"], values["clock"],
+                                              values["slew"], values["value"], self.sequential,
+                                              self.vdd)
+            probes.append((probe, values))
+
+        return flop.probe_job(self, kit, probes, self.describe,
+                              lambda values: self.sequential["step_ps"])
+
+    def capacitance_probes(self):
+        slew, load = self.capacitance_point()
+        return [{"kind": f"capacitance:{pin}", "slew": slew, "load": load, "value": 0.0,
+                 "clock": slew} for pin in self.inputs]
+
+    def take_charges(self, values_list, results):
+        for values, found in zip(values_list, results):
+            self.charges[values["kind"].split(":", 1)[1]] = found
+
+    def capacitance(self):
+        result = {}
+        for pin in self.inputs:
+            found = self.charges.get(pin)
+            if found is None:
+                raise DataError(f"{self.name} pin {pin}: no capacitance probe was run")
+            rise, fall = -found["q1"] / self.vdd * 1e12, found["q2"] / self.vdd * 1e12
+            if min(rise, fall) <= 0:
+                raise DataError(f"{self.name} pin {pin}: input charge of the wrong sign")
+            result[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                           "fall_capacitance": fall}
+        return result
+
+    def constraints(self):
+        """The constraint and pulse-width groups of the input pins, for Liberty."""
+        index = self.constraint_index
+        groups = {}
+        for (pin, timing_type, table), search in self.searches:
+            group = groups.setdefault((pin, timing_type), {
+                "related_pin": pin if timing_type == "min_pulse_width" else self.pins.clock,
+                "timing_type": timing_type, "index_1": index})
+            if timing_type == "min_pulse_width":
+                group.setdefault(table, []).append(search.value)
+            else:
+                group["index_2"] = index
+                rows = group.setdefault(table, [[None] * len(index) for _ in index])
+                rows[index.index(search.clock_slew)][index.index(search.slew)] = search.value
+        by_pin = {}
+        for (pin, _), group in groups.items():
+            by_pin.setdefault(pin, []).append(group)
+        return by_pin
+
+
 def slowest(delays):
     """Index of the largest delay, the first where two are equal."""
     if not delays:
@@ -518,7 +734,8 @@ def characterise(config, corner, cells=None, count=None, committed=False):
     library and is simulated once, with no centre check."""
     kit = adapter(config)
     card = card_file(config, corner)
-    found = [Cell(config, corner, name, card) for name in netlists.cell_names(config, cells)]
+    found = [(Flop if is_flop(config, name) else Cell)(config, corner, name, card)
+             for name in netlists.cell_names(config, cells)]
     if committed:
         for cell in found:
             path = committed_lib(config, corner, cell.cell)
@@ -530,9 +747,12 @@ def characterise(config, corner, cells=None, count=None, committed=False):
     def simulate(number, pending):
         jobs = [cell.job(points, kit) for cell, points in pending]
         started = time.monotonic()
-        # a large cell's points go to several sessions, so one cell does not hold up a round
+        # a large cell's points go to several sessions, so one cell does not hold up a
+        # round, and a round of few cells still gives every worker a session
+        total = sum(len(points) for _, points in pending)
+        share = min(SESSION_POINTS, max(SESSION_LEAST, -(-total // (count or workers()))))
         results = run_jobs(jobs, [folder / cell.cell for cell, _ in pending],
-                           count or workers(), paths.cache(), SESSION_POINTS)
+                           count or workers(), paths.cache(), share)
         for (cell, _), job in zip(pending, jobs):
             cell.simulations += job.simulated
         print(f"  {corner} round {number}: "
@@ -542,7 +762,35 @@ def characterise(config, corner, cells=None, count=None, committed=False):
         return results
 
     grow(found, simulate)
+    for cell in found:
+        if isinstance(cell, Flop):
+            search(cell, kit, folder / cell.cell / "probes", count or workers())
     return found
+
+
+def is_flop(config, cell):
+    return "clocked_on" in config.section("cells")["functions"][cell]
+
+
+def search(cell, kit, folder, count):
+    """The capacitance probes of a flop, then rounds of its constraint and pulse-width
+    searches, each round one probe of every search that is still open."""
+    started = time.monotonic()
+
+    def simulate(number, values_list):
+        job = cell.probe_job(kit, values_list)
+        # every worker gets a share of the round, which is one session's load of sets
+        share = max(1, -(-len(values_list) // count))
+        results = run_jobs([job], [folder], count, paths.cache(), share)[0]
+        cell.simulations += job.simulated
+        print(f"  {cell.corner} {cell.cell} probes {number}: {len(values_list)} probes, "
+              f"{job.simulated} simulated ({time.monotonic() - started:.1f} s)", flush=True)
+        return results
+
+    probes = cell.capacitance_probes()
+    cell.take_charges(probes, simulate(0, probes))
+    cell.searches = cell.probe_searches()
+    cell.probe_rounds = flop.run_searches([s for _, s in cell.searches], simulate, cell.vdd)
 
 
 def grow(cells, simulate):
@@ -575,12 +823,19 @@ def library(cell, header):
         tables, _ = cell.table(arc, slews, loads)
         base = {"related_pin": arc.pin, "timing_sense": arc.sense,
                 "index_1": slews, "index_2": loads}
+        if isinstance(cell, Flop):
+            base["timing_type"] = cell.timing_types[arc.name]
         groups.append({**base, **tables})
         for entry in cell.conditional(arc):
             groups.append({**base, **entry["tables"], "when": entry["when"]})
     data = {"name": cell.name, "area": lef.area(cell.name, lef_path(cell.config)),
             "inputs": cell.capacitance(),
             "outputs": {cell.output: {"function": cell.function, "timing": groups}}}
+    if isinstance(cell, Flop):
+        data["ff"] = dict(cell.ff)
+        data["inputs"][cell.pins.clock]["clock"] = True
+        for pin, found in cell.constraints().items():
+            data["inputs"][pin]["constraints"] = found
     return {"name": f"{cell.name}__{cell.corner}", "header": header,
             "corner": cell.corner, "voltage": float(kit["vdd"]),
             "temperature": float(kit["temp"]), "process": 1.0, "cells": [data]}
@@ -601,9 +856,20 @@ def summary(cell, committed=False):
             "status": cell.status[arc.name], "index_1": slews, "index_2": loads,
             "tables": tables, "slowest_state": chosen,
             "conditional": cell.conditional(arc), "rounds": cell.history[arc.name]}
-    return {"cell": cell.name, "corner": cell.corner, "function": cell.function,
-            "output": cell.output, "grids": "committed" if committed else "grown",
-            "simulations": cell.simulations, "arcs": arcs}
+    record = {"cell": cell.name, "corner": cell.corner, "function": cell.function,
+              "output": cell.output, "grids": "committed" if committed else "grown",
+              "simulations": cell.simulations, "arcs": arcs}
+    if isinstance(cell, Flop):
+        for arc in cell.arcs:
+            arcs[arc.name]["timing_type"] = cell.timing_types[arc.name]
+        record["ff"] = dict(cell.ff)
+        record["capacitance"] = cell.capacitance()
+        record["constraints"] = cell.constraints()
+        record["searches"] = [{"pin": pin, "timing_type": timing_type, "table": table,
+                               **search.record()}
+                              for (pin, timing_type, table), search in cell.searches]
+        record["probe_rounds"] = cell.probe_rounds
+    return record
 
 
 def lib_file(config, corner, cell):
