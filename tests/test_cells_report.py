@@ -1,13 +1,15 @@
 import copy
 import json
 import re
+from pathlib import Path
 
 import pytest
 
 from lutrim import paths
 from lutrim.cells import char, liberty, netlists, report
-from lutrim.errors import DataError
+from lutrim.errors import DataError, KitError
 from lutrim.files import digest
+from lutrim.kits import adapter
 
 CSV_HEAD = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -468,6 +470,179 @@ def test_record_negative_delay_taken(sky130, tmp_path):
     assert read["conditional"][1]["tables"]["cell_rise"][1][0] == -0.0013
 
 
+# the flop's records
+
+FLOP = "dfrtp_1"
+# the transitions of the kit's own timing checks of dfrtp_1
+CHECK_POINTS = [0.01, 0.5, 1.5]
+CHECK_KINDS = {("D", "setup_rising", "rise_constraint"): "setup_rise",
+               ("D", "setup_rising", "fall_constraint"): "setup_fall",
+               ("D", "hold_rising", "rise_constraint"): "hold_rise",
+               ("D", "hold_rising", "fall_constraint"): "hold_fall",
+               ("RESET_B", "recovery_rising", "rise_constraint"): "recovery",
+               ("RESET_B", "removal_rising", "rise_constraint"): "removal",
+               ("CLK", "min_pulse_width", "rise_constraint"): "clock_high",
+               ("CLK", "min_pulse_width", "fall_constraint"): "clock_low",
+               ("RESET_B", "min_pulse_width", "fall_constraint"): "clear_low"}
+FLOP_CAPS = {"CLK": 0.00207, "D": 0.00215, "RESET_B": 0.00377}
+
+
+def check_values(seed):
+    """A 3 by 3 table (ns) on the 1 ps lattice, every entry its own."""
+    return [[(100 * seed + 30 * i + 7 * j - 40) / 1000 for j in range(3)] for i in range(3)]
+
+
+def floor(transition):
+    # the rail-to-rail time of a ramp whose 20-80% time is the transition
+    return transition / 0.6
+
+
+def widths(seed):
+    """A pulse width (ns) searched at 0.01 ns and floored at 0.5 and 1.5 ns."""
+    return [(150 + seed) / 1000, floor(0.5), floor(1.5)]
+
+
+def flop_constraints():
+    def check(timing_type, rise=None, fall=None):
+        group = {"related_pin": "CLK", "timing_type": timing_type,
+                 "index_1": CHECK_POINTS, "index_2": CHECK_POINTS}
+        if rise is not None:
+            group["rise_constraint"] = check_values(rise)
+        if fall is not None:
+            group["fall_constraint"] = check_values(fall)
+        return group
+
+    return {"D": [check("setup_rising", 1, 2), check("hold_rising", 3, 4)],
+            "RESET_B": [check("recovery_rising", 5), check("removal_rising", 6),
+                        {"related_pin": "RESET_B", "timing_type": "min_pulse_width",
+                         "index_1": CHECK_POINTS, "fall_constraint": widths(9)}],
+            "CLK": [{"related_pin": "CLK", "timing_type": "min_pulse_width",
+                     "index_1": CHECK_POINTS, "rise_constraint": widths(7),
+                     "fall_constraint": widths(8)}]}
+
+
+def searches_of(constraints):
+    """A search for every entry, floored where a width equals its floor."""
+    found = []
+    for pin, groups in constraints.items():
+        for group in groups:
+            for table in ("rise_constraint", "fall_constraint"):
+                if table not in group:
+                    continue
+                base = {"pin": pin, "timing_type": group["timing_type"], "table": table,
+                        "kind": CHECK_KINDS[(pin, group["timing_type"], table)],
+                        "widened": False}
+                if "index_2" in group:
+                    points = [(clock, slew, group[table][i][j])
+                              for i, clock in enumerate(group["index_1"])
+                              for j, slew in enumerate(group["index_2"])]
+                else:
+                    points = [(slew, slew, group[table][i])
+                              for i, slew in enumerate(group["index_1"])]
+                for clock, slew, value in points:
+                    floored = "index_2" not in group and value == floor(slew)
+                    found.append({**base, "clock": clock, "slew": slew, "value": value,
+                                  "floored": floored, "steps": 0 if floored else 12,
+                                  "probes": 3 if floored else 15,
+                                  "relaxed_ns": None if pin == "RESET_B" else 3.3e-10})
+    return found
+
+
+def flop_arc(pin, sense, timing_type, tables_found):
+    found = arc_record([0.1, 1.0], [0.01, 0.1], tables_found)
+    found.update(pin=pin, sense=sense, timing_type=timing_type)
+    found["rounds"][0]["worst"]["table"] = "cell_fall"
+    return found
+
+
+def flop_record(config, corner, changes=()):
+    """A record of dfrtp_1; changes gives some constraint tables (pin, timing_type,
+    table, values) other values, and the searches follow."""
+    constraints = flop_constraints()
+    for pin, timing_type, table, values in changes:
+        group = next(g for g in constraints[pin] if g["timing_type"] == timing_type)
+        group[table] = values
+    delays = [[300, 320], [340, 360]]
+    clear = {"cell_fall": ns([[160, 180], [170, 190]]),
+             "fall_transition": ns([[40, 60], [45, 66]])}
+    return {"cell": netlists.full_name(config, FLOP), "corner": corner, "function": "IQ",
+            "output": "Q", "grids": "grown", "simulations": 40,
+            "made_by": {"command": f"lutrim char --corner {corner}", "commit": "test"},
+            "arcs": {"CLK_non_unate": flop_arc("CLK", "non_unate", "rising_edge",
+                                               tables(delays, plus(delays, 5))),
+                     "RESET_B_positive_unate": flop_arc("RESET_B", "positive_unate", "clear",
+                                                        clear)},
+            "ff": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+            "capacitance": {pin: {"capacitance": value, "rise_capacitance": value * 1.01,
+                                  "fall_capacitance": value * 0.99}
+                            for pin, value in FLOP_CAPS.items()},
+            "constraints": constraints, "searches": searches_of(constraints),
+            "probe_rounds": 13}
+
+
+def read_flop(tmp_path, config, found):
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(found))
+    return report.read_record(path, found["corner"], netlists.full_name(config, FLOP), True)
+
+
+def find_search(found, pin, timing_type, table, clock, slew):
+    return next(s for s in found["searches"]
+                if (s["pin"], s["timing_type"], s["table"], s["clock"], s["slew"])
+                == (pin, timing_type, table, clock, slew))
+
+
+def test_flop_record_accepted(sky130, tmp_path):
+    read = read_flop(tmp_path, sky130, flop_record(sky130, "tt"))
+    assert read["constraints"]["D"][1]["fall_constraint"] == check_values(4)
+    assert list(read["arcs"]["RESET_B_positive_unate"]["tables"]) == ["cell_fall",
+                                                                      "fall_transition"]
+
+    # the configuration's flop is refused a combinational record
+    with pytest.raises(DataError, match=r"record\.json: record lacks 'ff'"):
+        read_flop(tmp_path, sky130, record(sky130, FLOP, "tt"))
+
+
+def garble_check_shape(found):
+    found["constraints"]["D"][1]["fall_constraint"].pop()
+
+
+def garble_clear_rise(found):
+    found["arcs"]["RESET_B_positive_unate"]["tables"]["cell_rise"] = ns([[150, 170], [160, 180]])
+
+
+def garble_search_value(found):
+    find_search(found, "D", "setup_rising", "fall_constraint", 0.5, 1.5)["value"] = 0.203
+
+
+def garble_floored(found):
+    find_search(found, "CLK", "min_pulse_width", "rise_constraint", 0.01, 0.01)["floored"] = True
+
+
+def garble_lost_search(found):
+    found["searches"].remove(find_search(found, "RESET_B", "removal_rising", "rise_constraint",
+                                         1.5, 0.01))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_check_shape, "constraints pin D timing from CLK hold_rising fall_constraint has 2 "
+                         "rows but index_1 has 3 points"),
+    (garble_clear_rise, "arc RESET_B_positive_unate has a cell_rise table; a clear arc has "
+                        "cell_fall and fall_transition only"),
+    (garble_search_value, "search of D setup_rising fall_constraint at CLK 0.5 ns, D 1.5 ns "
+                          "found 0.203 ns, but the table holds 0.204 ns"),
+    (garble_floored, "search of CLK min_pulse_width rise_constraint at CLK 0.01 ns is floored, "
+                     "but its value 0.157 ns is not its floor 0.0166667 ns"),
+    (garble_lost_search, "RESET_B removal_rising rise_constraint at CLK 1.5 ns, RESET_B 0.01 ns "
+                         "has no search"),
+])
+def test_flop_record_garbled_refused(sky130, tmp_path, garble, message):
+    found = flop_record(sky130, "tt")
+    garble(found)
+    with pytest.raises(DataError, match=r"record\.json: " + re.escape(message)):
+        read_flop(tmp_path, sky130, found)
+
+
 # libraries
 
 def timing_groups(found):
@@ -529,6 +704,286 @@ def test_libs_when_group_of_another_run(sky130):
         report.check_libs(libs, records, "tt", report.libs_folder(sky130))
 
 
+# the flop's timing checks
+
+def kit_of(found):
+    """A stand-in for the kit's checks: those of a record, by (pin, timing_type)."""
+    return {"path": Path("kit.lib"),
+            "groups": {(pin, group["timing_type"]): group
+                       for pin, groups in found["constraints"].items() for group in groups}}
+
+
+def flop_corners(config, ref_changes=(), fit_changes=()):
+    name = netlists.full_name(config, FLOP)
+    found = {"tt": flop_record(config, "tt"), "ref": flop_record(config, "ref", ref_changes),
+             "fit": flop_record(config, "fit", fit_changes)}
+    return name, {corner: {name: record} for corner, record in found.items()}
+
+
+DEVICES = {"kept": {"sky130_fd_pr__special_nfet_01v8": 4},
+           "fitted": ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+                      "sky130_fd_pr__pfet_01v8_hvt"]}
+
+
+def flop_text(config, name, found, kit=None):
+    kit = kit or kit_of(found["tt"][name])
+    entries = report.check_entries(found, name, kit)
+    return entries, report.flop_section(config, name, {"entries": entries, "kit": kit,
+                                                       "devices": DEVICES}, found)
+
+
+# setup rise, every entry its own at both corners, in ps:
+#   ref   75 189 266 / 2 105 168 / -4 94 152
+#   fit   76 187 269 / 9 105 167 / -2 91 157
+#   fit - ref: +1 -2 +3, +7 0 -1, +2 -3 +5
+# setup fall:
+#   ref   113 334 668 / 10 225 552 / -57 155 477
+#   fit   113 336 666 / 13 224 554 / -63 159 479
+#   fit - ref: 0 +2 -2, +3 -1 +2, -6 +4 +2
+# A transposed table would put the worst rise at CLK 0.01 ns, D 0.5 ns, and swapped rise
+# and fall tables would give the rise row a median of 2.
+SETUP_REF = (ns([[75, 189, 266], [2, 105, 168], [-4, 94, 152]]),
+             ns([[113, 334, 668], [10, 225, 552], [-57, 155, 477]]))
+SETUP_FIT = (ns([[76, 187, 269], [9, 105, 167], [-2, 91, 157]]),
+             ns([[113, 336, 666], [13, 224, 554], [-63, 159, 479]]))
+
+
+def setup_changes(rise, fall):
+    return [("D", "setup_rising", "rise_constraint", rise),
+            ("D", "setup_rising", "fall_constraint", fall)]
+
+
+def test_flop_checks_fit_against_ref(sky130):
+    name, found = flop_corners(sky130, setup_changes(*SETUP_REF), setup_changes(*SETUP_FIT))
+    entries, text = flop_text(sky130, name, found)
+    rows = {(row["pin"], row["timing_type"], row["table"]): row
+            for row in report.check_tables_fit(entries)}
+
+    rise = rows[("D", "setup_rising", "rise_constraint")]
+    assert (rise["entries"], rise["median"], rise["worst"]) == (9, 1.0, 7.0)
+    assert rise["at"]["name"] == "CLK 0.5 ns, D 0.01 ns"
+    fall = rows[("D", "setup_rising", "fall_constraint")]
+    assert (fall["median"], fall["worst"]) == (2.0, -6.0)
+    assert fall["at"]["name"] == "CLK 1.5 ns, D 0.01 ns"
+
+    # the other tables agree, so the pooled median is 0 and the worst is the rise's +7
+    assert ("| D | setup_rising | rise_constraint | 9 | +1.00 | +7.00 | CLK 0.5 ns, D 0.01 ns |"
+            in text)
+    assert ("| all |  |  | 63 | +0.00 | +7.00 | D setup_rising rise_constraint at CLK 0.5 ns, "
+            "D 0.01 ns |") in text
+    assert "| D | setup_rising | fall_constraint | 1.5 | 0.01 | -57.00 | -63.00 | -6.00 |" in text
+
+
+# recovery, ref check_values(5): 460 467 474 / 490 497 504 / 520 527 534 ps; fit differs
+# at two entries only, by +5 and -7 ps in one order or the other
+@pytest.mark.parametrize("first, last", [(5, -7), (-7, 5)])
+def test_flop_checks_worst_in_either_order(sky130, first, last):
+    fit = check_values(5)
+    fit[0][1] += first / 1000
+    fit[2][2] += last / 1000
+    name, found = flop_corners(sky130, fit_changes=[("RESET_B", "recovery_rising",
+                                                     "rise_constraint", fit)])
+    entries, _ = flop_text(sky130, name, found)
+    row = next(row for row in report.check_tables_fit(entries)
+               if row["timing_type"] == "recovery_rising")
+    assert (row["median"], row["worst"]) == (0.0, -7.0)
+    assert row["at"]["name"] == ("CLK 0.01 ns, RESET_B 0.5 ns" if first == -7
+                                 else "CLK 1.5 ns, RESET_B 1.5 ns")
+
+
+def kit_setup_rise(config, row, column):
+    """An entry of dfrtp_1's setup rise table, read from the kit's Liberty text."""
+    text = (adapter(config).pdk_root / config.section("cells")["liberty"]).read_text()
+    cell = text[text.index(f'cell ("{netlists.full_name(config, FLOP)}")'):]
+    pin = cell[cell.index('pin ("D")'):]
+    pin = pin[:pin.index("pin (", 1)]
+    group = next(part for part in pin.split("timing ()") if '"setup_rising"' in part)
+    values = re.search(r"rise_constraint \(\"vio_3_3_1\"\) \{.*?values\((.*?)\);", group,
+                       re.DOTALL).group(1)
+    return float(re.findall(r'"([^"]*)"', values)[row].split(",")[column])
+
+
+def test_flop_tt_beside_the_kit(sky130):
+    name, found = flop_corners(sky130)
+    kit = report.read_kit_checks(sky130, name)
+    entries, text = flop_text(sky130, name, found, kit)
+
+    # setup rise at CLK 0.5 ns, D 0.01 ns: ours 90 ps (check_values(1)[1][0])
+    expected = kit_setup_rise(sky130, 1, 0)
+    entry = next(e for e in entries if (e["pin"], e["timing_type"], e["table"], e["point"])
+                 == ("D", "setup_rising", "rise_constraint", (1, 0)))
+    assert (entry["tt"], entry["kit"]) == (pytest.approx(0.09), pytest.approx(expected))
+    assert (f"| D | setup_rising | rise_constraint | 0.5 | 0.01 | 90.00 | 90.00 | +0.00 | "
+            f"90.00 | {expected * 1e3:.2f} |") in text
+    assert str(kit["path"]) in text
+
+
+
+KIT_TEXT = """library (test) {{
+  lu_table_template ("vio_3_3_1") {{
+    variable_1 : "{first}";
+    variable_2 : "{second}";
+    index_1("1, 2, 3");
+    index_2("1, 2, 3");
+  }}
+  cell ("sky130_fd_sc_hd__dfrtp_1") {{
+    pin ("D") {{
+      direction : "input";
+      timing () {{
+        related_pin : "CLK";
+        rise_constraint ("vio_3_3_1") {{
+          index_1("0.01, 0.5, 1.5");
+          index_2("0.01, 0.5, 1.5");
+          values("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, 0.09");
+        }}
+        timing_type : "setup_rising";
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def test_kit_checks_on_their_template():
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    text = KIT_TEXT.format(first="related_pin_transition", second="constrained_pin_transition")
+    setup = report.kit_checks(text, name, "kit.lib")[("D", "setup_rising")]
+    assert setup["rise_constraint"][1] == [0.04, 0.05, 0.06]
+
+    # a template on the constrained pin's transition first would set the kit's table
+    # transposed beside ours
+    text = KIT_TEXT.format(first="constrained_pin_transition", second="related_pin_transition")
+    with pytest.raises(DataError, match="kit.lib: template vio_3_3_1 of sky130_fd_sc_hd__dfrtp_1 "
+                                        "pin D setup_rising rise_constraint runs on "
+                                        "constrained_pin_transition, related_pin_transition, "
+                                        "not related_pin_transition, constrained_pin_transition"):
+        report.kit_checks(text, name, "kit.lib")
+    with pytest.raises(KitError, match="kit.lib has no cell nokit"):
+        report.kit_checks(text, "nokit", "kit.lib")
+
+def test_flop_floored_entries_marked(sky130):
+    # fit's high pulse at 0.5 ns is 900 ps, above its floor; the other corners sit on it
+    name, found = flop_corners(sky130, fit_changes=[
+        ("CLK", "min_pulse_width", "rise_constraint", [0.157, 0.9, floor(1.5)])])
+    _, text = flop_text(sky130, name, found)
+    assert ("| CLK | min_pulse_width | rise_constraint |  | 0.5 | 833.33 (floor) | 900.00 | "
+            "+66.67 | 833.33 (floor) | 833.33 |") in text
+    assert ("| CLK | min_pulse_width | rise_constraint |  | 0.01 | 157.00 | 157.00 | +0.00 | "
+            "157.00 | 157.00 |") in text
+    assert "Of the 9 pulse-width entries, 6 are floored at tt, 6 at ref and 5 at fit, in" in text
+
+
+def test_flop_checks_on_other_points_refused(sky130):
+    # fit's removal table runs on other transitions of RESET_B
+    name, found = flop_corners(sky130)
+    removal = found["fit"][name]["constraints"]["RESET_B"][1]
+    removal["index_2"] = [0.01, 0.6, 1.5]
+    found["fit"][name]["searches"] = searches_of(found["fit"][name]["constraints"])
+    with pytest.raises(DataError, match=re.escape(
+            "removal_rising index_2 is [0.01, 0.6, 1.5] in fit and [0.01, 0.5, 1.5] at ref")):
+        report.check_entries(found, name, kit_of(found["tt"][name]))
+
+
+def flop_library(found):
+    """A library of a flop's record."""
+    timing = [{"related_pin": arc["pin"], "timing_sense": arc["sense"],
+               "timing_type": arc["timing_type"], "index_1": arc["index_1"],
+               "index_2": arc["index_2"], **arc["tables"]} for arc in found["arcs"].values()]
+    inputs = {pin: {**caps, "constraints": found["constraints"][pin]}
+              for pin, caps in found["capacitance"].items()}
+    inputs["CLK"]["clock"] = True
+    cell = {"name": found["cell"], "area": 25.02, "ff": found["ff"], "inputs": inputs,
+            "outputs": {"Q": {"function": "IQ", "timing": timing}}}
+    return {"name": f"{found['cell']}__{found['corner']}", "header": "written for the test",
+            "corner": found["corner"], "voltage": 1.8, "temperature": 25.0, "process": 1.0,
+            "cells": [cell]}
+
+
+@pytest.mark.parametrize("pin, position, table, point", [
+    ("D", 1, "fall_constraint", (2, 1)),
+    ("RESET_B", 2, "fall_constraint", (0,))])
+def test_flop_library_of_another_run(sky130, tmp_path, pin, position, table, point):
+    found = flop_record(sky130, "tt")
+    records = {"tt": {found["cell"]: found}}
+    path = tmp_path / "tt" / f"{found['cell']}.lib"
+    path.parent.mkdir()
+    path.write_text(liberty.render(flop_library(found)))
+    written = report.check_libs({path: liberty.read(path)}, records, "tt", tmp_path)
+    assert written[found["cell"]]["arcs"] == 2
+
+    # one entry of the library 1 ps off its record's
+    other = copy.deepcopy(found)
+    group = other["constraints"][pin][position]
+    if len(point) == 2:
+        group[table][point[0]][point[1]] += 0.001
+    else:
+        group[table][point[0]] += 0.001
+    path.write_text(liberty.render(flop_library(other)))
+    timing_type = group["timing_type"]
+    with pytest.raises(DataError, match=re.escape(
+            f"{path}: {found['cell']} pin {pin} {timing_type} does not hold the {table} of "
+            f"its record; the two come from different runs")):
+        report.check_libs({path: liberty.read(path)}, records, "tt", tmp_path)
+
+
+def test_fit_against_ref_of_a_clear_arc():
+    # a clear arc has its falling tables alone, so each quantity takes one table
+    ref = {"timing_type": "clear", "index_1": [0.1, 0.3], "index_2": [0.01, 0.03],
+           "tables": {"cell_fall": ns([[100, 200], [150, 250]]),
+                      "fall_transition": ns([[40, 60], [50, 70]])}}
+    fit = {**ref, "tables": {"cell_fall": ns([[102, 199], [150, 254]]),
+                             "fall_transition": ns([[41, 60], [48, 70]])}}
+    found = report.compare(ref, fit)
+    assert found["delay"]["values"][0] == pytest.approx([2, -1, 0, 4])
+    assert found["delay"]["ps"] == pytest.approx({"median": 1.0, "worst": 4.0})
+    assert found["slew"]["values"][0] == pytest.approx([1, 0, -2, 0])
+    assert found["slew"]["ps"] == pytest.approx({"median": 0.0, "worst": -2.0})
+
+
+FLOP_NETLIST = """* {name} for the {corner} corner
+.subckt {name} CLK D RESET_B VGND VNB VPB VPWR Q
+X0 a CLK VGND VNB sky130_fd_pr__nfet_01v8{suffix} w=0.42 l=0.15
+X1 b a c VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+X2 c a b VNB
++ sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+X3 Q b VPWR VPB sky130_fd_pr__pfet_01v8_hvt{suffix} w=1 l=0.15
+C0 a b 1f
+.ends
+"""
+
+
+def flop_netlists(config, devices="sky130_fd_pr__special_nfet_01v8"):
+    name = netlists.full_name(config, FLOP)
+    for corner in netlists.CORNERS:
+        path = netlists.netlist(config, corner, FLOP)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = FLOP_NETLIST.format(name=name, corner=corner,
+                                   suffix="" if corner == "tt" else f"__{corner}")
+        path.write_text(text.replace("sky130_fd_pr__special_nfet_01v8", devices))
+    return name
+
+
+def test_kept_devices_from_the_netlists(sky130):
+    name = flop_netlists(sky130)
+    devices = report.kept_devices(sky130, name)
+    assert devices["kept"] == {"sky130_fd_pr__special_nfet_01v8": 2}
+    assert report.devices_sentence(devices, FLOP, "sky130").startswith(
+        "The flop's 2 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at every "
+        "corner, because only `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and "
+        "`sky130_fd_pr__pfet_01v8_hvt` are renamed to the card's devices")
+
+    # a device that the ref corner left with the kit's nfet
+    path = netlists.netlist(sky130, "ref", FLOP)
+    path.write_text(path.read_text().replace("special_nfet_01v8 w", "nfet_01v8 w", 1))
+    with pytest.raises(DataError, match="holds sky130_fd_pr__nfet_01v8, which the ref corner "
+                                        "names as the card's"):
+        report.kept_devices(sky130, name)
+    path.unlink()
+    with pytest.raises(DataError, match=r"no netlist .*ref/sky130_fd_sc_hd__dfrtp_1\.sp; run "
+                                        r"lutrim netlists first"):
+        report.kept_devices(sky130, name)
+
+
 # inputs that stop the report
 
 def signoff_report(build, drop=None, inputs=None):
@@ -553,7 +1008,8 @@ def records(config, absent=None):
                 continue
             path = char.record_file(config, corner, cell)
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(record(config, cell, corner)))
+            found = flop_record(config, corner) if cell == FLOP else record(config, cell, corner)
+            path.write_text(json.dumps(found))
 
 
 def fails(config, match):
@@ -606,12 +1062,18 @@ def test_report_from_records_and_libraries(sky130, build_folder, tmp_path, monke
     monkeypatch.setattr(report, "libs_folder", lambda config: libs)
 
     # mux2_1 has two states at every corner and misses its check at tt, where the worst
-    # centre is of state S; every other cell has one state
+    # centre is of state S; the flop's setup tables differ between ref and fit, and every
+    # other cell has one state
     inputs = {}
     for corner in netlists.CORNERS:
         for cell in netlists.cell_names(sky130):
-            found = (state_record(sky130, cell, corner) if cell == "mux2_1"
-                     else record(sky130, cell, corner))
+            if cell == FLOP:
+                found = flop_record(sky130, corner, setup_changes(
+                    *{"ref": SETUP_REF, "fit": SETUP_FIT}.get(corner, SETUP_REF)))
+            elif cell == "mux2_1":
+                found = state_record(sky130, cell, corner)
+            else:
+                found = record(sky130, cell, corner)
             if (corner, cell) == ("tt", "mux2_1"):
                 leave_out(found, "S")
             path = char.record_file(sky130, corner, cell)
@@ -621,8 +1083,12 @@ def test_report_from_records_and_libraries(sky130, build_folder, tmp_path, monke
                 continue
             lib = libs / corner / f"{found['cell']}.lib"
             lib.parent.mkdir(parents=True, exist_ok=True)
-            liberty.write(lib, library_of(found))
+            if cell == FLOP:
+                lib.write_text(liberty.render(flop_library(found)))
+            else:
+                liberty.write(lib, library_of(found))
             inputs[lib.relative_to(tmp_path).as_posix()] = digest(lib)
+    flop_netlists(sky130)
     folder = signoff_report(build_folder, inputs=inputs)
     kit_csv(folder / "models" / "reference.tt.csv")
 
@@ -644,6 +1110,18 @@ def test_report_from_records_and_libraries(sky130, build_folder, tmp_path, monke
     for corner in netlists.CORNERS:
         assert f"| {corner} | mux2_1 | A | positive_unate | S | 2 of 8 | +10.00 | +10.00 |" in text
     assert "| tt | mux2_1 | A_positive_unate | S | cell_rise | 0.5 | 0.02 | 250.00 | 262.00 |" in text
-    assert "| tt | 7 | 7 | 0 |" in text
-    assert "| ref | 8 | 8 | 2 |" in text
+    assert "| tt | 8 | 9 | 0 |" in text
+    assert "| ref | 9 | 10 | 2 |" in text
+
+    # the flop: its clear arc joins fit against ref with its falling tables alone, and its
+    # timing checks have their own section
+    assert ("| dfrtp_1 | RESET_B | positive_unate | default | +0.00 | +0.00 | +0.00 | +0.00 |  |"
+            in text)
+    assert "except the clear arc of dfrtp_1 from RESET_B" in text
+    assert "## The flop dfrtp_1" in text
+    assert ("| D | setup_rising | rise_constraint | 9 | +1.00 | +7.00 | CLK 0.5 ns, D 0.01 ns |"
+            in text)
+    assert ("The flop's 2 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at "
+            "every corner") in text
+    assert "| fit | RESET_B | 3.770 | 3.808 | 3.732 |" in text
     assert "mux2_1 (cell_rise of the S group off by +12.00 ps, +4.8%)" in text

@@ -1,16 +1,20 @@
-"""The cells report: fit against ref, a point run again, tt against the kit, grids, coverage."""
+"""The cells report: fit against ref, a point run again, tt against the kit, the flop's
+timing checks, grids, coverage."""
 import csv
 import math
+import re
+from collections import Counter
 from pathlib import Path
 from string import Template
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from lutrim import paths
-from lutrim.cells import grid, liberty, netlists
-from lutrim.cells.char import TABLES, record_file
+from lutrim.cells import flop, grid, liberty, netlists
+from lutrim.cells.char import TABLES, is_flop, record_file
 from lutrim.config import ROOT
-from lutrim.errors import DataError
+from lutrim.errors import DataError, KitError
 from lutrim.files import Outputs, digest, made_by, read_json
 from lutrim.kits import adapter
 from lutrim.ngspice import Job, run_jobs
@@ -53,6 +57,19 @@ def short(name):
 
 # records
 
+def arc_kind(arc):
+    return arc.get("timing_type", "combinational")
+
+
+def arc_keys(arc):
+    """The tables of an arc by its timing_type; a clear drives the output low only."""
+    return liberty.ARC_TABLES[arc_kind(arc)]
+
+
+def close(first, second):
+    return math.isclose(first, second, rel_tol=1e-9, abs_tol=1e-12)
+
+
 def state_of(when, where):
     """The side state that a when condition such as A1&!S names, as pin to level."""
     if not isinstance(when, str):
@@ -77,13 +94,13 @@ def check_state(state, pin, where):
     return state
 
 
-def check_centre(entry, where, states):
+def check_centre(entry, where, states, keys=TABLES):
     """A centre of the check; its group is default or the when of one of the states."""
     group = liberty.field(entry, "group", where)
     if group != "default" and state_of(group, f"{where} group") not in states:
         raise DataError(f"{where} names group {group!r}, which is not a state of its arc")
     table = liberty.field(entry, "table", where)
-    if table not in TABLES:
+    if table not in keys:
         raise DataError(f"{where} names table {table!r}")
     for key in ("transition", "load", "ngspice_ns", "interpolated_ns", "error_ps"):
         liberty.real(liberty.field(entry, key, where), f"{where} {key}")
@@ -92,8 +109,13 @@ def check_centre(entry, where, states):
         raise DataError(f"{where} error_pct is not a number: {pct!r}")
 
 
-def check_tables(tables, index_1, index_2, where):
-    liberty.arc_tables(tables, index_1, index_2, where, f"{where} tables")
+def check_tables(tables, index_1, index_2, where, kind="combinational"):
+    keys = liberty.ARC_TABLES[kind]
+    liberty.arc_tables(tables, index_1, index_2, where, f"{where} tables", keys)
+    extra = [key for key in tables if key not in keys]
+    if extra:
+        raise DataError(f"{where} has a {extra[0]} table; a {kind} arc has "
+                        f"{' and '.join(keys)} only")
 
 
 def check_conditional(arc, states, index_1, index_2, where):
@@ -122,6 +144,10 @@ def check_arc(arc, where):
         raise DataError(f"{where} pin is not text")
     if liberty.field(arc, "sense", where) not in liberty.SENSES:
         raise DataError(f"{where} has sense {arc['sense']!r}")
+    kind = arc_kind(arc)
+    if kind not in liberty.ARC_TABLES:
+        raise DataError(f"{where} has timing_type {kind!r}, not one of "
+                        f"{', '.join(liberty.ARC_TABLES)}")
     status = liberty.field(arc, "status", where)
     if status == "unchecked":
         raise DataError(f"{where} has status 'unchecked', {UNCHECKED}")
@@ -135,7 +161,7 @@ def check_arc(arc, where):
     index_1 = liberty.index(liberty.field(arc, "index_1", where), f"{where} index_1")
     index_2 = liberty.index(liberty.field(arc, "index_2", where), f"{where} index_2")
     shape = (len(index_1), len(index_2))
-    check_tables(liberty.field(arc, "tables", where), index_1, index_2, where)
+    check_tables(liberty.field(arc, "tables", where), index_1, index_2, where, kind)
     check_conditional(arc, states, index_1, index_2, where)
     rounds = liberty.sequence(liberty.field(arc, "rounds", where), f"{where} rounds")
     if not rounds:
@@ -145,7 +171,8 @@ def check_arc(arc, where):
         points = liberty.sequence(liberty.field(entry, "points", place), f"{place} points")
         if len(points) != 2 or not all(isinstance(p, int) and p >= 2 for p in points):
             raise DataError(f"{place} points are {points!r}")
-        check_centre(liberty.field(entry, "worst", place), f"{place} worst", states)
+        check_centre(liberty.field(entry, "worst", place), f"{place} worst", states,
+                     arc_keys(arc))
         for added in liberty.sequence(liberty.field(entry, "added", place), f"{place} added"):
             if liberty.field(added, "axis", place) not in ("transition", "load"):
                 raise DataError(f"{place} adds a point on axis {added['axis']!r}")
@@ -157,7 +184,209 @@ def check_arc(arc, where):
                         f"is {shape[0]} by {shape[1]}")
 
 
-def check_record(record, corner, cell_name):
+def flop_pins(record):
+    """The clock, data and clear pins of a flop's record, from its ff group."""
+    ff = liberty.field(record, "ff", "record")
+    capacitance = liberty.field(record, "capacitance", "record")
+    if not isinstance(capacitance, dict):
+        raise DataError("capacitance is not a mapping")
+    liberty.check_ff(ff, set(capacitance), "ff")
+    return flop.pins_of({**ff, "output": record["output"]})
+
+
+def expected_checks(pins):
+    """The probe kind of every table of a flop's timing checks, by (pin, timing_type)."""
+    found = {}
+    for role, timing_type, table, kind in flop.CONSTRAINTS:
+        found.setdefault((pins.role(role), timing_type), {})[table] = kind
+    for role, table, kind in flop.WIDTHS:
+        found.setdefault((pins.role(role), "min_pulse_width"), {})[table] = kind
+    return found
+
+
+def check_groups(record, pins):
+    """The timing checks of a flop's record by (pin, timing_type), each group with
+    exactly the tables that the flop's searches give it."""
+    constraints = liberty.field(record, "constraints", "record")
+    if not isinstance(constraints, dict):
+        raise DataError("constraints is not a mapping")
+    inputs = (pins.clock, pins.data, pins.clear)
+    expected = expected_checks(pins)
+    groups = {}
+    for pin, entries in constraints.items():
+        if pin not in inputs:
+            raise DataError(f"constraints name pin {pin!r}, which is no input of the flop")
+        for group in liberty.check_constraints(entries, pin, record["ff"],
+                                               f"constraints pin {pin}"):
+            key = (pin, group["timing_type"])
+            tables = [table for table in liberty.CONSTRAINT_TABLES if table in group]
+            wanted = [table for table in liberty.CONSTRAINT_TABLES
+                      if table in expected.get(key, {})]
+            if tables != wanted:
+                raise DataError(f"constraints pin {pin} {group['timing_type']} has "
+                                f"{' and '.join(tables)}, where the flop's searches give "
+                                f"{' and '.join(wanted) or 'no such group'}")
+            groups[key] = group
+    for pin, timing_type in expected:
+        if (pin, timing_type) not in groups:
+            raise DataError(f"constraints lack the {timing_type} group of pin {pin}")
+    return groups
+
+
+def position(points, value, where):
+    for k, point in enumerate(points):
+        if close(point, value):
+            return k
+    raise DataError(f"{where} {value:g} ns is no point of the table's index")
+
+
+def entry_name(group, pin, point):
+    """An entry of a timing check by its transitions, such as CLK 0.5 ns, D 0.01 ns."""
+    if len(point) == 1:
+        return f"{pin} {group['index_1'][point[0]]:g} ns"
+    return (f"{group['related_pin']} {group['index_1'][point[0]]:g} ns, "
+            f"{pin} {group['index_2'][point[1]]:g} ns")
+
+
+def entry_points(group):
+    if "index_2" in group:
+        return [(i, j) for i in range(len(group["index_1"]))
+                for j in range(len(group["index_2"]))]
+    return [(i,) for i in range(len(group["index_1"]))]
+
+
+def entry_value(group, table, point):
+    value = group[table]
+    for k in point:
+        value = value[k]
+    return value
+
+
+def check_search(search, groups, expected, where):
+    """One search of a flop's record, held to its table's entry; gives the entry's key."""
+    pin, timing_type, table = (liberty.field(search, key, where)
+                               for key in ("pin", "timing_type", "table"))
+    group = groups.get((pin, timing_type))
+    if group is None or table not in group:
+        raise DataError(f"{where} is of {pin} {timing_type} {table}, which the constraints "
+                        f"lack")
+    kind = liberty.field(search, "kind", where)
+    if kind != expected[(pin, timing_type)][table]:
+        raise DataError(f"{where} of {pin} {timing_type} {table} has kind {kind!r}, not "
+                        f"{expected[(pin, timing_type)][table]!r}")
+    clock = liberty.real(liberty.field(search, "clock", where), f"{where} clock")
+    slew = liberty.real(liberty.field(search, "slew", where), f"{where} slew")
+    width = timing_type == "min_pulse_width"
+    if width:
+        if not close(clock, slew):
+            raise DataError(f"{where} of {pin} {timing_type} {table} runs at a clock "
+                            f"transition of {clock:g} ns and a pin transition of {slew:g} ns; "
+                            f"a pulse width has its pin's transition alone")
+        point = (position(group["index_1"], slew, f"{where} transition"),)
+    else:
+        point = (position(group["index_1"], clock, f"{where} clock transition"),
+                 position(group["index_2"], slew, f"{where} transition"))
+    where = f"search of {pin} {timing_type} {table} at {entry_name(group, pin, point)}"
+
+    value = liberty.real(liberty.field(search, "value", where), f"{where} value")
+    entry = entry_value(group, table, point)
+    if not close(value, entry):
+        raise DataError(f"{where} found {value:g} ns, but the table holds {entry:g} ns")
+    for key in ("floored", "widened"):
+        if not isinstance(liberty.field(search, key, where), bool):
+            raise DataError(f"{where} {key} is {search[key]!r}, not true or false")
+    for key in ("steps", "probes"):
+        count = liberty.field(search, key, where)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise DataError(f"{where} {key} is {count!r}, not a count")
+    relaxed = liberty.field(search, "relaxed_ns", where)
+    if relaxed is not None:
+        liberty.real(relaxed, f"{where} relaxed_ns")
+
+    # a pulse cannot be narrower than its own ramps, so the floor is the least width
+    if width:
+        floor = flop.ramp(slew)
+        if search["floored"] and not close(value, floor):
+            raise DataError(f"{where} is floored, but its value {value:g} ns is not its "
+                            f"floor {floor:g} ns (the transition / 0.6)")
+        if value < floor and not close(value, floor):
+            raise DataError(f"{where} found {value:g} ns, below its floor {floor:g} ns")
+    elif search["floored"]:
+        raise DataError(f"{where} is floored, but only a pulse width has a floor")
+    return (pin, timing_type, table, point)
+
+
+def flop_searches(record, pins, groups):
+    """The search of every entry of a flop's timing checks, by (pin, timing_type, table,
+    point), where point is (i, j) of a check and (i,) of a pulse width."""
+    expected = expected_checks(pins)
+    found = {}
+    searches = liberty.sequence(liberty.field(record, "searches", "record"), "searches")
+    for number, search in enumerate(searches):
+        key = check_search(search, groups, expected, f"search {number}")
+        if key in found:
+            pin, timing_type, table, point = key
+            raise DataError(f"searches hold {pin} {timing_type} {table} at "
+                            f"{entry_name(groups[(pin, timing_type)], pin, point)} twice")
+        found[key] = search
+    for (pin, timing_type), group in groups.items():
+        for table in liberty.CONSTRAINT_TABLES:
+            if table not in group:
+                continue
+            for point in entry_points(group):
+                if (pin, timing_type, table, point) not in found:
+                    raise DataError(f"{pin} {timing_type} {table} at "
+                                    f"{entry_name(group, pin, point)} has no search")
+    return found
+
+
+def check_flop(record):
+    """The ff group, arcs, capacitances, timing checks and searches of a flop's record."""
+    pins = flop_pins(record)
+    inputs = (pins.clock, pins.data, pins.clear)
+    function = record["function"]
+    names = set(liberty.NAME.findall(function)) if isinstance(function, str) else set()
+    if not names or names - set(liberty.STATES):
+        raise DataError(f"function {function!r} is not of the state IQ or IQ_N alone")
+
+    # one clock arc and one clear arc
+    expected = {"rising_edge": (pins.clock, "non_unate"), "clear": (pins.clear, "positive_unate")}
+    kinds = {}
+    for name, arc in record["arcs"].items():
+        kind = arc_kind(arc)
+        if kind not in expected:
+            raise DataError(f"arc {name} is {kind}, but a flop's arcs are rising_edge and "
+                            f"clear")
+        if kind in kinds:
+            raise DataError(f"arcs {kinds[kind]} and {name} are both {kind}")
+        kinds[kind] = name
+        if (arc["pin"], arc["sense"]) != expected[kind]:
+            raise DataError(f"arc {name} is a {kind} arc from {arc['pin']} {arc['sense']}, "
+                            f"not from {' '.join(expected[kind])}")
+    for kind in expected:
+        if kind not in kinds:
+            raise DataError(f"has no {kind} arc")
+
+    capacitance = record["capacitance"]
+    if sorted(capacitance) != sorted(inputs):
+        raise DataError(f"capacitance is given for {', '.join(capacitance) or 'no pin'}, not "
+                        f"for the inputs {', '.join(inputs)}")
+    for pin, entry in capacitance.items():
+        for key in liberty.CAPACITANCES:
+            value = liberty.real(liberty.field(entry, key, f"capacitance of {pin}"),
+                                 f"capacitance of {pin} {key}")
+            if value <= 0:
+                raise DataError(f"capacitance of {pin} {key} is {value:g} pF; it must be "
+                                f"positive")
+
+    groups = check_groups(record, pins)
+    flop_searches(record, pins, groups)
+    rounds = liberty.field(record, "probe_rounds", "record")
+    if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 1:
+        raise DataError(f"probe_rounds is {rounds!r}, not a count of one or more")
+
+
+def check_record(record, corner, cell_name, sequential=False):
     for key in ("cell", "corner", "function", "output", "grids", "made_by", "arcs"):
         liberty.field(record, key, "record")
     if record["cell"] != cell_name or record["corner"] != corner:
@@ -175,6 +404,15 @@ def check_record(record, corner, cell_name):
         raise DataError("has no arcs")
     for name, arc in arcs.items():
         check_arc(arc, f"arc {name}")
+    if sequential:
+        check_flop(record)
+    else:
+        if "ff" in record:
+            raise DataError("has an ff group, but the configuration's cell is combinational")
+        for name, arc in arcs.items():
+            if arc_kind(arc) != "combinational":
+                raise DataError(f"arc {name} is {arc_kind(arc)}, but the configuration's cell "
+                                f"is combinational")
 
     # a cell is left out exactly when an arc missed
     missed = [name for name, arc in arcs.items() if arc["status"] == "missed"]
@@ -188,15 +426,16 @@ def check_record(record, corner, cell_name):
         raise DataError(f"left_out names arcs {named!r}, but the arcs that missed are "
                         f"{missed!r}")
     check_centre(liberty.field(left, "worst", "left_out"), "left_out worst",
-                 [state for name in named for state in arcs[name]["states"]])
+                 [state for name in named for state in arcs[name]["states"]],
+                 [key for name in named for key in arc_keys(arcs[name])])
     return record
 
 
-def read_record(path, corner, cell_name):
+def read_record(path, corner, cell_name, sequential=False):
     record = read_json(path, "characterisation record",
                        f"; run lutrim char --corner {corner} first")
     try:
-        return check_record(record, corner, cell_name)
+        return check_record(record, corner, cell_name, sequential)
     except DataError as exc:
         raise DataError(f"characterisation record {path}: {exc}") from None
 
@@ -228,9 +467,12 @@ def differences(ref_arc, fit_arc, tables):
 
 
 def compare(ref_arc, fit_arc):
+    """The delay and slew differences of an arc, over the tables of its timing_type (a
+    clear arc has its falling ones alone)."""
     found = {}
+    keys = arc_keys(ref_arc)
     for quantity, tables in QUANTITIES.items():
-        in_ps, in_pct = differences(ref_arc, fit_arc, tables)
+        in_ps, in_pct = differences(ref_arc, fit_arc, [key for key in tables if key in keys])
         found[quantity] = {"ps": spread(in_ps), "pct": spread(in_pct),
                            "values": (in_ps, in_pct)}
     return found
@@ -252,6 +494,9 @@ def fit_against_ref(records):
             raise DataError(f"{cell_name} has other arcs at ref than at fit")
         left_out = [c for c in ("ref", "fit") if "left_out" in records[c][cell_name]]
         for name, arc in ref["arcs"].items():
+            if arc_kind(arc) != arc_kind(fit["arcs"][name]):
+                raise DataError(f"{cell_name} arc {name} is {arc_kind(arc)} at ref and "
+                                f"{arc_kind(fit['arcs'][name])} at fit")
             row = {"cell": cell_name, "pin": arc["pin"], "sense": arc["sense"],
                    "left_out": left_out}
             rows.append({**row, "group": "default", **compare(arc, fit["arcs"][name])})
@@ -298,6 +543,186 @@ def conditional_groups(records):
                                  "sense": arc["sense"], "when": entry["when"],
                                  **state_excess(arc, entry)})
     return rows
+
+
+# the flop's timing checks
+
+def check_entries(records, cell_name, kit):
+    """Every entry of a flop's timing checks at ref, fit and tt beside the kit's value at
+    the same point, with whether each corner's search found its floor. The corners and
+    the kit must run each table on the same index."""
+    found = {corner: records[corner][cell_name] for corner in CORNERS}
+    pins = flop_pins(found["ref"])
+    groups = {corner: check_groups(record, pins) for corner, record in found.items()}
+    searches = {corner: flop_searches(found[corner], pins, groups[corner])
+                for corner in CORNERS}
+    entries = []
+    for (pin, timing_type), tables in expected_checks(pins).items():
+        group = groups["ref"][(pin, timing_type)]
+        theirs = kit["groups"].get((pin, timing_type))
+        if theirs is None:
+            raise DataError(f"{kit['path']}: {cell_name} pin {pin} has no {timing_type} group")
+        for table in tables:
+            if table not in theirs:
+                raise DataError(f"{kit['path']}: {cell_name} pin {pin} {timing_type} has no "
+                                f"{table}")
+        others = [(groups[corner][(pin, timing_type)], corner) for corner in ("fit", "tt")]
+        others.append((theirs, f"the kit's {kit['path'].name}"))
+        for other, holder in others:
+            for key in ("index_1", "index_2"):
+                if key in group and not (len(group[key]) == len(other.get(key, []))
+                                         and all(map(close, group[key], other[key]))):
+                    raise DataError(f"{cell_name} pin {pin} {timing_type} {key} is "
+                                    f"{other.get(key)} in {holder} and {group[key]} at ref, "
+                                    f"so their entries cannot be set side by side")
+        for table in tables:
+            for point in entry_points(group):
+                key = (pin, timing_type, table, point)
+                entries.append({
+                    "pin": pin, "timing_type": timing_type, "table": table, "point": point,
+                    "name": entry_name(group, pin, point),
+                    "index": [group["index_1"][point[0]]]
+                    + ([group["index_2"][point[1]]] if len(point) == 2 else []),
+                    **{corner: entry_value(groups[corner][(pin, timing_type)], table, point)
+                       for corner in CORNERS},
+                    "kit": entry_value(theirs, table, point),
+                    "floored": {corner: searches[corner][key]["floored"]
+                                for corner in CORNERS}})
+    return entries
+
+
+def worst_entry(differences):
+    """The position of the difference of largest magnitude, the first of a tie."""
+    return max(range(len(differences)), key=lambda k: abs(differences[k]))
+
+
+def check_spread(entries):
+    """fit - ref (ps) over some entries: median, worst with its sign, and its entry."""
+    # the searches land on a 1 ps lattice, and rounding drops the float noise that would
+    # otherwise choose among equal worsts
+    differences = [round((entry["fit"] - entry["ref"]) * 1e3, 6) for entry in entries]
+    found = spread(differences)
+    found["at"] = entries[worst_entry(differences)]
+    return found
+
+
+def check_tables_fit(entries):
+    """One row for each table of the timing checks, fit against ref, and one for all."""
+    tables = {}
+    for entry in entries:
+        tables.setdefault((entry["pin"], entry["timing_type"], entry["table"]), []).append(entry)
+    rows = [{"pin": pin, "timing_type": timing_type, "table": table, "entries": len(found),
+             **check_spread(found)} for (pin, timing_type, table), found in tables.items()]
+    rows.append({"pin": "all", "timing_type": "", "table": "", "entries": len(entries),
+                 **check_spread(entries)})
+    return rows
+
+
+def kit_template(text, name, where):
+    """The variables of one of the kit's table templates, in order."""
+    found = re.search(rf'lu_table_template\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{([^}}]*)\}}',
+                      text)
+    if found is None:
+        raise DataError(f"{where} has no lu_table_template {name}")
+    return re.findall(r'variable_\d\s*:\s*"?(\w+)"?\s*;', found.group(1))
+
+
+def kit_cell_group(text, name, where):
+    """The text of a cell's group, from its head to its closing brace."""
+    start = text.find(f'cell ("{name}")')
+    if start < 0:
+        raise KitError(f"{where} has no cell {name}")
+    for index, depth in liberty.scan(text, start):
+        if depth == 0 and text[index] == "}":
+            return text[start:index + 1]
+    raise DataError(f"{where}: the group of cell {name} is not closed")
+
+
+def kit_checks(text, name, where):
+    """The timing checks of a cell in the kit's Liberty by (pin, timing_type). Each table
+    must run on the related pin's transition first, as ours do, or the entries would be
+    set side by side transposed."""
+    body = kit_cell_group(text, name, where)
+    try:
+        cell = parse_liberty(body)
+    except Exception as exc:
+        raise DataError(f"{where}: the group of cell {name} cannot be parsed: {exc}") from None
+    groups, templates = {}, {}
+    for pin in cell.get_groups("pin"):
+        pin_name = liberty.text(pin.args[0]) if pin.args else ""
+        place = f"{where} cell {name} pin {pin_name} timing"
+        for group in pin.get_groups("timing"):
+            if liberty.at_most_one(group, "timing_type", place) not in liberty.CONSTRAINTS:
+                continue
+            found = liberty.read_constraint(group, place)
+            groups[(pin_name, found["timing_type"])] = found
+            for key in liberty.CONSTRAINT_TABLES:
+                for table in group.get_groups(key):
+                    wanted = (["related_pin_transition", "constrained_pin_transition"]
+                              if found["timing_type"] in liberty.CHECKS
+                              else ["related_pin_transition"])
+                    template = liberty.text(table.args[0]) if table.args else ""
+                    if template not in templates:
+                        templates[template] = kit_template(text, template, where)
+                    if templates[template] != wanted:
+                        raise DataError(f"{where}: template {template} of {name} pin "
+                                        f"{pin_name} {found['timing_type']} {key} runs on "
+                                        f"{', '.join(templates[template]) or 'no variable'}, "
+                                        f"not {', '.join(wanted)}")
+    return groups
+
+
+def read_kit_checks(config, cell_name):
+    path = adapter(config).pdk_root / config.section("cells")["liberty"]
+    if not path.is_file():
+        raise KitError(f"kit Liberty {path} is missing")
+    return {"path": path, "groups": kit_checks(path.read_text(), cell_name, path.name)}
+
+
+def device_models(text):
+    """The model of every subcircuit device of a netlist, a device line going on over
+    its continuation lines."""
+    lines = []
+    for line in text.splitlines():
+        start = line.lstrip()[:1]
+        if start in ("x", "X"):
+            lines.append(line.split())
+        elif start == "+" and lines:
+            lines[-1] += line.lstrip()[1:].split()
+        elif start and start != "*":
+            lines.append(None)
+    models = []
+    for words in lines:
+        if words:
+            positional = [word for word in words if "=" not in word]
+            models.append(positional[-1].lower())
+    return models
+
+
+def kept_devices(config, cell_name):
+    """The devices of a cell's netlists that keep the kit's model at every corner, by
+    model. Only the fitted devices are renamed to the card's, as MODEL__CORNER."""
+    fitted = [device.model.lower() for device in config.devices]
+    counts = {}
+    for corner in CORNERS:
+        path = netlists.netlist(config, corner, short(cell_name))
+        if not path.is_file():
+            raise DataError(f"no netlist {path}; run lutrim netlists first")
+        models = device_models(path.read_text())
+        if not models:
+            raise DataError(f"netlist {path} holds no devices")
+        if corner != "tt":
+            left = sorted({model for model in models if model in fitted})
+            if left:
+                raise DataError(f"netlist {path} holds {', '.join(left)}, which the "
+                                f"{corner} corner names as the card's")
+        renamed = set(fitted) | {f"{model}__{corner}" for model in fitted}
+        counts[corner] = Counter(model for model in models if model not in renamed)
+    for corner in CORNERS:
+        if counts[corner] != counts["tt"]:
+            raise DataError(f"the netlists of {cell_name} keep the kit's model for other "
+                            f"devices at {corner} than at tt")
+    return {"kept": dict(sorted(counts["tt"].items())), "fitted": fitted}
 
 
 # one point run again
@@ -553,13 +978,16 @@ def check_libs(libs, records, corner, folder):
             if len(defaults) != len(arcs):
                 raise DataError(f"{path}: {name} has {len(defaults)} arcs, its record "
                                 f"{len(arcs)}")
+            check_flop_lib(path, cell, record)
 
             # default groups
             seen = set()
             for group in defaults:
                 key = (group["related_pin"], group["timing_sense"])
                 kept = arcs.get(key)
-                if key in seen or kept is None or not same_tables(group, kept, kept["tables"]):
+                if (key in seen or kept is None
+                        or group.get("timing_type", "combinational") != arc_kind(kept)
+                        or not same_tables(group, kept, kept["tables"])):
                     raise DataError(f"{path}: {name} from {group['related_pin']} does not "
                                     f"hold the tables of its record; the two come from "
                                     f"different runs")
@@ -621,15 +1049,66 @@ def check_signoff_inputs(signoff, libs, folder):
                         f"{netlists.CONFIGURATION} again")
 
 
+def same_values(first, second):
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    return first.shape == second.shape and np.allclose(first, second, rtol=1e-8, atol=0)
+
+
 def same_tables(group, arc, tables):
-    """A library's group against the grid of a record's arc and some of its tables."""
+    """A library's group against the grid of a record's arc and the tables of its
+    timing_type."""
+    keys = arc_keys(arc)
+    if any(key in group for key in TABLES if key not in keys):
+        return False
     pairs = [(group["index_1"], arc["index_1"]), (group["index_2"], arc["index_2"])]
-    pairs += [(group[key], tables[key]) for key in TABLES]
-    for first, second in pairs:
-        first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
-        if first.shape != second.shape or not np.allclose(first, second, rtol=1e-8, atol=0):
-            return False
-    return True
+    pairs += [(group[key], tables[key]) for key in keys]
+    return all(same_values(first, second) for first, second in pairs)
+
+
+def check_flop_lib(path, cell, record):
+    """A library's flop against its record: the ff group, the input capacitances and
+    every timing check, table by table."""
+    name = cell["name"]
+    if "ff" not in record:
+        if "ff" in cell:
+            raise DataError(f"{path}: {name} has an ff group, which its record lacks")
+        return
+    if cell.get("ff") != record["ff"]:
+        raise DataError(f"{path}: {name} has ff {cell.get('ff')}, its record {record['ff']}")
+    if sorted(cell["inputs"]) != sorted(record["capacitance"]):
+        raise DataError(f"{path}: {name} has inputs {', '.join(cell['inputs'])}, its record "
+                        f"{', '.join(record['capacitance'])}")
+    found, kept = {}, {}
+    for pin, data in cell["inputs"].items():
+        caps = record["capacitance"][pin]
+        if not same_values([data[key] for key in liberty.CAPACITANCES],
+                           [caps[key] for key in liberty.CAPACITANCES]):
+            raise DataError(f"{path}: {name} pin {pin} does not hold the capacitance of its "
+                            f"record; the two come from different runs")
+        for group in data.get("constraints", []):
+            found[(pin, group["timing_type"])] = group
+        for group in record["constraints"].get(pin, []):
+            kept[(pin, group["timing_type"])] = group
+    for pin, timing_type in sorted(set(found) ^ set(kept)):
+        there = "the library" if (pin, timing_type) in found else "the record"
+        raise DataError(f"{path}: {name} pin {pin} has a {timing_type} group in {there} "
+                        f"alone")
+    for (pin, timing_type), group in found.items():
+        record_group = kept[(pin, timing_type)]
+        keys = [key for key in ("related_pin", "index_1", "index_2")
+                if key in group or key in record_group]
+        tables = [key for key in liberty.CONSTRAINT_TABLES
+                  if key in group or key in record_group]
+        for key in keys + tables:
+            if key not in group or key not in record_group:
+                same = False
+            elif key == "related_pin":
+                same = group[key] == record_group[key]
+            else:
+                same = same_values(group[key], record_group[key])
+            if not same:
+                raise DataError(f"{path}: {name} pin {pin} {timing_type} does not hold the "
+                                f"{key} of its record; the two come from different runs")
 
 
 # reading everything
@@ -642,16 +1121,22 @@ def read_inputs(config):
     kit_rows = read_kit_csv(csv_path)
     summary = kit_summary(kit_rows)
     names = [netlists.full_name(config, cell) for cell in netlists.cell_names(config)]
+    flops = [name for name in names if is_flop(config, short(name))]
     records = {corner: {name: read_record(record_file(config, corner, short(name)), corner,
-                                          name) for name in names}
+                                          name, name in flops) for name in names}
                for corner in CORNERS}
     libs, written = {}, {}
     for corner in CORNERS:
         libs[corner] = read_libs(libs_folder(config), corner)
         written[corner] = check_libs(libs[corner], records, corner, libs_folder(config))
     check_signoff_inputs(signoff, libs, libs_folder(config))
+    checks = {}
+    for name in flops:
+        kit = read_kit_checks(config, name)
+        checks[name] = {"entries": check_entries(records, name, kit), "kit": kit,
+                        "devices": kept_devices(config, name)}
     return {"signoff": signoff, "csv": csv_path, "kit": summary, "records": records,
-            "libs": libs, "written": written}
+            "libs": libs, "written": written, "flops": checks}
 
 
 # rendering
@@ -694,7 +1179,13 @@ def fit_section(rows, records):
     arcs = [arc for record in records["ref"].values() for arc in record["arcs"].values()]
     points = sum(len(arc["index_1"]) * len(arc["index_2"]) for arc in arcs)
     negative = sum(value <= 0 for arc in arcs for key in QUANTITIES["delay"]
-                   for row in arc["tables"][key] for value in row)
+                   if key in arc_keys(arc) for row in arc["tables"][key] for value in row)
+    falling = [f"{short(name)} from {arc['pin']}" for name, record in records["ref"].items()
+               for arc in record["arcs"].values() if "cell_rise" not in arc_keys(arc)]
+    edges = "each with a rising and a falling edge"
+    if falling:
+        edges += (f" except the clear {'arcs' if len(falling) > 1 else 'arc'} of "
+                  f"{', '.join(falling)}, which compares its falling tables alone")
     near_zero = ""
     if negative:
         near_zero = (f"\n\nNote that {negative} of the ref delays are zero or negative (slow "
@@ -703,7 +1194,7 @@ def fit_section(rows, records):
     return f"""## Fit against ref
 
 The fit corner is compared with the ref corner at every point of ref's grids, {points} points
-over all arcs, each with a rising and a falling edge. The two corners grew their grids
+over all arcs, {edges}. The two corners grew their grids
 apart, so the fit tables are read at ref's points by bilinear interpolation, as a timer
 reads them, while the ref values are exact. The median is that of the signed difference
 fit - ref, and the worst is the difference of largest magnitude, with its sign. Percentages
@@ -809,6 +1300,116 @@ The table below breaks sign-off's comparison down cell by cell. We read its
 |own - kit| / |kit|.
 
 {table(["cell", "entries", "median (%)", "worst (%)", "worst at"], rows)}{negative}
+"""
+
+
+def in_ps(value):
+    return f"{value * 1e3:.2f}"
+
+
+def quoted_list(names):
+    names = [f"`{name}`" for name in names]
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def devices_sentence(devices, cell, kit):
+    fitted = quoted_list(devices["fitted"])
+    if not devices["kept"]:
+        return f"Every device of {cell} is one of {fitted}, which are renamed to the card's."
+    kept = " and ".join(f"{count} `{model}`" for model, count in devices["kept"].items())
+    count = sum(devices["kept"].values())
+    return (f"The flop's {kept} {'device keeps' if count == 1 else 'devices keep'} the kit's "
+            f"model at every corner, because only {fitted} are renamed to the card's devices "
+            f"(counted in the netlists of `lutrim netlists` in `build/{kit}/cells`).")
+
+
+def flop_section(config, cell_name, found, records):
+    entries, kit = found["entries"], found["kit"]
+    record = records["tt"][cell_name]
+    pins = flop_pins(record)
+    cell = short(cell_name)
+    degrade = config.section("cells")["sequential"]["degrade_pct"]
+
+    fit_rows = []
+    for row in check_tables_fit(entries):
+        at = row["at"]
+        where = at["name"] if row["pin"] != "all" else \
+            f"{at['pin']} {at['timing_type']} {at['table']} at {at['name']}"
+        if row["worst"] == 0:
+            where = ""
+        fit_rows.append([row["pin"], row["timing_type"], row["table"], row["entries"],
+                         signed(row["median"]), signed(row["worst"]), where])
+
+    def value(entry, corner):
+        return in_ps(entry[corner]) + (" (floor)" if entry["floored"][corner] else "")
+
+    every = []
+    for entry in entries:
+        clock = f"{entry['index'][0]:g}" if len(entry["index"]) == 2 else ""
+        every.append([entry["pin"], entry["timing_type"], entry["table"], clock,
+                      f"{entry['index'][-1]:g}", value(entry, "ref"), value(entry, "fit"),
+                      signed((entry["fit"] - entry["ref"]) * 1e3), value(entry, "tt"),
+                      in_ps(entry["kit"])])
+    widths = [entry for entry in entries if entry["timing_type"] == "min_pulse_width"]
+    count = {corner: sum(entry["floored"][corner] for entry in widths) for corner in CORNERS}
+    floored = f"{count['tt']} are floored at tt, {count['ref']} at ref and {count['fit']} at fit"
+
+    capacitance = []
+    for corner in CORNERS:
+        for pin, caps in records[corner][cell_name]["capacitance"].items():
+            capacitance.append([corner, pin] + [f"{caps[key] * 1e3:.3f}"
+                                                for key in liberty.CAPACITANCES])
+    runs = {corner: runs_of([records[corner][cell_name]]) for corner in CORNERS}
+    return f"""## The flop {cell}
+
+{cell} takes {pins.data} on the rising edge of {pins.clock} and is cleared while {pins.clear}
+is low. Its arc from {pins.clock} to {pins.output} (rising_edge) and its clear arc from
+{pins.clear} are grown and checked like the other arcs and appear in the sections above. The
+clear arc has its falling tables alone, because a clear only drives {pins.output} low.
+
+Its timing checks are found by search, each entry on a 1 ps lattice. The setup, hold,
+recovery and removal tables run over the {pins.clock} transition (index_1, one row a point)
+and the constrained pin's own transition (index_2, along each row), at the points of the
+kit's own tables. An entry is the least separation or width at which the flop still works.
+A capture must bring {pins.output} to its rail with a {pins.clock} to {pins.output} delay
+at most {degrade:g}% above that of a relaxed probe, a removal must leave {pins.output}
+cleared through the clock edge, and a clear pulse must bring {pins.output} low and keep it
+there. A pulse width runs over the pin's own transition, with rise_constraint the high
+pulse and fall_constraint the low one. Its search starts at its floor, the rail-to-rail
+time of the pin's ramp (transition / 0.6), because a pulse cannot be narrower than its own
+ramps. Where the floor already passes, the floor is the width, and the entry is marked
+"(floor)" below. Of the {len(widths)} pulse-width entries, {floored}, in the records of
+{runs['tt']} (tt), {runs['ref']} (ref) and {runs['fit']} (fit).
+
+{devices_sentence(found['devices'], cell, config.kit)} Sign-off's figure
+{FIGURE} covers delays and slews, not these timing checks.
+
+### Fit against ref
+
+Both corners search at the same points, so their entries are compared one by one, with no
+interpolation. The median is that of fit - ref, and the worst is the difference of largest
+magnitude, with its sign, named by its entry. The row "all" pools every entry. The numbers
+come from the records of {runs['ref']} (ref) and {runs['fit']} (fit).
+
+{table(["pin", "check", "table", "entries", "median (ps)", "worst (ps)", "worst at"],
+       fit_rows)}
+
+### Every entry
+
+The table gives each entry at the three corners, in ps. The kit's own values, read from
+the {cell} group of `{kit['path']}` at the same points, stand beside our tt values for
+reading only. The tt values come from the records of {runs['tt']}.
+
+{table(["pin", "check", "table", f"{pins.clock} (ns)", "pin (ns)", "ref (ps)", "fit (ps)",
+        "fit - ref (ps)", "tt (ps)", "kit (ps)"], every)}
+
+### Input capacitance
+
+Each pin's capacitance is the charge of a rising and of a falling ramp on it, over the
+supply, while the flop holds its state. The capacitance column is the mean of the two.
+The numbers come from the records of the three corners named above.
+
+{table(["corner", "pin", "capacitance (fF)", "rise (fF)", "fall (fF)"], capacitance)}
 """
 
 
@@ -922,6 +1523,13 @@ def render(config, inputs, point):
     run = made_by()
     records = inputs["records"]
     start, most = settings["start_points"], settings["most_points"]
+    flops = "".join(f"{flop_section(config, name, found, records)}\n"
+                    for name, found in inputs["flops"].items())
+    sequential = ""
+    if inputs["flops"]:
+        named = " and ".join(short(name) for name in inputs["flops"])
+        sequential = (f" The flop {named} has a clock arc and a clear arc on such grids, and "
+                      f"its timing checks have a section of their own.")
     return f"""# SKY130 cells: characterisation at tt, ref and fit
 
 Made by `{run['command']}` at commit {run['commit']}.
@@ -938,12 +1546,12 @@ tables, each state also has a group of its own with a `when` condition.
 Every arc starts on a {start}x{start} geometric grid over the kit's index range. Wherever
 our centre check finds the interpolated value off by more than {settings['check_pct']:g}%
 and by more than {settings['check_ps']:g} ps, the failing centre itself is added to the grid,
-on the axis that the midpoints of the grid cell's edges blame, up to {most} points an axis.
+on the axis that the midpoints of the grid cell's edges blame, up to {most} points an axis.{sequential}
 
 {fit_section(fit_against_ref(records), records)}
 {point_section(point, inputs['signoff'], records, run)}
 {kit_section(inputs['kit'], inputs['signoff'], inputs['csv'], inputs['libs'])}
-{conditional_section(conditional_groups(records))}
+{flops}{conditional_section(conditional_groups(records))}
 {growth_section(records)}
 {coverage_section(config, inputs['written'], records, inputs['libs'])}"""
 
