@@ -47,11 +47,12 @@ check: install
 	lutrim netlists --kit sky130
 	$(STEP) characterisation of the CI sample on the committed grids
 	for corner in $(CORNERS); do lutrim char --kit sky130 --corner $$corner --sample --grids committed || exit 1; done
-	$(STEP) sign-off of the cells, with the adder mapped at each corner
+	$(STEP) sign-off of the cells, with the adder and the counter mapped at each corner
 	signoff run signoff/sky130_cells.toml
 	lutrim figures --kit sky130 --only cells
-	$(STEP) the adder mapped at each corner, standing in for the mapping row of sign-off
-	for corner in $(CORNERS); do lutrim map --kit sky130 --corner $$corner || exit 1; done
+	$(STEP) the adder and the counter mapped at each corner, standing in for the mapping rows of sign-off
+	for corner in $(CORNERS); do lutrim map --kit sky130 --corner $$corner || exit 1; \
+		lutrim map --kit sky130 --corner $$corner --design designs/counter.v --top counter || exit 1; done
 	$(STEP) pending list
 	@echo "signoff/pending:"
 	@cat signoff/pending

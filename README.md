@@ -77,7 +77,7 @@ The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md
 
 ## Cell libraries
 
-The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1 and xnor2_1 of sky130_fd_sc_hd. Their functions and the characterisation settings are in the `[cells]` section of `configs/sky130.toml`. We simulate the netlists that `signoff extract` gives (C only), so our runs and sign-off's own simulate the same circuit.
+The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1, xnor2_1 and the flop dfrtp_1 of sky130_fd_sc_hd. Their functions and the characterisation settings are in the `[cells]` section of `configs/sky130.toml`. We simulate the netlists that `signoff extract` gives (C only), so our runs and sign-off's own simulate the same circuit. At ref and fit only the three fitted device types are renamed to the card's devices, so the four sky130_fd_pr__special_nfet_01v8 devices of dfrtp_1 keep the kit's model at every corner.
 
 | corner | card | device names | Liberty compared with the kit's tables |
 |---|---|---|---|
@@ -90,6 +90,26 @@ The fit corner never reads the run's own selection `sel`, because a fit made aga
 Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 at tt, the A0 and A1 arcs' other states have a larger slew than the default group at 11 to 42 of 70 entries, by up to 17.7% (`reports/sky130_cells.md`). OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
 Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library, its earlier library is removed, and `lutrim char` ends with status 3 after writing every cell that passed. Each cell's library and record are renamed into place on their own, so a run of one cell never touches another's files. `make libs` stops at a left-out cell unless `signoff/pending` names it under sign-off's key for its library entry (`sky130_cells:liberty:CELL/CORNER/present`) with its measured error in ps, which `lutrim pending --left-out` checks. `reports/sky130_cells.md` lists every point added and why.
+
+### The flop
+
+dfrtp_1 stores D on the rising edge of CLK and is cleared while RESET_B is low. Its entry in `[cells.functions]` gives the state function as Liberty's ff group does (`clocked_on`, `next_state`, `clear`), and `[cells.sequential]` holds the search settings. The extracted netlist's operating point comes up with Q high, so every transient first sets the state it needs with a clock or reset edge. Its two delay arcs are grown by the same centre check as the combinational tables, over the input transition and Q's load:
+
+| arc | Liberty | one transient carries |
+|---|---|---|
+| CLK to Q | `timing_type : rising_edge`, `non_unate`, rise and fall tables | a capture of 1, then Q falling at the second edge and rising at the third |
+| RESET_B to Q | `timing_type : clear`, `positive_unate`, fall tables | a capture of 1, then RESET_B falling |
+
+Constraints are 3 by 3 tables over the CLK transition (`index_1`) and the constrained pin's transition (`index_2`), at the kit's own constraint index points, with Q loaded by 3.5 fF. Setup, hold and recovery are the smallest separation at which CLK to Q is no more than 10% slower than at the relaxed end of the range (1.5 ns), with Q ending within 10% of the supply of its new rail. Removal passes only when Q keeps its reset value through the CLK edge and until the next one, so a probe that captures D fails. The pulse widths are those of CLK high, CLK low and RESET_B low, on a full-swing trapezoid whose 50% width is the probe's width. A RESET_B pulse passes only when Q reaches its low level and never rises through it again, and CLK stays high through the pulse, because the master latch is shut then and must be cleared as well. With CLK low, a narrower pulse passes that sign-off's own probe (from CLK, D and Q at 1) fails.
+
+| search | range | passes |
+|---|---|---|
+| setup and hold of D (rise and fall), recovery of RESET_B | -1.5 ns to 1.5 ns | CLK to Q within 10% of the relaxed delay |
+| removal of RESET_B | -1.5 ns to 1.5 ns | Q stays low until the next CLK edge |
+| CLK high and low | transition / 0.6 to 5 ns | CLK to Q within 10% of a 5 ns pulse's |
+| RESET_B low | transition / 0.6 to 5 ns | Q reaches its low level and stays there |
+
+Each search first checks that the lower end fails and the upper end passes, and stops with an error otherwise. It then bisects on a 1 ps lattice to the smallest passing separation, within 13 steps. A pulse cannot be narrower than its own ramps, so a width search starts at the ramp's rail-to-rail time. Where that floor already passes, as at the two larger transitions, the floor is the width and the report marks the entry. A source whose time points do not increase is refused before its deck is written, and ngspice's warning about such points is a run error. A probe in which Q never crosses its level is the runner's "no transition" outcome, which fails the criterion, and the runner tells it from an ngspice error by the measure's own message. Every search runs one probe a round, and the probes of a round share the sessions of every worker. The flop's transients take a fixed largest step of 1.99973 ps, because Q's edge is never faster than about 30 ps, and a round 2 ps step once let ngspice fall 1e-24 s short of a ramp 3.5 ns later and stop with "Timestep too small". Input capacitance is the charge from the input source over the swing, with the flop holding 0.
 
 Every finished point is cached in `build/cache/` as the device stages cache their sets, so `lutrim char` stopped by Ctrl-C resumes where it stopped. A failed measure names the point (pin, side state, transition and load) beside the deck and the end of the log.
 
