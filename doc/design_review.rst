@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), rows V1 to V5 from the review of the power, ASAP7 Release 2 and repair changes ("Review of the power, ASAP7 Release 2 and repair changes"), and row P1 is a finding of our own, made while building Release 1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), rows V1 to V5 from the review of the power, ASAP7 Release 2 and repair changes ("Review of the power, ASAP7 Release 2 and repair changes"), row P1 is a finding of our own, made while building Release 1, and rows P2 and P3 are our own findings from building dfrtp_1.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R3
      - Yosys cannot map the four-bit counter with the six cells alone, because ABC finds no buffer and no two-input NAND or NOR.
      - high
-     - buf_1, nand2_1 and nor2_1 are characterised with the six. ``lutrim map`` maps ``designs/adder4.v`` with abc onto each corner's libraries and fails on a generic cell or a library warning. The adder now maps at every corner. The counter needs dfrtp_1 and is not built yet.
-     - tests/test_mapping.py (the adder maps onto the eight cells, a set with clkinv_4 alone fails, and so does a library that makes ABC or Yosys warn), and ``lutrim map`` at each corner in ``make check``. Sign-off's spec row ``adder4_mapped`` stands on the pending list as a 'tool:' row, because sign-off takes a mapping that prints the same figures at every corner for a bench that no corner bears on, and ``lutrim map`` at each corner stands in for it.
+     - buf_1, nand2_1 and nor2_1 are characterised with the six. ``lutrim map`` maps ``designs/adder4.v`` with abc, and ``designs/counter.v`` with dfflibmap and abc, onto each corner's libraries and fails on a generic cell or a library warning. Both map at every corner.
+     - tests/test_mapping.py (the adder maps onto the eight cells, a set with clkinv_4 alone fails, and so does a library that makes ABC or Yosys warn; the counter maps onto the eight cells and a flop, and fails with a message that names the flops left generic where the libraries hold no flop), and ``lutrim map`` on both designs at each corner in ``make check``. Sign-off's spec rows ``adder4_mapped`` and ``counter_mapped`` stand on the pending list as 'tool:' rows, because sign-off takes a mapping that prints the same figures at every corner for a bench that no corner bears on, and ``lutrim map`` at each corner stands in for them.
    * - R4
      - A setup probe that violates leaves Q unswitched, and the empty measure stops the stage as an error. The kit's own tables go negative (down to -0.5 ns), so a search that starts at 0 cannot reach them.
      - high
-     - Not built yet. The search range runs from -1.5 to +1.5 ns, the bracket is checked before bisection, and the runner gains a declared "no transition" outcome kept apart from ngspice errors.
-     - Release 3, with a bracket test and a test that a violating probe reads as a violation.
+     - The search range runs from -1.5 to +1.5 ns, and the ends are checked before bisection. A measure that a probe allows to miss and that ngspice reports as out of interval is the runner's "no transition" outcome, which fails the criterion. Any other error in the same probe, or a miss of a measure that may not miss, stays an ngspice error.
+     - tests/test_flop.py (ends that both pass or both fail stop with an error, a measure with no crossing reads as no transition and comes back so from the cache, an unknown vector beside it is an error, and a probe with no transition fails).
    * - R5
      - On clkinv_4, a 5 by 5 table misses the between-point bound at 7 of 16 cell centres, and growing every table to 9 by 9 pushes CI well past 60 minutes.
      - high
@@ -70,8 +70,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - S1
      - dfrtp_1 in reset with Q at 0 and D at 1. Judged by CLK to Q, a RESET_B release 1.5 ns after CLK fails and one 1.5 ns before it passes, so bisection lands on the recovery limit and writes it as a negative removal. The RESET_B pulse width has no CLK to Q delay to judge either.
      - high
-     - Not built yet. A removal probe passes only when Q keeps its reset value through the CLK edge and until the next one, so a probe that captures D fails. A RESET_B pulse-width probe passes only when Q reaches its reset value and keeps it after RESET_B returns high. The rule stands in the dfrtp_1 and DFFASRHQNx1 rows of the pending list.
-     - Release 3, with a test on dfrtp_1 that a release well after CLK passes removal, one well before it fails, and that the removal and recovery values differ.
+     - A removal probe passes only when Q keeps its reset value through the CLK edge and until the next one, so a probe that captures D fails. A RESET_B pulse-width probe passes only when Q falls through its low level and never rises through it again. The rule stands in the DFFASRHQNx1 row of the pending list for ASAP7.
+     - tests/test_flop.py, on dfrtp_1 in ngspice: a release 1 ns after CLK passes removal, one 1 ns before it fails, and the removal and recovery searches at one point land more than 20 ps apart from a mirror image. A RESET_B pulse that reaches 0 and lets Q rise again fails.
    * - S2
      - BSIM-CMG multiplies one fin's current by the fin count, and RRMS divides the factor out, so a held-out ASAP7 device of 3 fins at 20 nm scores like the training devices a1, a2 and a4 and tests nothing unseen.
      - medium
@@ -85,8 +85,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - T1
      - At the 1.5 ns transition index the kit's pulse widths are 2.5 ns, the 0 to 100% time of the ramp, so every probe of a -1.5 to +1.5 ns search fails and dfrtp_1 would leave the library. Narrower widths also give a source whose time points do not increase.
      - high
-     - Not built yet. The width search will run from transition / 0.6 up to 5 ns on a full-swing trapezoid, a source whose time points do not increase will be rejected before the deck is written, and ngspice's warning about one will be a run error.
-     - Release 3, with a pulse-width table of dfrtp_1 at the largest index and a deck with a non-increasing source that fails.
+     - The width search runs from transition / 0.6 up to 5 ns on a full-swing trapezoid, whose ramps share one point at the floor. A source whose time points do not increase is refused before the deck is written, and ngspice's warning about one is a run error.
+     - tests/test_flop.py (the CLK high pulse of dfrtp_1 at the largest index in ngspice, a pulse narrower than its ramps refused with no deck written, and a deck with a non-increasing source that fails).
    * - T2
      - The ASAP7 flop costs 0.73 s a point against SKY130's 0.33 s, which puts the whole CI at 57 to 60 minutes.
      - medium
@@ -105,13 +105,13 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - U1
      - The kit's dfrtp_1 pulse widths at the 0.5 ns and 1.5 ns transition indices equal transition / 0.6, so the floor of the width search passes and the bracket check stops with an error. The flop would leave every library. On ASAP7 the floor is transition / 0.8, and three of seven kit widths lie below it.
      - high
-     - Not built yet. When the floor passes, the floor is the width and the report marks the entry. Only a failing upper end is an error, and the floor follows the library's slew thresholds.
-     - Release 3 with dfrtp_1 (``lutrim:release3:dfrtp_1``), with a width probe at the largest index whose floor passes and one whose upper end fails.
+     - When the floor passes, the floor is the width and the report marks the entry. Only a failing upper end is an error. The floor is transition / 0.6 on SKY130, and ASAP7's will follow its own thresholds.
+     - tests/test_flop.py (a width at the largest index of dfrtp_1 is its floor, and an upper end that fails stops with an error), tests/test_cells_report.py (a floored entry is marked).
    * - U2
      - The CI budget left out the flop's delay tables. With CLK to Q and RESET_B to Q grown as in the recorded run, the two-core total came to 55 to 79 minutes.
      - high
-     - CI characterises its sample on the committed libraries' own indices with no growth rounds (``lutrim char --sample --grids committed``). Sign-off's rebuilt check holds the committed files to that sample, and ``make libs`` still grows every grid. The constraint searches that start from the committed bracket come with dfrtp_1.
-     - tests/test_cells.py (a cell on the committed grids is simulated once at every grid point, with no centre check, and a missing committed library fails), the growth tests above, the ``[[rebuilt]]`` entries of ``signoff/sky130_cells.toml`` in CI, and the two-core run in reports/ci_budget.md.
+     - CI characterises its sample on the committed libraries' own indices with no growth rounds (``lutrim char --sample --grids committed``). Sign-off's rebuilt check holds the committed files to that sample, and ``make libs`` still grows every grid. In CI each constraint search starts from the committed value plus and minus 0.1 ns and widens to the full range when that bracket does not hold. Every search ends on the same 1 ps lattice, so a bracketed search gives exactly the full search's value.
+     - tests/test_cells.py (a cell on the committed grids is simulated once at every grid point, with no centre check, and a missing committed library fails), tests/test_flop.py (a bracketed search agrees with the full one, with and without widening), the growth tests above, the ``[[rebuilt]]`` entries of ``signoff/sky130_cells.toml`` in CI, and the two-core run in reports/ci_budget.md.
    * - U3
      - An ideal clock has no slew in the timing graph, so ``write_path_spice`` drives CLK with the first slew index (10 ps), while OpenSTA times CLK to Q at the 50 ps clock transition. The replay would be 2.1% fast for a reason outside the models.
      - medium
@@ -157,3 +157,13 @@ This is the project's record of the findings in "Design review of the plan" and 
      - medium
      - The bench deck sets reltol=1e-9, abstol=1e-16 and vntol=1e-9. At 1e-7 the written bank card repeated its bank row within about 4e-8 of the curve peak, but the parametric anchor card still differed from the kit by 4.4e-9 of the peak at one point of out5, because a value inside braces is read one unit in the last digit away from the plain number. At 1e-9 that difference is 5.8e-11, and a set costs about the same (0.17 s in a 40-set session).
      - The bank stage checks the repeat to a relative 1e-6 of RRMS on every run and fails otherwise.
+   * - P2
+     - The flop's transients at a 2 ps largest step. ngspice crosses a flat stretch at exactly its largest step, and on a removal probe of dfrtp_1 such a run from the end of the CLK ramp fell 1e-24 s short of the next CLK ramp 3.5 ns later and stopped with "Timestep too small". Our times are whole femtoseconds built from round settings, so such distances are common.
+     - medium
+     - The flop's largest step is 1.99973 ps, a value that no whole number of femtoseconds below 199 ns is a multiple of.
+     - The probes of ``make libs`` and of the CI sample at every corner, which ran without the error after the change.
+   * - P3
+     - The RESET_B pulse-width probe of dfrtp_1 with CLK low. The master latch is open then and follows D again once RESET_B returns, so only the slave must be cleared, and the search gave 177 ps at tt. Sign-off's own probe starts from CLK, D and Q at 1 and found the cell still failing at 187 ps.
+     - high
+     - CLK stays high through the RESET_B pulse, so the master latch, shut and about to hand its value to Q, must be cleared as well.
+     - Sign-off's arcs check of each corner's RESET_B pulse width, which now passes at the value and is disturbed 30% short of it.
