@@ -1,8 +1,8 @@
 # SKY130 cells: characterisation at tt, ref and fit
 
-Made by `lutrim report --kit sky130 --only cells` at commit a5a706448c58.
+Made by `lutrim report --kit sky130 --only cells` at commit c82cd1d6670c.
 
-We characterise 8 sky130_fd_sc_hd cells with ngspice at three
+We characterise 9 sky130_fd_sc_hd cells with ngspice at three
 corners. The tt corner runs the kit's own devices, ref runs the hidden reference card, and
 fit runs the card written from the committed `reports/sky130_fit.json`. Delay is
 measured from 50% of the input to 50% of the output, and slew is the 20-80% time of the
@@ -14,12 +14,12 @@ tables, each state also has a group of its own with a `when` condition.
 Every arc starts on a 5x5 geometric grid over the kit's index range. Wherever
 our centre check finds the interpolated value off by more than 4%
 and by more than 1.6 ps, the failing centre itself is added to the grid,
-on the axis that the midpoints of the grid cell's edges blame, up to 13 points an axis.
+on the axis that the midpoints of the grid cell's edges blame, up to 13 points an axis. The flop dfrtp_1 has a clock arc and a clear arc on such grids, and its timing checks have a section of their own.
 
 ## Fit against ref
 
-The fit corner is compared with the ref corner at every point of ref's grids, 1397 points
-over all arcs, each with a rising and a falling edge. The two corners grew their grids
+The fit corner is compared with the ref corner at every point of ref's grids, 1447 points
+over all arcs, each with a rising and a falling edge except the clear arc of dfrtp_1 from RESET_B, which compares its falling tables alone. The two corners grew their grids
 apart, so the fit tables are read at ref's points by bilinear interpolation, as a timer
 reads them, while the ref values are exact. The median is that of the signed difference
 fit - ref, and the worst is the difference of largest magnitude, with its sign. Percentages
@@ -33,8 +33,8 @@ each state below it, named by its `when`, which compares the two corners' tables
 state on the same terms. The states of the two corners are paired by their `when`. The row
 "all" pools the default groups.
 
-The numbers come from the records of `lutrim char --kit sky130 --corner ref` at commit 299e7b1df114 (ref) and
-`lutrim char --kit sky130 --corner fit` at commit 299e7b1df114 (fit).
+The numbers come from the records of `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and
+`lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
 
 Delay (cell_rise and cell_fall together):
 
@@ -67,7 +67,9 @@ Delay (cell_rise and cell_fall together):
 | xnor2_1 | A | negative_unate | default | +0.06 | +0.38 | +0.17 | +2.47 |  |
 | xnor2_1 | B | positive_unate | default | -0.08 | +0.25 | -0.13 | -1.24 |  |
 | xnor2_1 | B | negative_unate | default | +0.10 | +1.45 | +0.23 | +2.74 |  |
-| all |  |  | default | +0.01 | +13.30 | +0.03 | +4.93 |  |
+| dfrtp_1 | CLK | non_unate | default | -0.09 | -0.15 | -0.53 | -2.96 |  |
+| dfrtp_1 | RESET_B | positive_unate | default | -0.09 | -0.15 | -0.29 | -0.94 |  |
+| all |  |  | default | +0.01 | +13.30 | +0.02 | +4.93 |  |
 
 Slew (rise_transition and fall_transition together):
 
@@ -100,7 +102,9 @@ Slew (rise_transition and fall_transition together):
 | xnor2_1 | A | negative_unate | default | -0.00 | +0.21 | +0.01 | +4.02 |  |
 | xnor2_1 | B | positive_unate | default | -0.06 | +0.21 | -0.05 | -0.64 |  |
 | xnor2_1 | B | negative_unate | default | +0.06 | +0.35 | +0.07 | +4.03 |  |
-| all |  |  | default | -0.04 | +0.71 | -0.03 | +6.73 |  |
+| dfrtp_1 | CLK | non_unate | default | -0.06 | -0.10 | -0.05 | -1.58 |  |
+| dfrtp_1 | RESET_B | positive_unate | default | -0.06 | -0.15 | -0.05 | -0.77 |  |
+| all |  |  | default | -0.05 | +0.71 | -0.03 | +6.73 |  |
 
 ## One point run again
 
@@ -110,9 +114,9 @@ The deck is our own (`decks/fit_ref_point.sp`). It loads the kit's library at tt
 and the corner's netlist, drives a straight ramp and takes delay and slew with `meas` at the
 kit's thresholds, with a largest time step of 1 ps. The point lies on fit's grid too, so both table values are exact.
 
-The runs were made by `lutrim report --kit sky130 --only cells` at commit a5a706448c58, in
+The runs were made by `lutrim report --kit sky130 --only cells` at commit c82cd1d6670c, in
 `build/sky130/runs/fit_ref_point`. The table values are from the records of
-`lutrim char --kit sky130 --corner ref` at commit 299e7b1df114 (ref) and `lutrim char --kit sky130 --corner fit` at commit 299e7b1df114 (fit).
+`lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
 
 | corner | delay, run (ps) | cell_rise, table (ps) | slew, run (ps) | rise_transition, table (ps) |
 |---|---|---|---|---|
@@ -127,26 +131,27 @@ runs over the side states, because that is the state our default groups keep. Po
 
 | corner | table items | passed | delay items | largest table - ngspice (ps) | at item |
 |---|---|---|---|---|---|
-| tt | 216 | 216 | 108 | -12.03 (-3.24%) | sky130_fd_sc_hd__mux2_1/tt/delay/S-X~neg/fall/between |
-| ref | 216 | 216 | 108 | -15.64 (-1.19%) | sky130_fd_sc_hd__mux2_1/ref/delay/A0-X@!A1&!S/fall/between |
-| fit | 216 | 216 | 108 | -19.90 (-3.42%) | sky130_fd_sc_hd__mux2_1/fit/delay/S-X~neg/fall/between |
+| tt | 228 | 228 | 114 | -12.03 (-3.24%) | sky130_fd_sc_hd__mux2_1/tt/delay/S-X~neg/fall/between |
+| ref | 228 | 228 | 114 | -15.64 (-1.19%) | sky130_fd_sc_hd__mux2_1/ref/delay/A0-X@!A1&!S/fall/between |
+| fit | 228 | 228 | 114 | -19.90 (-3.42%) | sky130_fd_sc_hd__mux2_1/fit/delay/S-X~neg/fall/between |
 
 ## tt against the kit's tables
 
 Sign-off compared our tt tables, at their own grid points, with the kit's Liberty read at
 those points. It ran as `signoff run signoff/sky130_cells.toml` on the committed tt
-libraries, whose header reads "written by lutrim char --kit sky130 --corner tt at commit 299e7b1df114", and its report is
+libraries, whose header reads "written by lutrim char --kit sky130 --corner tt at commit 46d451e2a5c8", and its report is
 `build/signoff/sky130_cells/report.json` (verdict OPEN). Sign-off's figure kit_median_error_tt_extracted_pct is
-4.4256%, and its reference item reads "4.4256 % (at most 10), the median of 6928 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
+4.4414%, and its reference item reads "4.4414 % (at most 10), the median of 7100 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
 
 The table below breaks sign-off's comparison down cell by cell. We read its
-6928 entries from `build/signoff/sky130_cells/models/reference.tt.csv` and take the error of each as
+7163 entries from `build/signoff/sky130_cells/models/reference.tt.csv` and take the error of each as
 |own - kit| / |kit|.
 
 | cell | entries | median (%) | worst (%) | worst at |
 |---|---|---|---|---|
 | buf_1 | 140 | 10.32 | 19.45 | A-X rise_transition (0 0) |
 | clkinv_4 | 440 | 4.31 | 23.31 | A-Y cell_fall (9 0) |
+| dfrtp_1 | 235 | 6.13 | 333.14 | CLK-RESET_B rise_constraint (1 2) |
 | mux2_1 | 1060 | 8.43 | 23.35 | S-X rise_transition (0 2) |
 | nand2_1 | 792 | 8.31 | 43.50 | A-Y cell_fall (8 0) |
 | nor2_1 | 800 | 10.16 | 281.77 | B-Y cell_fall (9 0) |
@@ -154,7 +159,141 @@ The table below breaks sign-off's comparison down cell by cell. We read its
 | o21ai_2 | 2112 | 2.94 | 939.78 | A2-Y cell_fall (7 0) |
 | xnor2_1 | 720 | 1.88 | 13.31 | B-Y cell_fall (7 0) |
 
-The kit's tables read at our points give a negative value at 1 entry (o21ai_2 A2-Y cell_fall (7 0)). The error there is taken against the magnitude of the kit's value.
+The kit's tables read at our points give a negative value at 27 entries (o21ai_2 A2-Y cell_fall (7 0), dfrtp_1 CLK-D fall_constraint (1 0), dfrtp_1 CLK-D fall_constraint (2 0), dfrtp_1 CLK-D rise_constraint (1 0), dfrtp_1 CLK-D rise_constraint (2 0), dfrtp_1 CLK-D fall_constraint (0 0), dfrtp_1 CLK-D fall_constraint (0 1), dfrtp_1 CLK-D fall_constraint (0 2), dfrtp_1 CLK-D fall_constraint (1 1), dfrtp_1 CLK-D fall_constraint (1 2), dfrtp_1 CLK-D fall_constraint (2 1), dfrtp_1 CLK-D fall_constraint (2 2), dfrtp_1 CLK-D rise_constraint (0 0), dfrtp_1 CLK-D rise_constraint (0 1), dfrtp_1 CLK-D rise_constraint (0 2), dfrtp_1 CLK-D rise_constraint (1 1), dfrtp_1 CLK-D rise_constraint (1 2), dfrtp_1 CLK-D rise_constraint (2 1), dfrtp_1 CLK-D rise_constraint (2 2), dfrtp_1 CLK-RESET_B rise_constraint (0 0), dfrtp_1 CLK-RESET_B rise_constraint (0 1), dfrtp_1 CLK-RESET_B rise_constraint (1 0), dfrtp_1 CLK-RESET_B rise_constraint (1 1), dfrtp_1 CLK-RESET_B rise_constraint (1 2), dfrtp_1 CLK-RESET_B rise_constraint (2 0), dfrtp_1 CLK-RESET_B rise_constraint (2 1), dfrtp_1 CLK-RESET_B rise_constraint (2 2)). The error there is taken against the magnitude of the kit's value.
+
+## The flop dfrtp_1
+
+dfrtp_1 takes D on the rising edge of CLK and is cleared while RESET_B
+is low. Its arc from CLK to Q (rising_edge) and its clear arc from
+RESET_B are grown and checked like the other arcs and appear in the sections above. The
+clear arc has its falling tables alone, because a clear only drives Q low.
+
+Its timing checks are found by search, each entry on a 1 ps lattice. The setup, hold,
+recovery and removal tables run over the CLK transition (index_1, one row a point)
+and the constrained pin's own transition (index_2, along each row), at the points of the
+kit's own tables. An entry is the least separation or width at which the flop still works.
+A capture must bring Q to its rail with a CLK to Q delay
+at most 10% above that of a relaxed probe, a removal must leave Q
+cleared through the clock edge, and a clear pulse must bring Q low and keep it
+there. A pulse width runs over the pin's own transition, with rise_constraint the high
+pulse and fall_constraint the low one. Its search starts at its floor, the rail-to-rail
+time of the pin's ramp (transition / 0.6), because a pulse cannot be narrower than its own
+ramps. Where the floor already passes, the floor is the width, and the entry is marked
+"(floor)" below. Of the 9 pulse-width entries, 6 are floored at tt, 6 at ref and 6 at fit, in the records of
+`lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8 (tt), `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+
+The flop's 4 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at every corner, because only `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` are renamed to the card's devices (counted in the netlists of `lutrim netlists` in `build/sky130/cells`). Sign-off's figure
+kit_median_error_tt_extracted_pct covers delays and slews, not these timing checks.
+
+### Fit against ref
+
+Both corners search at the same points, so their entries are compared one by one, with no
+interpolation. The median is that of fit - ref, and the worst is the difference of largest
+magnitude, with its sign, named by its entry. The row "all" pools every entry. The numbers
+come from the records of `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+
+| pin | check | table | entries | median (ps) | worst (ps) | worst at |
+|---|---|---|---|---|---|---|
+| D | setup_rising | rise_constraint | 9 | +0.00 | -1.00 | CLK 0.5 ns, D 0.5 ns |
+| D | setup_rising | fall_constraint | 9 | +0.00 | +1.00 | CLK 0.01 ns, D 1.5 ns |
+| D | hold_rising | rise_constraint | 9 | +0.00 | +1.00 | CLK 0.5 ns, D 0.01 ns |
+| D | hold_rising | fall_constraint | 9 | +0.00 | -1.00 | CLK 0.5 ns, D 0.5 ns |
+| RESET_B | recovery_rising | rise_constraint | 9 | +0.00 | +1.00 | CLK 0.01 ns, RESET_B 1.5 ns |
+| RESET_B | removal_rising | rise_constraint | 9 | +1.00 | +1.00 | CLK 0.01 ns, RESET_B 1.5 ns |
+| CLK | min_pulse_width | rise_constraint | 3 | +0.00 | +0.00 |  |
+| CLK | min_pulse_width | fall_constraint | 3 | +0.00 | +0.00 |  |
+| RESET_B | min_pulse_width | fall_constraint | 3 | +0.00 | +1.00 | RESET_B 0.01 ns |
+| all |  |  | 63 | +0.00 | -1.00 | D setup_rising rise_constraint at CLK 0.5 ns, D 0.5 ns |
+
+### Every entry
+
+The table gives each entry at the three corners, in ps. The kit's own values, read from
+the dfrtp_1 group of `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` at the same points, stand beside our tt values for
+reading only. The tt values come from the records of `lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8.
+
+| pin | check | table | CLK (ns) | pin (ns) | ref (ps) | fit (ps) | fit - ref (ps) | tt (ps) | kit (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 86.00 | 86.00 | +0.00 | 75.00 | 56.93 |
+| D | setup_rising | rise_constraint | 0.01 | 0.5 | 201.00 | 201.00 | +0.00 | 189.00 | 171.06 |
+| D | setup_rising | rise_constraint | 0.01 | 1.5 | 275.00 | 275.00 | +0.00 | 266.00 | 245.93 |
+| D | setup_rising | rise_constraint | 0.5 | 0.01 | 8.00 | 8.00 | +0.00 | 2.00 | -15.69 |
+| D | setup_rising | rise_constraint | 0.5 | 0.5 | 114.00 | 113.00 | -1.00 | 105.00 | 85.01 |
+| D | setup_rising | rise_constraint | 0.5 | 1.5 | 174.00 | 174.00 | +0.00 | 168.00 | 147.67 |
+| D | setup_rising | rise_constraint | 1.5 | 0.01 | 15.00 | 14.00 | -1.00 | -4.00 | -47.84 |
+| D | setup_rising | rise_constraint | 1.5 | 0.5 | 114.00 | 113.00 | -1.00 | 94.00 | 47.98 |
+| D | setup_rising | rise_constraint | 1.5 | 1.5 | 169.00 | 169.00 | +0.00 | 152.00 | 104.54 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 141.00 | 141.00 | +0.00 | 113.00 | 106.98 |
+| D | setup_rising | fall_constraint | 0.01 | 0.5 | 382.00 | 382.00 | +0.00 | 334.00 | 321.21 |
+| D | setup_rising | fall_constraint | 0.01 | 1.5 | 798.00 | 799.00 | +1.00 | 668.00 | 628.01 |
+| D | setup_rising | fall_constraint | 0.5 | 0.01 | 42.00 | 42.00 | +0.00 | 10.00 | -4.71 |
+| D | setup_rising | fall_constraint | 0.5 | 0.5 | 279.00 | 279.00 | +0.00 | 225.00 | 203.42 |
+| D | setup_rising | fall_constraint | 0.5 | 1.5 | 686.00 | 687.00 | +1.00 | 552.00 | 502.90 |
+| D | setup_rising | fall_constraint | 1.5 | 0.01 | -18.00 | -18.00 | +0.00 | -57.00 | -90.56 |
+| D | setup_rising | fall_constraint | 1.5 | 0.5 | 219.00 | 219.00 | +0.00 | 155.00 | 112.68 |
+| D | setup_rising | fall_constraint | 1.5 | 1.5 | 619.00 | 620.00 | +1.00 | 477.00 | 408.49 |
+| D | hold_rising | rise_constraint | 0.01 | 0.01 | -38.00 | -38.00 | +0.00 | -37.00 | -32.18 |
+| D | hold_rising | rise_constraint | 0.01 | 0.5 | -140.00 | -140.00 | +0.00 | -138.00 | -135.32 |
+| D | hold_rising | rise_constraint | 0.01 | 1.5 | -185.00 | -185.00 | +0.00 | -188.00 | -187.00 |
+| D | hold_rising | rise_constraint | 0.5 | 0.01 | 18.00 | 19.00 | +1.00 | 21.00 | 34.34 |
+| D | hold_rising | rise_constraint | 0.5 | 0.5 | -77.00 | -77.00 | +0.00 | -74.00 | -62.70 |
+| D | hold_rising | rise_constraint | 0.5 | 1.5 | -118.00 | -118.00 | +0.00 | -121.00 | -113.15 |
+| D | hold_rising | rise_constraint | 1.5 | 0.01 | 10.00 | 11.00 | +1.00 | 25.00 | 60.38 |
+| D | hold_rising | rise_constraint | 1.5 | 0.5 | -82.00 | -82.00 | +0.00 | -68.00 | -32.99 |
+| D | hold_rising | rise_constraint | 1.5 | 1.5 | -123.00 | -122.00 | +1.00 | -114.00 | -83.45 |
+| D | hold_rising | fall_constraint | 0.01 | 0.01 | -36.00 | -36.00 | +0.00 | -28.00 | -39.50 |
+| D | hold_rising | fall_constraint | 0.01 | 0.5 | -261.00 | -261.00 | +0.00 | -227.00 | -239.08 |
+| D | hold_rising | fall_constraint | 0.01 | 1.5 | -576.00 | -576.00 | +0.00 | -476.00 | -495.84 |
+| D | hold_rising | fall_constraint | 0.5 | 0.01 | 67.00 | 67.00 | +0.00 | 76.00 | 72.18 |
+| D | hold_rising | fall_constraint | 0.5 | 0.5 | -162.00 | -163.00 | -1.00 | -127.00 | -126.17 |
+| D | hold_rising | fall_constraint | 0.5 | 1.5 | -512.00 | -512.00 | +0.00 | -403.00 | -391.47 |
+| D | hold_rising | fall_constraint | 1.5 | 0.01 | 125.00 | 126.00 | +1.00 | 138.00 | 150.71 |
+| D | hold_rising | fall_constraint | 1.5 | 0.5 | -104.00 | -104.00 | +0.00 | -62.00 | -42.76 |
+| D | hold_rising | fall_constraint | 1.5 | 1.5 | -458.00 | -458.00 | +0.00 | -341.00 | -309.28 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.01 | -244.00 | -244.00 | +0.00 | -205.00 | -228.71 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 0.5 | -116.00 | -116.00 | +0.00 | -68.00 | -101.16 |
+| RESET_B | recovery_rising | rise_constraint | 0.01 | 1.5 | 192.00 | 193.00 | +1.00 | 262.00 | 169.02 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.01 | -387.00 | -387.00 | +0.00 | -347.00 | -378.24 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 0.5 | -269.00 | -269.00 | +0.00 | -224.00 | -260.45 |
+| RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | -1.00 | 0.00 | +1.00 | 57.00 | -24.45 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -485.00 | -485.00 | +0.00 | -450.00 | -503.16 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -373.00 | -373.00 | +0.00 | -335.00 | -392.69 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | -126.00 | -127.00 | -1.00 | -81.00 | -176.22 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 351.00 | 351.00 | +0.00 | 289.00 | 301.07 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 502.00 | 502.00 | +0.00 | 427.00 | 435.97 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 854.00 | 855.00 | +1.00 | 706.00 | 702.90 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 476.00 | 476.00 | +0.00 | 415.00 | 434.73 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 627.00 | 627.00 | +0.00 | 551.00 | 568.41 |
+| RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 973.00 | 974.00 | +1.00 | 823.00 | 829.23 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.01 | 566.00 | 567.00 | +1.00 | 512.00 | 554.77 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 0.5 | 714.00 | 715.00 | +1.00 | 643.00 | 683.56 |
+| RESET_B | removal_rising | rise_constraint | 1.5 | 1.5 | 1053.00 | 1054.00 | +1.00 | 907.00 | 937.06 |
+| CLK | min_pulse_width | rise_constraint |  | 0.01 | 191.00 | 191.00 | +0.00 | 162.00 | 154.41 |
+| CLK | min_pulse_width | rise_constraint |  | 0.5 | 833.33 (floor) | 833.33 (floor) | +0.00 | 833.33 (floor) | 833.33 |
+| CLK | min_pulse_width | rise_constraint |  | 1.5 | 2500.00 (floor) | 2500.00 (floor) | +0.00 | 2500.00 (floor) | 2500.00 |
+| CLK | min_pulse_width | fall_constraint |  | 0.01 | 233.00 | 233.00 | +0.00 | 196.00 | 210.43 |
+| CLK | min_pulse_width | fall_constraint |  | 0.5 | 833.33 (floor) | 833.33 (floor) | +0.00 | 833.33 (floor) | 833.33 |
+| CLK | min_pulse_width | fall_constraint |  | 1.5 | 2500.00 (floor) | 2500.00 (floor) | +0.00 | 2500.00 (floor) | 2500.00 |
+| RESET_B | min_pulse_width | fall_constraint |  | 0.01 | 376.00 | 377.00 | +1.00 | 303.00 | 180.77 |
+| RESET_B | min_pulse_width | fall_constraint |  | 0.5 | 833.33 (floor) | 833.33 (floor) | +0.00 | 833.33 (floor) | 833.33 |
+| RESET_B | min_pulse_width | fall_constraint |  | 1.5 | 2500.00 (floor) | 2500.00 (floor) | +0.00 | 2500.00 (floor) | 2500.00 |
+
+### Input capacitance
+
+Each pin's capacitance is the charge of a rising and of a falling ramp on it, over the
+supply, while the flop holds its state. The capacitance column is the mean of the two.
+The numbers come from the records of the three corners named above.
+
+| corner | pin | capacitance (fF) | rise (fF) | fall (fF) |
+|---|---|---|---|---|
+| tt | CLK | 2.071 | 2.071 | 2.071 |
+| tt | D | 2.152 | 2.152 | 2.152 |
+| tt | RESET_B | 3.766 | 3.766 | 3.766 |
+| ref | CLK | 2.040 | 2.040 | 2.040 |
+| ref | D | 2.132 | 2.132 | 2.132 |
+| ref | RESET_B | 3.726 | 3.726 | 3.726 |
+| fit | CLK | 2.039 | 2.039 | 2.039 |
+| fit | D | 2.132 | 2.132 | 2.132 |
+| fit | RESET_B | 3.725 | 3.725 | 3.725 |
 
 ## Conditional timing groups
 
@@ -197,7 +336,7 @@ the default group's slew. The two largest excesses need not lie at the same entr
 Each round simulates the grid and the centres of its cells, and the grid below is that of
 the last round. The centres of the default group and of every state's group are checked,
 and a centre is named with its group (default, or the state's `when`). The numbers come
-from the records of `lutrim char --kit sky130 --corner tt` at commit 299e7b1df114; `lutrim char --kit sky130 --corner ref` at commit 299e7b1df114; `lutrim char --kit sky130 --corner fit` at commit 299e7b1df114.
+from the records of `lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8; `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8; `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8.
 
 | corner | cell | pin | sense | grid | rounds | status |
 |---|---|---|---|---|---|---|
@@ -221,6 +360,8 @@ from the records of `lutrim char --kit sky130 --corner tt` at commit 299e7b1df11
 | tt | xnor2_1 | A | negative_unate | 7 x 8 | 2 | passed |
 | tt | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | tt | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
+| tt | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
+| tt | dfrtp_1 | RESET_B | positive_unate | 6 x 6 | 2 | passed |
 | ref | clkinv_4 | A | negative_unate | 10 x 12 | 4 | passed |
 | ref | buf_1 | A | positive_unate | 7 x 5 | 2 | passed |
 | ref | nand2_1 | A | negative_unate | 10 x 11 | 3 | passed |
@@ -241,6 +382,8 @@ from the records of `lutrim char --kit sky130 --corner tt` at commit 299e7b1df11
 | ref | xnor2_1 | A | negative_unate | 8 x 8 | 3 | passed |
 | ref | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | ref | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
+| ref | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
+| ref | dfrtp_1 | RESET_B | positive_unate | 5 x 5 | 1 | passed |
 | fit | clkinv_4 | A | negative_unate | 10 x 12 | 4 | passed |
 | fit | buf_1 | A | positive_unate | 7 x 5 | 2 | passed |
 | fit | nand2_1 | A | negative_unate | 10 x 11 | 3 | passed |
@@ -261,6 +404,8 @@ from the records of `lutrim char --kit sky130 --corner tt` at commit 299e7b1df11
 | fit | xnor2_1 | A | negative_unate | 8 x 8 | 3 | passed |
 | fit | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | fit | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
+| fit | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
+| fit | dfrtp_1 | RESET_B | positive_unate | 5 x 5 | 1 | passed |
 
 The points added, each with the centre that called for it and that centre's group:
 
@@ -380,6 +525,8 @@ The points added, each with the centre that called for it and that centre's grou
 | tt | xnor2_1 | B | negative_unate | 1 | load | 0.0130797 | centre (0.964308 ns, 0.0130797 pF) of cell_fall (default group) off by -26.71 ps (-9.6%) |
 | tt | xnor2_1 | B | negative_unate | 1 | load | 0.0449254 | centre (0.964308 ns, 0.0449254 pF) of cell_fall (default group) off by -33.13 ps (-6.2%) |
 | tt | xnor2_1 | B | negative_unate | 2 | transition | 0.696462 | centre (0.696462 ns, 0.00110868 pF) of cell_fall (default group) off by -4.42 ps (-4.8%) |
+| tt | dfrtp_1 | RESET_B | positive_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.00575655 pF) of fall_transition (default group) off by -3.88 ps (-4.8%) |
+| tt | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.00575655 | centre (0.964308 ns, 0.00575655 pF) of fall_transition (default group) off by -3.88 ps (-4.8%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.0787352 | centre (0.0787352 ns, 0.0114644 pF) of rise_transition (default group) off by 2.51 ps (6.3%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.275545 | centre (0.275545 ns, 0.0114644 pF) of cell_fall (default group) off by -9.30 ps (-10.0%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.00182256 pF) of cell_fall (default group) off by -8.26 ps (-22.4%) |
@@ -637,10 +784,10 @@ Every arc passed its centre check.
 
 A cell is written to a corner's library when every one of its arcs passed the centre check,
 and a cell left out is named with the worst centre of the arc that missed. The committed
-libraries in `libs/sky130` were read, and their headers read "written by lutrim char --kit sky130 --corner fit at commit 299e7b1df114"; "written by lutrim char --kit sky130 --corner ref at commit 299e7b1df114"; "written by lutrim char --kit sky130 --corner tt at commit 299e7b1df114".
+libraries in `libs/sky130` were read, and their headers read "written by lutrim char --kit sky130 --corner fit at commit 46d451e2a5c8"; "written by lutrim char --kit sky130 --corner ref at commit 46d451e2a5c8"; "written by lutrim char --kit sky130 --corner tt at commit 46d451e2a5c8".
 
 | corner | cells written | arcs written | when groups written | cells | left out |
 |---|---|---|---|---|---|
-| tt | 8 | 20 | 7 | buf_1, clkinv_4, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
-| ref | 8 | 20 | 7 | buf_1, clkinv_4, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
-| fit | 8 | 20 | 7 | buf_1, clkinv_4, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| tt | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| ref | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| fit | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
