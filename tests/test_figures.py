@@ -164,4 +164,6 @@ def test_command_fails_in_one_line_on_another_seed(sky130, build_folder, capsys,
 def test_cell_figures_read_no_build(sky130, build_folder):
     assert not build_folder.exists()
     found = figures.lines(sky130, "cells")
-    assert "cells_written_tt = 8" in found
+    assert "cells_written_tt = 9" in found
+    # dfrtp_1's setup and hold (rise and fall each), recovery, removal and three pulse widths
+    assert "constraint_tables_written_tt = 9" in found

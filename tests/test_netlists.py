@@ -77,7 +77,7 @@ def test_write_refuses_a_truncated_extraction(sky130):
     (["xnor2_1", "sky130_fd_sc_hd__clkinv_4"], ["clkinv_4", "xnor2_1"]),
     (["sky130_fd_sc_hd__buf_1", "buf_1"], ["buf_1"]),
     (None, ["clkinv_4", "buf_1", "nand2_1", "nor2_1", "nor3_1", "o21ai_2", "mux2_1",
-            "xnor2_1"]),
+            "xnor2_1", "dfrtp_1"]),
 ])
 def test_full_and_short_cell_names(sky130, chosen, expected):
     assert netlists.cell_names(sky130, chosen) == expected

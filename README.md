@@ -87,7 +87,7 @@ The cells are clkinv_4, buf_1, nand2_1, nor2_1, nor3_1, o21ai_2, mux2_1, xnor2_1
 
 The fit corner never reads the run's own selection `sel`, because a fit made again on another host can land on another card and the libraries must stay reproducible. `lutrim char --corner fit` writes the fit card from the committed record before it simulates.
 
-Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 at tt, the A0 and A1 arcs' other states have a larger slew than the default group at 11 to 42 of 70 entries, by up to 17.7% (`reports/sky130_cells.md`). OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log. The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
+Every arc is simulated for each side state that lets it through (B1 of o21ai_2 has three). The arc's default timing group keeps, at each table entry, the delay of the slowest state and that state's slew. Where the states give different tables, each state also gets a timing group of its own with a `when` condition (and the matching `sdf_cond`), holding its own delay and slew tables. This matters for the slew, because the slowest-delay state is not always the one with the slowest edge. On mux2_1 at tt, the A0 and A1 arcs' other states have a larger slew than the default group at 11 to 42 of 70 entries, by up to 17.7% (`reports/sky130_cells.md`). OpenSTA takes the largest delay and the largest slew over an arc's groups, and ABC reads them. Delay is taken at 50% of the supply and slew from 20% to 80%, with a straight input ramp, as the kit does. One transient carries a rising and a falling input edge, and load and ramp change with `alter` inside one ngspice session, with no reset. A measure that finds no crossing is an ngspice error, reported with the deck and the end of the log, unless the job names it as one that may miss (the flop's probes). The largest time step follows the input transition (a fortieth of it, from 0.5 ps to 5 ps), because ngspice measures crossings on straight lines between its time points.
 
 Each table starts at 5 by 5 points, in a geometric series over the kit's own index range for the cell. After each round we simulate the centre of every grid cell and the midpoints of its edges, for the default group and for each state's group. Where bilinear interpolation at a centre is off by more than 4% or 1.6 ps, that centre becomes a grid point on each axis whose own interpolation at the edge midpoints is off by more than half that bound (or else on the axis that is off more). So the point that failed the check is the point added. A round takes at most half the remaining room of an axis, up to thirteen points an axis. A cell whose tables are still off after that is left out of its library, its earlier library is removed, and `lutrim char` ends with status 3 after writing every cell that passed. Each cell's library and record are renamed into place on their own, so a run of one cell never touches another's files. `make libs` stops at a left-out cell unless `signoff/pending` names it under sign-off's key for its library entry (`sky130_cells:liberty:CELL/CORNER/present`) with its measured error in ps, which `lutrim pending --left-out` checks. `reports/sky130_cells.md` lists every point added and why.
 
@@ -115,13 +115,13 @@ Every finished point is cached in `build/cache/` as the device stages cache thei
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 299e7b1, which took every point from the cache of an uncached run of the same decks just before it (4.2, 3.2 and 3.7 minutes at tt, ref and fit on 8 cores). CI characterises the sample named in `[cells] ci_sample` (clkinv_4 and nand2_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`), and sign-off's rebuilt check holds the committed libraries to it within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores (12.8 minutes in all, at commit 0c60862).
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 46d451e, which took every point from the cache. The eight combinational cells' points came from an uncached `make libs` of the same decks just before it (4.0, 4.0 and 4.1 minutes at tt, ref and fit on 8 cores, dfrtp_1's grid points included), and dfrtp_1's probes from our own runs of the same probe decks, which took 2.9, 3.3 and 3.0 minutes at tt, ref and fit on 8 cores for 13 or 14 rounds. The eight combinational libraries came out the same, value for value, as those of the earlier run at commit 299e7b1. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
 
-All eight cells pass their centre check at every corner, with 20 arcs and 7 conditional groups in each corner's libraries. The largest grid has 10 by 12 points (clkinv_4 at ref). In the sign-off run of `reports/sky130_cells.md` (commit a5a7064), the tt tables lie 4.43% from the kit's own at the median, against its 10% bound, and all 699 items of its arcs check passed: 648 delay and slew items at and between grid points (168 of them in conditional groups), each within 5% or 2 ps of ngspice, and 51 pin capacitances. That report gives the figures cell by cell. The adder maps onto each corner's libraries with `lutrim map`, which maps into a fresh folder beside `map/CORNER` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping row stands on the pending list as a tool row, because the mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
+All nine cells pass their centre check at every corner, with 22 arcs and 7 conditional groups in each corner's libraries. dfrtp_1's CLK to Q tables stay at 5 by 5 and its clear tables grow to 6 by 6. In the sign-off run of `reports/sky130_cells.md` (commit c82cd1d), the tt delay and slew tables lie 4.44% from the kit's own at the median, against its 10% bound, and all 771 items of its arcs check passed: 684 delay and slew items at and between grid points, each within 5% or 2 ps of ngspice, 60 pin capacitances, and the 27 constraint and pulse-width items of dfrtp_1, each of which held at the table's value and was disturbed 30% short of it. Sign-off also gives the flop's constraints 9.76% from the kit's at the median, a figure it does not judge. Our RESET_B pulse widths are longer than the kit's at the smallest transition (303 ps against 181 ps at tt), because we hold CLK high through the pulse. That report gives the figures cell by cell and every constraint entry beside the kit's. The adder and the counter map onto each corner's libraries with `lutrim map` (the counter onto four dfrtp_1 with `dfflibmap`), which maps into a fresh folder beside `map/CORNER/DESIGN` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping rows stand on the pending list as tool rows, because a mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
 ## Sign-off
 
-Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. `signoff/sky130_cells.toml` includes the locked `signoff/sky130_cells.limits.toml` (corners tt, ref and fit, the latter two marked as unlike the kit) and judges the committed libraries of every corner: OpenSTA and Yosys read them, the logic of every cell, each delay and slew table at a grid point and between points against fresh ngspice runs of the corner's own netlists, pin capacitance, and the median error of the tt tables against the kit's (at most 10%). Both literal cards are loaded at every corner, and each corner's netlists call only their own devices.
+Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. `signoff/sky130_cells.toml` includes the locked `signoff/sky130_cells.limits.toml` (corners tt, ref and fit, the latter two marked as unlike the kit) and judges the committed libraries of every corner: OpenSTA and Yosys read them, the logic of every cell, each delay and slew table at a grid point and between points against fresh ngspice runs of the corner's own netlists, pin capacitance, each constraint and pulse width of dfrtp_1 at its value and 30% short of it, and the median error of the tt tables against the kit's (at most 10%). Both literal cards are loaded at every corner, and each corner's netlists call only their own devices.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 
