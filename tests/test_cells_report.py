@@ -544,7 +544,7 @@ def searches_of(constraints):
                     found.append({**base, "clock": clock, "slew": slew, "value": value,
                                   "floored": floored, "steps": 0 if floored else 12,
                                   "probes": 3 if floored else 15,
-                                  "relaxed_ns": None if pin == "RESET_B" else 3.3e-10})
+                                  "relaxed_ns": None if pin == "RESET_B" else 0.33})
     return found
 
 

@@ -137,7 +137,7 @@ def test_ten_percent_criterion(delay, passed):
 
 @pytest.mark.parametrize("relaxed", [0.0, -0.3, math.nan])
 def test_relaxed_delay_must_be_positive(relaxed):
-    with pytest.raises(DataError, match="relaxed CLK to Q"):
+    with pytest.raises(DataError, match="relaxed CLK to Q delay is .*, not a positive number"):
         flop.within(0.3, relaxed, 10.0)
 
 
@@ -198,6 +198,8 @@ def test_search_finds_the_smallest_passing_picosecond(threshold):
     rounds = flop.run_searches([search], oracle("setup_rise", threshold), VDD)
     assert search.value == pytest.approx(threshold * 1e-3)
     assert search.steps <= RULES["most_steps"] and rounds == search.steps + 1
+    # the relaxed probe is the upper end, so the ends and the steps are every probe
+    assert search.record()["probes"] == 2 + search.steps
 
 
 @pytest.mark.parametrize("committed", [0.073, 0.02, 0.2, 1.45])

@@ -296,7 +296,7 @@ def constraint_probe(pins, kind, clock_slew, slew, value, rules, vdd):
 def within(delay, relaxed, pct):
     """Whether a CLK to Q delay is no more than pct slower than the relaxed one."""
     if not (math.isfinite(relaxed) and relaxed > 0):
-        raise DataError(f"relaxed CLK to Q delay of {relaxed} ns")
+        raise DataError(f"the relaxed CLK to Q delay is {relaxed!r}, not a positive number")
     return delay <= relaxed * (1 + pct / 100)
 
 
@@ -441,10 +441,15 @@ class Search:
             self.ends()
 
     def record(self):
+        probed = set(self.results)
+        relaxed = relaxed_value(self.kind, self.rules)
+        if relaxed is not None:
+            # the relaxed probe is often the upper end itself
+            probed.add(relaxed * 1e3)
         return {"kind": self.kind, "clock": self.clock_slew, "slew": self.slew,
                 "value": self.value, "floored": self.floored, "widened": self.widened,
-                "steps": self.steps, "probes": len(self.results)
-                + (self.relaxed is not None), "relaxed_ns": self.relaxed}
+                "steps": self.steps, "probes": len(probed),
+                "relaxed_ns": None if self.relaxed is None else self.relaxed * 1e9}
 
 
 def key(values):

@@ -49,7 +49,7 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim figures [--only devices\|fit\|cells]` | prints the sign-off figures as `name = number` lines, and the cells and arcs in the committed libraries of each corner (`--only cells` reads only `libs/`, so it needs no build) | standard output | under 1 s |
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
-| `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | 3.2 to 4.2 min a corner for all eight cells on 8 cores, uncached (the run behind make libs at commit 299e7b1) |
+| `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | about 4 min a corner on 8 cores for the grids of all nine cells and 3 min more for dfrtp_1's probes, uncached (the runs behind make libs at commit 46d451e) |
 | `lutrim map --corner C [--libs DIR] [--design F --top T]` | maps a design (`designs/adder4.v` by default, or `designs/counter.v` with `--top counter`) with Yosys, `dfflibmap` and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/DESIGN/` | about 2 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE] [--kit KIT --left-out C]` | checks the pending list (`signoff/pending` by default) by key, and with `--left-out` also that every cell the build's last characterisation left out at corner C stands on it under sign-off's key for its library entry, with its measured error | standard output | under 1 s |
