@@ -217,7 +217,9 @@ def constraint_probe(pins, kind, clock_slew, slew, value, rules, vdd):
     if kind not in KINDS:
         raise DataError(f"unknown probe kind {kind!r}")
     quiet, load = rules["quiet_ns"], rules["load"]
-    farthest = max(abs(v) for v in rules["separation_ns"])
+    # Each transient is as long as its own separation needs and no longer. It depends on
+    # nothing but the probe, so a search from a bracket probes exactly as a full one.
+    ahead, behind = max(value, 0.0), max(-value, 0.0)
     clock, q = node(pins.clock), node(pins.output)
     cspan, span = ramp(clock_slew), ramp(slew)
     level = rules["level"] * vdd
@@ -229,27 +231,32 @@ def constraint_probe(pins, kind, clock_slew, slew, value, rules, vdd):
         line = Timeline(pins, {pins.clock: 0, pins.data: before, pins.clear: 1})
         end = line.edge(pins.clock, START_NS + cspan / 2, cspan)
         end = line.edge(pins.clock, end + quiet + cspan / 2, cspan)
+        # the clock stays low for at least quiet_ns, so no narrow low pulse weighs on the
+        # probe, and the data never moves before it is ready
         ready = end + MARGIN_NS
         if hold:
-            # the data moves to the value to be captured, long before the edge
-            ready = line.edge(pins.data, ready + span / 2, span) + MARGIN_NS
-        edge = max(end + MARGIN_NS + cspan / 2, ready + farthest + span / 2)
+            # the data moves to the value to be captured, well before the edge
+            ready = line.edge(pins.data, ready + span / 2, span) + DATA_LEAD_NS
+        edge = max(end + quiet + cspan / 2, ready + (behind if hold else ahead) + span / 2)
         middle = edge + value if hold else edge - value
         line.edge(pins.data, middle, span)
         line.edge(pins.clock, edge, cspan)
-        stop = edge + farthest + span / 2 + cspan / 2 + quiet
+        stop = edge + cspan / 2 + quiet
     elif kind in ("recovery", "removal"):
         before, after = 0, 1
         line = Timeline(pins, {pins.clock: 0, pins.data: 1, pins.clear: 1})
         end = line.edge(pins.clear, START_NS + span / 2, span)
-        edge = end + quiet + farthest + span / 2 + cspan / 2
+        early, late = (ahead, behind) if kind == "recovery" else (behind, ahead)
+        edge = end + quiet + early + span / 2 + cspan / 2
         line.edge(pins.clear, edge - value if kind == "recovery" else edge + value, span)
         line.edge(pins.clock, edge, cspan)
-        stop = edge + farthest + span / 2 + cspan / 2 + quiet
+        stop = edge + cspan / 2 + quiet
         if kind == "removal":
             # Q must keep its reset value through the edge and until the next one, so
-            # the clock falls again and the master latch sees D before the window ends
-            stop = line.edge(pins.clock, stop, cspan) + quiet
+            # the clock falls again, after the release, and the master latch sees D
+            # before the window ends
+            falls = max(edge + cspan / 2, edge + late + span / 2) + quiet + cspan / 2
+            stop = line.edge(pins.clock, falls, cspan) + quiet
             measures.append(f"meas tran qmax max v({q}) from={edge - cspan / 2!r}n "
                             f"to={stop!r}n")
     elif kind in ("clock_high", "clock_low"):
