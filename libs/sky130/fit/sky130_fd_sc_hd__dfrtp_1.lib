@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner fit at commit 46d451e2a5c8 */
+/* written by lutrim char --kit sky130 --corner fit at commit 6e2b9ef58f60 */
 library ("sky130_fd_sc_hd__dfrtp_1__fit") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -82,9 +82,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.0020393;
-      rise_capacitance : 0.002039243889;
-      fall_capacitance : 0.002039356111;
+      capacitance : 0.002039269722;
+      rise_capacitance : 0.002039242222;
+      fall_capacitance : 0.002039297222;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -111,9 +111,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002131730278;
-      rise_capacitance : 0.002131721667;
-      fall_capacitance : 0.002131738889;
+      capacitance : 0.0021309725;
+      rise_capacitance : 0.002131715;
+      fall_capacitance : 0.00213023;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -127,7 +127,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.086, 0.201, 0.275", \
+            "0.085, 0.201, 0.275", \
             "0.008, 0.113, 0.174", \
             "0.014, 0.113, 0.169" \
           );
@@ -140,7 +140,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.141, 0.382, 0.799", \
+            "0.14, 0.382, 0.799", \
             "0.042, 0.279, 0.687", \
             "-0.018, 0.219, 0.62" \
           );
@@ -179,9 +179,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
     }
     pin ("RESET_B") {
       direction : "input";
-      capacitance : 0.003724855278;
-      rise_capacitance : 0.003724863333;
-      fall_capacitance : 0.003724847222;
+      capacitance : 0.0037248425;
+      rise_capacitance : 0.003724845556;
+      fall_capacitance : 0.003724839444;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -226,7 +226,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.377, 0.8333333333, 2.5" \
+            "0.375, 0.8333333333, 2.5" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner ref at commit 46d451e2a5c8 */
+/* written by lutrim char --kit sky130 --corner ref at commit 6e2b9ef58f60 */
 library ("sky130_fd_sc_hd__clkinv_4__ref") {
   delay_model : "table_lookup";
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner ref at commit 46d451e2a5c8 */
+/* written by lutrim char --kit sky130 --corner ref at commit 6e2b9ef58f60 */
 library ("sky130_fd_sc_hd__dfrtp_1__ref") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -82,9 +82,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.0020400125;
-      rise_capacitance : 0.002039967778;
-      fall_capacitance : 0.002040057222;
+      capacitance : 0.002039988056;
+      rise_capacitance : 0.002039962778;
+      fall_capacitance : 0.002040013333;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -111,9 +111,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002132211111;
-      rise_capacitance : 0.002132203333;
-      fall_capacitance : 0.002132218889;
+      capacitance : 0.002131455;
+      rise_capacitance : 0.002132197222;
+      fall_capacitance : 0.002130712778;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -140,7 +140,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.141, 0.382, 0.798", \
+            "0.14, 0.382, 0.798", \
             "0.042, 0.279, 0.686", \
             "-0.018, 0.219, 0.619" \
           );
@@ -179,9 +179,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
     }
     pin ("RESET_B") {
       direction : "input";
-      capacitance : 0.003725858333;
-      rise_capacitance : 0.003725861111;
-      fall_capacitance : 0.003725855556;
+      capacitance : 0.003725846111;
+      rise_capacitance : 0.003725843889;
+      fall_capacitance : 0.003725848333;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -197,7 +197,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
           values ( \
             "-0.244, -0.116, 0.192", \
             "-0.387, -0.269, -0.001", \
-            "-0.485, -0.373, -0.126" \
+            "-0.485, -0.373, -0.127" \
           );
         }
       }
@@ -226,7 +226,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.376, 0.8333333333, 2.5" \
+            "0.375, 0.8333333333, 2.5" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* written by lutrim char --kit sky130 --corner tt at commit 46d451e2a5c8 */
+/* written by lutrim char --kit sky130 --corner tt at commit 6e2b9ef58f60 */
 library ("sky130_fd_sc_hd__dfrtp_1__tt") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -92,9 +92,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
     }
     pin ("CLK") {
       direction : "input";
-      capacitance : 0.002070978056;
-      rise_capacitance : 0.002070887778;
-      fall_capacitance : 0.002071068333;
+      capacitance : 0.002071001111;
+      rise_capacitance : 0.002070888889;
+      fall_capacitance : 0.002071113333;
       clock : "true";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -121,9 +121,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002152268889;
-      rise_capacitance : 0.002152302778;
-      fall_capacitance : 0.002152235;
+      capacitance : 0.002151561944;
+      rise_capacitance : 0.002152298889;
+      fall_capacitance : 0.002150825;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -150,7 +150,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.113, 0.334, 0.668", \
+            "0.112, 0.334, 0.668", \
             "0.01, 0.225, 0.552", \
             "-0.057, 0.155, 0.477" \
           );
@@ -189,9 +189,9 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
     }
     pin ("RESET_B") {
       direction : "input";
-      capacitance : 0.003765800556;
-      rise_capacitance : 0.003765792222;
-      fall_capacitance : 0.003765808889;
+      capacitance : 0.003765788611;
+      rise_capacitance : 0.003765775;
+      fall_capacitance : 0.003765802222;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
@@ -222,7 +222,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.289, 0.427, 0.706", \
+            "0.289, 0.427, 0.707", \
             "0.415, 0.551, 0.823", \
             "0.512, 0.643, 0.907" \
           );
@@ -236,7 +236,7 @@ library ("sky130_fd_sc_hd__dfrtp_1__tt") {
             "0.01, 0.5, 1.5" \
           );
           values ( \
-            "0.303, 0.8333333333, 2.5" \
+            "0.302, 0.8333333333, 2.5" \
           );
         }
       }
