@@ -1,6 +1,6 @@
 # SKY130 cells: characterisation at tt, ref and fit
 
-Made by `lutrim report --kit sky130 --only cells` at commit c82cd1d6670c.
+Made by `lutrim report --kit sky130 --only cells` at commit e715516c6e7f.
 
 We characterise 9 sky130_fd_sc_hd cells with ngspice at three
 corners. The tt corner runs the kit's own devices, ref runs the hidden reference card, and
@@ -33,8 +33,8 @@ each state below it, named by its `when`, which compares the two corners' tables
 state on the same terms. The states of the two corners are paired by their `when`. The row
 "all" pools the default groups.
 
-The numbers come from the records of `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and
-`lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+The numbers come from the records of `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and
+`lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
 
 Delay (cell_rise and cell_fall together):
 
@@ -114,9 +114,9 @@ The deck is our own (`decks/fit_ref_point.sp`). It loads the kit's library at tt
 and the corner's netlist, drives a straight ramp and takes delay and slew with `meas` at the
 kit's thresholds, with a largest time step of 1 ps. The point lies on fit's grid too, so both table values are exact.
 
-The runs were made by `lutrim report --kit sky130 --only cells` at commit c82cd1d6670c, in
+The runs were made by `lutrim report --kit sky130 --only cells` at commit e715516c6e7f, in
 `build/sky130/runs/fit_ref_point`. The table values are from the records of
-`lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+`lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
 
 | corner | delay, run (ps) | cell_rise, table (ps) | slew, run (ps) | rise_transition, table (ps) |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ runs over the side states, because that is the state our default groups keep. Po
 
 Sign-off compared our tt tables, at their own grid points, with the kit's Liberty read at
 those points. It ran as `signoff run signoff/sky130_cells.toml` on the committed tt
-libraries, whose header reads "written by lutrim char --kit sky130 --corner tt at commit 46d451e2a5c8", and its report is
+libraries, whose header reads "written by lutrim char --kit sky130 --corner tt at commit 6e2b9ef58f60", and its report is
 `build/signoff/sky130_cells/report.json` (verdict OPEN). Sign-off's figure kit_median_error_tt_extracted_pct is
 4.4414%, and its reference item reads "4.4414 % (at most 10), the median of 7100 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
 
@@ -180,7 +180,7 @@ pulse and fall_constraint the low one. Its search starts at its floor, the rail-
 time of the pin's ramp (transition / 0.6), because a pulse cannot be narrower than its own
 ramps. Where the floor already passes, the floor is the width, and the entry is marked
 "(floor)" below. Of the 9 pulse-width entries, 6 are floored at tt, 6 at ref and 6 at fit, in the records of
-`lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8 (tt), `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+`lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60 (tt), `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
 
 The flop's 4 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at every corner, because only `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` are renamed to the card's devices (counted in the netlists of `lutrim netlists` in `build/sky130/cells`). Sign-off's figure
 kit_median_error_tt_extracted_pct covers delays and slews, not these timing checks.
@@ -190,11 +190,11 @@ kit_median_error_tt_extracted_pct covers delays and slews, not these timing chec
 Both corners search at the same points, so their entries are compared one by one, with no
 interpolation. The median is that of fit - ref, and the worst is the difference of largest
 magnitude, with its sign, named by its entry. The row "all" pools every entry. The numbers
-come from the records of `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8 (ref) and `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8 (fit).
+come from the records of `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
 
 | pin | check | table | entries | median (ps) | worst (ps) | worst at |
 |---|---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | 9 | +0.00 | -1.00 | CLK 0.5 ns, D 0.5 ns |
+| D | setup_rising | rise_constraint | 9 | +0.00 | -1.00 | CLK 0.01 ns, D 0.01 ns |
 | D | setup_rising | fall_constraint | 9 | +0.00 | +1.00 | CLK 0.01 ns, D 1.5 ns |
 | D | hold_rising | rise_constraint | 9 | +0.00 | +1.00 | CLK 0.5 ns, D 0.01 ns |
 | D | hold_rising | fall_constraint | 9 | +0.00 | -1.00 | CLK 0.5 ns, D 0.5 ns |
@@ -202,18 +202,18 @@ come from the records of `lutrim char --kit sky130 --corner ref` at commit 46d45
 | RESET_B | removal_rising | rise_constraint | 9 | +1.00 | +1.00 | CLK 0.01 ns, RESET_B 1.5 ns |
 | CLK | min_pulse_width | rise_constraint | 3 | +0.00 | +0.00 |  |
 | CLK | min_pulse_width | fall_constraint | 3 | +0.00 | +0.00 |  |
-| RESET_B | min_pulse_width | fall_constraint | 3 | +0.00 | +1.00 | RESET_B 0.01 ns |
-| all |  |  | 63 | +0.00 | -1.00 | D setup_rising rise_constraint at CLK 0.5 ns, D 0.5 ns |
+| RESET_B | min_pulse_width | fall_constraint | 3 | +0.00 | +0.00 |  |
+| all |  |  | 63 | +0.00 | -1.00 | D setup_rising rise_constraint at CLK 0.01 ns, D 0.01 ns |
 
 ### Every entry
 
 The table gives each entry at the three corners, in ps. The kit's own values, read from
 the dfrtp_1 group of `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` at the same points, stand beside our tt values for
-reading only. The tt values come from the records of `lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8.
+reading only. The tt values come from the records of `lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60.
 
 | pin | check | table | CLK (ns) | pin (ns) | ref (ps) | fit (ps) | fit - ref (ps) | tt (ps) | kit (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | 0.01 | 0.01 | 86.00 | 86.00 | +0.00 | 75.00 | 56.93 |
+| D | setup_rising | rise_constraint | 0.01 | 0.01 | 86.00 | 85.00 | -1.00 | 75.00 | 56.93 |
 | D | setup_rising | rise_constraint | 0.01 | 0.5 | 201.00 | 201.00 | +0.00 | 189.00 | 171.06 |
 | D | setup_rising | rise_constraint | 0.01 | 1.5 | 275.00 | 275.00 | +0.00 | 266.00 | 245.93 |
 | D | setup_rising | rise_constraint | 0.5 | 0.01 | 8.00 | 8.00 | +0.00 | 2.00 | -15.69 |
@@ -222,7 +222,7 @@ reading only. The tt values come from the records of `lutrim char --kit sky130 -
 | D | setup_rising | rise_constraint | 1.5 | 0.01 | 15.00 | 14.00 | -1.00 | -4.00 | -47.84 |
 | D | setup_rising | rise_constraint | 1.5 | 0.5 | 114.00 | 113.00 | -1.00 | 94.00 | 47.98 |
 | D | setup_rising | rise_constraint | 1.5 | 1.5 | 169.00 | 169.00 | +0.00 | 152.00 | 104.54 |
-| D | setup_rising | fall_constraint | 0.01 | 0.01 | 141.00 | 141.00 | +0.00 | 113.00 | 106.98 |
+| D | setup_rising | fall_constraint | 0.01 | 0.01 | 140.00 | 140.00 | +0.00 | 112.00 | 106.98 |
 | D | setup_rising | fall_constraint | 0.01 | 0.5 | 382.00 | 382.00 | +0.00 | 334.00 | 321.21 |
 | D | setup_rising | fall_constraint | 0.01 | 1.5 | 798.00 | 799.00 | +1.00 | 668.00 | 628.01 |
 | D | setup_rising | fall_constraint | 0.5 | 0.01 | 42.00 | 42.00 | +0.00 | 10.00 | -4.71 |
@@ -257,10 +257,10 @@ reading only. The tt values come from the records of `lutrim char --kit sky130 -
 | RESET_B | recovery_rising | rise_constraint | 0.5 | 1.5 | -1.00 | 0.00 | +1.00 | 57.00 | -24.45 |
 | RESET_B | recovery_rising | rise_constraint | 1.5 | 0.01 | -485.00 | -485.00 | +0.00 | -450.00 | -503.16 |
 | RESET_B | recovery_rising | rise_constraint | 1.5 | 0.5 | -373.00 | -373.00 | +0.00 | -335.00 | -392.69 |
-| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | -126.00 | -127.00 | -1.00 | -81.00 | -176.22 |
+| RESET_B | recovery_rising | rise_constraint | 1.5 | 1.5 | -127.00 | -127.00 | +0.00 | -81.00 | -176.22 |
 | RESET_B | removal_rising | rise_constraint | 0.01 | 0.01 | 351.00 | 351.00 | +0.00 | 289.00 | 301.07 |
 | RESET_B | removal_rising | rise_constraint | 0.01 | 0.5 | 502.00 | 502.00 | +0.00 | 427.00 | 435.97 |
-| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 854.00 | 855.00 | +1.00 | 706.00 | 702.90 |
+| RESET_B | removal_rising | rise_constraint | 0.01 | 1.5 | 854.00 | 855.00 | +1.00 | 707.00 | 702.90 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 0.01 | 476.00 | 476.00 | +0.00 | 415.00 | 434.73 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 0.5 | 627.00 | 627.00 | +0.00 | 551.00 | 568.41 |
 | RESET_B | removal_rising | rise_constraint | 0.5 | 1.5 | 973.00 | 974.00 | +1.00 | 823.00 | 829.23 |
@@ -273,7 +273,7 @@ reading only. The tt values come from the records of `lutrim char --kit sky130 -
 | CLK | min_pulse_width | fall_constraint |  | 0.01 | 233.00 | 233.00 | +0.00 | 196.00 | 210.43 |
 | CLK | min_pulse_width | fall_constraint |  | 0.5 | 833.33 (floor) | 833.33 (floor) | +0.00 | 833.33 (floor) | 833.33 |
 | CLK | min_pulse_width | fall_constraint |  | 1.5 | 2500.00 (floor) | 2500.00 (floor) | +0.00 | 2500.00 (floor) | 2500.00 |
-| RESET_B | min_pulse_width | fall_constraint |  | 0.01 | 376.00 | 377.00 | +1.00 | 303.00 | 180.77 |
+| RESET_B | min_pulse_width | fall_constraint |  | 0.01 | 375.00 | 375.00 | +0.00 | 302.00 | 180.77 |
 | RESET_B | min_pulse_width | fall_constraint |  | 0.5 | 833.33 (floor) | 833.33 (floor) | +0.00 | 833.33 (floor) | 833.33 |
 | RESET_B | min_pulse_width | fall_constraint |  | 1.5 | 2500.00 (floor) | 2500.00 (floor) | +0.00 | 2500.00 (floor) | 2500.00 |
 
@@ -286,13 +286,13 @@ The numbers come from the records of the three corners named above.
 | corner | pin | capacitance (fF) | rise (fF) | fall (fF) |
 |---|---|---|---|---|
 | tt | CLK | 2.071 | 2.071 | 2.071 |
-| tt | D | 2.152 | 2.152 | 2.152 |
+| tt | D | 2.152 | 2.152 | 2.151 |
 | tt | RESET_B | 3.766 | 3.766 | 3.766 |
 | ref | CLK | 2.040 | 2.040 | 2.040 |
-| ref | D | 2.132 | 2.132 | 2.132 |
+| ref | D | 2.131 | 2.132 | 2.131 |
 | ref | RESET_B | 3.726 | 3.726 | 3.726 |
 | fit | CLK | 2.039 | 2.039 | 2.039 |
-| fit | D | 2.132 | 2.132 | 2.132 |
+| fit | D | 2.131 | 2.132 | 2.130 |
 | fit | RESET_B | 3.725 | 3.725 | 3.725 |
 
 ## Conditional timing groups
@@ -336,7 +336,7 @@ the default group's slew. The two largest excesses need not lie at the same entr
 Each round simulates the grid and the centres of its cells, and the grid below is that of
 the last round. The centres of the default group and of every state's group are checked,
 and a centre is named with its group (default, or the state's `when`). The numbers come
-from the records of `lutrim char --kit sky130 --corner tt` at commit 46d451e2a5c8; `lutrim char --kit sky130 --corner ref` at commit 46d451e2a5c8; `lutrim char --kit sky130 --corner fit` at commit 46d451e2a5c8.
+from the records of `lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60; `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60; `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60.
 
 | corner | cell | pin | sense | grid | rounds | status |
 |---|---|---|---|---|---|---|
@@ -784,7 +784,7 @@ Every arc passed its centre check.
 
 A cell is written to a corner's library when every one of its arcs passed the centre check,
 and a cell left out is named with the worst centre of the arc that missed. The committed
-libraries in `libs/sky130` were read, and their headers read "written by lutrim char --kit sky130 --corner fit at commit 46d451e2a5c8"; "written by lutrim char --kit sky130 --corner ref at commit 46d451e2a5c8"; "written by lutrim char --kit sky130 --corner tt at commit 46d451e2a5c8".
+libraries in `libs/sky130` were read, and their headers read "written by lutrim char --kit sky130 --corner fit at commit 6e2b9ef58f60"; "written by lutrim char --kit sky130 --corner ref at commit 6e2b9ef58f60"; "written by lutrim char --kit sky130 --corner tt at commit 6e2b9ef58f60".
 
 | corner | cells written | arcs written | when groups written | cells | left out |
 |---|---|---|---|---|---|
