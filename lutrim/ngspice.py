@@ -154,6 +154,21 @@ def read_table(path, step):
     return table
 
 
+def read_printed(path):
+    """The values of a file that ngspice's print wrote, one "name = value" a line."""
+    path = Path(path)
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match is None:
+            raise ValueError(f"{path.name}: unparsed line {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path.name}: unparsed value in {line!r}") from None
+    return found
+
+
 def _command(deck):
     version()
     if shutil.which("stdbuf") is None:

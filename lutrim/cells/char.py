@@ -14,7 +14,7 @@ from lutrim.config import ROOT
 from lutrim.errors import DataError, KitError
 from lutrim.files import Outputs, made_by, read_json
 from lutrim.kits import adapter
-from lutrim.ngspice import Job, hold, run_jobs, workers
+from lutrim.ngspice import Job, hold, read_printed, run_jobs, workers
 
 DECK = ROOT / "decks" / "cell_arcs.sp"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -331,19 +331,24 @@ def blamed(along, bound, full):
     return split
 
 
+def bind(cell, config, corner, name):
+    """A cell's place: its configuration, corner, names, netlist and ports."""
+    cell.config = config
+    cell.corner = corner
+    cell.cell = name
+    cell.name = netlists.full_name(config, name)
+    cell.netlist = netlists.netlist(config, corner, name)
+    if not cell.netlist.is_file():
+        raise DataError(f"no netlist {cell.netlist}; run lutrim netlists")
+    cell.ports = netlists.read_ports(cell.netlist, cell.name)
+
+
 class Cell(Grids):
     """One cell's arcs, grids and simulated points at one corner."""
 
     def __init__(self, config, corner, cell, card=None):
         settings = config.section("cells")
-        self.config = config
-        self.corner = corner
-        self.cell = cell
-        self.name = netlists.full_name(config, cell)
-        self.netlist = netlists.netlist(config, corner, cell)
-        if not self.netlist.is_file():
-            raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
-        self.ports = netlists.read_ports(self.netlist, self.name)
+        bind(self, config, corner, cell)
         table = settings["functions"][cell]
         self.output = table["output"]
         self.function = table["function"]
@@ -421,14 +426,7 @@ class Flop(Grids):
 
     def __init__(self, config, corner, cell, card=None):
         settings = config.section("cells")
-        self.config = config
-        self.corner = corner
-        self.cell = cell
-        self.name = netlists.full_name(config, cell)
-        self.netlist = netlists.netlist(config, corner, cell)
-        if not self.netlist.is_file():
-            raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
-        self.ports = netlists.read_ports(self.netlist, self.name)
+        bind(self, config, corner, cell)
         table = settings["functions"][cell]
         self.pins = flop.pins_of(table)
         self.output = table["output"]
@@ -698,15 +696,7 @@ def read_point(vdd, senses):
         path = Path(folder) / f"s{index}_meas.txt"
         if not path.is_file():
             raise ValueError(f"{path.name} was not written")
-        found = {}
-        for line in path.read_text().splitlines():
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match is None:
-                raise ValueError(f"{path.name}: unparsed line {line!r}")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"{path.name}: unparsed value in {line!r}") from None
+        found = read_printed(path)
         missing = [m for m in MEASURES if m not in found]
         if missing:
             raise ValueError(f"{path.name} lacks {', '.join(missing)}")

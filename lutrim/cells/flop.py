@@ -8,7 +8,7 @@ from string import Template
 from lutrim.cells import netlists
 from lutrim.config import ROOT
 from lutrim.errors import DataError
-from lutrim.ngspice import NO_TRANSITION, Job
+from lutrim.ngspice import NO_TRANSITION, Job, read_printed
 
 DECK = ROOT / "decks" / "flop_probes.sp"
 ARC_MEASURES = ("d1", "d2", "t1", "t2", "e1", "e2")
@@ -519,14 +519,7 @@ def read_probe(names_of, may_miss_of):
         path = Path(folder) / f"s{index}_meas.txt"
         found = {}
         if path.is_file():
-            for line in path.read_text().splitlines():
-                match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-                if match is None:
-                    raise ValueError(f"{path.name}: unparsed line {line!r}")
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ValueError(f"{path.name}: unparsed value in {line!r}") from None
+            found = read_printed(path)
         elif not set(names) <= set(missed):
             raise ValueError(f"{path.name} was not written")
         for name in names:
