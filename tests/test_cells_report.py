@@ -847,7 +847,7 @@ KIT_TEXT = """library (test) {{
 def test_kit_checks_on_their_template():
     name = "sky130_fd_sc_hd__dfrtp_1"
     text = KIT_TEXT.format(first="related_pin_transition", second="constrained_pin_transition")
-    setup = report.kit_checks(text, name, "kit.lib")[("D", "setup_rising")]
+    setup = char.kit_checks(text, name, "kit.lib")[("D", "setup_rising")]
     assert setup["rise_constraint"][1] == [0.04, 0.05, 0.06]
 
     # a template on the constrained pin's transition first would set the kit's table
@@ -857,9 +857,9 @@ def test_kit_checks_on_their_template():
                                         "pin D setup_rising rise_constraint runs on "
                                         "constrained_pin_transition, related_pin_transition, "
                                         "not related_pin_transition, constrained_pin_transition"):
-        report.kit_checks(text, name, "kit.lib")
+        char.kit_checks(text, name, "kit.lib")
     with pytest.raises(KitError, match="kit.lib has no cell nokit"):
-        report.kit_checks(text, "nokit", "kit.lib")
+        char.kit_checks(text, "nokit", "kit.lib")
 
 def test_flop_floored_entries_marked(sky130):
     # fit's high pulse at 0.5 ns is 900 ps, above its floor; the other corners sit on it

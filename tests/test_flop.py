@@ -411,3 +411,20 @@ def test_setup_value_against_an_independent_deck(sky130, cell, tmp_path):
 def liberty_cells(path):
     from lutrim.cells import liberty
     return liberty.read(path)["cells"]
+
+
+# the kit's constraint index
+
+
+def test_timing_checks_must_share_one_index():
+    from pathlib import Path
+    shared = {("D", "setup_rising"): {"index_1": [0.01, 0.4], "index_2": [0.01, 0.4]},
+              ("CLK", "min_pulse_width"): {"index_1": [0.01, 0.4]}}
+    kit = {"path": Path("kit.lib"), "groups": shared}
+    assert char.constraint_index(kit, "cell") == [0.01, 0.4]
+    shared[("D", "hold_rising")] = {"index_1": [0.01, 0.4], "index_2": [0.01, 0.5]}
+    with pytest.raises(DataError, match=r"kit.lib: the timing checks of cell do not share "
+                                        r"one index \(2 found\)"):
+        char.constraint_index(kit, "cell")
+    with pytest.raises(DataError, match=r"\(0 found\)"):
+        char.constraint_index({"path": Path("kit.lib"), "groups": {}}, "cell")

@@ -8,6 +8,8 @@ from contextlib import ExitStack
 from pathlib import Path
 from string import Template
 
+from liberty.parser import parse_liberty
+
 from lutrim import cards, paths
 from lutrim.cells import flop, grid, lef, liberty, logic, netlists
 from lutrim.config import ROOT
@@ -51,19 +53,88 @@ def card_file(config, corner):
     raise DataError(f"unknown corner {corner!r} (corners: {', '.join(netlists.CORNERS)})")
 
 
-def kit_cell_text(config, cell):
-    """The group of a cell in the kit's Liberty, and the file's name for messages."""
-    kit = adapter(config)
-    path = kit.pdk_root / config.section("cells")["liberty"]
+def kit_liberty(config):
+    """The path and text of the kit's Liberty."""
+    path = adapter(config).pdk_root / config.section("cells")["liberty"]
     if not path.is_file():
         raise KitError(f"kit Liberty {path} is missing")
-    name = netlists.full_name(config, cell)
-    text = path.read_text()
+    return path, path.read_text()
+
+
+def kit_cell_text(config, cell):
+    """The group of a cell in the kit's Liberty, and the file's name for messages."""
+    path, text = kit_liberty(config)
+    return cell_group(text, netlists.full_name(config, cell), path.name), path.name
+
+
+def kit_template(text, name, where):
+    """The variables of one of the kit's table templates, in order."""
+    found = re.search(rf'lu_table_template\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{([^}}]*)\}}',
+                      text)
+    if found is None:
+        raise DataError(f"{where} has no lu_table_template {name}")
+    return re.findall(r'variable_\d\s*:\s*"?(\w+)"?\s*;', found.group(1))
+
+
+def cell_group(text, name, where):
+    """The text of a cell's group, from its head to its closing brace."""
     start = text.find(f'cell ("{name}")')
     if start < 0:
-        raise KitError(f"{path.name} has no cell {name}")
-    end = text.find("\n    cell (", start + 1)
-    return text[start:end if end > 0 else len(text)], path.name
+        raise KitError(f"{where} has no cell {name}")
+    for index, depth in liberty.scan(text, start):
+        if depth == 0 and text[index] == "}":
+            return text[start:index + 1]
+    raise DataError(f"{where}: the group of cell {name} is not closed")
+
+
+def kit_checks(text, name, where):
+    """The timing checks of a cell in the kit's Liberty by (pin, timing_type). Each table
+    must run on the related pin's transition first, as ours do, or the entries would be
+    set side by side transposed."""
+    body = cell_group(text, name, where)
+    try:
+        cell = parse_liberty(body)
+    except Exception as exc:
+        raise DataError(f"{where}: the group of cell {name} cannot be parsed: {exc}") from None
+    groups, templates = {}, {}
+    for pin in cell.get_groups("pin"):
+        pin_name = liberty.text(pin.args[0]) if pin.args else ""
+        place = f"{where} cell {name} pin {pin_name} timing"
+        for group in pin.get_groups("timing"):
+            if liberty.at_most_one(group, "timing_type", place) not in liberty.CONSTRAINTS:
+                continue
+            found = liberty.read_constraint(group, place)
+            groups[(pin_name, found["timing_type"])] = found
+            for key in liberty.CONSTRAINT_TABLES:
+                for table in group.get_groups(key):
+                    wanted = (["related_pin_transition", "constrained_pin_transition"]
+                              if found["timing_type"] in liberty.CHECKS
+                              else ["related_pin_transition"])
+                    template = liberty.text(table.args[0]) if table.args else ""
+                    if template not in templates:
+                        templates[template] = kit_template(text, template, where)
+                    if templates[template] != wanted:
+                        raise DataError(f"{where}: template {template} of {name} pin "
+                                        f"{pin_name} {found['timing_type']} {key} runs on "
+                                        f"{', '.join(templates[template]) or 'no variable'}, "
+                                        f"not {', '.join(wanted)}")
+    return groups
+
+
+def read_kit_checks(config, cell_name):
+    """The timing checks of a cell (full name) in the kit's Liberty, with its path."""
+    path, text = kit_liberty(config)
+    return {"path": path, "groups": kit_checks(text, cell_name, path.name)}
+
+
+def constraint_index(kit, name):
+    """The one transition index of every timing check of a cell in the kit's Liberty."""
+    found = {tuple(group[key]) for group in kit["groups"].values()
+             for key in ("index_1", "index_2") if key in group}
+    if len(found) != 1:
+        raise DataError(f"{kit['path'].name}: the timing checks of {name} do not share one "
+                        f"index ({len(found)} found)")
+    return list(found.pop())
 
 
 def index_range(config, cell):
@@ -445,8 +516,8 @@ class Flop(Grids):
                          grid.spaced(load_low, load_high, start), settings,
                          config.raw["kit"]["vdd"])
         self.timing_types = {arcs[0].name: "rising_edge", arcs[1].name: "clear"}
-        text, where = kit_cell_text(config, cell)
-        self.constraint_index = flop.constraint_index(text, where, self.name)
+        self.constraint_index = constraint_index(read_kit_checks(config, self.name),
+                                                 self.name)
         self.card = card
         self.committed = None
         self.searches = []

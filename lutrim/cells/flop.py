@@ -562,19 +562,3 @@ def probe_job(cell, kit, probes, describe, step_of):
 def key_of(values):
     return tuple(sorted((k, v if not isinstance(v, (list, tuple)) else tuple(v))
                         for k, v in values.items()))
-
-
-def constraint_index(text, where, cell):
-    """The transition points of the kit's own constraint tables of a cell, from the
-    cell's group in the kit's Liberty."""
-    found = set()
-    for table in re.finditer(r"(rise|fall)_constraint\s*\(\s*\"?vio[^)]*\)\s*\{(.*?)\}",
-                             text, re.S):
-        for key_name in ("index_1", "index_2"):
-            match = re.search(rf'{key_name}\s*\("([^"]*)"\)', table.group(2))
-            if match:
-                found.add(tuple(float(v) for v in match.group(1).split(",")))
-    if len(found) != 1:
-        raise DataError(f"{where}: the constraint tables of {cell} do not share one index "
-                        f"({len(found)} found)")
-    return list(found.pop())

@@ -2,19 +2,17 @@
 timing checks, grids, coverage."""
 import csv
 import math
-import re
 from collections import Counter
 from pathlib import Path
 from string import Template
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from lutrim import paths
 from lutrim.cells import flop, grid, liberty, netlists
-from lutrim.cells.char import TABLES, is_flop, record_file
+from lutrim.cells.char import TABLES, is_flop, read_kit_checks, record_file
 from lutrim.config import ROOT
-from lutrim.errors import DataError, KitError
+from lutrim.errors import DataError
 from lutrim.files import Outputs, digest, made_by, read_json
 from lutrim.kits import adapter
 from lutrim.ngspice import Job, run_jobs
@@ -616,67 +614,6 @@ def check_tables_fit(entries):
     rows.append({"pin": "all", "timing_type": "", "table": "", "entries": len(entries),
                  **check_spread(entries)})
     return rows
-
-
-def kit_template(text, name, where):
-    """The variables of one of the kit's table templates, in order."""
-    found = re.search(rf'lu_table_template\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{([^}}]*)\}}',
-                      text)
-    if found is None:
-        raise DataError(f"{where} has no lu_table_template {name}")
-    return re.findall(r'variable_\d\s*:\s*"?(\w+)"?\s*;', found.group(1))
-
-
-def kit_cell_group(text, name, where):
-    """The text of a cell's group, from its head to its closing brace."""
-    start = text.find(f'cell ("{name}")')
-    if start < 0:
-        raise KitError(f"{where} has no cell {name}")
-    for index, depth in liberty.scan(text, start):
-        if depth == 0 and text[index] == "}":
-            return text[start:index + 1]
-    raise DataError(f"{where}: the group of cell {name} is not closed")
-
-
-def kit_checks(text, name, where):
-    """The timing checks of a cell in the kit's Liberty by (pin, timing_type). Each table
-    must run on the related pin's transition first, as ours do, or the entries would be
-    set side by side transposed."""
-    body = kit_cell_group(text, name, where)
-    try:
-        cell = parse_liberty(body)
-    except Exception as exc:
-        raise DataError(f"{where}: the group of cell {name} cannot be parsed: {exc}") from None
-    groups, templates = {}, {}
-    for pin in cell.get_groups("pin"):
-        pin_name = liberty.text(pin.args[0]) if pin.args else ""
-        place = f"{where} cell {name} pin {pin_name} timing"
-        for group in pin.get_groups("timing"):
-            if liberty.at_most_one(group, "timing_type", place) not in liberty.CONSTRAINTS:
-                continue
-            found = liberty.read_constraint(group, place)
-            groups[(pin_name, found["timing_type"])] = found
-            for key in liberty.CONSTRAINT_TABLES:
-                for table in group.get_groups(key):
-                    wanted = (["related_pin_transition", "constrained_pin_transition"]
-                              if found["timing_type"] in liberty.CHECKS
-                              else ["related_pin_transition"])
-                    template = liberty.text(table.args[0]) if table.args else ""
-                    if template not in templates:
-                        templates[template] = kit_template(text, template, where)
-                    if templates[template] != wanted:
-                        raise DataError(f"{where}: template {template} of {name} pin "
-                                        f"{pin_name} {found['timing_type']} {key} runs on "
-                                        f"{', '.join(templates[template]) or 'no variable'}, "
-                                        f"not {', '.join(wanted)}")
-    return groups
-
-
-def read_kit_checks(config, cell_name):
-    path = adapter(config).pdk_root / config.section("cells")["liberty"]
-    if not path.is_file():
-        raise KitError(f"kit Liberty {path} is missing")
-    return {"path": path, "groups": kit_checks(path.read_text(), cell_name, path.name)}
 
 
 def device_models(text):
