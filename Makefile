@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(abspath build)/mpl
 
-.PHONY: install run test check pending report libs fresh-seed clean
+.PHONY: install run test check pending report libs paths fresh-seed clean
 
 CORNERS = tt ref fit
 STEP = @echo "[$$(date +%T)]"
@@ -53,6 +53,9 @@ check: install
 	$(STEP) the adder and the counter mapped at each corner, standing in for the mapping rows of sign-off
 	for corner in $(CORNERS); do lutrim map --kit sky130 --corner $$corner || exit 1; \
 		lutrim map --kit sky130 --corner $$corner --design designs/counter.v --top counter || exit 1; done
+	$(STEP) timing proof at each corner: the chain in OpenSTA and ngspice, and the ring
+	signoff run signoff/sky130_paths.toml
+	lutrim report --kit sky130 --only paths
 	$(STEP) pending list
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -84,6 +87,12 @@ libs: install
 	signoff run signoff/sky130_cells.toml
 	lutrim report --kit sky130 --only cells
 	cp build/sky130/cells.md reports/sky130_cells.md
+
+# the timing proof at every corner, from sign-off's bench, with its report
+paths: install
+	signoff run signoff/sky130_paths.toml
+	lutrim report --kit sky130 --only paths
+	cp build/sky130/paths.md reports/sky130_paths.md
 
 # a reference seed that no committed run uses, as a score outside CI
 fresh-seed: install

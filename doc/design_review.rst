@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), rows V1 to V5 from the review of the power, ASAP7 Release 2 and repair changes ("Review of the power, ASAP7 Release 2 and repair changes"), row P1 is a finding of our own, made while building Release 1, and rows P2 and P3 are our own findings from building dfrtp_1.
+This is the project's record of the findings in "Design review of the plan" and of where each one is covered. Every finding of high or medium severity needs a test or a run in the project. Where its part is not built yet, the row names the release that will bring the part and its test, and the part's row in ``signoff/pending`` carries the rule. Rows R1 to R11 come from the first round, rows S1 to S3 from the second round ("Second round"), rows T1 to T4 from the review of the changed plan ("Review of the changed plan"), rows U1 to U5 from the review of the cell, timing-proof and ASAP7 changes ("Review of the cell, timing-proof and ASAP7 changes"), rows V1 to V5 from the review of the power, ASAP7 Release 2 and repair changes ("Review of the power, ASAP7 Release 2 and repair changes"), row P1 is a finding of our own, made while building Release 1, rows P2 and P3 are our own findings from building dfrtp_1, and row P4 is our own finding from the timing proof.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - R2
      - The path exported by write_path_spice cannot give a delay. With the extracted netlists the export stops, and with a ports-only file the deck holds the launch flop in reset, has no measures or load, and stops ngspice on its 1e-4 ohm joins.
      - high
-     - Not built yet. The replay deck is built from our own template, with RESET_B set to 1 by case analysis and the nets joined directly.
-     - Release 3, with a test that the replay sees both edges.
+     - The replay deck is built from our own template (``decks/path_replay.sp``) in the export's instance order, with the corner's extracted netlists, RESET_B held high, the launch flop's Q set opposite to the launched edge by a first clock edge, the capture flop as the load and the nets joined directly. A replay whose launch flop's Q did not start opposite, or whose capture D did not end at its new rail, is an error.
+     - tests/test_paths.py (both replays at tt, each level just inside and just past its 10% rail, and the rising path against a deck written by hand, within 0.2 ps).
    * - R3
      - Yosys cannot map the four-bit counter with the six cells alone, because ABC finds no buffer and no two-input NAND or NOR.
      - high
@@ -115,18 +115,18 @@ This is the project's record of the findings in "Design review of the plan" and 
    * - U3
      - An ideal clock has no slew in the timing graph, so ``write_path_spice`` drives CLK with the first slew index (10 ps), while OpenSTA times CLK to Q at the 50 ps clock transition. The replay would be 2.1% fast for a reason outside the models.
      - medium
-     - Not built yet. The replay builds its CLK ramp from the clock transition that ``path.tcl`` sets.
-     - The timing proof (``lutrim:release3:timing_proof``), with a test that the replay's CLK slew equals the slew ``report_dcalc`` uses for the CLK to Q arc.
+     - The replay builds its CLK ramp from the clock transition in OpenSTA's path report, which ``tcl/path.tcl`` sets, and the proof fails when the replay's measured CLK slew is more than 0.05 ps from the slew ``report_dcalc`` uses for CLK to Q.
+     - tests/test_paths.py (the replay's CLK slew against ``report_dcalc``'s at tt, in both senses).
    * - U4
      - On the kit's clkinv_4 tables the ring's stage slews settle within 0.1 fs and then cycle one unit of the last place apart, so a walk that stops on exact repetition reaches its limit at some corners only.
      - medium
-     - Not built yet. The walk stops when a lap changes the slews by less than 0.01 ps, and reaching the 20-lap limit is an error.
-     - The ring oscillator (``lutrim:release3:ring_oscillator``), with a cycling case that stops by the tolerance and one that never settles and fails.
+     - The walk stops when a lap changes no slew by 0.01 ps or more, and reaching the 20-lap limit is an error.
+     - tests/test_paths.py (slews that cycle 1e-15 ns apart stop at the second lap, drifts of 0.0099 ps and 0.0101 ps a lap stop and fail, and a walk that settles at lap 20 passes where one that settles at lap 21 fails).
    * - U5
      - A library whose rise and fall sides are swapped leaves the ring estimate unchanged, and a swap of dfrtp_1's CLK to Q senses moves the path by 3%, which the 10% rows pass.
      - medium
-     - Not built yet for the ring and the path. For the cell tables, the measure of the output edge that the input's rise causes goes to that edge's table, whatever the arc's sense. The ring estimator will be tested against a hand sum on tables whose rise and fall differ by a factor of two, and the replay's CLK to Q in each sense against ``report_dcalc``'s.
-     - tests/test_cells.py (a negative-unate arc of three side states whose rise and fall differ by a factor of two, read through the ``edge`` method that ``Cell`` takes from ``Grids``). The ring and the path with the timing proof (``lutrim:release3:timing_proof``, ``lutrim:release3:ring_oscillator``).
+     - For the cell tables, the measure of the output edge that the input's rise causes goes to that edge's table, whatever the arc's sense. The ring estimator is tested against a hand sum on tables whose rise and fall differ by a factor of two. The proof fails when the replays' CLK to Q delays pair better with ``report_dcalc``'s opposite senses than with their own (row P4 says why the test is on the pairing).
+     - tests/test_cells.py (a negative-unate arc of three side states whose rise and fall differ by a factor of two, read through the ``edge`` method that ``Cell`` takes from ``Grids``). tests/test_paths.py (the hand sum, with the tables swapped and the loads swapped each moving the estimate; the pairing with both senses in both orders of size).
    * - V1
      - clkinv_4 at 0.01 ns and 0.0198 pF. Keying ``rise_power`` on the input's edge, or taking the whole C x VDD^2 from the rising edge, keeps the sum of the two entries, so sign-off, ``report_power`` and a rise plus fall hand check all pass a swapped or mis-split edge.
      - high
@@ -167,3 +167,8 @@ This is the project's record of the findings in "Design review of the plan" and 
      - high
      - CLK stays high through the RESET_B pulse, so the master latch, shut and about to hand its value to Q, must be cleared as well.
      - Sign-off's arcs check of each corner's RESET_B pulse width, which now passes at the value and is disturbed 30% short of it.
+   * - P4
+     - The replay of the chain at tt (``lutrim paths --kit sky130 --corner tt``, whose records make ``reports/sky130_paths.md``). With Q falling, the launch flop's CLK to Q is 411.1 ps in ngspice against 424.1 ps in ``report_dcalc`` (12.9 ps, 3.0% short), nearer report_dcalc's Q rising (404.5 ps) than its own. Into a capacitor of clkinv_4's fall_capacitance, the same flop lands within 1% of ``report_dcalc``'s (the hand deck of tests/test_paths.py). The inverter's input, whose Liberty capacitance is the charge over its whole swing, loads the falling edge less by Q's 50% point than that capacitance does. The path rows still hold (1.05% at tt), but a test that each sense lies nearer its own value than the other's fails.
+     - medium
+     - The proof tests the pairing of the two senses as a whole, which a swap breaks and this difference does not. The per-sense test stays in as an expected failure. A capacitance that gives a driver the delay of the real input (an effective capacitance for each edge) is not built.
+     - tests/test_paths.py (the hand deck with the capacitor, within 1% of ``report_dcalc`` at tt; the per-sense test, marked as a known failure that CI reports as xfailed).

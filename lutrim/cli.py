@@ -80,6 +80,10 @@ def _report(args, config):
         from lutrim.cells import report as cells_report
         print(f"  report written to {cells_report.write(config)}")
         return
+    if args.only == "paths":
+        from lutrim.cells import proof
+        print(f"  report written to {proof.write(config)}")
+        return
     from lutrim import report
     for path in report.write(config):
         print(f"  report written to {path}")
@@ -136,6 +140,22 @@ def _map(args, config):
         return
     print(f"  {args.design} mapped at {args.corner} with {len(libs)} libraries: "
           + ", ".join(f"{count} {name}" for name, count in sorted(found.items())))
+
+
+def _paths(args, config):
+    from lutrim.cells import proof
+    record = proof.run(config, args.corner)
+    if args.figures:
+        for name, value in record["figures"].items():
+            print(f"{name} = {value:.6g}")
+        return
+    for sense in proof.SENSES:
+        found = record["paths"][sense]
+        print(f"  Q {sense}: OpenSTA {found['opensta_ns'] * 1e3:.2f} ps, ngspice "
+              f"{found['ngspice_ns'] * 1e3:.2f} ps ({found['error_pct']:.2f}%)")
+    found = record["ring"]
+    print(f"  ring: ngspice {found['ngspice_ns'] * 1e3:.2f} ps, Liberty "
+          f"{found['estimate_ns'] * 1e3:.2f} ps ({found['error_pct']:.2f}%)")
 
 
 def _pending(args):
@@ -212,8 +232,9 @@ def parser():
     add("speed", _speed, "time the runner and the uncached bank on two pinned cores",
         profile=True)
     reports = add("report", _report, "write the release reports and the I-V plots")
-    reports.add_argument("--only", choices=["cells"],
-                         help="the cell timing report alone (reports/KIT_cells.md)")
+    reports.add_argument("--only", choices=["cells", "paths"],
+                         help="the cell timing report (reports/KIT_cells.md) or the timing "
+                              "proof's (reports/KIT_paths.md) alone")
     shown = add("figures", _figures, "print the sign-off figures")
     shown.add_argument("--only", choices=["devices", "fit", "cells"],
                        help="the bank, fit or cell figures alone")
@@ -236,6 +257,11 @@ def parser():
     mapped.add_argument("--top", default="adder4")
     mapped.add_argument("--figures", action="store_true",
                         help="print name = number lines for sign-off, 0 when it does not map")
+    timed = add("paths", _paths, "time the chain in OpenSTA, replay it in ngspice and run "
+                                 "the ring oscillator at one corner")
+    timed.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
+    timed.add_argument("--figures", action="store_true",
+                       help="print name = number lines for sign-off")
     check = sub.add_parser("pending", help="check the pending list's rows by key",
                            description="check the pending list's rows by key")
     check.add_argument("file", nargs="?", default="signoff/pending",

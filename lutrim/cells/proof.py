@@ -1,0 +1,435 @@
+"""The timing proof of one corner: the chain in OpenSTA against its ngspice replay,
+and the ring oscillator against its Liberty estimate."""
+import json
+import re
+import shutil
+import time
+
+from lutrim import paths
+from lutrim.cells import grid, liberty, netlists, replay, ring, sta
+from lutrim.cells.char import card_file
+from lutrim.config import ROOT
+from lutrim.errors import DataError
+from lutrim.files import Outputs, made_by, read_json
+from lutrim.kits import adapter
+from lutrim.ngspice import hold, run_jobs, workers
+
+DESIGN = ROOT / "designs" / "chain.v"
+PATH_TCL = ROOT / "tcl" / "path.tcl"
+SDF_TCL = ROOT / "tcl" / "sdf.tcl"
+SENSES = ("rise", "fall")
+GERUND = {"rise": "rising", "fall": "falling"}
+RING_CELL = "clkinv_4"
+
+# report_dcalc prints six decimals, so its slew and load are rounded by 5e-7; our own
+# interpolation there lands within this (ns) of its table value
+TABLE_NS = 1e-5
+# the path read back from the SDF's six decimals
+SDF_NS = 1e-5
+# the replay's clock slew against the slew OpenSTA gives the clock pin (ns)
+CLOCK_SLEW_NS = 5e-5
+
+
+def folder(config, corner):
+    return paths.build(config.kit) / "paths" / corner
+
+
+def record_file(config, corner):
+    return folder(config, corner) / "record.json"
+
+
+def libraries(config, corner):
+    """The corner's own committed libraries, and no other."""
+    found = sorted((ROOT / "libs" / config.kit / corner).glob("*.lib"))
+    if not found:
+        raise DataError(f"no libraries in libs/{config.kit}/{corner}; run make libs")
+    return found
+
+
+def design_cells(config, design=DESIGN):
+    """The short names of the cells that the design instantiates."""
+    prefix = netlists.full_name(config, "")
+    found = re.findall(rf"^\s*{re.escape(prefix)}(\w+)\s+\w+\s*\(", design.read_text(), re.M)
+    if not found:
+        raise DataError(f"{design} instantiates none of our cells")
+    return netlists.cell_names(config, sorted(set(found)))
+
+
+def port_lines(config, corner, cells):
+    """The cells' port lines alone, which is all write_path_spice can take: with the
+    kit's SPICE it reads words of the lines after an instance as subcircuit names and
+    stops with error 1605."""
+    lines = []
+    for cell in cells:
+        name = netlists.full_name(config, cell)
+        ports = netlists.read_ports(netlists.netlist(config, corner, cell), name)
+        lines += [f".subckt {name} {' '.join(ports)}", ".ends", ""]
+    return "\n".join(lines)
+
+
+# our tables against OpenSTA's
+
+
+def library_data(paths_found):
+    cells = {}
+    for path in paths_found:
+        library = liberty.read(path)
+        for cell in library["cells"]:
+            cells[cell["name"]] = (library["name"], cell)
+    return cells
+
+
+def check_tables(arcs, cells, corner):
+    """Every delay and slew that report_dcalc gives, against our own bilinear
+    interpolation of the corner's tables at its slew and load. A session that timed
+    with another library's tables fails here."""
+    checked = []
+    for from_pin, to_pin, arc in arcs:
+        if arc.cell not in cells:
+            raise DataError(f"report_dcalc of {from_pin} to {to_pin} names cell {arc.cell}, "
+                            f"which the {corner} libraries do not hold")
+        library, cell = cells[arc.cell]
+        if arc.library != library:
+            raise DataError(f"report_dcalc of {from_pin} to {to_pin} names library "
+                            f"{arc.library}, not {library}")
+        groups = [group for group in cell["outputs"].get(arc.to_pin, {}).get("timing", [])
+                  if group["related_pin"] == arc.from_pin and "when" not in group]
+        if len(groups) != 1:
+            raise DataError(f"{library}: {len(groups)} default timing groups from "
+                            f"{arc.from_pin} to {arc.to_pin}, not one")
+        group = groups[0]
+        for edge in arc.edges.values():
+            for kind, table, value in (("delay", f"cell_{edge.to_edge}", edge.table_delay),
+                                       ("slew", f"{edge.to_edge}_transition", edge.table_slew)):
+                if table not in group:
+                    raise DataError(f"{library}: no {table} from {arc.from_pin}")
+                ours = grid.bilinear(group["index_1"], group["index_2"], group[table],
+                                     edge.transition, edge.load)
+                if abs(ours - value) > TABLE_NS:
+                    raise DataError(
+                        f"report_dcalc gives {table} of {from_pin} to {to_pin} as {value:.6f} "
+                        f"ns at {edge.transition:g} ns and {edge.load:g} pF, where our "
+                        f"{library} table reads {ours:.6f} ns: OpenSTA timed with other tables")
+                checked.append({"from": from_pin, "to": to_pin, "edge": edge.to_edge,
+                                "kind": kind, "opensta_ns": value, "ours_ns": ours})
+    return checked
+
+
+def stage_arcs(report, arcs):
+    """Each driver pin of a reported path with the report_dcalc edge that drives it.
+    The path's own delays, slews and loads must be that edge's."""
+    by_pin = {to_pin: (from_pin, arc) for from_pin, to_pin, arc in arcs}
+    found = []
+    previous = report.pins[0]
+    for stage in report.pins[1:-1]:
+        if stage.pin not in by_pin:
+            raise DataError(f"no report_dcalc of the arc that drives {stage.pin}")
+        from_pin, arc = by_pin[stage.pin]
+        edge = arc.edges.get(stage.edge)
+        if edge is None:
+            raise DataError(f"report_dcalc of {from_pin} to {stage.pin} has no {stage.edge} edge")
+        for what, path_value, dcalc_value in (("delay", stage.delay, edge.delay),
+                                              ("slew", stage.slew, edge.slew),
+                                              ("input slew", previous.slew, edge.transition)):
+            if abs(path_value - dcalc_value) > 2e-6:
+                raise DataError(f"the path report's {what} at {stage.pin} ({path_value}) is "
+                                f"not report_dcalc's ({dcalc_value})")
+        found.append({"from": from_pin, "to": stage.pin, "edge": stage.edge,
+                      "transition_ns": edge.transition, "load_pf": edge.load,
+                      "opensta_ns": edge.delay, "opensta_slew_ns": edge.slew})
+        previous = stage
+    return found
+
+
+def check_senses(replayed, launch_arc, corner):
+    """The replays' CLK to Q delays pair with report_dcalc's by sense: rise with rise
+    and fall with fall lie nearer, in sum, than the swapped pairs. A swapped edge moves
+    the whole path by less than the 10% rows allow, while the two senses differ by some
+    5%."""
+    ngspice = {sense: replayed[sense]["stages"][0] for sense in SENSES}
+    opensta = {sense: launch_arc.edges[sense].delay for sense in SENSES}
+    straight = sum(abs(ngspice[s] - opensta[s]) for s in SENSES)
+    swapped = abs(ngspice["rise"] - opensta["fall"]) + abs(ngspice["fall"] - opensta["rise"])
+    if not straight < swapped:
+        shown = ", ".join(f"Q {s} {ngspice[s] * 1e3:.2f} ps against {opensta[s] * 1e3:.2f} ps"
+                          for s in SENSES)
+        raise DataError(f"{corner}: the replays' CLK to Q pair better with report_dcalc's "
+                        f"opposite senses ({shown}): an edge is swapped")
+
+
+def error_pct(estimate, simulated):
+    if not simulated > 0:
+        raise DataError(f"the ngspice value {simulated!r} is not positive")
+    return abs(estimate - simulated) / simulated * 100
+
+
+# one corner
+
+
+def run(config, corner, count=None):
+    """The timing proof at one corner; writes its record and gives it."""
+    started = time.monotonic()
+    kit = adapter(config)
+    card = card_file(config, corner)
+    libs = libraries(config, corner)
+    cells = design_cells(config)
+    where = folder(config, corner)
+    with hold(where):
+        work = where / "sta"
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        subckt = work / "cells.subckt"
+        subckt.write_text(port_lines(config, corner, cells))
+        (work / "models.sp").write_text("* the export is read for its instance order alone\n")
+
+        # OpenSTA
+        sta.run(PATH_TCL, work, libs, DESIGN, {"LUTRIM_SUBCKT": str(subckt.resolve())})
+        reports = {sense: sta.read_path(work / f"path_{sense}.rpt") for sense in SENSES}
+        arcs = sta.read_arcs(work)
+        lib_cells = library_data(libs)
+        checked = check_tables(arcs, lib_cells, corner)
+        stages = {sense: stage_arcs(reports[sense], arcs) for sense in SENSES}
+        print(f"  {corner}: OpenSTA timed the chain, {len(checked)} table values checked "
+              f"({time.monotonic() - started:.1f} s)", flush=True)
+
+        # SDF read back in a second session
+        sta.run(SDF_TCL, work, libs, DESIGN)
+        unannotated = sta.not_annotated(work / "annotated.rpt")
+        if unannotated:
+            raise DataError(f"{corner}: the SDF left {unannotated} delay arcs unannotated")
+        sdf = {sense: sta.read_path(work / f"sdf_{sense}.rpt").arrival for sense in SENSES}
+        for sense in SENSES:
+            if abs(sdf[sense] - reports[sense].arrival) > SDF_NS:
+                raise DataError(f"{corner}: the path with Q {sense} arrives at {sdf[sense]} ns "
+                                f"from the SDF and at {reports[sense].arrival} ns from the "
+                                f"libraries")
+
+        # ngspice: both replays and the ring, side by side
+        replays = {sense: replay.Replay(config, corner, work / f"export_{sense}_1.sp",
+                                        replay.plan(reports[sense], sense), card)
+                   for sense in SENSES}
+        ring_lib = ROOT / "libs" / config.kit / corner / \
+            f"{netlists.full_name(config, RING_CELL)}.lib"
+        oscillator = ring.Ring(config, corner, RING_CELL, card)
+        estimate = ring.estimate(ring_lib, oscillator.name, oscillator.pin, oscillator.output)
+        jobs = [replays[sense].job(kit) for sense in SENSES] + [oscillator.job(kit,
+                                                                              estimate["period"])]
+        folders = [where / f"replay_{sense}" for sense in SENSES] + [where / "ring"]
+        results = run_jobs(jobs, folders, count or workers(), paths.cache(), 1)
+        replayed = {sense: replays[sense].result(found[0])
+                    for sense, found in zip(SENSES, results)}
+        simulated = oscillator.result(results[2][0])
+
+        launch_arc = arcs[0][2]
+        for sense in SENSES:
+            used = launch_arc.edges[sense].transition
+            if abs(replayed[sense]["clock_slew"] - used) > CLOCK_SLEW_NS:
+                raise DataError(f"{corner}: the Q {sense} replay's clock slew "
+                                f"({replayed[sense]['clock_slew'] * 1e3:.3f} ps) is not the "
+                                f"{used * 1e3:.3f} ps that report_dcalc uses for CLK to Q")
+        check_senses(replayed, launch_arc, corner)
+
+        record = {"corner": corner, "made_by": made_by(),
+                  "libraries": [path.name for path in libs],
+                  "clock_slew_ns": reports["rise"].clock_slew,
+                  "period_ns": reports["rise"].period, "tables_checked": len(checked),
+                  "sdf": {"not_annotated": unannotated, **{f"arrival_{s}_ns": sdf[s]
+                                                          for s in SENSES}},
+                  "paths": {}, "ring": {}}
+        for sense in SENSES:
+            found = replayed[sense]
+            for stage, delay, slew in zip(stages[sense], found["stages"], found["slews"]):
+                stage["ngspice_ns"], stage["ngspice_slew_ns"] = delay, slew
+            record["paths"][sense] = {
+                "opensta_ns": reports[sense].arrival, "ngspice_ns": found["path"],
+                "error_pct": error_pct(reports[sense].arrival, found["path"]),
+                "ngspice_clock_slew_ns": found["clock_slew"], "stages": stages[sense]}
+        record["ring"] = {"cell": oscillator.name, "stages": oscillator.stages,
+                          "ngspice_ns": simulated["period"],
+                          "ngspice_other_node_ns": simulated["period_other_node"],
+                          "nodes": simulated["nodes"], "estimate_ns": estimate["period"],
+                          "laps": estimate["laps"],
+                          "estimate_rise_delay_ns": estimate["rise_delay"],
+                          "estimate_fall_delay_ns": estimate["fall_delay"],
+                          "error_pct": error_pct(estimate["period"], simulated["period"])}
+        record["figures"] = figures(record)
+        with Outputs() as outputs:
+            outputs.write_text(record_file(config, corner), json.dumps(record, indent=1) + "\n")
+    print(f"  {corner}: timing proof done ({time.monotonic() - started:.1f} s)", flush=True)
+    return record
+
+
+def figures(record):
+    return {"path_delay_error_rise_pct": record["paths"]["rise"]["error_pct"],
+            "path_delay_error_fall_pct": record["paths"]["fall"]["error_pct"],
+            "ring_period_error_pct": record["ring"]["error_pct"]}
+
+
+def read_record(config, corner):
+    path = record_file(config, corner)
+    record = read_json(path, "timing proof record",
+                       f"; run lutrim paths --kit {config.kit} --corner {corner}")
+    for key in ("corner", "made_by", "paths", "ring", "figures"):
+        if key not in record:
+            raise DataError(f"timing proof record {path} lacks {key}")
+    if record["corner"] != corner:
+        raise DataError(f"timing proof record {path} is of corner {record['corner']}")
+    return record
+
+
+# the report
+
+
+def stage_name(stage):
+    instance, pin = stage["to"].split("/")
+    return f"{instance} {stage['from'].split('/')[-1]} to {pin}"
+
+
+def ps(value):
+    return f"{value * 1e3:.2f}"
+
+
+def signed(value, digits=2):
+    return f"{value:+.{digits}f}"
+
+
+def render(config, records):
+    corners = list(records)
+    runs = ", ".join(f"`{records[c]['made_by']['command']}` at commit "
+                     f"{records[c]['made_by']['commit']} ({c})" for c in corners)
+    first = records[corners[0]]
+    lines = [
+        "# SKY130 timing proof: the chain and the ring oscillator at tt, ref and fit",
+        "",
+        f"The numbers come from the records of {runs}.",
+        "",
+        "The chain (`designs/chain.v`) is a dfrtp_1 launching into eight clkinv_4 and a "
+        "dfrtp_1 capturing. OpenSTA reads the corner's committed libraries alone "
+        f"({len(first['libraries'])} files), times the path from the launch flop's CLK to "
+        f"the capture flop's D with a {first['period_ns']:g} ns clock of "
+        f"{first['clock_slew_ns'] * 1e3:g} ps transition, and gives every stage with "
+        "`report_dcalc`. Each delay and slew that `report_dcalc` prints is checked against "
+        "our own interpolation of the corner's tables at the printed slew and load "
+        f"({first['tables_checked']} values at each corner), and the SDF that OpenSTA "
+        "writes is read back in a second session, which must annotate every arc and time "
+        "the path the same.",
+        "",
+        "The replay is our own ngspice deck, built in the instance order of the "
+        "`write_path_spice` export, with the corner's extracted netlists and card, nets "
+        "joined directly and the capture flop as the load. Its clock is a straight ramp "
+        "with the clock transition that OpenSTA times with. A first clock edge sets the "
+        "launch flop's Q opposite to the launched edge, and the delay runs from 50% of CLK "
+        "to 50% of the capture flop's D. The tt corner runs the kit's own devices, ref the "
+        "reference card and fit the card written from `reports/sky130_fit.json`.",
+        "",
+        "## Path delay",
+        "",
+        "The error is the absolute difference over the ngspice value, as sign-off's rows "
+        "`path_delay_rise` and `path_delay_fall` take it (10% bound, 3% goal).",
+        "",
+        "| corner | Q | OpenSTA (ps) | ngspice (ps) | error (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        for sense in SENSES:
+            found = records[corner]["paths"][sense]
+            lines.append(f"| {corner} | {sense} | {ps(found['opensta_ns'])} | "
+                         f"{ps(found['ngspice_ns'])} | {found['error_pct']:.2f} |")
+    lines += ["", "## Stage delays", "",
+              "Each stage's delay from `report_dcalc` beside the replay's, at the input slew "
+              "and load that OpenSTA gives the stage. The difference is ngspice - OpenSTA.",
+              ""]
+    for corner in corners:
+        for sense in SENSES:
+            found = records[corner]["paths"][sense]
+            lines += [f"{corner}, Q {sense}:", "",
+                      "| stage | output | input slew (ps) | load (fF) | OpenSTA (ps) | "
+                      "ngspice (ps) | difference (ps) |",
+                      "|---|---|---|---|---|---|---|"]
+            for stage in found["stages"]:
+                lines.append(
+                    f"| {stage_name(stage)} | {stage['edge']} | {ps(stage['transition_ns'])} | "
+                    f"{stage['load_pf'] * 1e3:.2f} | {ps(stage['opensta_ns'])} | "
+                    f"{ps(stage['ngspice_ns'])} | "
+                    f"{signed((stage['ngspice_ns'] - stage['opensta_ns']) * 1e3)} |")
+            lines.append("")
+    lines += _largest(records), ""
+    if {"ref", "fit"} <= set(records):
+        ref, fit = records["ref"], records["fit"]
+        lines += ["## Fit against ref", "",
+                  "What the refit does to the timed path: the fit corner's delay less the ref "
+                  "corner's, in OpenSTA (the libraries) and in ngspice (the cards), as a "
+                  "percentage of ref.", "",
+                  "| item | Q | OpenSTA fit - ref (ps) | (%) | ngspice fit - ref (ps) | (%) |",
+                  "|---|---|---|---|---|---|"]
+        for sense in SENSES:
+            for number, (ref_stage, fit_stage) in enumerate(
+                    zip(ref["paths"][sense]["stages"], fit["paths"][sense]["stages"])):
+                lines.append(_fit_row(stage_name(ref_stage), sense, ref_stage, fit_stage))
+            lines.append(_fit_row("path", sense, ref["paths"][sense], fit["paths"][sense]))
+        lines.append("")
+    lines += ["## Ring oscillator", "",
+              f"{first['ring']['stages']} clkinv_4 stages from the extracted netlist, started "
+              "from alternating levels. The period is the mean of ten periods after five "
+              "settling ones, at two nodes half the ring apart, which must agree within "
+              "0.1%. The Liberty estimate walks an edge round the ring through the corner's "
+              "clkinv_4 tables, each stage at the slew it is given and the next input's "
+              "capacitance for its edge, until a lap moves no slew by 0.01 ps. The error is "
+              "the estimate's absolute difference over the ngspice period (sign-off's row "
+              "`path_delay_ring`, 10% bound).", "",
+              "| corner | ngspice period (ps) | frequency (GHz) | Liberty estimate (ps) | "
+              "laps | error (%) |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        found = records[corner]["ring"]
+        lines.append(f"| {corner} | {ps(found['ngspice_ns'])} | {1 / found['ngspice_ns']:.4f} | "
+                     f"{ps(found['estimate_ns'])} | {found['laps']} | {found['error_pct']:.2f} |")
+    if {"ref", "fit"} <= set(records):
+        ref, fit = records["ref"]["ring"], records["fit"]["ring"]
+        lines += ["", "Fit against ref:", "",
+                  "| | ref | fit | fit - ref (%) |", "|---|---|---|---|"]
+        for what, key in (("ngspice frequency (GHz)", "ngspice_ns"),
+                          ("Liberty estimate (GHz)", "estimate_ns")):
+            lines.append(f"| {what} | {1 / ref[key]:.4f} | {1 / fit[key]:.4f} | "
+                         f"{signed((ref[key] / fit[key] - 1) * 100)} |")
+    return "\n".join(lines) + "\n"
+
+
+def _largest(records):
+    """A paragraph on the replay's clock slew and the largest stage difference."""
+    slews = sorted({round(records[c]["paths"][s]["ngspice_clock_slew_ns"] * 1e3, 2)
+                    for c in records for s in SENSES})
+    worst = []
+    for corner, record in records.items():
+        stage, sense = max(((stage, sense) for sense in SENSES
+                            for stage in record["paths"][sense]["stages"]),
+                           key=lambda pair: abs(pair[0]["ngspice_ns"] - pair[0]["opensta_ns"]))
+        difference = stage["ngspice_ns"] - stage["opensta_ns"]
+        worst.append(f"{stage_name(stage)} with its output {GERUND[stage['edge']]} at {corner} "
+                     f"({signed(difference * 1e3)} ps, "
+                     f"{signed(difference / stage['opensta_ns'] * 100, 1)}%)")
+    return (f"The replays' clock slew measured {' and '.join(f'{v:.2f}' for v in slews)} ps, "
+            f"the slew that `report_dcalc` gives CLK to Q. The largest stage difference is "
+            f"{'; '.join(worst)}. The launch flop drives clkinv_4's A, whose Liberty "
+            f"capacitance is the charge over the input's whole swing. Into a capacitor of "
+            f"that value, CLK to Q with Q falling lies within 1% of `report_dcalc`'s at tt "
+            f"(`test_replay_against_a_deck_written_by_hand` in `tests/test_paths.py`), so "
+            f"the difference comes from the inverter as a load, which one capacitance for "
+            f"each edge does not describe.")
+
+
+def _fit_row(name, sense, ref, fit):
+    cells = [name, sense]
+    for key in ("opensta_ns", "ngspice_ns"):
+        difference = fit[key] - ref[key]
+        cells += [signed(difference * 1e3), signed(difference / ref[key] * 100)]
+    return "| " + " | ".join(cells) + " |"
+
+
+def write(config):
+    """build/KIT/paths.md from the three corners' records."""
+    records = {corner: read_record(config, corner) for corner in netlists.CORNERS}
+    path = paths.build(config.kit) / "paths.md"
+    with Outputs() as outputs:
+        outputs.write_text(path, render(config, records))
+    return path

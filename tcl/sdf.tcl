@@ -1,0 +1,20 @@
+# The chain's SDF read back onto the linked design, in a session of its own
+# Environment: LUTRIM_LIBERTY, LUTRIM_DESIGN, LUTRIM_OUT
+
+foreach lib $env(LUTRIM_LIBERTY) {
+  read_liberty $lib
+}
+read_verilog $env(LUTRIM_DESIGN)
+link_design chain
+
+create_clock -name clk -period 5 [get_ports CLK]
+set_clock_transition 0.05 [get_clocks clk]
+set_case_analysis 1 [get_ports RESET_B]
+
+set out $env(LUTRIM_OUT)
+read_sdf $out/chain.sdf
+report_annotated_delay > $out/annotated.rpt
+report_checks -from [get_pins launch/CLK] -rise_through [get_pins launch/Q] \
+  -to [get_pins capture/D] -fields {slew cap} -digits 6 > $out/sdf_rise.rpt
+report_checks -from [get_pins launch/CLK] -fall_through [get_pins launch/Q] \
+  -to [get_pins capture/D] -fields {slew cap} -digits 6 > $out/sdf_fall.rpt

@@ -1,0 +1,539 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from lutrim import cli, ngspice
+from lutrim.cells import grid, liberty, netlists, proof, replay, ring, sta
+from lutrim.config import ROOT
+from lutrim.errors import DataError, SimulationError
+
+TT_LIBS = sorted((ROOT / "libs" / "sky130" / "tt").glob("*.lib"))
+INVERTER = ROOT / "libs" / "sky130" / "tt" / "sky130_fd_sc_hd__clkinv_4.lib"
+PORT_LINES = """.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__clkinv_4 A VGND VNB VPB VPWR Y
+.ends
+"""
+
+
+def opensta(folder, libraries=TT_LIBS):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.subckt").write_text(PORT_LINES)
+    (folder / "models.sp").write_text("*\n")
+    sta.run(proof.PATH_TCL, folder, libraries, proof.DESIGN,
+            {"LUTRIM_SUBCKT": str(folder / "cells.subckt")})
+    return folder
+
+
+@pytest.fixture(scope="module")
+def timed(tmp_path_factory):
+    """The chain timed by OpenSTA on the committed tt libraries."""
+    return opensta(tmp_path_factory.mktemp("sta"))
+
+
+# OpenSTA's reports
+
+
+def test_report_dcalc_delay_against_our_table_by_hand(timed):
+    arc = sta.read_dcalc(timed / "dcalc_2.rpt")
+    assert (arc.cell, arc.from_pin, arc.to_pin) == ("sky130_fd_sc_hd__clkinv_4", "A", "Y")
+    edge = arc.edges["fall"]
+
+    # the four entries round the slew and load that OpenSTA gives stage1, and the
+    # interpolation written out: first along the load in both rows, then along the slew
+    group = liberty.read(INVERTER)["cells"][0]["outputs"]["Y"]["timing"][0]
+    slews, loads, table = group["index_1"], group["index_2"], group["cell_fall"]
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= edge.transition)
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= edge.load)
+    along_load = (edge.load - loads[j]) / (loads[j + 1] - loads[j])
+    along_slew = (edge.transition - slews[i]) / (slews[i + 1] - slews[i])
+    low = table[i][j] + along_load * (table[i][j + 1] - table[i][j])
+    high = table[i + 1][j] + along_load * (table[i + 1][j + 1] - table[i + 1][j])
+    by_hand = low + along_slew * (high - low)
+
+    assert 0 < along_load < 1 and 0 < along_slew < 1
+    assert edge.delay == pytest.approx(by_hand, abs=1e-5)
+    assert grid.bilinear(slews, loads, table, edge.transition, edge.load) == \
+        pytest.approx(by_hand, abs=1e-12)
+
+
+def test_every_dcalc_value_is_our_tables(timed):
+    checked = proof.check_tables(sta.read_arcs(timed), proof.library_data(TT_LIBS), "tt")
+    # CLK to Q and eight inverters, each a rise and a fall edge with delay and slew
+    assert len(checked) == 9 * 2 * 2
+
+
+def test_another_library_read_last_fails(tmp_path):
+    # OpenSTA names the library of the first definition and takes the tables of the last,
+    # with no warning
+    other = liberty.read(INVERTER)
+    other["name"] = "other"
+    for group in other["cells"][0]["outputs"]["Y"]["timing"]:
+        for key in ("cell_rise", "cell_fall"):
+            group[key] = [[value * 1.1 for value in row] for row in group[key]]
+    path = tmp_path / "other.lib"
+    path.write_text(liberty.render(other))
+    folder = opensta(tmp_path / "sta", TT_LIBS + [path])
+
+    arcs = sta.read_arcs(folder)
+    assert arcs[1][2].library == "sky130_fd_sc_hd__clkinv_4__tt"
+    with pytest.raises(DataError, match="OpenSTA timed with other tables"):
+        proof.check_tables(arcs, proof.library_data(TT_LIBS), "tt")
+
+
+def test_path_report_reads_both_senses(timed):
+    rise, fall = (sta.read_path(timed / f"path_{sense}.rpt") for sense in proof.SENSES)
+    assert (rise.startpoint, rise.endpoint) == ("launch", "capture")
+    assert rise.clock_slew == 0.05 and rise.period == 5.0
+    assert [stage.edge for stage in rise.pins[1:]] == ["rise", "fall"] * 4 + ["rise"] * 2
+    assert [stage.edge for stage in fall.pins[1:]] == ["fall", "rise"] * 4 + ["fall"] * 2
+    assert rise.arrival == pytest.approx(sum(stage.delay for stage in rise.pins), abs=1e-5)
+
+
+@pytest.mark.parametrize("name, reader, change", [
+    ("path_rise.rpt", sta.read_path,
+     lambda text: text.replace("data arrival time", "data arival time", 1)),
+    ("path_rise.rpt", sta.read_path, lambda text: text.replace("^ launch/Q", "? launch/Q")),
+    ("dcalc_2.rpt", sta.read_dcalc, lambda text: text.replace("Table value", "Table velue", 1)),
+    ("dcalc_2.rpt", sta.read_dcalc, lambda text: text + "Warning: something else\n"),
+])
+def test_unparsed_opensta_line_fails(timed, tmp_path, name, reader, change):
+    path = tmp_path / name
+    path.write_text(change((timed / name).read_text()))
+    with pytest.raises(sta.StaFailure, match="unparsed OpenSTA line"):
+        reader(path)
+
+
+ANNOTATED = """                                                          Not
+Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                            12          12           0
+internal net arcs                     9           9           0
+----------------------------------------------------------------
+                                     21          21           0
+"""
+
+
+def test_annotated_counts(tmp_path):
+    path = tmp_path / "annotated.rpt"
+    path.write_text(ANNOTATED)
+    assert sta.not_annotated(path) == 0
+    path.write_text(ANNOTATED.replace("21          21           0", "21          20           1"))
+    assert sta.not_annotated(path) == 1
+    path.write_text(ANNOTATED.replace("                                     21          21"
+                                      "           0\n", ""))
+    with pytest.raises(sta.StaFailure, match="no total row"):
+        sta.not_annotated(path)
+    path.write_text(ANNOTATED.replace("12          12", "12          twelve"))
+    with pytest.raises(sta.StaFailure, match="unparsed OpenSTA line"):
+        sta.not_annotated(path)
+    path.write_text(ANNOTATED.replace("12          12", "12          11"))
+    with pytest.raises(sta.StaFailure, match="total is not annotated plus not annotated"):
+        sta.not_annotated(path)
+
+
+@pytest.mark.parametrize("name, reader", [("path_rise.rpt", sta.read_path),
+                                          ("dcalc_2.rpt", sta.read_dcalc)])
+def test_missing_or_cut_report_fails(timed, tmp_path, name, reader):
+    with pytest.raises(sta.StaFailure, match=f"OpenSTA wrote no {name}"):
+        reader(tmp_path / name)
+    lines = (timed / name).read_text().splitlines(keepends=True)
+    (tmp_path / name).write_text("".join(lines[:len(lines) // 3]))
+    with pytest.raises(sta.StaFailure, match="not a whole|no whole arc|lacks"):
+        reader(tmp_path / name)
+
+
+def test_path_report_and_dcalc_must_agree(timed):
+    report = sta.read_path(timed / "path_rise.rpt")
+    arcs = sta.read_arcs(timed)
+    assert len(proof.stage_arcs(report, arcs)) == 9
+    report.pins[3].delay += 1e-5
+    with pytest.raises(DataError, match="delay at stage2/Y"):
+        proof.stage_arcs(report, arcs)
+
+
+def test_sdf_read_back_with_a_warning_fails(timed, tmp_path):
+    folder = tmp_path / "sdf"
+    folder.mkdir()
+    text = (timed / "chain.sdf").read_text()
+    # an entry for an instance that the design does not hold
+    extra = text.replace("(INSTANCE capture)", "(INSTANCE nosuch)", 1)
+    (folder / "chain.sdf").write_text(text.rstrip()[:-1] + extra[extra.index(" (CELL"):])
+    with pytest.raises(sta.StaFailure, match="sdf.tcl failed"):
+        sta.run(proof.SDF_TCL, folder, TT_LIBS, proof.DESIGN)
+
+    (folder / "chain.sdf").write_text(text)
+    sta.run(proof.SDF_TCL, folder, TT_LIBS, proof.DESIGN)
+    assert sta.not_annotated(folder / "annotated.rpt") == 0
+    assert sta.read_path(folder / "sdf_rise.rpt").arrival == pytest.approx(
+        sta.read_path(timed / "path_rise.rpt").arrival, abs=proof.SDF_NS)
+
+
+def test_missing_library_fails_before_opensta(tmp_path):
+    with pytest.raises(DataError, match="is missing"):
+        sta.run(proof.PATH_TCL, tmp_path, [tmp_path / "nokit.lib"], proof.DESIGN)
+
+
+# the replay's pairing of senses and the figures
+
+
+@pytest.mark.parametrize("rise, fall, passed", [
+    # the senses as OpenSTA has them (404.5 and 424.1 ps), each replay 2 ps short
+    (0.4025, 0.4221, True),
+    # the fall replay 13 ps short, nearer the other sense, still paired straight in sum
+    (0.4022, 0.4111, True),
+    # swapped edges, in both orders of size
+    (0.4241, 0.4045, False),
+    (0.4221, 0.4025, False),
+])
+def test_clk_to_q_senses_pair_straight(rise, fall, passed):
+    arc = sta.Arc("lib", "cell", "non_unate", "Reg Clk to Q", "CLK", "Q",
+                  {"rise": sta.Edge("rise", "rise", delay=0.4045),
+                   "fall": sta.Edge("rise", "fall", delay=0.4241)})
+    replayed = {"rise": {"stages": [rise]}, "fall": {"stages": [fall]}}
+    if passed:
+        proof.check_senses(replayed, arc, "tt")
+    else:
+        with pytest.raises(DataError, match="an edge is swapped"):
+            proof.check_senses(replayed, arc, "tt")
+
+
+def test_error_is_over_the_ngspice_value():
+    # 0.8 against 0.75: 0.05 / 0.75
+    assert proof.error_pct(0.8, 0.75) == pytest.approx(6.6666667)
+    assert proof.error_pct(0.75, 0.8) == pytest.approx(6.25)
+    with pytest.raises(DataError, match="not positive"):
+        proof.error_pct(0.8, 0.0)
+
+
+def test_failed_proof_prints_no_figure(monkeypatch, capsys):
+    def fails(config, corner, count=None):
+        raise SimulationError("ngspice reported: error")
+    monkeypatch.setattr(proof, "run", fails)
+    assert cli.main(["paths", "--kit", "sky130", "--corner", "tt", "--figures"]) == 1
+    out, err = capsys.readouterr()
+    assert "=" not in out and "ngspice reported" in err
+
+
+# the export
+
+
+def test_missing_export_fails(tmp_path):
+    with pytest.raises(replay.ExportError, match="wrote no"):
+        replay.read_export(tmp_path / "export_rise_1.sp")
+
+
+def test_export_with_an_unread_line_fails(timed, tmp_path):
+    text = (timed / "export_rise_1.sp").read_text()
+    path = tmp_path / "export_rise_1.sp"
+    path.write_text(text.replace("* Load pins", "C1 stage1/Y 0 1f", 1))
+    with pytest.raises(replay.ExportError, match="unread line"):
+        replay.read_export(path)
+
+
+def test_export_reads_gates_in_order(timed):
+    export = replay.read_export(timed / "export_fall_1.sp")
+    assert [gate.instance for gate in export.gates] == ["launch"] + [
+        f"stage{k}" for k in range(1, 9)]
+    assert export.ties["launch/D"] == 0.0
+    joined = replay.nets(export)
+    assert joined["launch/CLK"] == joined["capture/CLK"] == "clk"
+    assert joined["stage8/Y"] == joined["capture/D"]
+
+
+# the ring estimate
+
+
+def linear_tables():
+    """Tables that bilinear interpolation reads exactly, whose rise side is twice the
+    fall side: cell_rise = 0.04 + 0.2 s + 4 C, cell_fall = 0.02 + 0.1 s + 2 C,
+    rise_transition = 0.02 + 0.5 s + 2 C, fall_transition = 0.01 + 0.25 s + C."""
+    slews, loads = [0.001, 0.1, 0.3], [0.001, 0.02, 0.05]
+    terms = {"cell_rise": (0.04, 0.2, 4), "cell_fall": (0.02, 0.1, 2),
+             "rise_transition": (0.02, 0.5, 2), "fall_transition": (0.01, 0.25, 1)}
+    found = {"index_1": slews, "index_2": loads}
+    for name, (a, b, c) in terms.items():
+        found[name] = [[a + b * s + c * load for load in loads] for s in slews]
+    return found
+
+
+def test_ring_estimate_against_a_hand_sum():
+    caps = {"rise": 0.010, "fall": 0.012}
+    # A rising output drives 10 fF and a falling one 12 fF. The slews settle where
+    # s_rise = 0.02 + 0.5 s_fall + 0.02 and s_fall = 0.01 + 0.25 s_rise + 0.012, so
+    # s_rise = 0.051 / 0.875 = 0.0582857 and s_fall = 0.0365714. A rising output follows
+    # a falling input: 0.04 + 0.2 * 0.0365714 + 0.04 = 0.0873143, and a falling one
+    # 0.02 + 0.1 * 0.0582857 + 0.024 = 0.0498286. Eleven of each: 1.5085714 ns.
+    found = ring.walk(ring.lookup_of(linear_tables()), caps, 0.001)
+    assert found["period"] == pytest.approx(1.5085714, abs=1e-6)
+    assert found["rise_delay"] == pytest.approx(0.0873143, abs=1e-6)
+    assert found["fall_delay"] == pytest.approx(0.0498286, abs=1e-6)
+
+    # rise and fall swapped, in the tables or in the loads, are seen
+    tables = linear_tables()
+    swapped = dict(tables, cell_rise=tables["cell_fall"], cell_fall=tables["cell_rise"],
+                   rise_transition=tables["fall_transition"],
+                   fall_transition=tables["rise_transition"])
+    assert abs(ring.walk(ring.lookup_of(swapped), caps, 0.001)["period"] / 1.5085714 - 1) > 0.01
+    assert ring.walk(ring.lookup_of(tables), {"rise": 0.012, "fall": 0.010},
+                     0.001)["period"] > 1.5085714 * 1.005
+
+
+def drifting(step_ns, stops_after=None):
+    """A lookup whose slews move by step_ns a lap, until lap stops_after, and whose
+    delays are constant."""
+    calls = {"transition": 0}
+
+    def lookup(name, slew, load):
+        if name.startswith("cell_"):
+            return 0.04
+        lap = calls["transition"] // 22
+        calls["transition"] += 1
+        if stops_after is not None:
+            lap = min(lap, stops_after - 1)
+        return 0.03 + step_ns * lap
+    return lookup
+
+
+def test_walk_that_cycles_in_its_last_digit_stops_by_the_tolerance():
+    calls = {"count": 0}
+
+    def lookup(name, slew, load):
+        if name.startswith("cell_"):
+            return 0.04
+        calls["count"] += 1
+        # 22 lookups a lap against a cycle of 3: no lap repeats the one before exactly
+        return 0.03 + 1e-15 * (calls["count"] % 3)
+    found = ring.walk(lookup, {"rise": 0.01, "fall": 0.01}, 0.03)
+    assert found["laps"] == 2
+    assert found["period"] == pytest.approx(22 * 0.04)
+
+
+@pytest.mark.parametrize("step_ps, laps", [(0.0099, 2), (0.0101, None)])
+def test_walk_tolerance_is_a_hundredth_of_a_picosecond(step_ps, laps):
+    lookup = drifting(step_ps * 1e-3)
+    if laps is None:
+        with pytest.raises(DataError, match="after 20 laps"):
+            ring.walk(lookup, {"rise": 0.01, "fall": 0.01}, 0.03)
+    else:
+        assert ring.walk(lookup, {"rise": 0.01, "fall": 0.01}, 0.03)["laps"] == laps
+
+
+@pytest.mark.parametrize("stops_after, laps", [(19, 20), (20, None)])
+def test_walk_lap_limit(stops_after, laps):
+    lookup = drifting(0.02e-3, stops_after)
+    if laps is None:
+        with pytest.raises(DataError, match="after 20 laps"):
+            ring.walk(lookup, {"rise": 0.01, "fall": 0.01}, 0.03)
+    else:
+        assert ring.walk(lookup, {"rise": 0.01, "fall": 0.01}, 0.03)["laps"] == laps
+
+
+def test_walk_refuses_an_even_ring_and_a_slew_off_the_table():
+    with pytest.raises(DataError, match="does not oscillate"):
+        ring.walk(ring.lookup_of(linear_tables()), {"rise": 0.01, "fall": 0.01}, 0.01, 10)
+    with pytest.raises(DataError, match="outside the index"):
+        ring.walk(ring.lookup_of(linear_tables()), {"rise": 0.01, "fall": 0.01}, 0.5)
+
+
+def test_ring_estimate_of_the_committed_tt_inverter():
+    found = ring.estimate(INVERTER, "sky130_fd_sc_hd__clkinv_4", "A", "Y")
+    assert 3 <= found["laps"] < ring.MOST_LAPS
+    assert found["period"] == pytest.approx(
+        11 * (found["rise_delay"] + found["fall_delay"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, passed", [
+    (0.8560, 0.8560 * 1.0009, True), (0.8560, 0.8560 * 1.0011, False),
+    (0.8560 * 1.0011, 0.8560, False)])
+def test_ring_periods_at_two_nodes_must_agree(sky130, first, second, passed, built):
+    oscillator = ring.Ring(sky130, "tt", "clkinv_4")
+    found = {"first_a": 1e-9, "last_a": 1e-9 + 10 * first * 1e-9,
+             "first_b": 2e-9, "last_b": 2e-9 + 10 * second * 1e-9}
+    if passed:
+        assert oscillator.result(found)["period"] == pytest.approx(first)
+    else:
+        with pytest.raises(DataError, match="differ by more than"):
+            oscillator.result(found)
+
+
+# in ngspice
+
+
+@pytest.fixture(scope="module")
+def extracted(sky130, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("LUTRIM_BUILD", str(folder))
+        netlists.write(sky130, ["clkinv_4", "dfrtp_1"])
+    return folder / "sky130"
+
+
+@pytest.fixture
+def built(extracted, build_folder):
+    for name in ("extracted", "cells"):
+        shutil.copytree(extracted / name, build_folder / "sky130" / name)
+    return build_folder
+
+
+@pytest.fixture(scope="module")
+def proved(sky130, extracted, tmp_path_factory):
+    """The timing proof at tt, as lutrim paths runs it."""
+    folder = tmp_path_factory.mktemp("proof")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("LUTRIM_BUILD", str(folder))
+        for name in ("extracted", "cells"):
+            shutil.copytree(extracted / name, folder / "sky130" / name)
+        return proof.run(sky130, "tt"), folder / "sky130" / "paths" / "tt"
+
+
+def test_replay_sees_both_edges_with_the_timed_clock_slew(proved):
+    record, folder = proved
+    launch = sta.read_arcs(folder / "sta")[0][2]
+    for sense in proof.SENSES:
+        found = record["paths"][sense]
+        # the export's own CLK ramp is the first slew index, 10 ps
+        assert found["ngspice_clock_slew_ns"] == pytest.approx(
+            launch.edges[sense].transition, abs=5e-5)
+        assert launch.edges[sense].transition == pytest.approx(0.05)
+        assert [stage["edge"] for stage in found["stages"]] == (
+            [sense, "fall" if sense == "rise" else "rise"] * 5)[:9]
+        assert found["error_pct"] < 10
+
+
+@pytest.mark.parametrize("sense, q_before, end_level, message", [
+    ("rise", 0.17, 1.7, None), ("rise", 0.19, 1.7, "before the launching edge"),
+    ("rise", 0.17, 1.61, "ended at"), ("fall", 1.63, 0.1, None),
+    ("fall", 1.61, 0.1, "before the launching edge"), ("fall", 1.7, 0.19, "ended at")])
+def test_replay_levels_before_and_after(timed, sky130, built, sense, q_before, end_level,
+                                        message):
+    path_plan = replay.plan(sta.read_path(timed / f"path_{sense}.rpt"), sense)
+    replayed = replay.Replay(sky130, "tt", timed / f"export_{sense}_1.sp", path_plan)
+    found = {name: 1e-10 for name in replayed.names()}
+    found.update(q_before=q_before, end_level=end_level)
+    if message is None:
+        assert replayed.result(found)["path"] == pytest.approx(0.1)
+    else:
+        with pytest.raises(DataError, match=message):
+            replayed.result(found)
+
+
+def test_replay_refuses_an_export_of_the_other_sense(timed, sky130, built):
+    path_plan = replay.plan(sta.read_path(timed / "path_rise.rpt"), "rise")
+    with pytest.raises(replay.ExportError, match="not to the launched level"):
+        replay.Replay(sky130, "tt", timed / "export_fall_1.sp", path_plan)
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: at tt the Q fall replay's CLK to Q "
+                                       "is 411.1 ps, 12.9 ps short of report_dcalc's 424.1 ps "
+                                       "and nearer its Q rise 404.5 ps, because clkinv_4's "
+                                       "falling input draws less charge by Q's 50% point "
+                                       "than its capacitance of charge over the whole swing")
+def test_replay_clk_to_q_lies_nearer_its_own_sense(proved):
+    record, folder = proved
+    launch = sta.read_arcs(folder / "sta")[0][2]
+    for sense, other in (("rise", "fall"), ("fall", "rise")):
+        value = record["paths"][sense]["stages"][0]["ngspice_ns"]
+        assert abs(value - launch.edges[sense].delay) < abs(value - launch.edges[other].delay)
+
+
+def test_ring_period_at_two_nodes_of_one_run(proved):
+    record, _ = proved
+    found = record["ring"]
+    assert found["nodes"] == ["n0", "n5"]
+    assert found["ngspice_other_node_ns"] == pytest.approx(found["ngspice_ns"], rel=1e-4)
+    assert found["error_pct"] < 10
+
+
+HAND_DECK = """* the chain with Q rising, written out by hand
+.lib "{lib}" tt
+.include {netlists}/sky130_fd_sc_hd__dfrtp_1.sp
+.include {netlists}/sky130_fd_sc_hd__clkinv_4.sp
+.temp 25
+vpwr vpwr 0 dc 1.8
+vgnd vgnd 0 dc 0
+* a 50 ps clock (83.33 ps rail to rail) rising at 0.2 ns, falling at 2.7 ns, rising at 5.2 ns
+vclk clk 0 pwl(0 0 0.158333n 0 0.241667n 1.8 2.658333n 1.8 2.741667n 0 5.158333n 0 5.241667n 1.8)
+vd d 0 pwl(0 0 3.7n 0 3.783333n 1.8)
+xlaunch clk d vpwr vgnd vgnd vpwr vpwr n0 sky130_fd_sc_hd__dfrtp_1
+x1 n0 vgnd vgnd vpwr vpwr n1 sky130_fd_sc_hd__clkinv_4
+x2 n1 vgnd vgnd vpwr vpwr n2 sky130_fd_sc_hd__clkinv_4
+x3 n2 vgnd vgnd vpwr vpwr n3 sky130_fd_sc_hd__clkinv_4
+x4 n3 vgnd vgnd vpwr vpwr n4 sky130_fd_sc_hd__clkinv_4
+x5 n4 vgnd vgnd vpwr vpwr n5 sky130_fd_sc_hd__clkinv_4
+x6 n5 vgnd vgnd vpwr vpwr n6 sky130_fd_sc_hd__clkinv_4
+x7 n6 vgnd vgnd vpwr vpwr n7 sky130_fd_sc_hd__clkinv_4
+x8 n7 vgnd vgnd vpwr vpwr n8 sky130_fd_sc_hd__clkinv_4
+xcapture clk n8 vpwr vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfrtp_1
+* the launch flop again, its Q falling into a capacitor of clkinv_4's fall_capacitance
+vdf df 0 pwl(0 1.8 3.7n 1.8 3.783333n 0)
+xcap clk df vpwr vgnd vgnd vpwr vpwr m0 sky130_fd_sc_hd__dfrtp_1
+cload m0 0 {cap}p
+.control
+set num_threads=1
+tran 1p 6.5n 0 1p
+meas tran path trig v(clk) val=0.9 rise=2 targ v(n8) val=0.9 rise=1 td=5n
+meas tran clk_to_q trig v(clk) val=0.9 rise=2 targ v(m0) val=0.9 fall=1 td=5n
+quit
+.endc
+.end
+"""
+
+
+def test_replay_against_a_deck_written_by_hand(proved, sky130, tmp_path):
+    record, folder = proved
+    netlist_folder = folder.parent.parent / "cells" / "tt"
+    launch = sta.read_arcs(folder / "sta")[0][2]
+    inverter = liberty.read(INVERTER)["cells"][0]["inputs"]["A"]
+    deck = tmp_path / "hand.sp"
+    deck.write_text(HAND_DECK.format(
+        lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
+        cap=repr(inverter["fall_capacitance"])))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0
+    found = {m.group(1): float(m.group(2)) * 1e9 for m in re.finditer(
+        r"^(path|clk_to_q)\s*=\s*(\S+)", done.stdout, re.M)}
+
+    assert found["path"] == pytest.approx(record["paths"]["rise"]["ngspice_ns"], abs=2e-4)
+    # Into a capacitor of the Liberty value, CLK to Q with Q falling lands within 1% of
+    # report_dcalc's, so the 13 ps that the replay is short comes from the inverter load.
+    assert found["clk_to_q"] == pytest.approx(launch.edges["fall"].delay, rel=0.01)
+
+
+def ngspice_lib(config):
+    from lutrim.kits import adapter
+    return adapter(config).lib_file
+
+
+def test_replay_that_fails_in_ngspice_writes_no_record(sky130, built):
+    path = netlists.netlist(sky130, "tt", "clkinv_4")
+    path.write_text(path.read_text().replace("sky130_fd_pr__nfet_01v8", "nokit_nfet"))
+    # the two replays and the ring each fail, and whichever ends first is reported
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        proof.run(sky130, "tt")
+    assert not proof.record_file(sky130, "tt").exists()
+
+
+def test_report_renders_every_corner_from_the_records(proved, sky130):
+    record, _ = proved
+    records = {}
+    for corner in ("tt", "ref", "fit"):
+        records[corner] = dict(record, corner=corner)
+    text = proof.render(sky130, records)
+    for corner in ("tt", "ref", "fit"):
+        assert f"| {corner} | rise | " in text
+    assert "## Fit against ref" in text and "## Ring oscillator" in text
+    assert text.count("| path | ") == 2
+    assert record["made_by"]["command"] in text
+
+
+def test_runner_is_the_projects(proved):
+    # the replays and the ring ran through the runner, one session each
+    _, folder = proved
+    for name in ("replay_rise", "replay_fall", "ring"):
+        assert (folder / name / "s0" / "ngspice.log").is_file()
+    assert ngspice.THREADS.strip() in (folder / "ring" / "s0" / ".spiceinit").read_text()
