@@ -2,7 +2,7 @@
 
 lutrim refits SKY130 transistor model cards to target I-V curves with ngspice. It fits three device types (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt) by scaling seven temperature-sensitive BSIM4 parameters with one multiplier each: vth0, u0, vsat, rdsw, nfactor, eta0 and delta. The targets are simulated from a hidden reference card, which is the kit's typical card with seeded multipliers. Because we know the answer, every step can be checked against it. Release 3 shows what the refit does to cell timing.
 
-Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set, one MLP surrogate of ngspice for each parameter set, a trust-region search on each surrogate and a selection by ngspice. Its product is the final card `sel`, whose multipliers `make report` commits as `reports/sky130_fit.json`. The first part of Release 3 characterises eight combinational cells of sky130_fd_sc_hd into Liberty with the kit's card, the reference card and the fitted card, signs the libraries off against ngspice and the kit's own tables, and maps a four-bit adder with each corner's libraries in Yosys.
+Release 1 contains the I-V bench, the RRMS scorer and a Latin-hypercube bank. The best bank card of each device type is the first product. Release 2 adds screening of the BSIM4 DC-current parameters, a bank over the screened set, one MLP surrogate of ngspice for each parameter set, a trust-region search on each surrogate and a selection by ngspice. Its product is the final card `sel`, whose multipliers `make report` commits as `reports/sky130_fit.json`. The first part of Release 3 characterises eight combinational cells of sky130_fd_sc_hd into Liberty with the kit's card, the reference card and the fitted card, signs the libraries off against ngspice and the kit's own tables, and maps a four-bit adder with each corner's libraries in Yosys. Its timing proof times a flop-to-flop path in OpenSTA on each corner's libraries against an ngspice replay of the same path with the corner's card, and an 11-stage ring oscillator against its Liberty estimate.
 
 ## Getting started
 
@@ -24,7 +24,7 @@ make check    # install, run the tests, the flow and sign-off
 | `LUTRIM_JOBS` | number of ngspice workers, by default the count of cores the process may run on (the tests honour it too) |
 | `LUTRIM_BUILD` | build folder, `build` by default |
 
-CI also checks that OpenSTA (`sta`) and Yosys are on `PATH`, because later releases call them.
+The cell sign-off, the maps and the timing proof call OpenSTA (`sta`, version 3.1.0) and Yosys, and CI checks that both are on `PATH`.
 
 The Python packages (numpy, scipy, scikit-learn, pandas, matplotlib, threadpoolctl and pytest) are all served from PyPI at the versions pinned in `requirements.txt`, so no substitute is needed.
 
@@ -51,6 +51,8 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
 | `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | about 4 min a corner on 8 cores for the grids of all nine cells and 2.5 min more for dfrtp_1's probes, uncached (the runs behind make libs at commit 6e2b9ef) |
 | `lutrim map --corner C [--libs DIR] [--design F --top T]` | maps a design (`designs/adder4.v` by default, or `designs/counter.v` with `--top counter`) with Yosys, `dfflibmap` and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/DESIGN/` | about 2 s |
+| `lutrim paths --corner C [--figures]` | times `designs/chain.v` in OpenSTA on the corner's committed libraries, reads its SDF back, replays both senses of the path in ngspice with the corner's card and runs the 11-stage ring, then writes the record; `--figures` prints sign-off's three figures | `paths/CORNER/record.json`, `paths/CORNER/sta/` | 25 to 26 s a corner, the three corners side by side on 6 cores, uncached (the run of `reports/sky130_paths.md`, at commit a16ff2c) |
+| `lutrim report --only paths` | writes the timing proof report from the three corners' records | `paths.md` | under 1 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
 | `lutrim pending [FILE] [--kit KIT --left-out C]` | checks the pending list (`signoff/pending` by default) by key, and with `--left-out` also that every cell the build's last characterisation left out at corner C stands on it under sign-off's key for its library entry, with its measured error | standard output | under 1 s |
 
@@ -119,9 +121,40 @@ The libraries carry timing and input capacitance only (charge from the input sou
 
 All nine cells pass their centre check at every corner, with 22 arcs and 7 conditional groups in each corner's libraries. dfrtp_1's CLK to Q tables stay at 5 by 5 and its clear tables grow to 6 by 6. In the sign-off run of `reports/sky130_cells.md` (commit e715516), the tt delay and slew tables lie 4.44% from the kit's own at the median, against its 10% bound, and all 771 items of its arcs check passed: 684 delay and slew items at and between grid points, each within 5% or 2 ps of ngspice, 60 pin capacitances, and the 27 constraint and pulse-width items of dfrtp_1, each of which held at the table's value and was disturbed 30% short of it. Sign-off also gives the flop's constraints 9.76% from the kit's at the median, a figure it does not judge. Our RESET_B pulse widths are longer than the kit's at the smallest transition (302 ps against 181 ps at tt), because we hold CLK high through the pulse. That report gives the figures cell by cell and every constraint entry beside the kit's. The adder and the counter map onto each corner's libraries with `lutrim map` (the counter onto four dfrtp_1 with `dfflibmap`), which maps into a fresh folder beside `map/CORNER/DESIGN` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping rows stand on the pending list as tool rows, because a mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
+## Timing proof
+
+The timing proof asks whether a timer reading our libraries times a path as ngspice does with the same corner's card. The path is `designs/chain.v`, a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. `lutrim paths --corner C` runs `tcl/path.tcl` in OpenSTA on the corner's committed libraries and no other, because OpenSTA names a cell's library from its first definition but times with the last one read. The script creates a 5 ns clock with a 50 ps `set_clock_transition` (an ideal clock ignores `set_input_transition`), holds RESET_B at 1 by case analysis, reports the path with Q rising and with Q falling, runs `report_dcalc` on each of the path's nine arcs, writes the SDF and exports both paths with `write_path_spice`. The export is given a file that holds only the cells' port lines, because with the kit's SPICE this build of OpenSTA stops with error 1605. A session that prints a warning or an error fails, and our readers of OpenSTA's reports stop at any line they do not know.
+
+Three checks hold OpenSTA to our own tables. Every delay and slew that `report_dcalc` prints must equal our own bilinear interpolation of the corner's table at the printed slew and load within 0.01 ps, so a session that timed with another library's tables fails even though it names ours. The path reports' stage delays, slews and input slews must be those of `report_dcalc`. A second session (`tcl/sdf.tcl`) reads the SDF back onto the linked design, must annotate every delay arc (`report_annotated_delay`) and must time both paths the same within 0.01 ps.
+
+The exported deck does not run as written, so the replay is our own deck (`decks/path_replay.sp`), built in the export's instance order:
+
+| | export | replay |
+|---|---|---|
+| CLK | the first slew index, 10 ps | a straight ramp at the clock transition of OpenSTA's path report, 50 ps |
+| cells | port lines only | the corner's extracted netlists and card |
+| launch flop | Q as the operating point leaves it | Q set opposite to the launched edge by a first clock edge, D moving to the launched level in the clock's low phase |
+| capture flop | left out | the load of the last inverter, clocked by CLK, RESET_B high |
+| nets | joined by 1e-4 ohm resistors | joined directly |
+| measures | none | 50% of CLK to 50% of the capture flop's D, each stage's delay and slew |
+
+The replay runs at the kit's 25 C with a largest step of 1 ps. It fails when the launch flop's Q did not start within 10% of the supply of its opposite rail or the capture flop's D did not end within 10% of its new one, when its measured CLK slew lies more than 0.05 ps from the slew `report_dcalc` uses for CLK to Q, and when its two CLK to Q delays pair better with `report_dcalc`'s opposite senses than with their own. The kit's schematic netlists have no parasitics and are never used.
+
+The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
+
+`make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit a16ff2c (`reports/sky130_paths.md`, which also lists every stage and fit against ref):
+
+| corner | path, Q rising (%) | path, Q falling (%) | ring period (%) | ring in ngspice (GHz) |
+|---|---|---|---|---|
+| tt | 0.33 | 1.05 | 2.06 | 1.1679 |
+| ref | 0.30 | 1.22 | 1.67 | 1.0028 |
+| fit | 0.30 | 1.21 | 1.71 | 1.0041 |
+
+The refit moves the path delay by -0.10% (Q rising) and -0.13% (Q falling) in OpenSTA against ref, and by -0.10% and -0.12% in ngspice, and the ring frequency by +0.13%. The largest stage difference is CLK to Q with Q falling, which ngspice gives 12.9 ps (3.0%) short of `report_dcalc` at tt. Into a capacitor of clkinv_4's fall_capacitance, the same flop lands within 1% of `report_dcalc`, so the difference comes from the inverter's input as a load, which one capacitance for each edge does not describe. A test that each sense's CLK to Q lies nearer its own `report_dcalc` value than the other's therefore fails at tt and stays in as an expected failure (design review row P4).
+
 ## Sign-off
 
-Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. `signoff/sky130_cells.toml` includes the locked `signoff/sky130_cells.limits.toml` (corners tt, ref and fit, the latter two marked as unlike the kit) and judges the committed libraries of every corner: OpenSTA and Yosys read them, the logic of every cell, each delay and slew table at a grid point and between points against fresh ngspice runs of the corner's own netlists, pin capacitance, each constraint and pulse width of dfrtp_1 at its value and 30% short of it, and the median error of the tt tables against the kit's (at most 10%). Both literal cards are loaded at every corner, and each corner's netlists call only their own devices.
+Sign-off is done by `signoff`, a tool the project needs but does not contain. It is installed on the machine. We configure it with `signoff/sky130_devices.toml`, whose one bench runs `lutrim figures`, so sign-off judges the figures the flow has just written. That file includes the locked limits in `signoff/sky130_devices.limits.toml`, which are copied by command from the specification's lock folder and are never edited here. In Release 1 they require the bank-best card to have no more than the anchor's mean RRMS for each device type, both on the training geometries and at the held-out geometry g2. `signoff/sky130_fit.toml` judges the Release 2 rows of `signoff/sky130_fit.limits.toml` on the figures of `lutrim figures --only fit`: each selection against the bank-best card of its set (at most 0.8 for the seven set and 1 for the screened set), the held-out geometry, search progress (at most 0.5), the surrogate gap (at most 0.05) and the final card against the anchor. Its four planted faults are patches under `tests/faults/` that sign-off applies to a copy of the project before rerunning the fit there from the copied surrogates: the polarity flipped and L in metres where the search calls the surrogate, the Jacobian's sign inverted and the selection of the highest RRMS. The benches and fault builds run `python -m lutrim`, because in a copy of the project the `lutrim` command would run the installed package and not the patched one. `signoff/sky130_cells.toml` includes the locked `signoff/sky130_cells.limits.toml` (corners tt, ref and fit, the latter two marked as unlike the kit) and judges the committed libraries of every corner: OpenSTA and Yosys read them, the logic of every cell, each delay and slew table at a grid point and between points against fresh ngspice runs of the corner's own netlists, pin capacitance, each constraint and pulse width of dfrtp_1 at its value and 30% short of it, and the median error of the tt tables against the kit's (at most 10%). Both literal cards are loaded at every corner, and each corner's netlists call only their own devices. `signoff/sky130_paths.toml` includes the locked `signoff/sky130_paths.limits.toml`, whose bench runs `lutrim paths --figures` at each corner. Its rows hold both path delays and the ring period within 10% of ngspice at every corner, and they are accuracy gates. The stretch rows hold our 3% goal for the paths.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 
