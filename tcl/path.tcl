@@ -9,10 +9,7 @@ foreach lib $env(LUTRIM_LIBERTY) {
 read_verilog $env(LUTRIM_DESIGN)
 link_design chain
 
-# an ideal clock ignores set_input_transition
-create_clock -name clk -period 5 [get_ports CLK]
-set_clock_transition 0.05 [get_clocks clk]
-set_case_analysis 1 [get_ports RESET_B]
+read_sdc [file join [file dirname [info script]] chain.sdc]
 
 set out $env(LUTRIM_OUT)
 set launch [get_pins launch/CLK]

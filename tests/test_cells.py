@@ -19,6 +19,7 @@ from lutrim import cache, cards, cli, config, ngspice, paths
 from lutrim.cells import char, grid, liberty, logic, netlists
 from lutrim.errors import ConfigError, DataError, KitError, LutrimError, SimulationError
 from lutrim.kits import adapter
+from extraction import copy_netlists, extract
 from processes import ngspice_children
 
 CASES = Path(__file__).parent / "cases"
@@ -61,19 +62,10 @@ def unchanged(earlier):
         assert sorted(path.parents[1].rglob("*.lib")) == [path]
 
 
-def copy_netlists(source, build):
-    for name in ("extracted", "cells"):
-        shutil.copytree(source / name, build / "sky130" / name, dirs_exist_ok=True)
-
-
 @pytest.fixture(scope="module")
 def extracted(sky130, tmp_path_factory):
     """The extracted netlists of buf_1 and clkinv_4 at every corner."""
-    folder = tmp_path_factory.mktemp("netlists")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("LUTRIM_BUILD", str(folder))
-        netlists.write(sky130, ["buf_1", "clkinv_4"])
-    return folder / "sky130"
+    return extract(sky130, tmp_path_factory.mktemp("netlists"), ["buf_1", "clkinv_4"])
 
 
 @pytest.fixture

@@ -1,13 +1,14 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from lutrim import ngspice
-from lutrim.cells import char, flop, netlists
+from lutrim.cells import char, flop
 from lutrim.errors import DataError, SimulationError
 from lutrim.kits import adapter
+
+from extraction import copy_netlists, extract
 
 FLOP = "dfrtp_1"
 VDD = 1.8
@@ -275,17 +276,12 @@ def test_widest_pulse_that_fails_stops(kind, message):
 
 @pytest.fixture(scope="module")
 def flop_netlists(sky130, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("flop")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("LUTRIM_BUILD", str(folder))
-        netlists.write(sky130, [FLOP])
-    return folder / "sky130"
+    return extract(sky130, tmp_path_factory.mktemp("flop"), [FLOP])
 
 
 @pytest.fixture
 def cell(sky130, flop_netlists, build_folder):
-    for name in ("extracted", "cells"):
-        shutil.copytree(flop_netlists / name, build_folder / "sky130" / name)
+    copy_netlists(flop_netlists, build_folder)
     return char.Flop(sky130, "tt", FLOP)
 
 

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -8,6 +7,8 @@ from lutrim import cli, ngspice
 from lutrim.cells import grid, liberty, netlists, proof, replay, ring, sta
 from lutrim.config import ROOT
 from lutrim.errors import DataError, SimulationError
+
+from extraction import copy_netlists, extract
 
 TT_LIBS = sorted((ROOT / "libs" / "sky130" / "tt").glob("*.lib"))
 INVERTER = ROOT / "libs" / "sky130" / "tt" / "sky130_fd_sc_hd__clkinv_4.lib"
@@ -364,17 +365,12 @@ def test_ring_periods_at_two_nodes_must_agree(sky130, first, second, passed, bui
 
 @pytest.fixture(scope="module")
 def extracted(sky130, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("LUTRIM_BUILD", str(folder))
-        netlists.write(sky130, ["clkinv_4", "dfrtp_1"])
-    return folder / "sky130"
+    return extract(sky130, tmp_path_factory.mktemp("netlists"), ["clkinv_4", "dfrtp_1"])
 
 
 @pytest.fixture
 def built(extracted, build_folder):
-    for name in ("extracted", "cells"):
-        shutil.copytree(extracted / name, build_folder / "sky130" / name)
+    copy_netlists(extracted, build_folder)
     return build_folder
 
 
@@ -384,8 +380,7 @@ def proved(sky130, extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("proof")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("LUTRIM_BUILD", str(folder))
-        for name in ("extracted", "cells"):
-            shutil.copytree(extracted / name, folder / "sky130" / name)
+        copy_netlists(extracted, folder)
         return proof.run(sky130, "tt"), folder / "sky130" / "paths" / "tt"
 
 

@@ -123,9 +123,9 @@ All nine cells pass their centre check at every corner, with 22 arcs and 7 condi
 
 ## Timing proof
 
-The timing proof asks whether a timer reading our libraries times a path as ngspice does with the same corner's card. The path is `designs/chain.v`, a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. `lutrim paths --corner C` runs `tcl/path.tcl` in OpenSTA on the corner's committed libraries and no other, because OpenSTA names a cell's library from its first definition but times with the last one read. The script creates a 5 ns clock with a 50 ps `set_clock_transition` (an ideal clock ignores `set_input_transition`), holds RESET_B at 1 by case analysis, reports the path with Q rising and with Q falling, runs `report_dcalc` on each of the path's nine arcs, writes the SDF and exports both paths with `write_path_spice`. The export is given a file that holds only the cells' port lines, because with the kit's SPICE this build of OpenSTA stops with error 1605. A session that prints a warning or an error fails, and our readers of OpenSTA's reports stop at any line they do not know.
+The timing proof asks whether a timer reading our libraries times a path as ngspice does with the same corner's card. The path is `designs/chain.v`, a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. `lutrim paths --corner C` runs `tcl/path.tcl` in OpenSTA on the corner's committed libraries and no other, because OpenSTA names a cell's library from its first definition but times with the last one read. The script reads the constraints of `tcl/chain.sdc`, a 5 ns clock with a 50 ps `set_clock_transition` (an ideal clock ignores `set_input_transition`) and RESET_B held at 1 by case analysis. It then reports the path with Q rising and with Q falling, runs `report_dcalc` on each of the path's nine arcs, writes the SDF and exports both paths with `write_path_spice`. The export is given a file that holds only the cells' port lines, because with the kit's SPICE this build of OpenSTA stops with error 1605. A session that prints a warning or an error fails, and our readers of OpenSTA's reports stop at any line they do not know.
 
-Three checks hold OpenSTA to our own tables. Every delay and slew that `report_dcalc` prints must equal our own bilinear interpolation of the corner's table at the printed slew and load within 0.01 ps, so a session that timed with another library's tables fails even though it names ours. The path reports' stage delays, slews and input slews must be those of `report_dcalc`. A second session (`tcl/sdf.tcl`) reads the SDF back onto the linked design, must annotate every delay arc (`report_annotated_delay`) and must time both paths the same within 0.01 ps.
+Three checks hold OpenSTA to our own tables. Every delay and slew that `report_dcalc` prints must equal our own bilinear interpolation of the corner's table at the printed slew and load within 0.01 ps, so a session that timed with another library's tables fails even though it names ours. The path reports' stage delays, slews and input slews must be those of `report_dcalc`. A second session (`tcl/sdf.tcl`) reads the same constraints and the SDF onto the linked design, must annotate every delay arc (`report_annotated_delay`) and must time both paths the same within 0.01 ps.
 
 The exported deck does not run as written, so the replay is our own deck (`decks/path_replay.sp`), built in the export's instance order:
 
