@@ -504,7 +504,10 @@ def ngspice_lib(config):
     return adapter(config).lib_file
 
 
-def test_replay_that_fails_in_ngspice_writes_no_record(sky130, built):
+def test_replay_that_fails_in_ngspice_leaves_no_record(sky130, built):
+    earlier = proof.record_file(sky130, "tt")
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("{}")
     path = netlists.netlist(sky130, "tt", "clkinv_4")
     path.write_text(path.read_text().replace("sky130_fd_pr__nfet_01v8", "nokit_nfet"))
     # the two replays and the ring each fail, and whichever ends first is reported

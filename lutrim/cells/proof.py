@@ -175,6 +175,8 @@ def run(config, corner, count=None):
     cells = design_cells(config)
     where = folder(config, corner)
     with hold(where):
+        # a run that fails leaves no record behind for the report to take
+        record_file(config, corner).unlink(missing_ok=True)
         work = where / "sta"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
@@ -208,10 +210,12 @@ def run(config, corner, count=None):
         replays = {sense: replay.Replay(config, corner, work / f"export_{sense}_1.sp",
                                         replay.plan(reports[sense], sense), card)
                    for sense in SENSES}
-        ring_lib = ROOT / "libs" / config.kit / corner / \
-            f"{netlists.full_name(config, RING_CELL)}.lib"
         oscillator = ring.Ring(config, corner, RING_CELL, card)
-        estimate = ring.estimate(ring_lib, oscillator.name, oscillator.pin, oscillator.output)
+        ring_libs = [path for path in libs if path.stem == oscillator.name]
+        if not ring_libs:
+            raise DataError(f"no library of {oscillator.name} in libs/{config.kit}/{corner}")
+        estimate = ring.estimate(ring_libs[0], oscillator.name, oscillator.pin,
+                                 oscillator.output)
         jobs = [replays[sense].job(kit) for sense in SENSES] + [oscillator.job(kit,
                                                                               estimate["period"])]
         folders = [where / f"replay_{sense}" for sense in SENSES] + [where / "ring"]
