@@ -381,13 +381,14 @@ def render(config, records):
               "capacitance for its edge, until a lap moves no slew by 0.01 ps. The error is "
               "the estimate's absolute difference over the ngspice period (sign-off's row "
               "`path_delay_ring`, 10% bound).", "",
-              "| corner | ngspice period (ps) | frequency (GHz) | Liberty estimate (ps) | "
-              "laps | error (%) |",
-              "|---|---|---|---|---|---|"]
+              "| corner | ngspice period (ps) | ngspice (GHz) | Liberty estimate (ps) | "
+              "Liberty estimate (GHz) | laps | error (%) |",
+              "|---|---|---|---|---|---|---|"]
     for corner in corners:
         found = records[corner]["ring"]
         lines.append(f"| {corner} | {ps(found['ngspice_ns'])} | {1 / found['ngspice_ns']:.4f} | "
-                     f"{ps(found['estimate_ns'])} | {found['laps']} | {found['error_pct']:.2f} |")
+                     f"{ps(found['estimate_ns'])} | {1 / found['estimate_ns']:.4f} | "
+                     f"{found['laps']} | {found['error_pct']:.2f} |")
     if {"ref", "fit"} <= set(records):
         ref, fit = records["ref"]["ring"], records["fit"]["ring"]
         lines += ["", "Fit against ref:", "",
