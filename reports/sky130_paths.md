@@ -1,6 +1,6 @@
 # SKY130 timing proof: the chain and the ring oscillator at tt, ref and fit
 
-The numbers come from the records of `lutrim paths --kit sky130 --corner tt --figures` at commit a16ff2cab831 (tt), `lutrim paths --kit sky130 --corner ref --figures` at commit a16ff2cab831 (ref), `lutrim paths --kit sky130 --corner fit --figures` at commit a16ff2cab831 (fit).
+The numbers come from the records of `lutrim paths --kit sky130 --corner tt --figures` at commit 9864ab6baef3 (tt), `lutrim paths --kit sky130 --corner ref --figures` at commit 9864ab6baef3 (ref), `lutrim paths --kit sky130 --corner fit --figures` at commit 9864ab6baef3 (fit).
 
 The chain (`designs/chain.v`) is a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. OpenSTA reads the corner's committed libraries alone (9 files), times the path from the launch flop's CLK to the capture flop's D with a 5 ns clock of 50 ps transition, and gives every stage with `report_dcalc`. Each delay and slew that `report_dcalc` prints is checked against our own interpolation of the corner's tables at the printed slew and load (36 values at each corner), and the SDF that OpenSTA writes is read back in a second session, which must annotate every arc and time the path the same.
 
@@ -140,11 +140,11 @@ What the refit does to the timed path: the fit corner's delay less the ref corne
 
 11 clkinv_4 stages from the extracted netlist, started from alternating levels. The period is the mean of ten periods after five settling ones, at two nodes half the ring apart, which must agree within 0.1%. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and the next input's capacitance for its edge, until a lap moves no slew by 0.01 ps. The error is the estimate's absolute difference over the ngspice period (sign-off's row `path_delay_ring`, 10% bound).
 
-| corner | ngspice period (ps) | frequency (GHz) | Liberty estimate (ps) | laps | error (%) |
-|---|---|---|---|---|---|
-| tt | 856.23 | 1.1679 | 838.57 | 3 | 2.06 |
-| ref | 997.25 | 1.0028 | 980.59 | 3 | 1.67 |
-| fit | 995.95 | 1.0041 | 978.94 | 3 | 1.71 |
+| corner | ngspice period (ps) | ngspice (GHz) | Liberty estimate (ps) | Liberty estimate (GHz) | laps | error (%) |
+|---|---|---|---|---|---|---|
+| tt | 856.23 | 1.1679 | 838.57 | 1.1925 | 3 | 2.06 |
+| ref | 997.25 | 1.0028 | 980.59 | 1.0198 | 3 | 1.67 |
+| fit | 995.95 | 1.0041 | 978.94 | 1.0215 | 3 | 1.71 |
 
 Fit against ref:
 
