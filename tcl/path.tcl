@@ -1,15 +1,7 @@
 # Flop-to-flop path of designs/chain.v on one corner's libraries
-# Environment: LUTRIM_LIBERTY (the corner's libraries), LUTRIM_DESIGN, LUTRIM_SUBCKT, LUTRIM_OUT
+# Environment: as load_chain.tcl, and LUTRIM_SUBCKT, LUTRIM_OUT
 
-# OpenSTA names a cell's library from its first definition but times with the last one
-# read, so only the corner's own libraries are read here.
-foreach lib $env(LUTRIM_LIBERTY) {
-  read_liberty $lib
-}
-read_verilog $env(LUTRIM_DESIGN)
-link_design chain
-
-read_sdc [file join [file dirname [info script]] chain.sdc]
+source [file join [file dirname [info script]] load_chain.tcl]
 
 set out $env(LUTRIM_OUT)
 set launch [get_pins launch/CLK]

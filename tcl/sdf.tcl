@@ -1,13 +1,7 @@
 # The chain's SDF read back onto the linked design, in a session of its own
-# Environment: LUTRIM_LIBERTY, LUTRIM_DESIGN, LUTRIM_OUT
+# Environment: as load_chain.tcl, and LUTRIM_OUT
 
-foreach lib $env(LUTRIM_LIBERTY) {
-  read_liberty $lib
-}
-read_verilog $env(LUTRIM_DESIGN)
-link_design chain
-
-read_sdc [file join [file dirname [info script]] chain.sdc]
+source [file join [file dirname [info script]] load_chain.tcl]
 
 set out $env(LUTRIM_OUT)
 read_sdf $out/chain.sdf
