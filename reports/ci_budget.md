@@ -18,7 +18,7 @@ CI must finish within 60 minutes on two cores. The figures below come from one r
 | pending list | `lutrim pending` | 0.0 |
 | total | | 29.7 of 60 |
 
-The CI sample takes 4.1 to 4.6 minutes a corner. Its grid points (369 at tt and 390 at ref and fit, dfrtp_1's among them) are one round of 55 to 82 s. The rest is dfrtp_1's capacitances and its 63 searches from the committed brackets: 9 rounds of probes, 633 probes a corner, with no bracket widened. The first round holds the relaxed probe and both ends of every search (177 probes, 45 to 54 s), and each later round one probe of each of the 57 searches still open (16 to 20 s).
+The CI sample takes 4.0 to 4.8 minutes a corner. Its grid points (369 at tt and 390 at ref and fit, dfrtp_1's among them) are one round of 55 to 82 s. The rest is dfrtp_1's capacitances and its 63 searches from the committed brackets: 9 rounds of probes, 633 probes a corner, with no bracket widened. The first round holds the relaxed probe and both ends of every search (177 probes, 45 to 54 s), and each later round one probe of each of the 57 searches still open (16 to 20 s).
 
 Sign-off runs the timing proof's three corners side by side, so on two cores the six replays and three rings share the two workers. Its spec check took 63 s, against the plan's estimate of 3 minutes for the timing proof and 2 for its sign-off. The unit tests grew by 0.5 minutes, most of it the timing proof at tt in `tests/test_paths.py`.
 
