@@ -499,6 +499,41 @@ def test_replay_against_a_deck_written_by_hand(proved, sky130, tmp_path):
     assert found["clk_to_q"] == pytest.approx(launch.edges["fall"].delay, rel=0.01)
 
 
+RING_DECK = """* eleven clkinv_4 in a ring, written out by hand
+.lib "{lib}" tt
+.include {netlists}/sky130_fd_sc_hd__clkinv_4.sp
+.temp 25
+vpwr vpwr 0 dc 1.8
+vgnd vgnd 0 dc 0
+{stages}
+.ic v(a0)=1.8
+.control
+set num_threads=1
+tran 1p 12n 0 1p
+* one period, the tenth, at the fourth node
+meas tran period trig v(a3) val=0.9 fall=10 targ v(a3) val=0.9 fall=11
+quit
+.endc
+.end
+"""
+
+
+def test_ring_period_against_a_deck_written_by_hand(proved, sky130, tmp_path):
+    record, folder = proved
+    netlist_folder = folder.parent.parent / "cells" / "tt"
+    stages = "\n".join(f"x{k} a{k} vgnd vgnd vpwr vpwr a{(k + 1) % 11} sky130_fd_sc_hd__clkinv_4"
+                       for k in range(11))
+    deck = tmp_path / "ring.sp"
+    deck.write_text(RING_DECK.format(lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
+                                     stages=stages))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0
+    period = float(re.search(r"^period\s*=\s*(\S+)", done.stdout, re.M).group(1)) * 1e9
+    assert period == pytest.approx(record["ring"]["ngspice_ns"], rel=0.002)
+
+
 def ngspice_lib(config):
     from lutrim.kits import adapter
     return adapter(config).lib_file
