@@ -482,16 +482,8 @@ def test_replay_against_a_deck_written_by_hand(proved, sky130, tmp_path):
     netlist_folder = folder.parent.parent / "cells" / "tt"
     launch = sta.read_arcs(folder / "sta")[0][2]
     inverter = liberty.read(INVERTER)["cells"][0]["inputs"]["A"]
-    deck = tmp_path / "hand.sp"
-    deck.write_text(HAND_DECK.format(
-        lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
-        cap=repr(inverter["fall_capacitance"])))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                          text=True)
-    assert done.returncode == 0
-    found = {m.group(1): float(m.group(2)) * 1e9 for m in re.finditer(
-        r"^(path|clk_to_q)\s*=\s*(\S+)", done.stdout, re.M)}
+    found = by_hand(HAND_DECK.format(lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
+                                     cap=repr(inverter["fall_capacitance"])), tmp_path)
 
     assert found["path"] == pytest.approx(record["paths"]["rise"]["ngspice_ns"], abs=2e-4)
     # Into a capacitor of the Liberty value, CLK to Q with Q falling lands within 1% of
@@ -523,15 +515,25 @@ def test_ring_period_against_a_deck_written_by_hand(proved, sky130, tmp_path):
     netlist_folder = folder.parent.parent / "cells" / "tt"
     stages = "\n".join(f"x{k} a{k} vgnd vgnd vpwr vpwr a{(k + 1) % 11} sky130_fd_sc_hd__clkinv_4"
                        for k in range(11))
-    deck = tmp_path / "ring.sp"
-    deck.write_text(RING_DECK.format(lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
-                                     stages=stages))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+    found = by_hand(RING_DECK.format(lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
+                                     stages=stages), tmp_path)
+    assert found["period"] == pytest.approx(record["ring"]["ngspice_ns"], rel=0.002)
+
+
+def by_hand(text, folder):
+    """The measures (ns) that a deck written out in a test prints."""
+    deck = folder / "hand.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                           text=True)
     assert done.returncode == 0
-    period = float(re.search(r"^period\s*=\s*(\S+)", done.stdout, re.M).group(1)) * 1e9
-    assert period == pytest.approx(record["ring"]["ngspice_ns"], rel=0.002)
+    names = re.findall(r"^meas tran (\w+)", text, re.M)
+    found = {m.group(1): float(m.group(2)) * 1e9
+             for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)
+             if m.group(1) in names}
+    assert sorted(found) == sorted(names)
+    return found
 
 
 def ngspice_lib(config):
