@@ -504,11 +504,14 @@ def probe_block(index, probe, step_ps):
     lines.append(f"alter cload = {probe.load * 1e-12!r}")
     lines.append(f"tran 1p {probe.stop + 0.01!r}n 0 {step_ps!r}p")
     lines += probe.measures
-    # one print a measure, because print writes nothing when one of its vectors is missing
-    for k, name in enumerate(probe.names):
-        lines.append(f"print {name} {'>' if k == 0 else '>>'} s{index}_meas.txt")
-    lines.append("destroy all")
-    return lines
+    return lines + print_lines(probe.names, index) + ["destroy all"]
+
+
+def print_lines(names, index):
+    """One print a measure, because print writes nothing when one of its vectors is
+    missing."""
+    return [f"print {name} {'>' if k == 0 else '>>'} s{index}_meas.txt"
+            for k, name in enumerate(names)]
 
 
 def read_probe(names_of, may_miss_of):

@@ -130,6 +130,16 @@ def arc_tables(found, index_1, index_2, where, holder=None, keys=TABLES):
     return checked
 
 
+def default_group(cell, pin, output, where):
+    """The one timing group with no when from pin to output of a read cell."""
+    groups = [group for group in cell["outputs"].get(output, {}).get("timing", [])
+              if group["related_pin"] == pin and "when" not in group]
+    if len(groups) != 1:
+        raise DataError(f"{where}: {cell['name']} has {len(groups)} default timing groups "
+                        f"from {pin} to {output}, not one")
+    return groups[0]
+
+
 def literals(when):
     """The (pin, level) pairs of a when condition, in its own order."""
     return [(word.lstrip("!"), not word.startswith("!")) for word in when.split("&")]

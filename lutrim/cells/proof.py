@@ -92,12 +92,7 @@ def check_tables(arcs, cells, corner):
         if arc.library != library:
             raise DataError(f"report_dcalc of {from_pin} to {to_pin} names library "
                             f"{arc.library}, not {library}")
-        groups = [group for group in cell["outputs"].get(arc.to_pin, {}).get("timing", [])
-                  if group["related_pin"] == arc.from_pin and "when" not in group]
-        if len(groups) != 1:
-            raise DataError(f"{library}: {len(groups)} default timing groups from "
-                            f"{arc.from_pin} to {arc.to_pin}, not one")
-        group = groups[0]
+        group = liberty.default_group(cell, arc.from_pin, arc.to_pin, library)
         for edge in arc.edges.values():
             for kind, table, value in (("delay", f"cell_{edge.to_edge}", edge.table_delay),
                                        ("slew", f"{edge.to_edge}_transition", edge.table_slew)):

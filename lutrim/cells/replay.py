@@ -5,7 +5,7 @@ from pathlib import Path
 from string import Template
 
 from lutrim.cells import flop, netlists
-from lutrim.cells.char import DELAY_LEVEL, RAMP, SLEW_HIGH, SLEW_LOW
+from lutrim.cells.char import RAMP
 from lutrim.config import ROOT
 from lutrim.errors import DataError
 from lutrim.ngspice import Job
@@ -262,22 +262,18 @@ class Replay:
         return [_pwl_line("vclock", self.clock_net, clock), _pwl_line("vdata", "data", data)]
 
     def measures(self):
-        ramp, after, stop = self.times()
-        half, low, high = DELAY_LEVEL * self.vdd, SLEW_LOW * self.vdd, SLEW_HIGH * self.vdd
-        td = f"td={after!r}n"
-        lines = [f"meas tran clock_slew trig v({self.clock_net}) val={low!r} rise=1 {td} "
-                 f"targ v({self.clock_net}) val={high!r} rise=1 {td}",
-                 f"meas tran path trig v({self.clock_net}) val={half!r} rise=1 {td} "
-                 f"targ v({self.end}) val={half!r} {self.edges[-1][1]}=1 {td}",
+        _, after, stop = self.times()
+        vdd = self.vdd
+        lines = [flop.measure_slew("clock_slew", self.clock_net, "rise", after, vdd),
+                 flop.measure_delay("path", self.clock_net, "rise", after, self.end,
+                                    self.edges[-1][1], vdd),
                  f"meas tran q_before find v({self.launch_q}) at={after!r}n",
                  f"meas tran end_level find v({self.end}) at={stop!r}n"]
         for k, ((source, source_edge), (node, edge)) in enumerate(
                 zip(self.edges, self.edges[1:]), 1):
-            lines.append(f"meas tran stage{k} trig v({source}) val={half!r} {source_edge}=1 "
-                         f"{td} targ v({node}) val={half!r} {edge}=1 {td}")
-            start, end = (low, high) if edge == "rise" else (high, low)
-            lines.append(f"meas tran slew{k} trig v({node}) val={start!r} {edge}=1 {td} "
-                         f"targ v({node}) val={end!r} {edge}=1 {td}")
+            lines.append(flop.measure_delay(f"stage{k}", source, source_edge, after, node,
+                                            edge, vdd))
+            lines.append(flop.measure_slew(f"slew{k}", node, edge, after, vdd))
         return lines
 
     def names(self):
@@ -304,10 +300,8 @@ class Replay:
         names = self.names()
 
         def block(index, values):
-            lines = [f"tran 1p {stop!r}n 0 {STEP_PS!r}p", *self.measures()]
-            lines += [f"print {name} {'>' if k == 0 else '>>'} s{index}_meas.txt"
-                      for k, name in enumerate(names)]
-            return lines + ["destroy all"]
+            return [f"tran 1p {stop!r}n 0 {STEP_PS!r}p", *self.measures(),
+                    *flop.print_lines(names, index), "destroy all"]
 
         return Job(text, [], [{"path": self.plan.sense}], kit.spiceinit(),
                    f"path replay Q {self.plan.sense} at {self.corner}", files, block=block,

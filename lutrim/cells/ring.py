@@ -44,12 +44,7 @@ def tables(path, cell, pin, output):
     if not found:
         raise DataError(f"{path} holds no cell {cell}")
     cell_data = found[0]
-    groups = [group for group in cell_data["outputs"].get(output, {}).get("timing", [])
-              if group["related_pin"] == pin and "when" not in group]
-    if len(groups) != 1:
-        raise DataError(f"{path}: {cell} has {len(groups)} default timing groups from {pin} "
-                        f"to {output}, not one")
-    group = groups[0]
+    group = liberty.default_group(cell_data, pin, output, path)
     pin_data = cell_data["inputs"][pin]
     caps = {edge: pin_data.get(f"{edge}_capacitance", pin_data["capacitance"])
             for edge in ("rise", "fall")}
@@ -152,10 +147,8 @@ class Ring:
         names = tuple(line.split()[2] for line in self.measures())
 
         def block(index, values):
-            lines = [f"tran 1p {stop!r}n 0 {STEP_PS!r}p", *self.measures()]
-            lines += [f"print {name} {'>' if k == 0 else '>>'} s{index}_meas.txt"
-                      for k, name in enumerate(names)]
-            return lines + ["destroy all"]
+            return [f"tran 1p {stop!r}n 0 {STEP_PS!r}p", *self.measures(),
+                    *flop.print_lines(names, index), "destroy all"]
 
         return Job(text, [], [{"ring": self.cell}], kit.spiceinit(),
                    f"ring of {self.cell} at {self.corner}", files, block=block,
