@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import re
@@ -176,3 +177,26 @@ def write_fit(config):
     params, multipliers = read_record(record, config)
     return write(adapter(config), paths.cards(config.kit), "fit", multipliers, params,
                  literal=True, about=f"rebuilt from {record}")
+
+
+def digest(adapter, params, multipliers):
+    """One digest of what defines a card's devices: each device type's fitted
+    parameters with the multipliers folded into them, and the digest of each of the
+    kit's model files. The card file is left out, because its comment lines carry the
+    checkout's path."""
+    devices = {}
+    for device in adapter.config.devices:
+        own = sorted(device_params(params, device)) if params else []
+        devices[device.name] = {
+            param: repr(float(multipliers.get(device.name, {}).get(param, 1.0)))
+            for param in own}
+    models = {path.relative_to(adapter.pdk_root).as_posix():
+              hashlib.sha256(path.read_bytes()).hexdigest()
+              for path in adapter.model_files()}
+    text = json.dumps({"kit": adapter.config.kit, "devices": devices, "models": models},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:DIGEST_LENGTH]
+
+
+# hex digits of a card digest, as a library's comment carries it
+DIGEST_LENGTH = 16

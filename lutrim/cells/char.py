@@ -53,6 +53,30 @@ def card_file(config, corner):
     raise DataError(f"unknown corner {corner!r} (corners: {', '.join(netlists.CORNERS)})")
 
 
+def card_record(config, corner):
+    """The record that defines a corner's card, or None at tt, where the kit's own
+    devices are simulated."""
+    if corner == "tt":
+        return None
+    if corner == "ref":
+        path = paths.reference(config.kit) / "ref.json"
+        if not path.is_file():
+            raise DataError(f"no reference card record {path}; run lutrim targets")
+        return path
+    if corner == "fit":
+        return paths.committed_fit(config.kit)
+    raise DataError(f"unknown corner {corner!r} (corners: {', '.join(netlists.CORNERS)})")
+
+
+def card_digest(config, corner):
+    """The digest of the devices that a corner simulates (cards.digest)."""
+    record = card_record(config, corner)
+    if record is None:
+        return cards.digest(adapter(config), {}, {})
+    params, multipliers = cards.read_record(record, config)
+    return cards.digest(adapter(config), params, multipliers)
+
+
 def kit_liberty(config):
     """The path and text of the kit's Liberty."""
     path = adapter(config).pdk_root / config.section("cells")["liberty"]
@@ -898,7 +922,7 @@ def library(cell, header):
         for pin, found in cell.constraints().items():
             data["inputs"][pin]["constraints"] = found
     return {"name": f"{cell.name}__{cell.corner}", "header": header,
-            "corner": cell.corner, "voltage": float(kit["vdd"]),
+            "card": card_digest(cell.config, cell.corner), "corner": cell.corner, "voltage": float(kit["vdd"]),
             "temperature": float(kit["temp"]), "process": 1.0, "cells": [data]}
 
 

@@ -36,6 +36,9 @@ NAME = re.compile(r"[A-Za-z_]\w*")
 WHEN = re.compile(r"!?[A-Za-z_]\w*(?:&!?[A-Za-z_]\w*)*")
 SDF_LITERAL = re.compile(r"\s*([A-Za-z_]\w*)\s*==\s*1'b([01])\s*")
 DIGITS = 10
+# the library's comment names the digest of the card its cells were simulated with
+CARD = re.compile(r"[0-9a-f]{16}")
+CARD_COMMENT = re.compile(r"card ([0-9a-f]{16})")
 
 # supply, pg_type, related_bias_pin, at the supply voltage
 SUPPLIES = (("VPWR", "primary_power", "VPB", True), ("VGND", "primary_ground", "VNB", False),
@@ -197,6 +200,10 @@ def check(library):
     if not isinstance(out["header"], str) or "*/" in out["header"]:
         raise DataError(f"library header must be text without '*/': {out['header']!r}")
     name(out["corner"], "library corner")
+    if library.get("card") is not None:
+        out["card"] = library["card"]
+        if not isinstance(out["card"], str) or not CARD.fullmatch(out["card"]):
+            raise DataError(f"library card digest must be 16 hex digits: {out['card']!r}")
     for key in ("voltage", "temperature", "process"):
         out[key] = real(out[key], f"library {key}")
     cells = sequence(out["cells"], "library cells")
@@ -611,7 +618,10 @@ def library_group(library):
                 shape = tuple(len(constraint[key]) for key in ("index_1", "index_2")
                               if key in constraint)
                 checks.setdefault(shape, constraint)
-    attributes = [
+    attributes = []
+    if library.get("card") is not None:
+        attributes.append(Attribute("comment", EscapedString(f"card {library['card']}")))
+    attributes += [
         Attribute("delay_model", EscapedString("table_lookup")),
         *[Attribute(key, EscapedString(unit)) for key, unit in UNITS],
         Attribute("capacitive_load_unit", ["1", "pf"]),
@@ -959,11 +969,18 @@ def read(path):
             raise DataError(f"{where} capacitive_load_unit is not (1, pf)")
 
         header = re.match(r"\s*/\*(.*?)\*/", source, re.DOTALL)
+        comment = at_most_one(top, "comment", where)
+        card = None
+        if comment is not None:
+            found = CARD_COMMENT.fullmatch(comment.strip())
+            if found is None:
+                raise DataError(f"{where} comment {comment!r} names no card digest")
+            card = found.group(1)
         corner = text(one(top, "default_operating_conditions", where))
         conditions = one_group(top, "operating_conditions", where, EscapedString(corner))
         library = {"name": text(top.args[0]),
                    "header": header.group(1).strip() if header else "",
-                   "corner": corner,
+                   "card": card, "corner": corner,
                    **{key: value(conditions, key, f"{where} operating_conditions")
                       for key in ("voltage", "temperature", "process")},
                    "cells": [read_cell(cell) for cell in top.get_groups("cell")]}

@@ -50,6 +50,25 @@ class Sky130:
     def model_lines(self):
         return f'.lib "{self.lib_file}" {self.section}'
 
+    def model_files(self):
+        """The files that define the kit's devices: the library, the files its section
+        includes, and the model file whose subcircuits the cards rewrite."""
+        text = self.lib_file.read_text()
+        block = re.search(rf"^\.lib\s+{re.escape(self.section)}\s*$(.*?)^\.endl",
+                          text, re.M | re.S | re.I)
+        if block is None:
+            raise KitError(f"{self.lib_file.name} has no section {self.section}")
+        found = [self.lib_file]
+        for name in re.findall(r"^\.include\s+\"?([^\s\"]+)", block.group(1), re.M | re.I):
+            path = self.lib_file.parent / name
+            if not path.is_file():
+                raise KitError(f"{self.lib_file.name} section {self.section} includes "
+                               f"{name}, which is missing")
+            found.append(path)
+        if self.models_file not in found:
+            found.append(self.models_file)
+        return found
+
     def device_name(self, device, card=None):
         return device.model if card is None else f"{device.model}__{card}"
 
