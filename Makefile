@@ -95,9 +95,11 @@ paths: install
 	cp build/sky130/paths.md reports/sky130_paths.md
 
 # a reference seed that no committed run uses, as a score outside CI
+# The runner is not timed here, so the reports mark their throughput section as not run.
 fresh-seed: install
 	LUTRIM_BUILD=$(SEED_BUILD) lutrim run --kit sky130 --config tests/cases/sky130_seed31337.toml
 	LUTRIM_BUILD=$(SEED_BUILD) lutrim figures --kit sky130 --config tests/cases/sky130_seed31337.toml
+	LUTRIM_BUILD=$(SEED_BUILD) lutrim report --kit sky130 --config tests/cases/sky130_seed31337.toml
 
 clean:
 	rm -rf build

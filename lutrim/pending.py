@@ -1,3 +1,4 @@
+import ast
 import re
 from fnmatch import fnmatchcase
 from pathlib import Path
@@ -6,6 +7,13 @@ from lutrim.errors import DataError
 
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 OPEN = ("not built yet", "not characterised yet", "tool:")
+LISTED = "listed miss:"
+
+# a test as pytest names it, from the checkout (tests/test_paths.py::test_name)
+NODE = re.compile(r"(?<![\w./-])[\w./-]+\.py(?:::\w+)+")
+# a measured number with its unit or a percentage (411.1 ps, 3.0%, 1.04 V)
+FIGURE = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?\s?"
+                    r"(?:%|(?:[fpnuµmkMG]?(?:s|m|V|A|F|W|Hz|ohm|Ω)|°C|K)(?!\w))")
 
 
 def numbered(path, what):
@@ -118,10 +126,15 @@ def fault(key, reason, gate_list, names):
 
     if not check:
         return "the key is neither lutrim:PART nor NAME:CHECK[:ITEM]"
+    if reason.startswith(LISTED):
+        if name != "lutrim":
+            return "a listed miss stands under our own key, lutrim:PART"
+        return listed_fault(reason)
     if name == "lutrim":
         if reason.startswith(OPEN):
             return None
-        return "a project row is a part not built yet or not characterised yet, or a tool: row"
+        return ("a project row is a part not built yet or not characterised yet, a tool: "
+                "row, or a listed miss: with its measured figure and its test")
     if not any(matches(name, known) for known in names):
         return f"no sign-off configuration {name}.toml"
     if check not in CHECKS:
@@ -129,17 +142,89 @@ def fault(key, reason, gate_list, names):
     return None
 
 
-def check(path):
+def listed_fault(reason):
+    tests = NODE.findall(reason)
+    if len(tests) != 1:
+        return ("a listed miss: names exactly one test, which stays in as a strict expected "
+                "failure (tests/FILE.py::TEST)")
+    if not FIGURE.search(NODE.sub("", reason)):
+        return "a listed miss: gives its measured figure, a number with its unit or %"
+    return None
+
+
+def expected_failures(tests):
+    """The strict expected failures of a tests folder, named as pytest names them from
+    the folder's parent (tests/test_paths.py::test_name)."""
+    tests = Path(tests)
+    if not tests.is_dir():
+        raise DataError(f"tests folder {tests} is missing")
+    found = []
+    for path in sorted({*tests.rglob("test_*.py"), *tests.rglob("*_test.py")}):
+        try:
+            tree = ast.parse(path.read_bytes(), str(path))
+        except (SyntaxError, ValueError) as error:
+            raise DataError(f"{path} cannot be read for its expected failures: "
+                            f"{error}") from None
+        prefix = path.relative_to(tests.parent).as_posix()
+        found += [f"{prefix}::{name}" for name in strict_tests(tree.body)]
+    return found
+
+
+def strict_tests(body, outer=""):
+    for node in body:
+        if isinstance(node, ast.ClassDef):
+            yield from strict_tests(node.body, f"{outer}{node.name}::")
+        elif isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            # a mark on one case of parametrize (pytest.param(..., marks=...)) counts too
+            if any(strict_xfail(part) for decorator in node.decorator_list
+                   for part in ast.walk(decorator)):
+                yield outer + node.name
+
+
+def strict_xfail(node):
+    if not isinstance(node, ast.Call) or not isinstance(node.func, ast.Attribute):
+        return False
+    if node.func.attr != "xfail" or not isinstance(node.func.value, ast.Attribute) \
+            or node.func.value.attr != "mark":
+        return False
+    return any(keyword.arg == "strict" and isinstance(keyword.value, ast.Constant)
+               and keyword.value.value is True for keyword in node.keywords)
+
+
+def check(path, tests):
+    """The rows of a pending list, each of which may stand, with every strict expected
+    failure in the tests folder named by exactly one listed miss."""
     path = Path(path)
     rows = read(path)
     gate_list = gates(path.parent)
     names = configurations(path.parent)
+    failures = expected_failures(tests)
 
     bad = [(number, key, reason, fault(key, reason, gate_list, names)) for number, key, reason in rows]
-    bad = [row for row in bad if row[3]]
+    named = {}
+    for number, key, reason in rows:
+        found = NODE.findall(reason)
+        if not (key.startswith("lutrim:") and reason.startswith(LISTED)) or len(found) != 1:
+            continue
+        if found[0] not in failures:
+            why = f"{found[0]} is no strict expected failure in {tests}"
+        elif found[0] in named:
+            why = f"{found[0]} is named by line {named[found[0]]} too"
+        else:
+            named[found[0]] = number
+            continue
+        bad.append((number, key, reason, why))
+    bad = sorted(row for row in bad if row[3])
+    unlisted = [test for test in failures if test not in named]
+    parts = []
     if bad:
-        lines = "\n".join(f"  line {n}: {k}  {r}\n    {why}" for n, k, r, why in bad)
-        raise DataError(f"{path} holds rows that may not be pending:\n{lines}")
+        parts.append(f"{path} holds rows that may not be pending:\n" + "\n".join(
+            f"  line {n}: {k}  {r}\n    {why}" for n, k, r, why in bad))
+    if unlisted:
+        parts.append(f"{path} lacks a listed miss: row for these strict expected failures "
+                     f"of {tests}:\n" + "\n".join(f"  {test}" for test in unlisted))
+    if parts:
+        raise DataError("\n".join(parts))
     return rows
 
 

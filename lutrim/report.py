@@ -1,3 +1,5 @@
+import os
+
 from lutrim import paths
 from lutrim.errors import DataError
 from lutrim.files import Outputs, check_digest, made_by, read_json, read_npz
@@ -45,6 +47,11 @@ def plots(config, summary, targets, bank, final, outputs):
             figure.savefig(outputs.temp(folder / f"{device}_{geometry}.png"), dpi=80)
             plt.close(figure)
     return folder
+
+
+NOT_TIMED = """Not run. The build holds no `speed.json`, so the runner was not timed
+(`make fresh-seed` runs no `lutrim speed`). Run `lutrim speed --kit {kit}` before
+`lutrim report` to fill this section."""
 
 
 def release1(config, inputs):
@@ -112,18 +119,24 @@ because several multiplier sets can give nearly the same curves, and no gate use
 
 ## Throughput
 
-Measured by `{speed['made_by']['command']}` at commit {speed['made_by']['commit']}, on
+{throughput(config, speed)}
+
+In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
+"""
+    return text
+
+
+def throughput(config, speed):
+    if speed is None:
+        return NOT_TIMED.format(kit=config.kit)
+    return f"""Measured by `{speed['made_by']['command']}` at commit {speed['made_by']['commit']}, on
 {speed['cores']} pinned cores, with one ngspice thread a session. Through lutrim's runner one session ran {speed['sets']} sets at
 {speed['runner_sets_per_s']:.2f} sets/s, and a bare ngspice loop of the same deck and
 sets (alterparam, reset and the sweeps, with nothing written) ran at
 {speed['bare_sets_per_s']:.2f} sets/s, a ratio of {speed['ratio']:.2f}. Both include the
 library load. The uncached bank of {speed['bank_sets']} sets ran at
 {speed['bank_sets_per_s']['1']:.2f} sets/s on one worker and
-{speed['bank_sets_per_s']['2']:.2f} sets/s on two.
-
-In the flow run, {bank_speed[0].lower() + bank_speed[1:]}{flat}
-"""
-    return text
+{speed['bank_sets_per_s']['2']:.2f} sets/s on two."""
 
 
 def release2(config, inputs):
@@ -297,8 +310,12 @@ def read_inputs(config):
               "bank_screened": load_summary(config, "screened"),
               "screen": read_json(build / "screen.json", "screening summary",
                                   f"; run lutrim screen --kit {kit} first"),
-              "speed": read_json(build / "speed.json", "throughput record",
-                                 f"; run lutrim speed --kit {kit} first")}
+              "speed": None}
+    # A build that was never timed (make fresh-seed's) still gets its reports, with the
+    # throughput section marked as not run. Every other input must be there.
+    if timed(config):
+        inputs["speed"] = read_json(build / "speed.json", "throughput record",
+                                    f"; run lutrim speed --kit {kit} first")
     inputs["bank_npz"] = read_npz(build / "bank.npz", ("drain", "anchor_drain"), "bank file")
     from lutrim import fit
     for set_name in ("seven", "screened"):
@@ -322,6 +339,10 @@ def read_inputs(config):
         raise DataError(f"{build / 'screen.csv'} is missing; run lutrim screen --kit {kit} "
                         f"first") from None
     return inputs
+
+
+def timed(config):
+    return os.path.lexists(paths.build(config.kit) / "speed.json")
 
 
 def write(config):

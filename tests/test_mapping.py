@@ -411,6 +411,35 @@ def test_stat_counts():
     assert mapping.counts(STAT) == mapping.counts(STAT, "adder4")
 
 
+EMPTY_STAT = """
+3. Printing statistics.
+
+=== tied ===
+
+        +----------Local Count, excluding submodules.
+        |
+        2 wires
+        2 wire bits
+        2 public wires
+        2 public wire bits
+        2 ports
+        2 port bits
+"""
+
+
+def test_stat_of_a_module_without_cells():
+    # stat gives no cell total for a module of no cell, only its wires and ports
+    assert mapping.counts(EMPTY_STAT, "tied") == {}
+    assert mapping.mapped(EMPTY_STAT, "tied") == {}
+
+    # a line that is neither, or no port count, is no empty module
+    for garbled in (EMPTY_STAT.replace("2 port bits", "2 port bits\n        1 cels"),
+                    EMPTY_STAT.replace("        2 ports\n", ""),
+                    EMPTY_STAT.replace("2 wire bits", "2 wire bitz")):
+        with pytest.raises(DataError, match="stat output gives no cell total"):
+            mapping.counts(garbled, "tied")
+
+
 def test_generic_cells_fail():
     generic = STAT.replace("sky130_fd_sc_hd__o21ai_2", "$_XOR_")
     assert mapping.counts(generic)["$_XOR_"] == 4
@@ -842,3 +871,60 @@ def test_map_inputs_in_the_map_folder_are_refused(libs, tmp_path, capsys, sky130
         mapping.check(fresh / "adder4.v", sorted(libs.values()), "adder4", map_folder)
     assert listing(map_folder) == good
     assert around(map_folder) == ["adder4"]
+
+
+# the map command's messages, against the committed libraries
+
+def test_yosys_error_is_told_once(tmp_path, capsys, sky130):
+    from lutrim import cli
+    garbled = tmp_path / "counter.v"
+    garbled.write_text(COUNTER.read_text().replace("endmodule", ""))
+    cases = [([], r"ERROR: Module `nosuch' not found!"),
+             (["--design", str(garbled)], re.escape(str(garbled)) + r":\d+: ERROR: syntax error")]
+    for design, error in cases:
+        assert cli.main(["map", "--kit", "sky130", "--corner", "tt", *design,
+                         "--top", "nosuch"]) == 1
+        lines = capsys.readouterr().err.splitlines()
+        assert lines[0] == "lutrim: yosys exited with status 1:"
+        assert len(lines) == 2 and re.match("  " + error, lines[1]), lines
+
+
+def test_design_without_top_is_refused_before_yosys(capsys, sky130, build_folder):
+    from lutrim import cli
+    for figures in ([], ["--figures"]):
+        assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--design",
+                         "designs/counter.v", *figures]) == 1
+        captured = capsys.readouterr()
+        assert captured.err == ("lutrim: --design designs/counter.v needs --top, the name "
+                                "of its top module\n")
+        assert captured.out == ""
+    assert not (build_folder / "sky130" / "map").exists()
+
+    # the adder needs neither, and takes its own top when given
+    for top in ([], ["--top", "adder4"]):
+        assert cli.main(["map", "--kit", "sky130", "--corner", "tt", *top]) == 0
+        assert capsys.readouterr().out.startswith("  designs/adder4.v mapped at tt")
+    assert cli.main(["map", "--kit", "sky130", "--corner", "tt", "--design",
+                     "designs/counter.v", "--top", "counter"]) == 0
+    assert "4 sky130_fd_sc_hd__dfrtp_1" in capsys.readouterr().out
+
+
+def test_design_of_no_cell_says_so(tmp_path, capsys, sky130):
+    from lutrim import cli
+    design = tmp_path / "tied.v"
+    design.write_text("module tied (input a, output y, output z);\n"
+                      "    assign y = 1'b0;\n"
+                      "    assign z = a;\n"
+                      "endmodule\n")
+    command = ["map", "--kit", "sky130", "--corner", "tt", "--design", str(design),
+               "--top", "tied"]
+    told = (f"lutrim: {design} maps to no cell, because synthesis left no logic in tied "
+            f"(each output is a constant, an input or undriven)\n")
+    assert cli.main(command) == 1
+    assert capsys.readouterr().err == told
+
+    # a figure of 0 for sign-off
+    assert cli.main([*command, "--figures"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "tied_mapped = 0\n"
+    assert captured.err == told

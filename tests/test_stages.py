@@ -138,8 +138,9 @@ def test_stage_refuses_targets_of_another_configuration(flow, tmp_path):
 
 
 def test_report_fails_before_writing(flow):
+    # the flow ran no lutrim speed, which the report reads past, and left no reference
     small, build = flow
-    with pytest.raises(DataError, match="run lutrim speed"):
+    with pytest.raises(DataError, match="run lutrim targets --kit sky130"):
         report.write(small)
     assert not (build / "release1.md").exists() and not (build / "release2.md").exists()
 

@@ -32,6 +32,9 @@ ABC_PROBLEM = re.compile(r"warning|error|cannot|can't|fail|not find|not found|sk
 GROUP_HEAD = re.compile(r"(\w+)\s*\(\s*\"?([^()\"]*?)\"?\s*\)\s*$")
 MODULE = re.compile(r"^=== (\S+) ===$")
 TOTAL = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+cells$")
+PORTS = re.compile(r"^\s*\d+(?:\s+(?:[-+.\deE]+|-))?\s+ports$")
+WIRES = re.compile(r"^\s*\d+(?:\s+(?:[-+.\deE]+|-))?\s+"
+                   r"(?:public )?(?:wires|wire bits|ports|port bits|memories|memory bits)$")
 ROW = re.compile(r"^\s*(\d+)(?:\s+(?:[-+.\deE]+|-))?\s+(\S+)$")
 UNKNOWN_AREA = re.compile(r"Area for cell type \\?(\S+) is unknown")
 LEGALIZE = re.compile(r"cannot be legalized")
@@ -130,23 +133,38 @@ def run(design, libs, top, folder):
 
     text = log.read_text(errors="replace") if log.is_file() else ""
     if done.returncode != 0:
-        errors = [line for line in (text + done.stderr).splitlines() if "ERROR" in line]
-        # dfflibmap stops Yosys at the first flop that no library cell can take, and
-        # every ERROR line is both in the log and on stderr
+        said = told(text, done.stderr)
+        errors = [line for line in said if "ERROR" in line]
+        # dfflibmap stops Yosys at the first flop that no library cell can take
         if any(LEGALIZE.search(line) for line in errors):
             left = ", ".join(f"{count} {name}" for name, count in flops(text, top).items())
             raise MappingFailure(failure(
                 f"the libraries hold no flip-flop for the design's flops, so dfflibmap "
-                f"left {left} as generic cells", list(dict.fromkeys(errors))))
+                f"left {left} as generic cells", errors))
         raise MappingFailure(failure(f"yosys exited with status {done.returncode}",
-                                     errors or (text + done.stderr).splitlines()[-15:]))
+                                     errors or said[-15:]))
     noted = warnings(text)
     if noted:
         raise MappingFailure(failure("yosys or ABC warned while mapping", noted))
 
     if not stat_file.is_file():
         raise DataError(failure("yosys wrote no statistics", text.splitlines()[-15:]))
-    return mapped(stat_file.read_text(), top)
+    found = mapped(stat_file.read_text(), top)
+    if not found:
+        raise MappingFailure(f"{design} maps to no cell, because synthesis left no logic "
+                             f"in {top or 'its top module'} (each output is a constant, "
+                             f"an input or undriven)")
+    return found
+
+
+def told(log, stderr):
+    """The lines of a Yosys run's log, then those of its stderr that the log lacks.
+
+    Yosys under -q writes each error both to its log and to stderr, so taking both
+    whole would give every error twice."""
+    lines = log.splitlines()
+    seen = set(lines)
+    return lines + [line for line in stderr.splitlines() if line not in seen]
 
 
 def beside(folder, suffix):
@@ -281,13 +299,20 @@ def counts(text, top=None):
         raise DataError(f"stat output holds {len(modules)} matching modules, not one")
 
     start = modules[0][0] + 1
-    total = None
+    total, counted = None, []
     for index in range(start, len(lines)):
         if MODULE.match(lines[index].strip()):
             break
         if match := TOTAL.match(lines[index]):
             total, start = int(match.group(1)), index + 1
             break
+        if re.match(r"\s*\d", lines[index]):
+            counted.append(lines[index])
+    # stat leaves out the cell total of a module that holds no cell, and counts only
+    # its wires and ports
+    if total is None and any(PORTS.match(line) for line in counted) \
+            and all(WIRES.match(line) for line in counted):
+        return {}
     if total is None:
         raise DataError("stat output gives no cell total")
 
