@@ -1,5 +1,6 @@
-/* written by lutrim char --kit sky130 --corner fit at commit 6e2b9ef58f60 */
+/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit at commit f80c2d34710c */
 library ("sky130_fd_sc_hd__dfrtp_1__fit") {
+  comment : "card a8fb65c14668a32f";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,5 +1,6 @@
-/* written by lutrim char --kit sky130 --corner ref at commit 6e2b9ef58f60 */
+/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref at commit f80c2d34710c */
 library ("sky130_fd_sc_hd__buf_1__ref") {
+  comment : "card bf3162eee7d877ab";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";

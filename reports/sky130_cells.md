@@ -1,6 +1,6 @@
 # SKY130 cells: characterisation at tt, ref and fit
 
-Made by `lutrim report --kit sky130 --only cells` at commit e715516c6e7f.
+Made by `LUTRIM_JOBS=5 lutrim report --kit sky130 --only cells` at commit f80c2d34710c with uncommitted changes.
 
 We characterise 9 sky130_fd_sc_hd cells with ngspice at three
 corners. The tt corner runs the kit's own devices, ref runs the hidden reference card, and
@@ -33,8 +33,8 @@ each state below it, named by its `when`, which compares the two corners' tables
 state on the same terms. The states of the two corners are paired by their `when`. The row
 "all" pools the default groups.
 
-The numbers come from the records of `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and
-`lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
+The numbers come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and
+`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
 
 Delay (cell_rise and cell_fall together):
 
@@ -114,9 +114,9 @@ The deck is our own (`decks/fit_ref_point.sp`). It loads the kit's library at tt
 and the corner's netlist, drives a straight ramp and takes delay and slew with `meas` at the
 kit's thresholds, with a largest time step of 1 ps. The point lies on fit's grid too, so both table values are exact.
 
-The runs were made by `lutrim report --kit sky130 --only cells` at commit e715516c6e7f, in
+The runs were made by `LUTRIM_JOBS=5 lutrim report --kit sky130 --only cells` at commit f80c2d34710c with uncommitted changes, in
 `build/sky130/runs/fit_ref_point`. The table values are from the records of
-`lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
+`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
 
 | corner | delay, run (ps) | cell_rise, table (ps) | slew, run (ps) | rise_transition, table (ps) |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ runs over the side states, because that is the state our default groups keep. Po
 
 Sign-off compared our tt tables, at their own grid points, with the kit's Liberty read at
 those points. It ran as `signoff run signoff/sky130_cells.toml` on the committed tt
-libraries, whose header reads "written by lutrim char --kit sky130 --corner tt at commit 6e2b9ef58f60", and its report is
+libraries, whose header reads "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt at commit f80c2d34710c", and its report is
 `build/signoff/sky130_cells/report.json` (verdict OPEN). Sign-off's figure kit_median_error_tt_extracted_pct is
 4.4414%, and its reference item reads "4.4414 % (at most 10), the median of 7100 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
 
@@ -180,7 +180,7 @@ pulse and fall_constraint the low one. Its search starts at its floor, the rail-
 time of the pin's ramp (transition / 0.6), because a pulse cannot be narrower than its own
 ramps. Where the floor already passes, the floor is the width, and the entry is marked
 "(floor)" below. Of the 9 pulse-width entries, 6 are floored at tt, 6 at ref and 6 at fit, in the records of
-`lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60 (tt), `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
+`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c (tt), `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
 
 The flop's 4 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at every corner, because only `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` are renamed to the card's devices (counted in the netlists of `lutrim netlists` in `build/sky130/cells`). Sign-off's figure
 kit_median_error_tt_extracted_pct covers delays and slews, not these timing checks.
@@ -190,7 +190,7 @@ kit_median_error_tt_extracted_pct covers delays and slews, not these timing chec
 Both corners search at the same points, so their entries are compared one by one, with no
 interpolation. The median is that of fit - ref, and the worst is the difference of largest
 magnitude, with its sign, named by its entry. The row "all" pools every entry. The numbers
-come from the records of `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60 (ref) and `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60 (fit).
+come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
 
 | pin | check | table | entries | median (ps) | worst (ps) | worst at |
 |---|---|---|---|---|---|---|
@@ -209,7 +209,7 @@ come from the records of `lutrim char --kit sky130 --corner ref` at commit 6e2b9
 
 The table gives each entry at the three corners, in ps. The kit's own values, read from
 the dfrtp_1 group of `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` at the same points, stand beside our tt values for
-reading only. The tt values come from the records of `lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60.
+reading only. The tt values come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c.
 
 | pin | check | table | CLK (ns) | pin (ns) | ref (ps) | fit (ps) | fit - ref (ps) | tt (ps) | kit (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -336,7 +336,7 @@ the default group's slew. The two largest excesses need not lie at the same entr
 Each round simulates the grid and the centres of its cells, and the grid below is that of
 the last round. The centres of the default group and of every state's group are checked,
 and a centre is named with its group (default, or the state's `when`). The numbers come
-from the records of `lutrim char --kit sky130 --corner tt` at commit 6e2b9ef58f60; `lutrim char --kit sky130 --corner ref` at commit 6e2b9ef58f60; `lutrim char --kit sky130 --corner fit` at commit 6e2b9ef58f60.
+from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c; `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c; `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c.
 
 | corner | cell | pin | sense | grid | rounds | status |
 |---|---|---|---|---|---|---|
@@ -784,7 +784,7 @@ Every arc passed its centre check.
 
 A cell is written to a corner's library when every one of its arcs passed the centre check,
 and a cell left out is named with the worst centre of the arc that missed. The committed
-libraries in `libs/sky130` were read, and their headers read "written by lutrim char --kit sky130 --corner fit at commit 6e2b9ef58f60"; "written by lutrim char --kit sky130 --corner ref at commit 6e2b9ef58f60"; "written by lutrim char --kit sky130 --corner tt at commit 6e2b9ef58f60".
+libraries in `libs/sky130` were read, and their headers read "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit at commit f80c2d34710c"; "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref at commit f80c2d34710c"; "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt at commit f80c2d34710c".
 
 | corner | cells written | arcs written | when groups written | cells | left out |
 |---|---|---|---|---|---|
