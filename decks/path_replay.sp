@@ -1,4 +1,4 @@
-* lutrim path replay: $path at the $corner corner, from $export
+* lutrim $path at the $corner corner, from $export
 $models
 .temp $temp
 
@@ -8,6 +8,6 @@ vgnd vgnd 0 dc 0
 * clock ramp from the clock transition of tcl/path.tcl, and the launch flop's data
 $sources
 
-* the exported gates in order, nets joined directly, then the capture flop
+* the exported gates in order with nets joined directly, then their load
 $instances
 .end

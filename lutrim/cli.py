@@ -87,6 +87,9 @@ def _report(args, config):
     from lutrim import report
     for path in report.write(config):
         print(f"  report written to {path}")
+    if not report.timed(config):
+        print(f"  throughput section not run: the build holds no speed.json (lutrim speed "
+              f"--kit {config.kit} times the runner)")
 
 
 def _figures(args, config):
@@ -118,14 +121,19 @@ def _map(args, config):
     from lutrim import paths
     from lutrim.cells import mapping
     from lutrim.config import ROOT
+    design, top = args.design, args.top
+    if design is None:
+        design, top = "designs/adder4.v", top or "adder4"
+    elif top is None:
+        raise DataError(f"--design {design} needs --top, the name of its top module")
     folder = args.libs or ROOT / "libs" / config.kit / args.corner
     libs = sorted(str(path) for path in Path(folder).glob("*.lib"))
     if not libs:
         raise DataError(f"no libraries in {folder}")
-    name = Path(args.design).stem
+    name = Path(design).stem
     # a folder a design, since sign-off may map the adder and the counter at once
     try:
-        found = mapping.check(args.design, libs, args.top,
+        found = mapping.check(design, libs, top,
                               paths.build(config.kit) / "map" / args.corner / name)
     except mapping.MappingFailure as failure:
         if not args.figures:
@@ -138,13 +146,13 @@ def _map(args, config):
         print(f"{name}_mapped = 1")
         print(f"{name}_cells = {sum(found.values())}")
         return
-    print(f"  {args.design} mapped at {args.corner} with {len(libs)} libraries: "
+    print(f"  {design} mapped at {args.corner} with {len(libs)} libraries: "
           + ", ".join(f"{count} {name}" for name, count in sorted(found.items())))
 
 
 def _paths(args, config):
     from lutrim.cells import proof
-    record = proof.run(config, args.corner)
+    record = proof.run(config, args.corner, where=args.libs)
     if args.figures:
         for name, value in record["figures"].items():
             print(f"{name} = {value:.6g}")
@@ -164,9 +172,13 @@ def _pending(args):
         if args.kit is None:
             raise DataError("--left-out needs --kit, whose build holds the records")
         _left_out(args, config_module.load(args.kit, args.config))
-    rows = pending.check(args.file)
-    print(f"{args.file}: {len(rows)} open rows, each an unbuilt part, a tool row or a "
-          f"sign-off key that is no accuracy gate")
+    from lutrim.config import ROOT
+    rows = pending.check(args.file, ROOT / "tests")
+    listed = sum(reason.startswith(pending.LISTED) for _, _, reason in rows)
+    print(f"{args.file}: {len(rows)} open rows, each an unbuilt part, a tool row, a listed "
+          f"miss or a sign-off key that is no accuracy gate")
+    print(f"{args.file}: every strict expected failure in tests/ ({listed}) stands as a "
+          f"listed miss")
 
 
 def _left_out(args, config):
@@ -253,13 +265,16 @@ def parser():
     mapped.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
     mapped.add_argument("--libs", type=Path, help="folder of the libraries "
                                                   "(default libs/KIT/CORNER)")
-    mapped.add_argument("--design", default="designs/adder4.v")
-    mapped.add_argument("--top", default="adder4")
+    mapped.add_argument("--design", help="Verilog file of the design "
+                                          "(default designs/adder4.v, whose top is adder4)")
+    mapped.add_argument("--top", help="top module, needed with --design")
     mapped.add_argument("--figures", action="store_true",
                         help="print name = number lines for sign-off, 0 when it does not map")
     timed = add("paths", _paths, "time the chain in OpenSTA, replay it in ngspice and run "
                                  "the ring oscillator at one corner")
     timed.add_argument("--corner", required=True, choices=["tt", "ref", "fit"])
+    timed.add_argument("--libs", type=Path, help="folder of the libraries "
+                                                 "(default libs/KIT/CORNER)")
     timed.add_argument("--figures", action="store_true",
                        help="print name = number lines for sign-off")
     check = sub.add_parser("pending", help="check the pending list's rows by key",

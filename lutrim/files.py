@@ -80,6 +80,23 @@ def writing(folder):
             from None
 
 
+def swap_in(fresh, folder, old):
+    """Put the folder fresh in folder's place. An earlier folder is moved aside to old,
+    for the caller to remove, rather than emptied, so folder is never half made. A
+    failed or interrupted swap puts the earlier folder back."""
+    try:
+        if folder.exists():
+            os.rename(folder, old)
+        os.rename(fresh, folder)
+    except BaseException as error:
+        if old.exists() and not folder.exists():
+            os.rename(old, folder)
+        if isinstance(error, OSError):
+            raise DataError(f"folder {folder} cannot be replaced by {fresh}: "
+                            f"{error.strerror or error}") from None
+        raise
+
+
 class Outputs:
     """A stage's files, written under temporary names and renamed as a set when the
     stage ends, so an interrupt or a failure leaves the previous set whole."""

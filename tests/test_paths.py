@@ -1,10 +1,17 @@
+import contextlib
+import json
+import os
 import re
+import shutil
+import signal
 import subprocess
+import sys
+import time
 
 import pytest
 
 from lutrim import cli, ngspice
-from lutrim.cells import grid, liberty, netlists, proof, replay, ring, sta
+from lutrim.cells import char, grid, liberty, netlists, proof, replay, ring, sta
 from lutrim.config import ROOT
 from lutrim.errors import DataError, SimulationError
 
@@ -32,6 +39,33 @@ def opensta(folder, libraries=TT_LIBS):
 def timed(tmp_path_factory):
     """The chain timed by OpenSTA on the committed tt libraries."""
     return opensta(tmp_path_factory.mktemp("sta"))
+
+
+def library_copies(folder, card, change=None):
+    """The committed tt libraries rendered into folder, each naming card, and the text
+    of each passed through change(name, text) where given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in TT_LIBS:
+        library = liberty.read(path)
+        library["card"] = card
+        text = liberty.render(library)
+        (folder / path.name).write_text(change(path.name, text) if change else text)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def named_libs(sky130, tmp_path_factory):
+    """The tt libraries as make libs writes them, naming the tt card."""
+    return library_copies(tmp_path_factory.mktemp("libs"), char.card_digest(sky130, "tt"))
+
+
+@pytest.fixture
+def libs_from(monkeypatch):
+    """The proof's libraries taken from a folder of the test's."""
+    def take(folder):
+        monkeypatch.setattr(proof, "libraries",
+                            lambda config, corner, where=None: sorted(folder.glob("*.lib")))
+    return take
 
 
 # OpenSTA's reports
@@ -168,8 +202,9 @@ def test_sdf_read_back_with_a_warning_fails(timed, tmp_path):
     (folder / "chain.sdf").write_text(text)
     sta.run(proof.SDF_TCL, folder, TT_LIBS, proof.DESIGN)
     assert sta.not_annotated(folder / "annotated.rpt") == 0
+    # the SDF's six decimals, 0.01 ps
     assert sta.read_path(folder / "sdf_rise.rpt").arrival == pytest.approx(
-        sta.read_path(timed / "path_rise.rpt").arrival, abs=proof.SDF_NS)
+        sta.read_path(timed / "path_rise.rpt").arrival, abs=1e-5)
 
 
 def test_missing_library_fails_before_opensta(tmp_path):
@@ -177,28 +212,85 @@ def test_missing_library_fails_before_opensta(tmp_path):
         sta.run(proof.PATH_TCL, tmp_path, [tmp_path / "nokit.lib"], proof.DESIGN)
 
 
-# the replay's pairing of senses and the figures
+# the launch flop's senses and the figures
 
 
-@pytest.mark.parametrize("rise, fall, passed", [
-    # the senses as OpenSTA has them (404.5 and 424.1 ps), each replay 2 ps short
-    (0.4025, 0.4221, True),
-    # the fall replay 13 ps short, nearer the other sense, still paired straight in sum
-    (0.4022, 0.4111, True),
-    # swapped edges, in both orders of size
-    (0.4241, 0.4045, False),
-    (0.4221, 0.4025, False),
+def landing(own, other, how, value):
+    """A CLK to Q on the line through the two entries: a share of the way from its own
+    entry towards the other's, or nearer its own than the other's by a share of its own
+    entry (negative when nearer the other's)."""
+    if how == "gap":
+        value = (1 - value * own / abs(other - own)) / 2
+    return own + value * (other - own)
+
+
+def sense_tables(order):
+    """Linear tables whose rise side is twice the fall side, or half of it."""
+    tables = linear_tables()
+    if order == "fall larger":
+        tables["cell_rise"], tables["cell_fall"] = tables["cell_fall"], tables["cell_rise"]
+    return tables
+
+
+ON = ("toward", 0)
+
+
+@pytest.mark.parametrize("order", ["rise larger", "fall larger"])
+@pytest.mark.parametrize("rise, fall, message", [
+    # each on its own entry, then each a tenth of the way to the other
+    (ON, ON, None),
+    (("toward", 0.1), ("toward", 0.1), None),
+    # just inside and just outside the gap, in each sense and on each side
+    (("gap", 0.0201), ON, None),
+    (("gap", 0.0199), ON, "Q rise took [^;]*undecided because it lies nearer the rise "
+                          "entry by only 1.99%"),
+    (ON, ("gap", 0.0201), None),
+    (ON, ("gap", 0.0199), "Q fall took [^;]*undecided because it lies nearer the fall "
+                          "entry by only 1.99%"),
+    (("gap", -0.0199), ON, "Q rise took [^;]*undecided because it lies nearer the fall "
+                           "entry by only 1.99%"),
+    (("gap", -0.0201), ON, "Q rise took [^;]*nearer the fall entry by 2.0% of its own: "
+                           "an edge is swapped"),
+    (ON, ("gap", -0.0201), "Q fall took [^;]*nearer the rise entry by 2.0% of its own: "
+                           "an edge is swapped"),
+    # both senses swapped
+    (("toward", 1), ("toward", 1), "Q rise took [^;]*an edge is swapped; Q fall took "
+                                   "[^;]*an edge is swapped"),
 ])
-def test_clk_to_q_senses_pair_straight(rise, fall, passed):
-    arc = sta.Arc("lib", "cell", "non_unate", "Reg Clk to Q", "CLK", "Q",
-                  {"rise": sta.Edge("rise", "rise", delay=0.4045),
-                   "fall": sta.Edge("rise", "fall", delay=0.4241)})
-    replayed = {"rise": {"stages": [rise]}, "fall": {"stages": [fall]}}
-    if passed:
-        proof.check_senses(replayed, arc, "tt")
+def test_launch_senses_lie_nearer_their_own_entries(order, rise, fall, message):
+    entries = proof.launch_entries(sense_tables(order), 0.1, 0.05)
+    assert max(entries.values()) == pytest.approx(2 * min(entries.values()))
+    launched = {"rise": landing(entries["rise"], entries["fall"], *rise),
+                "fall": landing(entries["fall"], entries["rise"], *fall)}
+    if message is None:
+        found = proof.check_launch(launched, entries, "tt")
+        for sense, (how, value) in (("rise", rise), ("fall", fall)):
+            if how == "gap":
+                assert found[sense]["gap_pct"] == pytest.approx(value * 100)
     else:
-        with pytest.raises(DataError, match="an edge is swapped"):
-            proof.check_senses(replayed, arc, "tt")
+        with pytest.raises(DataError, match=message):
+            proof.check_launch(launched, entries, "tt")
+
+
+# The fall entry lies above the rise one by the spread, a share of the rise entry,
+# which is a smaller share of the fall entry: 2.05% of the rise entry is 2.009% of the
+# fall one.
+@pytest.mark.parametrize("spread, message", [
+    (1.015, "Q rise took [^;]*undecided because the table's senses differ by only 1.50%"),
+    (1.0199, "Q rise took [^;]*undecided because the table's senses differ by only 1.99%"),
+    (1.0205, None)])
+def test_launch_senses_too_close_are_undecided(spread, message):
+    tables = linear_tables()
+    tables["cell_fall"] = [[value * spread for value in row] for row in tables["cell_rise"]]
+    entries = proof.launch_entries(tables, 0.1, 0.05)
+    # each on its own entry, which no gap smaller than the spread can tell apart
+    launched = dict(entries)
+    if message is None:
+        proof.check_launch(launched, entries, "tt")
+    else:
+        with pytest.raises(DataError, match=message) as caught:
+            proof.check_launch(launched, entries, "tt")
+        assert "swapped" not in str(caught.value)
 
 
 def test_error_is_over_the_ngspice_value():
@@ -210,7 +302,7 @@ def test_error_is_over_the_ngspice_value():
 
 
 def test_failed_proof_prints_no_figure(monkeypatch, capsys):
-    def fails(config, corner, count=None):
+    def fails(config, corner, count=None, where=None):
         raise SimulationError("ngspice reported: error")
     monkeypatch.setattr(proof, "run", fails)
     assert cli.main(["paths", "--kit", "sky130", "--corner", "tt", "--figures"]) == 1
@@ -375,11 +467,13 @@ def built(extracted, build_folder):
 
 
 @pytest.fixture(scope="module")
-def proved(sky130, extracted, tmp_path_factory):
+def proved(sky130, extracted, named_libs, tmp_path_factory):
     """The timing proof at tt, as lutrim paths runs it."""
     folder = tmp_path_factory.mktemp("proof")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("LUTRIM_BUILD", str(folder))
+        patch.setattr(proof, "libraries",
+                      lambda config, corner, where=None: sorted(named_libs.glob("*.lib")))
         copy_netlists(extracted, folder)
         return proof.run(sky130, "tt"), folder / "sky130" / "paths" / "tt"
 
@@ -432,6 +526,21 @@ def test_replay_clk_to_q_lies_nearer_its_own_sense(proved):
     for sense, other in (("rise", "fall"), ("fall", "rise")):
         value = record["paths"][sense]["stages"][0]["ngspice_ns"]
         assert abs(value - launch.edges[sense].delay) < abs(value - launch.edges[other].delay)
+
+
+def test_launch_flop_senses_in_the_proof(proved):
+    record, folder = proved
+    launch = sta.read_arcs(folder / "sta")[0][2]
+    group = proof.launch_group(proof.library_data(TT_LIBS), launch)
+    found = record["launch"]
+    assert found["load_pf"] == group["index_2"][-1] and found["clock_slew_ns"] == 0.05
+    entries = proof.launch_entries(group, 0.05, found["load_pf"])
+    for sense, other in (("rise", "fall"), ("fall", "rise")):
+        senses = found["senses"][sense]
+        assert (senses["own_ns"], senses["other_ns"]) == (entries[sense], entries[other])
+        assert senses["gap_pct"] >= proof.SENSE_GAP * 100
+    assert (folder / "launch_rise" / "s0" / "session.cir").read_text().startswith(
+        "* lutrim launch flop with Q rise into 0.174876 pF at the tt corner")
 
 
 def test_ring_period_at_two_nodes_of_one_run(proved):
@@ -491,6 +600,48 @@ def test_replay_against_a_deck_written_by_hand(proved, sky130, tmp_path):
     assert found["clk_to_q"] == pytest.approx(launch.edges["fall"].delay, rel=0.01)
 
 
+FALL_DECK = """* the chain with Q falling, written out by hand
+.lib "{lib}" tt
+.include {netlists}/sky130_fd_sc_hd__dfrtp_1.sp
+.include {netlists}/sky130_fd_sc_hd__clkinv_4.sp
+.temp 25
+vpwr vpwr 0 dc 1.8
+vgnd vgnd 0 dc 0
+* the clock of the Q rise deck, and D falling in its low phase
+vclk clk 0 pwl(0 0 0.158333n 0 0.241667n 1.8 2.658333n 1.8 2.741667n 0 5.158333n 0 5.241667n 1.8)
+vd d 0 pwl(0 1.8 3.7n 1.8 3.783333n 0)
+xlaunch clk d vpwr vgnd vgnd vpwr vpwr n0 sky130_fd_sc_hd__dfrtp_1
+{inverters}
+xcapture clk n8 vpwr vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfrtp_1
+.control
+set num_threads=1
+tran 1p 6.5n 0 1p
+meas tran clk_to_q trig v(clk) val=0.9 rise=2 targ v(n0) val=0.9 fall=1 td=5n
+meas tran path trig v(clk) val=0.9 rise=2 targ v(n8) val=0.9 fall=1 td=5n
+quit
+.endc
+.end
+"""
+
+
+def test_q_fall_clk_to_q_against_a_deck_written_by_hand(proved, sky130, tmp_path):
+    record, folder = proved
+    netlist_folder = folder.parent.parent / "cells" / "tt"
+    inverters = "\n".join(f"x{k} n{k - 1} vgnd vgnd vpwr vpwr n{k} sky130_fd_sc_hd__clkinv_4"
+                          for k in range(1, 9))
+    found = by_hand(FALL_DECK.format(lib=ngspice_lib(sky130), netlists=netlist_folder.resolve(),
+                                     inverters=inverters), tmp_path)
+    replayed = record["paths"]["fall"]
+
+    # CLK to Q with Q rising lies 6.6 ps (report_dcalc) and 8.9 ps (its replay) below the
+    # Q fall replay's at tt, so 0.2 ps tells the senses apart.
+    for rise in record["paths"]["rise"]["stages"][0]["opensta_ns"], \
+            record["paths"]["rise"]["stages"][0]["ngspice_ns"]:
+        assert abs(rise - replayed["stages"][0]["ngspice_ns"]) > 5e-3
+    assert found["clk_to_q"] == pytest.approx(replayed["stages"][0]["ngspice_ns"], abs=2e-4)
+    assert found["path"] == pytest.approx(replayed["ngspice_ns"], abs=2e-4)
+
+
 RING_DECK = """* eleven clkinv_4 in a ring, written out by hand
 .lib "{lib}" tt
 .include {netlists}/sky130_fd_sc_hd__clkinv_4.sp
@@ -541,7 +692,9 @@ def ngspice_lib(config):
     return adapter(config).lib_file
 
 
-def test_replay_that_fails_in_ngspice_leaves_no_record(sky130, built):
+def test_replay_that_fails_in_ngspice_keeps_the_earlier_record(sky130, built, named_libs,
+                                                               libs_from):
+    libs_from(named_libs)
     earlier = proof.record_file(sky130, "tt")
     earlier.parent.mkdir(parents=True)
     earlier.write_text("{}")
@@ -550,7 +703,304 @@ def test_replay_that_fails_in_ngspice_leaves_no_record(sky130, built):
     # the two replays and the ring each fail, and whichever ends first is reported
     with pytest.raises(SimulationError, match="unknown subckt"):
         proof.run(sky130, "tt")
-    assert not proof.record_file(sky130, "tt").exists()
+    assert earlier.read_text() == "{}"
+    assert [entry.name for entry in earlier.parent.parent.iterdir()] == ["tt"]
+
+
+# a failed proof keeps the last good one
+
+
+def files_of(folder):
+    return {str(path.relative_to(folder)): path.read_bytes()
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture
+def earlier(proved, extracted, named_libs, libs_from, build_folder):
+    """A build holding the proved record and reports as an earlier proof, whose record
+    names a command of its own. Gives the corner's folder."""
+    _, proved_folder = proved
+    libs_from(named_libs)
+    copy_netlists(extracted, build_folder)
+    folder = build_folder / "sky130" / "paths" / "tt"
+    shutil.copytree(proved_folder, folder)
+    record = json.loads((folder / "record.json").read_text())
+    record["made_by"]["command"] = "the earlier proof"
+    (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    return folder
+
+
+def warm(proved, build_folder):
+    """The proved run's cache, from which a clean run takes its ngspice results."""
+    _, proved_folder = proved
+    shutil.copytree(proved_folder.parents[2] / "cache", build_folder / "cache",
+                    dirs_exist_ok=True)
+
+
+def replaced(folder, before):
+    """The corner's folder holds the record and reports of a later run and none of the
+    earlier files, whose ngspice sets the later run took from the cache, and nothing is
+    left beside it."""
+    record = json.loads((folder / "record.json").read_text())
+    assert record["made_by"]["command"] != "the earlier proof"
+    reports = {name for name in before if name.startswith("sta/")}
+    assert set(files_of(folder)) == reports | {"record.json"}
+    assert [entry.name for entry in folder.parent.iterdir()] == ["tt"]
+
+
+def path_of(tools, folder):
+    """A PATH that holds only the named tools, in a folder of links."""
+    folder.mkdir()
+    for tool in tools:
+        (folder / tool).symlink_to(shutil.which(tool))
+    return str(folder)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sta", "sta \\(OpenSTA\\) is not on PATH"),
+    ("ngspice", "ngspice is not on PATH"),
+    ("missing netlist", "no netlist .*clkinv_4.sp; run lutrim netlists"),
+    ("truncated netlist", "clkinv_4.sp has no .ends .*truncated.*; run lutrim netlists"),
+    ("other subckt", "no subcircuit sky130_fd_sc_hd__clkinv_4 in .*; run lutrim netlists"),
+    ("missing library", "holds no library of sky130_fd_sc_hd__clkinv_4"),
+])
+def test_failed_proof_keeps_the_earlier_one(case, message, sky130, earlier, proved, named_libs,
+                                            libs_from, build_folder, tmp_path, monkeypatch,
+                                            capsys):
+    before = files_of(earlier)
+    netlist = netlists.netlist(sky130, "tt", "clkinv_4")
+    text = netlist.read_text()
+    search = os.environ["PATH"]
+    if case in ("sta", "ngspice"):
+        kept = [tool for tool in ("sta", "ngspice") if tool != case]
+        monkeypatch.setenv("PATH", path_of(kept, tmp_path / "bin"))
+    elif case == "missing netlist":
+        netlist.unlink()
+    elif case == "truncated netlist":
+        netlist.write_text(text[:len(text) // 2])
+    elif case == "other subckt":
+        netlist.write_text(text.replace("sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__other"))
+    else:
+        fewer = tmp_path / "libs"
+        fewer.mkdir()
+        for path in named_libs.glob("*.lib"):
+            if "clkinv_4" not in path.name:
+                shutil.copy(path, fewer)
+        libs_from(fewer)
+
+    assert cli.main(["paths", "--kit", "sky130", "--corner", "tt"]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and re.search(message, error), error
+    assert files_of(earlier) == before
+    assert [entry.name for entry in earlier.parent.iterdir()] == ["tt"]
+
+    # the input restored, a clean run replaces the earlier proof
+    monkeypatch.setenv("PATH", search)
+    libs_from(named_libs)
+    netlist.write_text(text)
+    warm(proved, build_folder)
+    assert cli.main(["paths", "--kit", "sky130", "--corner", "tt"]) == 0
+    replaced(earlier, before)
+
+
+@contextlib.contextmanager
+def unwritable(*folders):
+    """Folders in which no file can be made, by their mode or, for root, whom a mode
+    does not stop, by the immutable attribute."""
+    def writable():
+        probe = folders[0] / "probe"
+        try:
+            probe.mkdir()
+        except OSError:
+            return False
+        probe.rmdir()
+        return True
+
+    for folder in folders:
+        folder.chmod(0o555)
+    immutable = writable() and shutil.which("chattr") is not None
+    if immutable:
+        subprocess.run(["chattr", "+i", *map(str, folders)], capture_output=True)
+    try:
+        if writable():
+            pytest.fail("neither a folder's mode nor chattr makes a folder unwritable here, "
+                        "so the message of an unwritable build folder cannot be tested")
+        yield
+    finally:
+        if immutable:
+            subprocess.run(["chattr", "-i", *map(str, folders)], capture_output=True)
+        for folder in folders:
+            folder.chmod(0o755)
+
+
+def test_unwritable_build_folder_gives_one_line(sky130, earlier, proved, build_folder, capsys):
+    before = files_of(earlier)
+    with unwritable(earlier.parent, earlier):
+        assert cli.main(["paths", "--kit", "sky130", "--corner", "tt"]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and "cannot be written" in error, error
+    assert files_of(earlier) == before
+
+    warm(proved, build_folder)
+    assert cli.main(["paths", "--kit", "sky130", "--corner", "tt"]) == 0
+    replaced(earlier, before)
+
+
+def test_interrupted_proof_keeps_the_earlier_one(sky130, earlier, proved, named_libs,
+                                                 build_folder):
+    before = files_of(earlier)
+    # The interrupt lands once the ngspice jobs have their folders. The build's cache is
+    # empty, so the replays still have seconds to run. SIGINT is handled as at a
+    # terminal, because a shell that runs pytest in the background ignores it, and the
+    # command would inherit that.
+    command = [sys.executable, "-m", "lutrim", "paths", "--kit", "sky130", "--corner", "tt",
+               "--libs", str(named_libs)]
+    run = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                           text=True, env=dict(os.environ, LUTRIM_BUILD=str(build_folder)),
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    deadline = time.monotonic() + 60
+    while not list(earlier.parent.glob(".tt.new-*/ring/s0")) and run.poll() is None \
+            and time.monotonic() < deadline:
+        time.sleep(0.01)
+    assert run.poll() is None, run.communicate()
+    run.send_signal(signal.SIGINT)
+    out, error = run.communicate(timeout=60)
+    assert run.returncode == 130, (out, error)
+    assert error.splitlines() == ["lutrim: interrupted; finished sets are cached, so a rerun "
+                                  "resumes"]
+    assert files_of(earlier) == before
+    assert [entry.name for entry in earlier.parent.iterdir()] == ["tt"]
+
+    warm(proved, build_folder)
+    assert cli.main(["paths", "--kit", "sky130", "--corner", "tt", "--libs",
+                     str(named_libs)]) == 0
+    replaced(earlier, before)
+
+
+# our reader before OpenSTA
+
+
+def first_values(text, table):
+    """The position of the first number of a table's values in a library's text."""
+    found = re.search(rf"{table} \(\"\w+\"\) \{{.*?values \( \\\n\s*\"", text, re.S)
+    return found.end()
+
+
+def nan_in_cell_fall(name, text):
+    if "clkinv_4" not in name:
+        return text
+    at = first_values(text, "cell_fall")
+    return text[:at] + "nan" + text[at:][text[at:].index(","):]
+
+
+def negative_fall_transition(name, text):
+    if "clkinv_4" not in name:
+        return text
+    at = first_values(text, "fall_transition")
+    return text[:at] + "-" + text[at:]
+
+
+@pytest.mark.parametrize("change, twice, message", [
+    (nan_in_cell_fall, False,
+     "sky130_fd_sc_hd__clkinv_4.lib: cell sky130_fd_sc_hd__clkinv_4 pin Y timing from A "
+     "negative_unate cell_fall\\[0\\]\\[0\\] is nan"),
+    (negative_fall_transition, False,
+     "sky130_fd_sc_hd__clkinv_4.lib: cell sky130_fd_sc_hd__clkinv_4 pin Y timing from A "
+     "negative_unate fall_transition\\[0\\]\\[0\\] .* is -0.0090518 ns; a transition "
+     "cannot be negative"),
+    (None, True, "cell sky130_fd_sc_hd__clkinv_4 is defined twice, in .*/"
+                 "sky130_fd_sc_hd__clkinv_4.lib and .*/sky130_fd_sc_hd__clkinv_4_again.lib"),
+])
+def test_our_reader_names_a_garbled_library_before_opensta(change, twice, message, sky130,
+                                                           built, libs_from, tmp_path,
+                                                           monkeypatch):
+    folder = library_copies(tmp_path / "libs", char.card_digest(sky130, "tt"), change)
+    if twice:
+        shutil.copy(folder / INVERTER.name, folder / "sky130_fd_sc_hd__clkinv_4_again.lib")
+    libs_from(folder)
+
+    def opensta_ran(*args, **kwargs):
+        raise AssertionError("OpenSTA ran before our reader")
+    monkeypatch.setattr(sta, "run", opensta_ran)
+    with pytest.raises(DataError, match=message):
+        proof.run(sky130, "tt")
+
+
+# libraries and records tied to their card
+
+
+@pytest.mark.parametrize("card, message", [
+    ("0123456789abcdef", "sky130_fd_sc_hd__buf_1.lib was made with card 0123456789abcdef, "
+                         "while the tt corner replays with card {digest} \\(9 of 9 libraries "
+                         "differ\\); run make libs"),
+    (None, "sky130_fd_sc_hd__buf_1.lib names no card, because it was made before libraries "
+           "named their card \\(9 of 9 libraries\\); run make libs"),
+])
+def test_libraries_of_another_card_are_refused(card, message, sky130, built, libs_from,
+                                               tmp_path, monkeypatch):
+    libs_from(library_copies(tmp_path / "libs", card))
+
+    def opensta_ran(*args, **kwargs):
+        raise AssertionError("OpenSTA ran on libraries of another card")
+    monkeypatch.setattr(sta, "run", opensta_ran)
+    with pytest.raises(DataError, match=message.format(digest=char.card_digest(sky130, "tt"))):
+        proof.run(sky130, "tt")
+
+
+def write_record(config, record):
+    path = proof.record_file(config, "tt")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def test_report_refuses_a_record_of_another_card(proved, sky130, capsys):
+    record, _ = proved
+    digest = char.card_digest(sky130, "tt")
+    assert record["card"] == digest
+    write_record(sky130, dict(record, card="0123456789abcdef"))
+    with pytest.raises(DataError, match=f"made with card 0123456789abcdef, while the tt "
+                                        f"corner's card is now {digest}"):
+        proof.read_record(sky130, "tt")
+    assert cli.main(["report", "--kit", "sky130", "--only", "paths"]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and "0123456789abcdef" in error, error
+
+
+def hollowed(record, entry):
+    """A copy of the record with one entry taken out (a dotted name, a list index in
+    brackets) or, with =value, set to value."""
+    record = json.loads(json.dumps(record))
+    entry, _, value = entry.partition("=")
+    keys = [int(key) if key.isdigit() else key for key in re.split(r"[.\[\]]+", entry) if key]
+    holder = record
+    for key in keys[:-1]:
+        holder = holder[key]
+    if value:
+        holder[keys[-1]] = json.loads(value)
+    else:
+        del holder[keys[-1]]
+    return record
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("made_by.command", "lacks made_by.command"),
+    ("card", "lacks card"),
+    ("paths.fall.ngspice_ns", "lacks paths.fall.ngspice_ns"),
+    ("paths.rise.stages[3].load_pf", "lacks paths.rise.stages\\[3\\].load_pf"),
+    ("paths.rise.stages=[]", "holds no list of entries at paths.rise.stages"),
+    ("ring.laps=\"four\"", "holds no number at ring.laps"),
+    ("launch.senses.fall.gap_pct", "lacks launch.senses.fall.gap_pct"),
+    ("figures=[]", "holds no table at figures"),
+])
+def test_hollow_record_gives_one_line(entry, message, proved, sky130, capsys):
+    record, _ = proved
+    path = write_record(sky130, hollowed(record, entry))
+    assert cli.main(["report", "--kit", "sky130", "--only", "paths"]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1, error
+    assert re.search(f"timing proof record {re.escape(str(path))} {message}; run lutrim "
+                     f"paths --kit sky130 --corner tt", error), error
 
 
 def test_report_renders_every_corner_from_the_records(proved, sky130):
@@ -562,13 +1012,15 @@ def test_report_renders_every_corner_from_the_records(proved, sky130):
     for corner in ("tt", "ref", "fit"):
         assert f"| {corner} | rise | " in text
     assert "## Fit against ref" in text and "## Ring oscillator" in text
+    assert "## Launch flop senses" in text and text.count("| tt | fall | ") == 2
     assert text.count("| path | ") == 2
     assert record["made_by"]["command"] in text
 
 
 def test_runner_is_the_projects(proved):
-    # the replays and the ring ran through the runner, one session each
+    # the replays, the launch flop alone and the ring ran through the runner, one
+    # session each
     _, folder = proved
-    for name in ("replay_rise", "replay_fall", "ring"):
+    for name in ("replay_rise", "replay_fall", "launch_rise", "launch_fall", "ring"):
         assert (folder / name / "s0" / "ngspice.log").is_file()
     assert ngspice.THREADS.strip() in (folder / "ring" / "s0" / ".spiceinit").read_text()

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from lutrim.cells import liberty
 from lutrim.errors import DataError, LutrimError
+from lutrim.files import swap_in
 
 
 class MappingFailure(DataError):
@@ -71,16 +72,11 @@ def check(design, libs, top=None, folder=None):
         shutil.rmtree(fresh, ignore_errors=True)
         raise
 
-    # the earlier map is moved aside rather than emptied, so the folder is never half made
     try:
-        if folder.exists():
-            os.rename(folder, old)
-        os.rename(fresh, folder)
-    except OSError as error:
-        if old.exists() and not folder.exists():
-            os.rename(old, folder)
+        swap_in(fresh, folder, old)
+    except DataError:
         shutil.rmtree(fresh, ignore_errors=True)
-        raise DataError(f"map folder {folder} cannot be replaced by {fresh}: {error}") from None
+        raise
     discard(old)
     return found
 

@@ -1,16 +1,20 @@
 """The timing proof of one corner: the chain in OpenSTA against its ngspice replay,
-and the ring oscillator against its Liberty estimate."""
+the launch flop's senses into the largest load of its table, and the ring oscillator
+against its Liberty estimate."""
 import json
+import math
 import re
 import shutil
+import tempfile
 import time
+from pathlib import Path
 
 from lutrim import paths
 from lutrim.cells import grid, liberty, netlists, replay, ring, sta
-from lutrim.cells.char import card_file
+from lutrim.cells.char import card_digest, card_file
 from lutrim.config import ROOT
-from lutrim.errors import DataError
-from lutrim.files import Outputs, made_by, read_json
+from lutrim.errors import DataError, LutrimError
+from lutrim.files import Outputs, made_by, read_json, swap_in
 from lutrim.kits import adapter
 from lutrim.ngspice import hold, run_jobs, workers
 
@@ -18,16 +22,23 @@ DESIGN = ROOT / "designs" / "chain.v"
 PATH_TCL = ROOT / "tcl" / "path.tcl"
 SDF_TCL = ROOT / "tcl" / "sdf.tcl"
 SENSES = ("rise", "fall")
+OTHER = {"rise": "fall", "fall": "rise"}
 GERUND = {"rise": "rising", "fall": "falling"}
 RING_CELL = "clkinv_4"
+TOOLS = {"sta": "sta (OpenSTA)", "ngspice": "ngspice"}
 
 # report_dcalc prints six decimals, so its slew and load are rounded by 5e-7; our own
 # interpolation there lands within this (ns) of its table value
 TABLE_NS = 1e-5
+# the path report's delays and slews against report_dcalc's, both printed to six decimals
+STAGE_NS = 2e-6
 # the path read back from the SDF's six decimals
 SDF_NS = 1e-5
 # the replay's clock slew against the slew OpenSTA gives the clock pin (ns)
 CLOCK_SLEW_NS = 5e-5
+# Each sense of the launch flop's CLK to Q into the largest load of its table must lie
+# nearer its own table entry than the other sense's by this share of its own entry.
+SENSE_GAP = 0.02
 
 
 def folder(config, corner):
@@ -38,11 +49,17 @@ def record_file(config, corner):
     return folder(config, corner) / "record.json"
 
 
-def libraries(config, corner):
-    """The corner's own committed libraries, and no other."""
-    found = sorted((ROOT / "libs" / config.kit / corner).glob("*.lib"))
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def libraries(config, corner, where=None):
+    """The corner's own committed libraries, and no other, or those of a folder."""
+    where = Path(where) if where is not None else ROOT / "libs" / config.kit / corner
+    found = sorted(where.glob("*.lib"))
     if not found:
-        raise DataError(f"no libraries in libs/{config.kit}/{corner}; run make libs")
+        raise DataError(f"no libraries in {shown(where)}; run make libs")
     return found
 
 
@@ -67,16 +84,81 @@ def port_lines(config, corner, cells):
     return "\n".join(lines)
 
 
-# our tables against OpenSTA's
+# inputs, checked before anything is written
+
+
+def read_libraries(found):
+    """Every library read by our own reader, which names the file and the entry of a
+    garbled table that OpenSTA would take in silence or report as something else."""
+    return {path: liberty.read(path) for path in found}
+
+
+def cells_of(read):
+    """Every cell of the libraries by name, as (library name, cell). OpenSTA would
+    time a cell of two files with the last one read."""
+    cells, owners = {}, {}
+    for path, library in read.items():
+        for cell in library["cells"]:
+            name = cell["name"]
+            if name in owners:
+                raise DataError(f"cell {name} is defined twice, in {shown(owners[name])} and "
+                                f"{shown(path)}")
+            owners[name] = path
+            cells[name] = (library["name"], cell)
+    return cells
 
 
 def library_data(paths_found):
-    cells = {}
-    for path in paths_found:
-        library = liberty.read(path)
-        for cell in library["cells"]:
-            cells[cell["name"]] = (library["name"], cell)
-    return cells
+    return cells_of(read_libraries(paths_found))
+
+
+def check_cards(read, digest, corner):
+    """Every library must name the card that the corner replays with."""
+    unnamed = [path for path, library in read.items() if library.get("card") is None]
+    if unnamed:
+        raise DataError(f"{shown(unnamed[0])} names no card, because it was made before "
+                        f"libraries named their card ({len(unnamed)} of {len(read)} "
+                        f"libraries); run make libs")
+    other = [(path, library["card"]) for path, library in read.items()
+             if library["card"] != digest]
+    if other:
+        path, card = other[0]
+        raise DataError(f"{shown(path)} was made with card {card}, while the {corner} corner "
+                        f"replays with card {digest} ({len(other)} of {len(read)} libraries "
+                        f"differ); run make libs")
+
+
+def inputs(config, corner, where=None):
+    """The tools, libraries, card and netlists of a proof, each checked before the
+    proof touches its folder."""
+    for tool, name in TOOLS.items():
+        if shutil.which(tool) is None:
+            raise LutrimError(f"{name} is not on PATH, and the timing proof runs it")
+
+    libs = libraries(config, corner, where)
+    read = read_libraries(libs)
+    cells = cells_of(read)
+    design = design_cells(config)
+    needed = list(dict.fromkeys(design + [RING_CELL]))
+    for cell in needed:
+        name = netlists.full_name(config, cell)
+        if name not in cells:
+            raise DataError(f"{shown(libs[0].parent)} holds no library of {name}, which the "
+                            f"timing proof times; run make libs")
+    digest = card_digest(config, corner)
+    check_cards(read, digest, corner)
+
+    for cell in needed:
+        try:
+            netlists.read_ports(netlists.netlist(config, corner, cell),
+                                netlists.full_name(config, cell))
+        except DataError as error:
+            raise DataError(f"{error}; run lutrim netlists") from None
+    return {"libs": libs, "cells": cells, "design": design, "digest": digest,
+            "card": card_file(config, corner)}
+
+
+# our tables against OpenSTA's
 
 
 def check_tables(arcs, cells, corner):
@@ -126,7 +208,7 @@ def stage_arcs(report, arcs):
         for what, path_value, dcalc_value in (("delay", stage.delay, edge.delay),
                                               ("slew", stage.slew, edge.slew),
                                               ("input slew", previous.slew, edge.transition)):
-            if abs(path_value - dcalc_value) > 2e-6:
+            if abs(path_value - dcalc_value) > STAGE_NS:
                 raise DataError(f"the path report's {what} at {stage.pin} ({path_value}) is "
                                 f"not report_dcalc's ({dcalc_value})")
         found.append({"from": from_pin, "to": stage.pin, "edge": stage.edge,
@@ -136,20 +218,73 @@ def stage_arcs(report, arcs):
     return found
 
 
-def check_senses(replayed, launch_arc, corner):
-    """The replays' CLK to Q delays pair with report_dcalc's by sense: rise with rise
-    and fall with fall lie nearer, in sum, than the swapped pairs. A swapped edge moves
-    the whole path by less than the 10% rows allow, while the two senses differ by some
-    5%."""
-    ngspice = {sense: replayed[sense]["stages"][0] for sense in SENSES}
-    opensta = {sense: launch_arc.edges[sense].delay for sense in SENSES}
-    straight = sum(abs(ngspice[s] - opensta[s]) for s in SENSES)
-    swapped = abs(ngspice["rise"] - opensta["fall"]) + abs(ngspice["fall"] - opensta["rise"])
-    if not straight < swapped:
-        shown = ", ".join(f"Q {s} {ngspice[s] * 1e3:.2f} ps against {opensta[s] * 1e3:.2f} ps"
-                          for s in SENSES)
-        raise DataError(f"{corner}: the replays' CLK to Q pair better with report_dcalc's "
-                        f"opposite senses ({shown}): an edge is swapped")
+def check_sdf(sdf, reports, corner):
+    """Each sense's arrival from the read-back SDF (ns) against the libraries' path."""
+    for sense in SENSES:
+        if abs(sdf[sense] - reports[sense].arrival) > SDF_NS:
+            raise DataError(f"{corner}: the path with Q {sense} arrives at {sdf[sense]} ns "
+                            f"from the SDF and at {reports[sense].arrival} ns from the "
+                            f"libraries")
+
+
+def check_clock_slew(replayed, launch_arc, corner):
+    """Each replay's measured clock slew against the one report_dcalc uses for CLK to Q."""
+    for sense in SENSES:
+        used = launch_arc.edges[sense].transition
+        if abs(replayed[sense]["clock_slew"] - used) > CLOCK_SLEW_NS:
+            raise DataError(f"{corner}: the Q {sense} replay's clock slew "
+                            f"({replayed[sense]['clock_slew'] * 1e3:.3f} ps) is not the "
+                            f"{used * 1e3:.3f} ps that report_dcalc uses for CLK to Q")
+
+
+# the launch flop's senses
+
+
+def launch_group(cells, launch_arc):
+    """The default group of the launch arc (CLK to Q) in our library."""
+    library, cell = cells[launch_arc.cell]
+    return liberty.default_group(cell, launch_arc.from_pin, launch_arc.to_pin, library)
+
+
+def launch_entries(group, slew, load):
+    """Our interpolation of each sense's CLK to Q table at a clock slew and load."""
+    return {sense: grid.bilinear(group["index_1"], group["index_2"], group[f"cell_{sense}"],
+                                 slew, load) for sense in SENSES}
+
+
+def check_launch(launched, entries, corner):
+    """Each sense's CLK to Q from ngspice (ns) must lie nearer its own table entry than
+    the other sense's by SENSE_GAP of its own entry. Nearer the other by as much is a
+    swapped edge, and anything between cannot tell the senses apart. Gives the figures
+    of both senses."""
+    found, problems = {}, []
+    for sense in SENSES:
+        other = OTHER[sense]
+        value, own, far = launched[sense], entries[sense], entries[other]
+        gap = abs(value - far) - abs(value - own)
+        found[sense] = {"ngspice_ns": value, "own_ns": own, "other_ns": far,
+                        "gap_pct": gap / own * 100}
+        if gap >= SENSE_GAP * own:
+            continue
+        said = (f"Q {sense} took {ps(value)} ps against {ps(own)} ps for {sense} and "
+                f"{ps(far)} ps for {other}")
+        spread = abs(far - own)
+        if gap <= -SENSE_GAP * own:
+            problems.append(f"{said}, nearer the {other} entry by {-gap / own:.1%} of its "
+                            f"own: an edge is swapped")
+        elif spread < SENSE_GAP * own:
+            problems.append(f"{said}, undecided because the table's senses differ by only "
+                            f"{spread / own:.2%} at that load, less than the {SENSE_GAP:.0%} "
+                            f"the check needs")
+        else:
+            nearer = sense if gap >= 0 else other
+            problems.append(f"{said}, undecided because it lies nearer the {nearer} entry "
+                            f"by only {abs(gap) / own:.2%} of its own, less than "
+                            f"{SENSE_GAP:.0%}")
+    if problems:
+        raise DataError(f"{corner}: the launch flop's CLK to Q into the largest load of its "
+                        f"table: " + "; ".join(problems))
+    return found
 
 
 def error_pct(estimate, simulated):
@@ -161,100 +296,125 @@ def error_pct(estimate, simulated):
 # one corner
 
 
-def run(config, corner, count=None):
-    """The timing proof at one corner; writes its record and gives it."""
+def run(config, corner, count=None, where=None):
+    """The timing proof at one corner, from the corner's committed libraries or those
+    in the folder where; writes its record and gives it. The proof is made in a fresh
+    folder, which takes the corner's folder's place only when its record is whole, so
+    a failed or interrupted proof leaves the last good one as it was."""
     started = time.monotonic()
     kit = adapter(config)
-    card = card_file(config, corner)
-    libs = libraries(config, corner)
-    cells = design_cells(config)
-    where = folder(config, corner)
-    with hold(where):
-        # a run that fails leaves no record behind for the report to take
-        record_file(config, corner).unlink(missing_ok=True)
-        work = where / "sta"
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
-        subckt = work / "cells.subckt"
-        subckt.write_text(port_lines(config, corner, cells))
-        (work / "models.sp").write_text("* the export is read for its instance order alone\n")
+    found = inputs(config, corner, where)
+    place = folder(config, corner)
+    with hold(place):
+        # folders that a killed run left
+        for stale in place.parent.glob(f".{corner}.*"):
+            shutil.rmtree(stale, ignore_errors=True)
 
-        # OpenSTA
-        sta.run(PATH_TCL, work, libs, DESIGN, {"LUTRIM_SUBCKT": str(subckt.resolve())})
-        reports = {sense: sta.read_path(work / f"path_{sense}.rpt") for sense in SENSES}
-        arcs = sta.read_arcs(work)
-        lib_cells = library_data(libs)
-        checked = check_tables(arcs, lib_cells, corner)
-        stages = {sense: stage_arcs(reports[sense], arcs) for sense in SENSES}
-        print(f"  {corner}: OpenSTA timed the chain, {len(checked)} table values checked "
-              f"({time.monotonic() - started:.1f} s)", flush=True)
-
-        # SDF read back in a second session
-        sta.run(SDF_TCL, work, libs, DESIGN)
-        unannotated = sta.not_annotated(work / "annotated.rpt")
-        if unannotated:
-            raise DataError(f"{corner}: the SDF left {unannotated} delay arcs unannotated")
-        sdf = {sense: sta.read_path(work / f"sdf_{sense}.rpt").arrival for sense in SENSES}
-        for sense in SENSES:
-            if abs(sdf[sense] - reports[sense].arrival) > SDF_NS:
-                raise DataError(f"{corner}: the path with Q {sense} arrives at {sdf[sense]} ns "
-                                f"from the SDF and at {reports[sense].arrival} ns from the "
-                                f"libraries")
-
-        # ngspice: both replays and the ring, side by side
-        replays = {sense: replay.Replay(config, corner, work / f"export_{sense}_1.sp",
-                                        replay.plan(reports[sense], sense), card)
-                   for sense in SENSES}
-        oscillator = ring.Ring(config, corner, RING_CELL, card)
-        ring_libs = [path for path in libs if path.stem == oscillator.name]
-        if not ring_libs:
-            raise DataError(f"no library of {oscillator.name} in libs/{config.kit}/{corner}")
-        estimate = ring.estimate(ring_libs[0], oscillator.name, oscillator.pin,
-                                 oscillator.output)
-        jobs = [replays[sense].job(kit) for sense in SENSES] + [oscillator.job(kit,
-                                                                              estimate["period"])]
-        folders = [where / f"replay_{sense}" for sense in SENSES] + [where / "ring"]
-        results = run_jobs(jobs, folders, count or workers(), paths.cache(), 1)
-        replayed = {sense: replays[sense].result(found[0])
-                    for sense, found in zip(SENSES, results)}
-        simulated = oscillator.result(results[2][0])
-
-        launch_arc = arcs[0][2]
-        for sense in SENSES:
-            used = launch_arc.edges[sense].transition
-            if abs(replayed[sense]["clock_slew"] - used) > CLOCK_SLEW_NS:
-                raise DataError(f"{corner}: the Q {sense} replay's clock slew "
-                                f"({replayed[sense]['clock_slew'] * 1e3:.3f} ps) is not the "
-                                f"{used * 1e3:.3f} ps that report_dcalc uses for CLK to Q")
-        check_senses(replayed, launch_arc, corner)
-
-        record = {"corner": corner, "made_by": made_by(),
-                  "libraries": [path.name for path in libs],
-                  "clock_slew_ns": reports["rise"].clock_slew,
-                  "period_ns": reports["rise"].period, "tables_checked": len(checked),
-                  "sdf": {"not_annotated": unannotated, **{f"arrival_{s}_ns": sdf[s]
-                                                          for s in SENSES}},
-                  "paths": {}, "ring": {}}
-        for sense in SENSES:
-            found = replayed[sense]
-            for stage, delay, slew in zip(stages[sense], found["stages"], found["slews"]):
-                stage["ngspice_ns"], stage["ngspice_slew_ns"] = delay, slew
-            record["paths"][sense] = {
-                "opensta_ns": reports[sense].arrival, "ngspice_ns": found["path"],
-                "error_pct": error_pct(reports[sense].arrival, found["path"]),
-                "ngspice_clock_slew_ns": found["clock_slew"], "stages": stages[sense]}
-        record["ring"] = {"cell": oscillator.name, "stages": oscillator.stages,
-                          "ngspice_ns": simulated["period"],
-                          "ngspice_other_node_ns": simulated["period_other_node"],
-                          "nodes": simulated["nodes"], "estimate_ns": estimate["period"],
-                          "laps": estimate["laps"],
-                          "estimate_rise_delay_ns": estimate["rise_delay"],
-                          "estimate_fall_delay_ns": estimate["fall_delay"],
-                          "error_pct": error_pct(estimate["period"], simulated["period"])}
-        record["figures"] = figures(record)
-        with Outputs() as outputs:
-            outputs.write_text(record_file(config, corner), json.dumps(record, indent=1) + "\n")
+        # a fresh folder beside the corner's, at the same depth, so cache keys hold
+        try:
+            fresh = Path(tempfile.mkdtemp(prefix=f".{corner}.new-", dir=place.parent))
+        except OSError as error:
+            raise DataError(f"build folder {place.parent} cannot be written: "
+                            f"{error.strerror or error}") from None
+        try:
+            fresh.chmod(0o755)
+            record = prove(config, corner, kit, found, fresh, count, started)
+            old = fresh.with_name(fresh.name.replace(".new-", ".old-", 1))
+            swap_in(fresh, place, old)
+        except BaseException:
+            shutil.rmtree(fresh, ignore_errors=True)
+            raise
+        shutil.rmtree(old, ignore_errors=True)
     print(f"  {corner}: timing proof done ({time.monotonic() - started:.1f} s)", flush=True)
+    return record
+
+
+def prove(config, corner, kit, found, where, count, started):
+    """The proof itself, written into the folder where."""
+    libs, card = found["libs"], found["card"]
+    work = where / "sta"
+    work.mkdir()
+    subckt = work / "cells.subckt"
+    subckt.write_text(port_lines(config, corner, found["design"]))
+    (work / "models.sp").write_text("* the export is read for its instance order alone\n")
+
+    # OpenSTA
+    sta.run(PATH_TCL, work, libs, DESIGN, {"LUTRIM_SUBCKT": str(subckt.resolve())})
+    reports = {sense: sta.read_path(work / f"path_{sense}.rpt") for sense in SENSES}
+    arcs = sta.read_arcs(work)
+    checked = check_tables(arcs, found["cells"], corner)
+    stages = {sense: stage_arcs(reports[sense], arcs) for sense in SENSES}
+    print(f"  {corner}: OpenSTA timed the chain, {len(checked)} table values checked "
+          f"({time.monotonic() - started:.1f} s)", flush=True)
+
+    # SDF read back in a second session
+    sta.run(SDF_TCL, work, libs, DESIGN)
+    unannotated = sta.not_annotated(work / "annotated.rpt")
+    if unannotated:
+        raise DataError(f"{corner}: the SDF left {unannotated} delay arcs unannotated")
+    sdf = {sense: sta.read_path(work / f"sdf_{sense}.rpt").arrival for sense in SENSES}
+    check_sdf(sdf, reports, corner)
+
+    # ngspice: both replays, the launch flop alone in each sense and the ring, side by side
+    plans = {sense: replay.plan(reports[sense], sense) for sense in SENSES}
+    exports = {sense: work / f"export_{sense}_1.sp" for sense in SENSES}
+    replays = {sense: replay.Replay(config, corner, exports[sense], plans[sense], card)
+               for sense in SENSES}
+    launch_arc = arcs[0][2]
+    group = launch_group(found["cells"], launch_arc)
+    load, clock_slew = group["index_2"][-1], reports["rise"].clock_slew
+    launches = {sense: replay.Launch(config, corner, exports[sense], plans[sense], load, card)
+                for sense in SENSES}
+    oscillator = ring.Ring(config, corner, RING_CELL, card)
+    ring_libs = [path for path in libs if path.stem == oscillator.name]
+    if not ring_libs:
+        raise DataError(f"no library of {oscillator.name} in {shown(libs[0].parent)}")
+    estimate = ring.estimate(ring_libs[0], oscillator.name, oscillator.pin, oscillator.output)
+    jobs = [replays[sense].job(kit) for sense in SENSES]
+    jobs += [launches[sense].job(kit) for sense in SENSES]
+    jobs.append(oscillator.job(kit, estimate["period"]))
+    folders = [where / f"replay_{sense}" for sense in SENSES]
+    folders += [where / f"launch_{sense}" for sense in SENSES]
+    folders.append(where / "ring")
+    results = run_jobs(jobs, folders, count or workers(), paths.cache(), 1)
+    replayed = {sense: replays[sense].result(results[k][0]) for k, sense in enumerate(SENSES)}
+    launched = {sense: launches[sense].result(results[2 + k][0])
+                for k, sense in enumerate(SENSES)}
+    simulated = oscillator.result(results[4][0])
+
+    check_clock_slew(replayed, launch_arc, corner)
+    check_clock_slew(launched, launch_arc, corner)
+    senses = check_launch({sense: launched[sense]["clk_to_q"] for sense in SENSES},
+                          launch_entries(group, clock_slew, load), corner)
+
+    record = {"corner": corner, "card": found["digest"], "made_by": made_by(),
+              "libraries": [path.name for path in libs],
+              "clock_slew_ns": reports["rise"].clock_slew,
+              "period_ns": reports["rise"].period, "tables_checked": len(checked),
+              "sdf": {"not_annotated": unannotated, **{f"arrival_{s}_ns": sdf[s]
+                                                      for s in SENSES}},
+              "paths": {}, "ring": {},
+              "launch": {"cell": launch_arc.cell, "load_pf": load, "clock_slew_ns": clock_slew,
+                         "senses": senses}}
+    for sense in SENSES:
+        replayed_sense = replayed[sense]
+        for stage, delay, slew in zip(stages[sense], replayed_sense["stages"],
+                                      replayed_sense["slews"]):
+            stage["ngspice_ns"], stage["ngspice_slew_ns"] = delay, slew
+        record["paths"][sense] = {
+            "opensta_ns": reports[sense].arrival, "ngspice_ns": replayed_sense["path"],
+            "error_pct": error_pct(reports[sense].arrival, replayed_sense["path"]),
+            "ngspice_clock_slew_ns": replayed_sense["clock_slew"], "stages": stages[sense]}
+    record["ring"] = {"cell": oscillator.name, "stages": oscillator.stages,
+                      "ngspice_ns": simulated["period"],
+                      "ngspice_other_node_ns": simulated["period_other_node"],
+                      "nodes": simulated["nodes"], "estimate_ns": estimate["period"],
+                      "laps": estimate["laps"],
+                      "estimate_rise_delay_ns": estimate["rise_delay"],
+                      "estimate_fall_delay_ns": estimate["fall_delay"],
+                      "error_pct": error_pct(estimate["period"], simulated["period"])}
+    record["figures"] = figures(record)
+    (where / "record.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
 
@@ -264,15 +424,74 @@ def figures(record):
             "ring_period_error_pct": record["ring"]["error_pct"]}
 
 
+# a record, whose every entry the report takes
+
+NUMBER, TEXT = "number", "text"
+STAGE = {"from": TEXT, "to": TEXT, "edge": TEXT, "transition_ns": NUMBER, "load_pf": NUMBER,
+         "opensta_ns": NUMBER, "ngspice_ns": NUMBER}
+SENSE_FIGURES = {"ngspice_ns": NUMBER, "own_ns": NUMBER, "other_ns": NUMBER,
+                 "gap_pct": NUMBER}
+RECORD = {
+    "corner": TEXT, "card": TEXT, "made_by": {"command": TEXT, "commit": TEXT},
+    "libraries": [TEXT], "clock_slew_ns": NUMBER, "period_ns": NUMBER,
+    "tables_checked": NUMBER,
+    "paths": {sense: {"opensta_ns": NUMBER, "ngspice_ns": NUMBER, "error_pct": NUMBER,
+                      "ngspice_clock_slew_ns": NUMBER, "stages": [STAGE]} for sense in SENSES},
+    "launch": {"cell": TEXT, "load_pf": NUMBER, "clock_slew_ns": NUMBER,
+               "senses": {sense: SENSE_FIGURES for sense in SENSES}},
+    "ring": {"cell": TEXT, "stages": NUMBER, "ngspice_ns": NUMBER, "estimate_ns": NUMBER,
+             "laps": NUMBER, "error_pct": NUMBER},
+    "figures": {"path_delay_error_rise_pct": NUMBER, "path_delay_error_fall_pct": NUMBER,
+                "ring_period_error_pct": NUMBER},
+}
+
+
+def hollow(found, shape, name=""):
+    """The first entry that shape needs and found lacks, as (entry, None), or holds in
+    another form, as (entry, the form it needs); None when there is none."""
+    where = name or "the record"
+    if isinstance(shape, dict):
+        if not isinstance(found, dict):
+            return where, "table"
+        for key, inner in shape.items():
+            entry = f"{name}.{key}" if name else key
+            if key not in found:
+                return entry, None
+            missing = hollow(found[key], inner, entry)
+            if missing:
+                return missing
+        return None
+    if isinstance(shape, list):
+        if not isinstance(found, list) or not found:
+            return where, "list of entries"
+        for number, item in enumerate(found):
+            missing = hollow(item, shape[0], f"{name}[{number}]")
+            if missing:
+                return missing
+        return None
+    if shape == TEXT:
+        return None if isinstance(found, str) and found else (where, "text")
+    good = isinstance(found, (int, float)) and not isinstance(found, bool) \
+        and math.isfinite(found)
+    return None if good else (where, "number")
+
+
 def read_record(config, corner):
     path = record_file(config, corner)
-    record = read_json(path, "timing proof record",
-                       f"; run lutrim paths --kit {config.kit} --corner {corner}")
-    for key in ("corner", "made_by", "paths", "ring", "figures"):
-        if key not in record:
-            raise DataError(f"timing proof record {path} lacks {key}")
+    again = f"; run lutrim paths --kit {config.kit} --corner {corner}"
+    record = read_json(path, "timing proof record", again)
+    missing = hollow(record, RECORD)
+    if missing:
+        entry, form = missing
+        if form is None:
+            raise DataError(f"timing proof record {path} lacks {entry}{again}")
+        raise DataError(f"timing proof record {path} holds no {form} at {entry}{again}")
     if record["corner"] != corner:
         raise DataError(f"timing proof record {path} is of corner {record['corner']}")
+    digest = card_digest(config, corner)
+    if record["card"] != digest:
+        raise DataError(f"timing proof record {path} was made with card {record['card']}, "
+                        f"while the {corner} corner's card is now {digest}{again}")
     return record
 
 
@@ -353,6 +572,24 @@ def render(config, records):
                     f"{signed((stage['ngspice_ns'] - stage['opensta_ns']) * 1e3)} |")
             lines.append("")
     lines += _largest(records), ""
+    load = first["launch"]["load_pf"]
+    lines += ["## Launch flop senses", "",
+              "The launch flop alone, with the replay's clock and its Q set opposite first, "
+              f"drives a capacitor at the largest load of its CLK to Q table "
+              f"({load * 1e3:.2f} fF), where the two senses lie far apart. Each sense must "
+              "lie nearer its own table entry, our interpolation at the clock transition and "
+              "that load, than the other sense's by at least "
+              f"{SENSE_GAP:.0%} of its own entry. The gap is the distance to the other entry "
+              "less the distance to its own, over its own.", "",
+              "| corner | Q | ngspice (ps) | own entry (ps) | other entry (ps) | gap (%) |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for sense in SENSES:
+            found = records[corner]["launch"]["senses"][sense]
+            lines.append(f"| {corner} | {sense} | {ps(found['ngspice_ns'])} | "
+                         f"{ps(found['own_ns'])} | {ps(found['other_ns'])} | "
+                         f"{found['gap_pct']:.1f} |")
+    lines.append("")
     if {"ref", "fit"} <= set(records):
         ref, fit = records["ref"], records["fit"]
         lines += ["## Fit against ref", "",

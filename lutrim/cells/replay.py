@@ -157,6 +157,9 @@ def plan(report, sense):
 class Replay:
     """The replay deck of one exported path at one corner."""
 
+    # what ends the path, whose level the replay checks at the stop
+    END = "the capture flop's D"
+
     def __init__(self, config, corner, export_path, path_plan, card=None):
         self.config, self.corner, self.card = config, corner, card
         self.plan = path_plan
@@ -166,6 +169,9 @@ class Replay:
         self.prefix = netlists.full_name(config, "")
         self.netlists = {}
         self.lines, self.edges = self.build()
+
+    def title(self):
+        return f"Q {self.plan.sense} replay"
 
     def cell_ports(self, cell):
         if not cell.startswith(self.prefix) or cell[len(self.prefix):] not in self.functions:
@@ -178,9 +184,9 @@ class Replay:
         self.netlists[short] = path
         return netlists.read_ports(path, cell), self.functions[short]
 
-    def build(self):
-        """Instance lines of the path's gates and the capture flop, and each measured
-        node's edge."""
+    def checked_nets(self):
+        """The path's nets, with the launch flop checked against the plan: its data pin
+        tied to the launched level and its clock on a net."""
         plan, export = self.plan, self.export
         joined = nets(export)
         drivers = [pin for pin, _ in plan.drivers]
@@ -188,9 +194,8 @@ class Replay:
         if found != drivers:
             raise ExportError(f"{export.path.name} drives {', '.join(found)}, while OpenSTA "
                               f"timed {', '.join(drivers)}")
-        lines = []
         launch = export.gates[0]
-        launch_ports, launch_table = self.cell_ports(launch.cell)
+        _, launch_table = self.cell_ports(launch.cell)
         pins = flop.pins_of(launch_table)
         data = export.ties.get(f"{launch.instance}/{pins.data}")
         launched = self.vdd if plan.sense == "rise" else 0.0
@@ -200,29 +205,43 @@ class Replay:
         clock_net = joined.get(f"{launch.instance}/{pins.clock}")
         if clock_net is None:
             raise ExportError(f"{export.path.name} joins no net to the launch flop's clock")
+        self.clock_net = clock_net
+        return joined
 
-        def node_of(gate, port, table):
+    def gate_line(self, gate, joined):
+        """The instance line of an exported gate, its pins on their nets."""
+        export = self.export
+        ports, table = self.cell_ports(gate.cell)
+        expected = [f"{gate.instance}/{port}" for port in ports]
+        if gate.nodes != expected:
+            raise ExportError(f"{export.path.name}: instance {gate.instance} does not "
+                              f"follow the port order of {gate.cell}")
+
+        def node_of(port):
             name = f"{gate.instance}/{port}"
             if port in netlists.SUPPLY_NODES:
                 return netlists.SUPPLY_NODES[port]
-            if gate is launch and port == pins.data:
-                return "data"
-            if "clocked_on" in table and port == flop.pins_of(table).clear:
-                # the clear is held inactive
-                return "vpwr"
+            if "clocked_on" in table:
+                pins = flop.pins_of(table)
+                if gate is export.gates[0] and port == pins.data:
+                    return "data"
+                if port == pins.clear:
+                    # the clear is held inactive
+                    return "vpwr"
             if name in joined:
                 return joined[name]
             raise ExportError(f"{export.path.name}: pin {name} is on no net and tied to "
                               f"nothing we expect")
 
-        for gate in export.gates:
-            ports, table = self.cell_ports(gate.cell)
-            expected = [f"{gate.instance}/{port}" for port in ports]
-            if gate.nodes != expected:
-                raise ExportError(f"{export.path.name}: instance {gate.instance} does not "
-                                  f"follow the port order of {gate.cell}")
-            nodes = [node_of(gate, port, table) for port in ports]
-            lines.append(f"x{gate.instance} {' '.join(nodes)} {gate.cell}")
+        return f"x{gate.instance} {' '.join(node_of(port) for port in ports)} {gate.cell}"
+
+    def build(self):
+        """Instance lines of the path's gates and the capture flop, and each measured
+        node's edge."""
+        plan, export = self.plan, self.export
+        joined = self.checked_nets()
+        clock_net = self.clock_net
+        lines = [self.gate_line(gate, joined) for gate in export.gates]
 
         # the capture flop, which the export leaves out, loads the path's end
         ports, table = self.cell_ports(plan.endpoint_cell)
@@ -289,7 +308,7 @@ class Replay:
             models.append(f".include @{short}@")
             files[short] = path
         text = Template(DECK.read_text()).substitute(
-            path=f"Q {self.plan.sense}", corner=self.corner, export=self.export.path.name,
+            path=self.title(), corner=self.corner, export=self.export.path.name,
             models="\n".join(models), temp=kit.temp, vdd=self.vdd,
             sources="\n".join(self.sources()), instances="\n".join(self.lines))
         return text, files
@@ -303,27 +322,78 @@ class Replay:
             return [f"tran 1p {stop!r}n 0 {STEP_PS!r}p", *self.measures(),
                     *flop.print_lines(names, index), "destroy all"]
 
-        return Job(text, [], [{"path": self.plan.sense}], kit.spiceinit(),
-                   f"path replay Q {self.plan.sense} at {self.corner}", files, block=block,
+        title = self.title()
+        return Job(text, [], [{"path": title}], kit.spiceinit(),
+                   f"{title} at {self.corner}", files, block=block,
                    read=flop.read_probe(lambda values: names, lambda values: ()),
-                   fields=names, describe=lambda values: f"the Q {values['path']} replay")
+                   fields=names, describe=lambda values: f"the {values['path']}")
 
-    def result(self, found):
-        """The replay's delays and slews (ns), once its start and end levels hold."""
+    def levels(self, found):
+        """The launch flop's Q before the launching edge and the end's level at the stop,
+        each within RAIL_SHARE of the supply of its rail."""
         rail = self.vdd * RAIL_SHARE
         before = 0.0 if self.plan.sense == "rise" else self.vdd
         if abs(found["q_before"] - before) > rail:
-            raise DataError(f"Q {self.plan.sense} replay at {self.corner}: the launch flop's "
+            raise DataError(f"{self.title()} at {self.corner}: the launch flop's "
                             f"Q stood at {found['q_before']:.3f} V before the launching edge, "
                             f"not at {before} V")
-        after = self.vdd if self.plan.drivers[-1][1] == "rise" else 0.0
+        after = self.vdd if self.edges[-1][1] == "rise" else 0.0
         if abs(found["end_level"] - after) > rail:
-            raise DataError(f"Q {self.plan.sense} replay at {self.corner}: the capture flop's "
-                            f"D ended at {found['end_level']:.3f} V, not {after} V")
+            raise DataError(f"{self.title()} at {self.corner}: {self.END} "
+                            f"ended at {found['end_level']:.3f} V, not {after} V")
+
+    def result(self, found):
+        """The replay's delays and slews (ns), once its start and end levels hold."""
+        self.levels(found)
         count = len(self.plan.drivers)
         return {"clock_slew": found["clock_slew"] * 1e9, "path": found["path"] * 1e9,
                 "stages": [found[f"stage{k}"] * 1e9 for k in range(1, count + 1)],
                 "slews": [found[f"slew{k}"] * 1e9 for k in range(1, count + 1)]}
+
+
+class Launch(Replay):
+    """The launch flop of an exported path alone, with the replay's clock and data, its
+    Q driving a capacitor (pF) in place of the path."""
+
+    END = "the launch flop's Q"
+
+    def __init__(self, config, corner, export_path, path_plan, load, card=None):
+        self.load = load
+        super().__init__(config, corner, export_path, path_plan, card)
+
+    def title(self):
+        return f"launch flop with Q {self.plan.sense} into {self.load:g} pF"
+
+    def build(self):
+        joined = self.checked_nets()
+        launch = self.export.gates[0]
+        q = joined.get(f"{launch.instance}/{launch.to_pin}")
+        if q is None:
+            raise ExportError(f"{self.export.path.name} joins no net to the launch flop's "
+                              f"{launch.to_pin}")
+        self.end = self.launch_q = q
+        lines = [self.gate_line(launch, joined), f"cload {q} 0 {self.load!r}p"]
+        return lines, [(self.clock_net, "rise"), (q, self.plan.sense)]
+
+    def times(self):
+        """As the replay's, with the stop a period after the launching edge, by which Q
+        has settled into the largest load of a table. The sources hold their last level
+        that long."""
+        ramp, after, _ = super().times()
+        return ramp, after, FIRST_EDGE_NS + 2 * self.plan.period
+
+    def measures(self):
+        _, after, stop = self.times()
+        return [flop.measure_slew("clock_slew", self.clock_net, "rise", after, self.vdd),
+                flop.measure_delay("clk_to_q", self.clock_net, "rise", after, self.end,
+                                   self.plan.sense, self.vdd),
+                f"meas tran q_before find v({self.launch_q}) at={after!r}n",
+                f"meas tran end_level find v({self.end}) at={stop!r}n"]
+
+    def result(self, found):
+        """CLK to Q and the clock slew (ns), once Q's levels hold."""
+        self.levels(found)
+        return {"clock_slew": found["clock_slew"] * 1e9, "clk_to_q": found["clk_to_q"] * 1e9}
 
 
 def _pwl_line(name, node, points):

@@ -7,14 +7,20 @@ from lutrim.cells import flop, grid, liberty, logic, netlists
 from lutrim.cells.char import DELAY_LEVEL
 from lutrim.config import ROOT
 from lutrim.errors import DataError
-from lutrim.ngspice import Job
+from lutrim.ngspice import NO_TRANSITION, Job
 
 DECK = ROOT / "decks" / "ring.sp"
+# the placeholders that Ring.deck fills, every one of which the deck must hold
+PLACEHOLDERS = ("count", "cell", "corner", "models", "temp", "vdd", "instances", "initial")
 STAGES = 11
 # periods that pass before the measured ones, and the measured ones
 SETTLING = 5
 MEASURED = 10
-# the transient runs this many estimated periods, room for a ring 25% slower than its estimate
+# From the .ic levels n0 rises at once and n5 first rises 0.75 period in (ngspice at tt),
+# so the last crossing measured, the 16th rise at n5, comes 15.75 periods in.
+FIRST_RISE_PERIODS = 0.75
+# The transient runs this many estimated periods, which measures a ring up to 27% slower
+# than its estimate. A slower ring misses its last crossings.
 STOP_PERIODS = 20
 STEP_PS = 1.0
 # the walk stops when a lap moves no stage slew by this much (ns)
@@ -96,6 +102,33 @@ def estimate(path, cell, pin, output, stages=STAGES):
     return walk(lookup_of(found), caps, found["index_1"][0], stages)
 
 
+def template(path=None):
+    """The ring deck as a Template, refused in one line when it is cut or garbled. A
+    cut deck would otherwise fail in substitute with a bare KeyError, or be written
+    without its .ic line or its .end."""
+    path = DECK if path is None else path
+    where = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"ring deck {where} cannot be read: {error.strerror}") from None
+    found = Template(text)
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    names = set(found.get_identifiers())
+    problems = []
+    if not lines or not lines[0].startswith("*"):
+        problems.append("no title line")
+    problems += [f"no ${name}" for name in PLACEHOLDERS if name not in names]
+    problems += [f"an unknown ${name}" for name in sorted(names - set(PLACEHOLDERS))]
+    if not found.is_valid():
+        problems.append("a $ that starts no placeholder")
+    if not lines or lines[-1].lower() != ".end":
+        problems.append("no .end line at its end")
+    if problems:
+        raise DataError(f"ring deck {where} is cut or garbled: {', '.join(problems)}")
+    return found
+
+
 class Ring:
     """The ngspice ring of one cell at one corner."""
 
@@ -109,8 +142,11 @@ class Ring:
             raise DataError(f"no netlist {self.netlist}; run lutrim netlists")
         self.ports = netlists.read_ports(self.netlist, self.name)
         self.vdd = float(config.raw["kit"]["vdd"])
+        self.template = template()
         # the two nodes whose periods must agree, half the ring apart
         self.nodes = ("n0", f"n{stages // 2}")
+        # the estimate and the transient's length of the last job
+        self.estimated = self.stop = None
 
     def deck(self, kit):
         models = [kit.model_lines()]
@@ -126,7 +162,7 @@ class Ring:
                                               for p in self.ports) + f" {self.name}")
         initial = ".ic " + " ".join(f"v(n{k})={(self.vdd if k % 2 else 0.0)!r}"
                                     for k in range(self.stages))
-        text = Template(DECK.read_text()).substitute(
+        text = self.template.substitute(
             count=self.stages, cell=self.name, corner=self.corner, models="\n".join(models),
             temp=kit.temp, vdd=self.vdd, instances="\n".join(lines), initial=initial)
         return text, files
@@ -144,6 +180,7 @@ class Ring:
         """The transient runs STOP_PERIODS periods of the Liberty estimate (ns)."""
         text, files = self.deck(kit)
         stop = STOP_PERIODS * estimated
+        self.estimated, self.stop = estimated, stop
         names = tuple(line.split()[2] for line in self.measures())
 
         def block(index, values):
@@ -152,13 +189,24 @@ class Ring:
 
         return Job(text, [], [{"ring": self.cell}], kit.spiceinit(),
                    f"ring of {self.cell} at {self.corner}", files, block=block,
-                   read=flop.read_probe(lambda values: names, lambda values: ()),
-                   fields=names,
+                   read=flop.read_probe(lambda values: names, lambda values: names),
+                   fields=names, may_miss=names,
                    describe=lambda values: f"the {self.stages}-stage ring of {self.cell}, "
                                            f"{stop:.3g} ns long")
 
     def result(self, found):
-        """The period (ns) over the measured periods at each node; they must agree."""
+        """The period (ns) over the measured periods at each node; they must agree. A
+        ring too slow for its transient misses its last crossings."""
+        short = [node for tag, node in zip("ab", self.nodes)
+                 if any(found[f"{end}_{tag}"] is NO_TRANSITION for end in ("first", "last"))]
+        if short:
+            message = (f"ring at {self.corner} ran fewer than {SETTLING + MEASURED + 1} rising "
+                       f"edges at {' and '.join(short)}")
+            if self.stop is not None:
+                room = STOP_PERIODS / (FIRST_RISE_PERIODS + SETTLING + MEASURED) - 1
+                message += (f" in its {self.stop:.1f} ns; it is more than {room:.0%} slower "
+                            f"than its estimate of {self.estimated:.3g} ns")
+            raise DataError(message)
         periods = [(found[f"last_{tag}"] - found[f"first_{tag}"]) / MEASURED * 1e9
                    for tag in "ab"]
         if not min(periods) > 0:

@@ -50,7 +50,7 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim card --name NAME [--multipliers FILE \| --set S] [--literal]` | writes a card from a card record, whose parameters and multipliers it takes, or with every multiplier 1 for a set; parametric unless `--literal` is given. The name `fit` is written literal from `reports/sky130_fit.json` alone | `cards/NAME.spice`, `cards/NAME.json` | about 1 s |
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
 | `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | about 4 min a corner on 8 cores for the grids of all nine cells and 2.5 min more for dfrtp_1's probes, uncached (the runs behind make libs at commit 6e2b9ef) |
-| `lutrim map --corner C [--libs DIR] [--design F --top T]` | maps a design (`designs/adder4.v` by default, or `designs/counter.v` with `--top counter`) with Yosys, `dfflibmap` and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell or a library warning | `map/CORNER/DESIGN/` | about 2 s |
+| `lutrim map --corner C [--libs DIR] [--design F --top T]` | maps a design (`designs/adder4.v` by default, or `designs/counter.v` with `--top counter`, since `--design` needs `--top`) with Yosys, `dfflibmap` and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell, a library warning or a design that maps to no cell | `map/CORNER/DESIGN/` | about 2 s |
 | `lutrim paths --corner C [--figures]` | times `designs/chain.v` in OpenSTA on the corner's committed libraries, reads its SDF back, replays both senses of the path in ngspice with the corner's card and runs the 11-stage ring, then writes the record; `--figures` prints sign-off's three figures | `paths/CORNER/record.json`, `paths/CORNER/sta/` | 21 to 24 s a corner, the three corners side by side on 6 cores, uncached (the run of `reports/sky130_paths.md`, at commit 9864ab6) |
 | `lutrim report --only paths` | writes the timing proof report from the three corners' records | `paths.md` | under 1 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
@@ -75,7 +75,7 @@ Card files hold the kit's numbers, so they stay under `build/` and are never com
 
 The committed reports (`reports/sky130_release1.md`, `reports/sky130_release2.md` and the full response table `reports/sky130_screen.csv`) are made by `make report`, which runs the flow with one worker, times the runner with `lutrim speed`, writes the reports and copies them and the card records into `reports/`. Run `make clean` first, because a bank read from the cache records no session times in the report.
 
-`make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, and prints its figures, which are kept in `reports/sky130_fresh_seed.md`. It is a score, not a gate, and CI does not run it.
+`make fresh-seed` runs the whole flow for a reference seed that no committed run uses (`tests/cases/sky130_seed31337.toml`, written by its generator beside it) into `build/cases/seed31337/`, prints its figures, which are kept in `reports/sky130_fresh_seed.md`, and writes both release reports into `build/cases/seed31337/sky130/`. It does not time the runner with `lutrim speed`, so the throughput section of its Release 1 report says that it was not run. That section is the only one that `lutrim report` writes without its input. Any other missing input stops the report with a line that names the command that makes it. It is a score, not a gate, and CI does not run it.
 
 ## Cell libraries
 
@@ -125,6 +125,10 @@ All nine cells pass their centre check at every corner, with 22 arcs and 7 condi
 
 The timing proof asks whether a timer reading our libraries times a path as ngspice does with the same corner's card. The path is `designs/chain.v`, a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. `lutrim paths --corner C` runs `tcl/path.tcl` in OpenSTA on the corner's committed libraries and no other, because OpenSTA names a cell's library from its first definition but times with the last one read. The script reads the constraints of `tcl/chain.sdc`, a 5 ns clock with a 50 ps `set_clock_transition` (an ideal clock ignores `set_input_transition`) and RESET_B held at 1 by case analysis. It then reports the path with Q rising and with Q falling, runs `report_dcalc` on each of the path's nine arcs, writes the SDF and exports both paths with `write_path_spice`. The export is given a file that holds only the cells' port lines, because with the kit's SPICE this build of OpenSTA stops with error 1605. A session that prints a warning or an error fails, and our readers of OpenSTA's reports stop at any line they do not know.
 
+The proof checks its tools and inputs before it writes anything. `sta` and `ngspice` must be on `PATH`, and the netlists of the chain's cells and of the ring must each hold their whole subcircuit, so a missing or truncated one is named with `lutrim netlists`. Our own Liberty reader reads every library before OpenSTA does, as for the map, so a `nan` in a table, a negative transition or a cell defined in two files is named by file and entry rather than surfacing as an OpenSTA message about something else. Every library must also name the card that the corner replays with. `lutrim char` writes the card's digest as the library's `comment`, taken over the multipliers, the fitted parameter lists and the digests of the kit's model files. It is never taken over the card file, whose comment lines carry the checkout's path. A library made with another card, or before libraries named their card, is refused with both digests and `make libs`. `--libs DIR` takes the libraries from another folder, as for the map.
+
+The proof is made in a fresh folder beside the corner's own (`paths/.C.new-...`, at the same depth, so the ngspice cache keys hold), which takes the place of `paths/C` only once the record is whole. A proof that fails, is interrupted or cannot write its build folder therefore leaves the last good record and reports as they were and says why in one line. `lutrim report --only paths` checks every entry of the records it renders and refuses a record whose card differs from the corner's card now, so a kept record is never rendered as current.
+
 Three checks hold OpenSTA to our own tables. Every delay and slew that `report_dcalc` prints must equal our own bilinear interpolation of the corner's table at the printed slew and load within 0.01 ps, so a session that timed with another library's tables fails even though it names ours. The path reports' stage delays, slews and input slews must be those of `report_dcalc`. A second session (`tcl/sdf.tcl`) reads the same constraints and the SDF onto the linked design, must annotate every delay arc (`report_annotated_delay`) and must time both paths the same within 0.01 ps.
 
 The exported deck does not run as written, so the replay is our own deck (`decks/path_replay.sp`), built in the export's instance order:
@@ -138,7 +142,9 @@ The exported deck does not run as written, so the replay is our own deck (`decks
 | nets | joined by 1e-4 ohm resistors | joined directly |
 | measures | none | 50% of CLK to 50% of the capture flop's D, each stage's delay and slew |
 
-The replay runs at the kit's 25 C with a largest step of 1 ps. It fails when the launch flop's Q did not start within 10% of the supply of its opposite rail or the capture flop's D did not end within 10% of its new one, when its measured CLK slew lies more than 0.05 ps from the slew `report_dcalc` uses for CLK to Q, and when its two CLK to Q delays pair better with `report_dcalc`'s opposite senses than with their own. The kit's schematic netlists have no parasitics and are never used.
+The replay runs at the kit's 25 C with a largest step of 1 ps. It fails when the launch flop's Q did not start within 10% of the supply of its opposite rail or the capture flop's D did not end within 10% of its new one, and when its measured CLK slew lies more than 0.05 ps from the slew `report_dcalc` uses for CLK to Q. The kit's schematic netlists have no parasitics and are never used.
+
+The senses of the launch arc are proved on their own. The replay's deck builder also drives the launch flop alone, with the same clock and its Q set opposite first, into a capacitor at the largest load of its CLK to Q table (174.9 fF), once for each sense and side by side with the replays and the ring. Each sense's CLK to Q must lie nearer its own table entry, our interpolation at the 50 ps clock transition and that load, than the other sense's entry by at least 2% of its own entry. Lying nearer the other entry by as much is a swapped edge. Anything between fails as undecided and says why, for example when the table's two senses differ by less than 2% at that load. We no longer pair the chain's replays with `report_dcalc`'s senses, because that cannot decide when both replays lie on one side of both senses, as at a reference seed whose card was 20% faster than the libraries'. At tt the launch flop took 1613.5 ps rising and 965.8 ps falling, against entries of 1613.3 ps and 965.8 ps, so the gaps were 40.1% and 67.0%. The record keeps these figures and the report lists them.
 
 The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
 
@@ -150,7 +156,7 @@ The ring has 11 clkinv_4 from the extracted netlist, started from alternating le
 | ref | 0.30 | 1.22 | 1.67 | 1.0028 |
 | fit | 0.30 | 1.21 | 1.71 | 1.0041 |
 
-The refit moves the path delay by -0.10% (Q rising) and -0.13% (Q falling) in OpenSTA against ref, and by -0.10% and -0.12% in ngspice, and the ring frequency by +0.13%. The largest stage difference is CLK to Q with Q falling, which ngspice gives 12.9 ps (3.0%) short of `report_dcalc` at tt. Into a capacitor of clkinv_4's fall_capacitance, the same flop lands within 1% of `report_dcalc`, so the difference comes from the inverter's input as a load, which one capacitance for each edge does not describe. A test that each sense's CLK to Q lies nearer its own `report_dcalc` value than the other's therefore fails at tt and stays in as an expected failure (design review row P4).
+The refit moves the path delay by -0.10% (Q rising) and -0.13% (Q falling) in OpenSTA against ref, and by -0.10% and -0.12% in ngspice, and the ring frequency by +0.13%. The largest stage difference is CLK to Q with Q falling, which ngspice gives 12.9 ps (3.0%) short of `report_dcalc` at tt. Into a capacitor of clkinv_4's fall_capacitance, the same flop lands within 1% of `report_dcalc`, so the difference comes from the inverter's input as a load, which one capacitance for each edge does not describe. A test that each sense's CLK to Q lies nearer its own `report_dcalc` value than the other's therefore fails at tt and stays in as an expected failure (design review row P4). A chain written out by hand with Q falling gives the replay's CLK to Q (411.14 ps at tt) within 0.2 ps, far from the Q rise values of 404.5 ps in `report_dcalc` and 402.2 ps in the replay.
 
 ## Sign-off
 
@@ -165,6 +171,9 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, counts as signed off.
 | key | reason | example |
 |---|---|---|
 | `lutrim:...` | starts with `not built yet`, `not characterised yet` or `tool:` | `lutrim:release3:dfrtp_1  not characterised yet` |
+| `lutrim:...` | starts with `listed miss:`, gives the measured figure (a number with its unit or %) and names the one test that stays in as a strict expected failure | `lutrim:sky130:paths:replay_clk_to_q_sense  listed miss: ... 411.1 ps, 12.9 ps (3.0%) short of report_dcalc's 424.1 ps ... tests/test_paths.py::test_replay_clk_to_q_lies_nearer_its_own_sense ...` |
 | `NAME:CHECK` or `NAME:CHECK:ITEM`, NAME being a configuration in `signoff/` | the measured figure | `sky130_fit:spec:selected_over_bank_seven_nfet_01v8  0.85 against 0.8` |
 
 A key that matches a pattern of `signoff/gates` names an accuracy gate (the held-out rows, the `reference` and `arcs` checks, the timed-path rows). Such a row fails the check whatever its reason says, because a missed gate must fail CI and never stand on the list.
+
+A test that fails and cannot be fixed is kept in `tests/` as a strict expected failure (`pytest.mark.xfail(strict=True)`), so CI notices when it starts to pass. `lutrim pending` reads the tests folder and matches those tests to the `listed miss:` rows by the test's name (`tests/FILE.py::TEST`). Every strict expected failure must be named by exactly one such row, and every such row must name one, so a miss can neither be hidden in the tests nor linger on the list after its test is gone.
