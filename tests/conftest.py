@@ -1,3 +1,4 @@
+import signal
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -12,6 +13,16 @@ KIT = "sky130"
 def build_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("LUTRIM_BUILD", str(tmp_path / "build"))
     return tmp_path / "build"
+
+
+@pytest.fixture
+def terminal_interrupt():
+    """SIGINT handled as at a terminal, for this process and the commands it starts. A
+    shell that runs pytest in the background sets SIGINT to be ignored, children inherit
+    that, and an ignored SIGINT never becomes a KeyboardInterrupt."""
+    earlier = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, earlier)
 
 
 @pytest.fixture(scope="session")

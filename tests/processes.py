@@ -18,3 +18,32 @@ def ngspice_children(parent=None):
         if name == "ngspice" and int(stat[stat.rindex(")") + 1:].split()[1]) == parent:
             found.append(entry.name)
     return found
+
+
+# lutrim as the command line runs it (python -c CTRL_C_AT COUNT ARGUMENTS...), with Ctrl-C
+# pressed when the runner has cached its COUNT-th set. The session that cached it is held
+# there until the runner stops, so the command cannot finish first, whichever thread is
+# scheduled first. Ctrl-C goes to the whole process group, ngspice too, as at a terminal.
+CTRL_C_AT = """
+import os, signal, sys, threading
+from lutrim import cache, cli, ngspice
+
+count = int(sys.argv[1])
+stopped = threading.Event()
+stop, put = ngspice.Processes.stop, cache.Cache.put
+cached = []
+
+def stop_and_tell(self):
+    stop(self)
+    stopped.set()
+
+def put_and_press(self, key, arrays):
+    put(self, key, arrays)
+    cached.append(key)
+    if len(cached) == count:
+        os.killpg(os.getpgrp(), signal.SIGINT)
+        stopped.wait(60)
+
+ngspice.Processes.stop, cache.Cache.put = stop_and_tell, put_and_press
+raise SystemExit(cli.main(sys.argv[2:]))
+"""

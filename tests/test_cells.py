@@ -5,10 +5,8 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 from string import Template
 
@@ -20,7 +18,7 @@ from lutrim.cells import char, grid, liberty, logic, netlists
 from lutrim.errors import ConfigError, DataError, KitError, LutrimError, SimulationError
 from lutrim.kits import adapter
 from extraction import copy_netlists, extract
-from processes import ngspice_children
+from processes import CTRL_C_AT
 
 CASES = Path(__file__).parent / "cases"
 BUF = "sky130_fd_sc_hd__buf_1"
@@ -1123,8 +1121,12 @@ def pending_list(folder, rows):
     shutil.copy(Path(config.ROOT) / "signoff" / "gates", folder / "gates")
     for name in ("sky130_cells.toml", "sky130_fit.toml"):
         (folder / name).write_text("")
+    # the committed listed misses, which the check matches to the tests' expected failures
+    listed = [line + "\n" for line in
+              (Path(config.ROOT) / "signoff" / "pending").read_text().splitlines()
+              if "listed miss:" in line]
     path = folder / "pending"
-    path.write_text("".join(f"{key}  {reason}\n" for key, reason in rows))
+    path.write_text("".join(f"{key}  {reason}\n" for key, reason in rows) + "".join(listed))
     return path
 
 
@@ -1226,26 +1228,23 @@ def cached_sets():
     return len(list(paths.cache().rglob("*.npz")))
 
 
-def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted, tmp_path):
+def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted, tmp_path,
+                                                                 terminal_interrupt):
     small = small_config(tmp_path, 100)
-    command = [sys.executable, "-m", "lutrim", "char", "--kit", "sky130", "--config",
-               str(small.path), "--corner", "tt", "--cells", "buf_1"]
-    # one session, so the interrupt falls inside it
-    environment = dict(os.environ, LUTRIM_JOBS="1")
-    running = subprocess.Popen(command, cwd=config.ROOT, env=environment, text=True,
+    arguments = ["char", "--kit", "sky130", "--config", str(small.path), "--corner", "tt",
+                 "--cells", "buf_1"]
+    command = [sys.executable, "-m", "lutrim", *arguments]
+    # One session, so the interrupt falls inside it. The build, and so the cache, is this
+    # test's own and empty, and the commands run outside the checkout.
+    environment = dict(os.environ, LUTRIM_JOBS="1", LUTRIM_BUILD=str(built))
+    assert cached_sets() == 0
+    running = subprocess.Popen([sys.executable, "-c", CTRL_C_AT, "5", *arguments],
+                               cwd=tmp_path, env=environment, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                start_new_session=True)
     try:
-        for _ in range(2400):
-            if cached_sets() >= 5 and ngspice_children(running.pid):
-                break
-            time.sleep(0.05)
-        else:
-            pytest.fail("the run never reached five finished sets inside its session")
-
         # Ctrl-C reaches ngspice as well as lutrim, as it does at a terminal
-        os.killpg(running.pid, signal.SIGINT)
-        printed, said = running.communicate(timeout=120)
+        printed, said = running.communicate(timeout=600)
     finally:
         if running.poll() is None:
             running.kill()
@@ -1254,8 +1253,9 @@ def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted
     assert said == "lutrim: interrupted; finished sets are cached, so a rerun resumes\n"
     assert not (built / "sky130" / "lib" / "tt").exists()
     before = cached_sets()
+    assert before >= 5
 
-    resumed = subprocess.run(command, cwd=config.ROOT, env=environment, text=True,
+    resumed = subprocess.run(command, cwd=tmp_path, env=environment, text=True,
                              capture_output=True, timeout=600)
     assert resumed.returncode == 0, resumed.stderr
     found = re.search(r"round 1: (\d+) points of 1 cells, (\d+) simulated", resumed.stdout)
@@ -1264,10 +1264,9 @@ def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted
     # an uninterrupted run of the same command on a build of its own
     other = tmp_path / "other"
     copy_netlists(extracted, other)
-    whole = subprocess.run(command, cwd=config.ROOT, env={**environment, "LUTRIM_BUILD": str(other)},
+    whole = subprocess.run(command, cwd=tmp_path, env={**environment, "LUTRIM_BUILD": str(other)},
                            text=True, capture_output=True, timeout=600)
     assert whole.returncode == 0, whole.stderr
     assert "0 simulated" not in whole.stdout
     assert ((built / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes()
             == (other / "sky130" / "lib" / "tt" / f"{BUF}.lib").read_bytes())
-

@@ -15,7 +15,6 @@ VDD = 1.8
 RULES = {"separation_ns": [-1.5, 1.5], "widest_ns": 5.0, "most_steps": 13,
          "degrade_pct": 10.0, "load": 0.0035, "quiet_ns": 2.0, "data_transition": 0.05,
          "bracket_ns": 0.1, "level": 0.1, "step_ps": 1.99973}
-PINS = flop.Pins("CLK", "D", "RESET_B", "Q")
 
 # an RC stage whose output crosses half the supply once, and a node that never moves
 RC_DECK = """* no transition
@@ -112,12 +111,6 @@ def test_pulse_at_its_floor_shares_one_point():
                       (round(1 + 1.5 * span, 6), 0.0)]
 
 
-def test_narrow_pulse_is_refused_before_a_deck_is_written(tmp_path):
-    with pytest.raises(DataError, match="time points do not increase"):
-        flop.constraint_probe(PINS, "clock_high", 0.5, 0.5, 0.5, RULES, VDD)
-    assert not any(tmp_path.iterdir())
-
-
 def test_ngspice_warning_about_time_points_is_a_run_error(tmp_path):
     deck = "* non-increasing\nva a 0 pwl(0 0 2n 0 1n 1.8)\nr1 a 0 1k\n.end\n"
     job = ngspice.Job(deck, [ngspice.Step("tran", ["tran 10p 3n"], ["v(a)"])], [{}])
@@ -153,6 +146,23 @@ def test_probe_whose_q_ends_at_the_wrong_rail_fails():
     assert not flop.passes("setup_fall", {"dq": 0.3e-9, "qend": VDD}, 0.3e-9, RULES, VDD)
 
 
+@pytest.fixture(scope="module")
+def rules(sky130):
+    """The flop's search rules of the kit's configuration."""
+    return sky130.section("cells")["sequential"]
+
+
+# Q on either side of its rail by the level, less or more 1 uV
+@pytest.mark.parametrize("kind", ["setup_rise", "setup_fall"])
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("margin, passed", [(-1e-6, True), (1e-6, False)])
+def test_capture_ends_within_its_level_of_the_rail(rules, kind, side, margin, passed):
+    rail = VDD * flop.CAPTURES[kind][1]
+    qend = rail + side * (rules["level"] * VDD + margin)
+    found = {"dq": 0.3e-9, "qend": qend}
+    assert flop.passes(kind, found, 0.3e-9, rules, VDD) is passed
+
+
 @pytest.mark.parametrize("found, passed", [
     ({"qlow": 1e-9, "qback": ngspice.NO_TRANSITION, "qend": 0.0}, True),
     # Q reached 0 and rose again once RESET_B returned
@@ -165,9 +175,17 @@ def test_reset_pulse_must_reach_zero_and_keep_it(found, passed):
     assert flop.passes("clear_low", found, None, RULES, VDD) is passed
 
 
-@pytest.mark.parametrize("peak, passed", [(0.1 * VDD - 1e-6, True), (0.1 * VDD + 1e-6, False)])
-def test_removal_holds_q_within_its_level(peak, passed):
-    assert flop.passes("removal", {"qmax": peak, "qend": 0.0}, None, RULES, VDD) is passed
+@pytest.mark.parametrize("margin, passed", [(-1e-6, True), (1e-6, False)])
+def test_reset_pulse_leaves_q_within_its_level(rules, margin, passed):
+    found = {"qlow": 1e-9, "qback": ngspice.NO_TRANSITION,
+             "qend": rules["level"] * VDD + margin}
+    assert flop.passes("clear_low", found, None, rules, VDD) is passed
+
+
+@pytest.mark.parametrize("margin, passed", [(-1e-6, True), (1e-6, False)])
+def test_removal_holds_q_within_its_level(rules, margin, passed):
+    found = {"qmax": rules["level"] * VDD + margin, "qend": 0.0}
+    assert flop.passes("removal", found, None, rules, VDD) is passed
 
 
 # searches
@@ -236,6 +254,86 @@ def test_bracket_whose_lower_end_alone_passes_stops():
         flop.run_searches([flop.Search("removal", 0.01, 0.01, RULES)], simulate, VDD)
 
 
+# The kit's smallest constraint transition, whose pulse widths start from 16.7 ps
+SMALLEST = 0.01
+
+
+def steps_over(kind, thresholds, rules):
+    needed = set()
+    for threshold in thresholds:
+        search = flop.Search(kind, SMALLEST, SMALLEST, rules)
+        flop.run_searches([search], oracle(kind, threshold), VDD)
+        assert search.value == threshold * 1e-3
+        needed.add(search.steps)
+    return needed
+
+
+def test_every_answer_is_found_within_the_step_limit(rules):
+    # Every 1 ps answer of the separation range and of the width range at SMALLEST. The
+    # lowest separation cannot be an answer, because a search whose lower end passes stops.
+    assert steps_over("setup_rise", range(-1499, 1501), rules) == {11, 12}
+    assert steps_over("clear_low", range(17, 5001), rules) == {12, 13}
+    assert rules["most_steps"] == 13
+
+
+# answers that need the most steps of their range, with no bracket or after a bracket that
+# misses
+@pytest.mark.parametrize("kind, threshold, bracket, needed", [
+    ("setup_rise", 1500, None, 12), ("hold_fall", -1496, None, 12),
+    ("clock_high", 4999, None, 13), ("clear_low", 24, None, 13),
+    ("clock_low", 4999, 4.898, 13), ("clear_low", 4999, 4.898, 13)])
+def test_search_that_needs_exactly_the_limit_passes_and_one_more_fails(rules, kind, threshold,
+                                                                       bracket, needed):
+    search = flop.Search(kind, SMALLEST, SMALLEST, dict(rules, most_steps=needed), bracket)
+    flop.run_searches([search], oracle(kind, threshold), VDD)
+    assert search.value == threshold * 1e-3 and search.steps == needed
+    assert search.widened is (bracket is not None)
+
+    search = flop.Search(kind, SMALLEST, SMALLEST, dict(rules, most_steps=needed - 1), bracket)
+    with pytest.raises(DataError, match=f"no 1 ps answer within {needed - 1} steps"):
+        flop.run_searches([search], oracle(kind, threshold), VDD)
+
+
+# A committed width brackets the search by bracket_ns (100 ps) each way. The bracket holds
+# when its lower end fails and its upper end passes, so it holds answers from 1 ps above
+# its lower end up to its upper end. An answer 1 ps outside that widens the search to the
+# full range, which finds it as a search with no bracket does.
+@pytest.mark.parametrize("kind", ["clock_high", "clear_low"])
+@pytest.mark.parametrize("committed, threshold, widened", [
+    (0.321, 421, False), (0.321, 422, True), (0.321, 222, False), (0.321, 221, True),
+    (4.898, 4998, False), (4.898, 4999, True), (4.898, 4799, False), (4.898, 4798, True)])
+def test_bracketed_width_search(rules, kind, committed, threshold, widened):
+    full = flop.Search(kind, SMALLEST, SMALLEST, rules)
+    flop.run_searches([full], oracle(kind, threshold), VDD)
+    search = flop.Search(kind, SMALLEST, SMALLEST, rules, bracket=committed)
+    reach = round(rules["bracket_ns"] * 1e3)
+    assert (search.low, search.high) == (round(committed * 1e3) - reach,
+                                         round(committed * 1e3) + reach)
+    calls = []
+    flop.run_searches([search], oracle(kind, threshold, calls=calls), VDD)
+    assert search.value == full.value == threshold * 1e-3
+    assert search.widened is widened and not search.floored
+    if widened:
+        assert search.steps == full.steps
+        assert min(calls) == pytest.approx(flop.ramp(SMALLEST))
+    else:
+        assert search.steps < full.steps
+        assert min(calls) == pytest.approx(committed - rules["bracket_ns"])
+
+
+# At the kit's largest transition, 1.5 ns, the committed widths lie on the 2.5 ns floor,
+# and the bracket starts there. An answer on the floor is the floor, and one 1 ps above
+# it is found within the bracket.
+@pytest.mark.parametrize("kind", ["clock_high", "clear_low"])
+@pytest.mark.parametrize("committed, threshold, floored", [
+    (2.5, 2500, True), (2.5, 2501, False), (2.55, 2500, True), (2.55, 2501, False)])
+def test_bracketed_width_search_from_its_floor(rules, kind, committed, threshold, floored):
+    search = flop.Search(kind, 1.5, 1.5, rules, bracket=committed)
+    flop.run_searches([search], oracle(kind, threshold), VDD)
+    assert search.value == pytest.approx(threshold * 1e-3)
+    assert search.floored is floored and not search.widened
+
+
 def test_search_that_needs_more_steps_stops():
     rules = dict(RULES, most_steps=10)
     with pytest.raises(DataError, match="no 1 ps answer within 10 steps"):
@@ -288,6 +386,20 @@ def cell(sky130, flop_netlists, build_folder):
 def probe(cell, sky130, folder, values_list):
     job = cell.probe_job(adapter(sky130), values_list)
     return ngspice.run_jobs([job], [folder], len(values_list))[0]
+
+
+def test_narrow_pulse_is_refused_before_a_deck_is_written(cell, sky130, tmp_path):
+    # a 0.5 ns CLK high pulse, whose ramps at 0.5 ns take 0.83 ns each
+    folder = tmp_path / "probes"
+    narrow = {"kind": "clock_high", "clock": 0.5, "slew": 0.5, "value": 0.5}
+    with pytest.raises(DataError, match="source CLK: time points do not increase"):
+        probe(cell, sky130, folder, [narrow])
+    assert not folder.exists()
+
+    # the pulse at its floor runs, from a deck in that folder
+    [found] = probe(cell, sky130, folder, [dict(narrow, value=flop.ramp(0.5))])
+    assert (folder / "s0" / "session.cir").is_file()
+    assert set(found) == {"dq", "qend"}
 
 
 def test_removal_passes_late_and_fails_early_and_differs_from_recovery(cell, sky130,

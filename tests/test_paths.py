@@ -3,10 +3,8 @@ import json
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import time
 
 import pytest
 
@@ -16,6 +14,7 @@ from lutrim.config import ROOT
 from lutrim.errors import DataError, SimulationError
 
 from extraction import copy_netlists, extract
+from processes import CTRL_C_AT
 
 TT_LIBS = sorted((ROOT / "libs" / "sky130" / "tt").glob("*.lib"))
 INVERTER = ROOT / "libs" / "sky130" / "tt" / "sky130_fd_sc_hd__clkinv_4.lib"
@@ -847,24 +846,22 @@ def test_unwritable_build_folder_gives_one_line(sky130, earlier, proved, build_f
 
 
 def test_interrupted_proof_keeps_the_earlier_one(sky130, earlier, proved, named_libs,
-                                                 build_folder):
+                                                 build_folder, terminal_interrupt):
     before = files_of(earlier)
-    # The interrupt lands once the ngspice jobs have their folders. The build's cache is
-    # empty, so the replays still have seconds to run. SIGINT is handled as at a
-    # terminal, because a shell that runs pytest in the background ignores it, and the
-    # command would inherit that.
-    command = [sys.executable, "-m", "lutrim", "paths", "--kit", "sky130", "--corner", "tt",
-               "--libs", str(named_libs)]
-    run = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                           text=True, env=dict(os.environ, LUTRIM_BUILD=str(build_folder)),
-                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
-    deadline = time.monotonic() + 60
-    while not list(earlier.parent.glob(".tt.new-*/ring/s0")) and run.poll() is None \
-            and time.monotonic() < deadline:
-        time.sleep(0.01)
-    assert run.poll() is None, run.communicate()
-    run.send_signal(signal.SIGINT)
-    out, error = run.communicate(timeout=60)
+    # Ctrl-C once the first of the five ngspice jobs has cached its set. The build's cache
+    # is empty, so the ring still has seconds to run, and the session that cached the set
+    # is held until the runner stops.
+    arguments = ["paths", "--kit", "sky130", "--corner", "tt", "--libs", str(named_libs)]
+    run = subprocess.Popen([sys.executable, "-c", CTRL_C_AT, "1", *arguments], cwd=ROOT,
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           env=dict(os.environ, LUTRIM_BUILD=str(build_folder)),
+                           start_new_session=True)
+    try:
+        out, error = run.communicate(timeout=600)
+    finally:
+        if run.poll() is None:
+            run.kill()
+            run.wait()
     assert run.returncode == 130, (out, error)
     assert error.splitlines() == ["lutrim: interrupted; finished sets are cached, so a rerun "
                                   "resumes"]

@@ -4,7 +4,7 @@ import threading
 
 import pytest
 
-from lutrim import bank, bench, cards, ngspice, paths
+from lutrim import bank, bench, cache, cards, ngspice, paths
 from lutrim.kits import adapter
 from processes import ngspice_children
 
@@ -50,44 +50,51 @@ def test_session_runs_one_thread(tmp_path):
     assert max(counts) == 1
 
 
-def test_interrupted_run_resumes(sky130, tmp_path):
+def test_interrupted_run_resumes(sky130, tmp_path, terminal_interrupt):
     kit = adapter(sky130)
     params = list(sky130.bounds["seven"])
     card = cards.write(kit, paths.cards("sky130"), "cand", {}, params)
-    _, rows = bank.draw(sky130.bounds["seven"], 10, 0)
+    assert tmp_path in card.parents
+    _, rows = bank.draw(sky130.bounds["seven"], 24, 0)
     job = bench.job(sky130, kit, bench.multiplier_sets(sky130, params, rows), card, "cand")
     folder = tmp_path / "cache"
+    assert not folder.exists()
 
-    # interrupt once two sets are cached
-    lock = threading.Lock()
-    returned = threading.Event()
-    alive = []
+    # Ctrl-C once two sets are cached
+    # The runner's record of the second set presses Ctrl-C and holds its session until the
+    # runner stops it, so the run cannot end first, whichever thread is scheduled first.
+    # ngspice then has 22 sets, about 3 s, still to run.
+    stopped = threading.Event()
+    stop, put = ngspice.Processes.stop, cache.Cache.put
+    cached, alive = [], []
 
-    def interrupt():
-        while not returned.wait(0.02):
-            with lock:
-                if not returned.is_set() and len(list(folder.rglob("*.npz"))) >= 2:
-                    alive.extend(ngspice_children())
-                    _thread.interrupt_main()
-                    return
+    def stop_and_tell(self):
+        stop(self)
+        stopped.set()
 
-    watcher = threading.Thread(target=interrupt)
-    watcher.start()
-    try:
+    def put_and_interrupt(self, key, arrays):
+        put(self, key, arrays)
+        cached.append(key)
+        if len(cached) == 2:
+            alive.extend(ngspice_children())
+            _thread.interrupt_main()
+            stopped.wait(60)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(ngspice.Processes, "stop", stop_and_tell)
+        patch.setattr(cache.Cache, "put", put_and_interrupt)
         with pytest.raises(KeyboardInterrupt):
-            try:
-                ngspice.run(job, tmp_path / "run", folder, count=1)
-            finally:
-                with lock:
-                    returned.set()
-    finally:
-        watcher.join()
-    assert alive, "the sets were cached after the session ended"
+            ngspice.run(job, tmp_path / "run", folder, count=1)
+    assert alive, "ngspice had ended when the second set was cached"
+    assert stopped.is_set()
     assert ngspice_children() == []
+    # sets that ngspice had finished before it was stopped are kept too
+    assert 2 <= len(cached) < len(job.sets)
+    assert len(list(folder.rglob("*.npz"))) == len(cached)
 
     # rerun
     results, fresh = ngspice.run(job, tmp_path / "run", folder, count=1)
-    assert 0 < fresh < len(job.sets)
+    assert fresh == len(job.sets) - len(cached)
     assert all(arrays is not None for arrays in results)
 
 

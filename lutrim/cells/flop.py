@@ -353,11 +353,9 @@ class Search:
         self.full = (self.low, self.high)
         if bracket is not None:
             reach = rules["bracket_ns"] * 1e3
-            low = max(self.low, round(bracket * 1e3 - reach)) if not self.width else \
-                max(self.floor, round(bracket * 1e3 - reach))
-            if self.width and bracket * 1e3 <= self.floor + 1e-6:
-                low = self.floor
-            self.low, self.high = low, min(self.high, round(bracket * 1e3 + reach))
+            # a width's range starts at its floor, so a bracket never reaches below it
+            self.low, self.high = (max(self.low, round(bracket * 1e3 - reach)),
+                                   min(self.high, round(bracket * 1e3 + reach)))
             if not self.low < self.high:
                 self.low, self.high = self.full
         self.bracketed = (self.low, self.high) != self.full

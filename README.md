@@ -117,9 +117,9 @@ Every finished point is cached in `build/cache/` as the device stages cache thei
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it. The committed libraries were written by `make libs` at commit 6e2b9ef. Its grid points came from the cache of an uncached `make libs` of the same decks at commit 0bf5f0d (4.0, 4.0 and 4.1 minutes at tt, ref and fit on 8 cores, dfrtp_1's grid points included). dfrtp_1's probes ran afresh at ref and fit (2.5 and 2.6 minutes on 8 cores, 14 rounds each), and at tt they came from a run of the same probe decks on 6 cores (2.4 minutes). The eight combinational libraries came out the same, value for value, as those of the earlier run at commit 299e7b1. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it, and its `comment` names the digest of the card it was characterised with (see Timing proof). The committed libraries were written by an uncached `make libs` at commit f80c2d3, with five ngspice workers on an 8-core machine that other jobs shared (7.7, 8.8 and 9.2 minutes at tt, ref and fit, dfrtp_1's probes included). Every table value came out the same as in the libraries of the earlier run at commit 6e2b9ef, so only the header and the card's digest changed. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
 
-All nine cells pass their centre check at every corner, with 22 arcs and 7 conditional groups in each corner's libraries. dfrtp_1's CLK to Q tables stay at 5 by 5 and its clear tables grow to 6 by 6. In the sign-off run of `reports/sky130_cells.md` (commit e715516), the tt delay and slew tables lie 4.44% from the kit's own at the median, against its 10% bound, and all 771 items of its arcs check passed: 684 delay and slew items at and between grid points, each within 5% or 2 ps of ngspice, 60 pin capacitances, and the 27 constraint and pulse-width items of dfrtp_1, each of which held at the table's value and was disturbed 30% short of it. Sign-off also gives the flop's constraints 9.76% from the kit's at the median, a figure it does not judge. Our RESET_B pulse widths are longer than the kit's at the smallest transition (302 ps against 181 ps at tt), because we hold CLK high through the pulse. That report gives the figures cell by cell and every constraint entry beside the kit's. The adder and the counter map onto each corner's libraries with `lutrim map` (the counter onto four dfrtp_1 with `dfflibmap`), which maps into a fresh folder beside `map/CORNER/DESIGN` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping rows stand on the pending list as tool rows, because a mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
+All nine cells pass their centre check at every corner, with 22 arcs and 7 conditional groups in each corner's libraries. dfrtp_1's CLK to Q tables stay at 5 by 5 and its clear tables grow to 6 by 6. In the sign-off run of `reports/sky130_cells.md` (`make libs` at commit f80c2d3), the tt delay and slew tables lie 4.44% from the kit's own at the median, against its 10% bound, and all 771 items of its arcs check passed: 684 delay and slew items at and between grid points, each within 5% or 2 ps of ngspice, 60 pin capacitances, and the 27 constraint and pulse-width items of dfrtp_1, each of which held at the table's value and was disturbed 30% short of it. Sign-off also gives the flop's constraints 9.76% from the kit's at the median, a figure it does not judge. Our RESET_B pulse widths are longer than the kit's at the smallest transition (302 ps against 181 ps at tt), because we hold CLK high through the pulse. That report gives the figures cell by cell and every constraint entry beside the kit's. The adder and the counter map onto each corner's libraries with `lutrim map` (the counter onto four dfrtp_1 with `dfflibmap`), which maps into a fresh folder beside `map/CORNER/DESIGN` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping rows stand on the pending list as tool rows, because a mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
 ## Timing proof
 
@@ -146,7 +146,7 @@ The replay runs at the kit's 25 C with a largest step of 1 ps. It fails when the
 
 The senses of the launch arc are proved on their own. The replay's deck builder also drives the launch flop alone, with the same clock and its Q set opposite first, into a capacitor at the largest load of its CLK to Q table (174.9 fF), once for each sense and side by side with the replays and the ring. Each sense's CLK to Q must lie nearer its own table entry, our interpolation at the 50 ps clock transition and that load, than the other sense's entry by at least 2% of its own entry. Lying nearer the other entry by as much is a swapped edge. Anything between fails as undecided and says why, for example when the table's two senses differ by less than 2% at that load. We no longer pair the chain's replays with `report_dcalc`'s senses, because that cannot decide when both replays lie on one side of both senses, as at a reference seed whose card was 20% faster than the libraries'. At tt the launch flop took 1613.5 ps rising and 965.8 ps falling, against entries of 1613.3 ps and 965.8 ps, so the gaps were 40.1% and 67.0%. The record keeps these figures and the report lists them.
 
-The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
+The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The last edge measured at the second node comes 15.75 periods in, so twenty estimated periods hold a ring up to 27% slower than its estimate, and a slower one fails with one line that says so. The ring checks `decks/ring.sp` before it writes a deck, so a cut template is named rather than run. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
 
 `make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit 9864ab6 (`reports/sky130_paths.md`, which also lists every stage and fit against ref):
 
