@@ -51,10 +51,10 @@ Every command takes `--kit KIT` and `--config FILE`, a configuration in place of
 | `lutrim netlists` | extracts the cells with `signoff extract` (C only) and writes each corner's netlists, with the fitted devices renamed `__ref` or `__fit` | `extracted/`, `cells/CORNER/CELL.sp` | about 2 s |
 | `lutrim char --corner C [--cells ... \| --sample] [--grids committed]` | characterises the cells at one corner (all by default, `--sample` for the CI sample), growing each grid by the centre check or, with `--grids committed`, on the grids of `libs/sky130/C` with no check, and writes each cell that passes as a whole library. `--cells` takes the short name (`nand2_1`) or the kit's full name (`sky130_fd_sc_hd__nand2_1`). A run that leaves a cell out ends with status 3 | `lib/CORNER/CELL.lib`, `char/CORNER/CELL.json` | about 4 min a corner on 8 cores for the grids of all nine cells and 2.5 min more for dfrtp_1's probes, uncached (the runs behind make libs at commit 6e2b9ef) |
 | `lutrim map --corner C [--libs DIR] [--design F --top T]` | maps a design (`designs/adder4.v` by default, or `designs/counter.v` with `--top counter`, since `--design` needs `--top`) with Yosys, `dfflibmap` and `abc` onto the libraries of `libs/sky130/C` and fails on a generic cell, a library warning or a design that maps to no cell | `map/CORNER/DESIGN/` | about 2 s |
-| `lutrim paths --corner C [--figures]` | times `designs/chain.v` in OpenSTA on the corner's committed libraries, reads its SDF back, replays both senses of the path in ngspice with the corner's card and runs the 11-stage ring, then writes the record; `--figures` prints sign-off's three figures | `paths/CORNER/record.json`, `paths/CORNER/sta/` | 21 to 24 s a corner, the three corners side by side on 6 cores, uncached (the run of `reports/sky130_paths.md`, at commit 9864ab6) |
+| `lutrim paths --corner C [--libs DIR] [--figures]` | checks its tools, libraries, card and netlists, times `designs/chain.v` in OpenSTA on the corner's committed libraries (or those of `--libs`), reads its SDF back, replays both senses of the path in ngspice with the corner's card, drives the launch flop alone into the largest load of its table in each sense and runs the 11-stage ring, all in a fresh folder that replaces the corner's folder once the record is whole; `--figures` prints sign-off's three figures | `paths/CORNER/record.json`, `paths/CORNER/sta/` | 33 to 35 s a corner, uncached, the three corners side by side with three workers each on an 8-core machine that was also running the unit tests (the uncached `make paths` at commit bc50a89) |
 | `lutrim report --only paths` | writes the timing proof report from the three corners' records | `paths.md` | under 1 s |
 | `lutrim report --only cells` | writes the cell timing report from the characterisation records, the libraries and sign-off's last run | `cells.md` | under 1 min |
-| `lutrim pending [FILE] [--kit KIT --left-out C]` | checks the pending list (`signoff/pending` by default) by key, and with `--left-out` also that every cell the build's last characterisation left out at corner C stands on it under sign-off's key for its library entry, with its measured error | standard output | under 1 s |
+| `lutrim pending [FILE] [--kit KIT --left-out C]` | checks the pending list (`signoff/pending` by default) by key and against the strict expected failures in `tests/`, and with `--left-out` also that every cell the build's last characterisation left out at corner C stands on it under sign-off's key for its library entry, with its measured error | standard output | under 1 s |
 
 A stage that runs before its inputs exist names the command that makes them, and a stage (`lutrim figures` too) fails when the targets it reads were made from another configuration (`targets.npz` records the reference seed and a digest of the configuration's kit, device, geometry, bias, reference and scoring settings).
 
@@ -148,7 +148,7 @@ The senses of the launch arc are proved on their own. The replay's deck builder 
 
 The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The last edge measured at the second node comes 15.75 periods in, so twenty estimated periods hold a ring up to 27% slower than its estimate, and a slower one fails with one line that says so. The ring checks `decks/ring.sp` before it writes a deck, so a cut template is named rather than run. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
 
-`make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit 9864ab6 (`reports/sky130_paths.md`, which also lists every stage and fit against ref):
+`make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit bc50a89 (`reports/sky130_paths.md`, which also lists every stage, the launch flop's senses and fit against ref). They are the same, to the digits shown, as those of the first proof at commit 9864ab6:
 
 | corner | path, Q rising (%) | path, Q falling (%) | ring period (%) | ring in ngspice (GHz) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # SKY130 timing proof: the chain and the ring oscillator at tt, ref and fit
 
-The numbers come from the records of `lutrim paths --kit sky130 --corner tt --figures` at commit 9864ab6baef3 (tt), `lutrim paths --kit sky130 --corner ref --figures` at commit 9864ab6baef3 (ref), `lutrim paths --kit sky130 --corner fit --figures` at commit 9864ab6baef3 (fit).
+The numbers come from the records of `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner tt --figures` at commit bc50a89baea0 (tt), `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner ref --figures` at commit bc50a89baea0 (ref), `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner fit --figures` at commit bc50a89baea0 (fit).
 
 The chain (`designs/chain.v`) is a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. OpenSTA reads the corner's committed libraries alone (9 files), times the path from the launch flop's CLK to the capture flop's D with a 5 ns clock of 50 ps transition, and gives every stage with `report_dcalc`. Each delay and slew that `report_dcalc` prints is checked against our own interpolation of the corner's tables at the printed slew and load (36 values at each corner), and the SDF that OpenSTA writes is read back in a second session, which must annotate every arc and time the path the same.
 
@@ -108,6 +108,19 @@ fit, Q fall:
 | stage8 A to Y | fall | 34.98 | 2.13 | 29.56 | 30.70 | +1.15 |
 
 The replays' clock slew measured 50.00 ps, the slew that `report_dcalc` gives CLK to Q. The largest stage difference is launch CLK to Q with its output falling at tt (-12.92 ps, -3.0%); launch CLK to Q with its output falling at ref (-15.07 ps, -3.1%); launch CLK to Q with its output falling at fit (-14.97 ps, -3.0%). The launch flop drives clkinv_4's A, whose Liberty capacitance is the charge over the input's whole swing. Into a capacitor of that value, CLK to Q with Q falling lies within 1% of `report_dcalc`'s at tt (`test_replay_against_a_deck_written_by_hand` in `tests/test_paths.py`), so the difference comes from the inverter as a load, which one capacitance for each edge does not describe.
+
+## Launch flop senses
+
+The launch flop alone, with the replay's clock and its Q set opposite first, drives a capacitor at the largest load of its CLK to Q table (174.88 fF), where the two senses lie far apart. Each sense must lie nearer its own table entry, our interpolation at the clock transition and that load, than the other sense's by at least 2% of its own entry. The gap is the distance to the other entry less the distance to its own, over its own.
+
+| corner | Q | ngspice (ps) | own entry (ps) | other entry (ps) | gap (%) |
+|---|---|---|---|---|---|
+| tt | rise | 1613.52 | 1613.34 | 965.75 | 40.1 |
+| tt | fall | 965.80 | 965.75 | 1613.34 | 67.0 |
+| ref | rise | 2025.88 | 2025.67 | 1108.70 | 45.3 |
+| ref | fall | 1108.74 | 1108.70 | 2025.67 | 82.7 |
+| fit | rise | 2022.93 | 2022.72 | 1107.57 | 45.2 |
+| fit | fall | 1107.61 | 1107.57 | 2022.72 | 82.6 |
 
 ## Fit against ref
 
