@@ -66,7 +66,7 @@ This is the project's record of the findings in "Design review of the plan" and 
      - A long bank session that never freed its plots ran about five times slower and grew past 1 GB.
      - low
      - ``destroy all`` follows each set's ``wrdata``, and the budget allows 0.2 to 0.4 s a set.
-     - tests/test_session.py, a 200-set session whose time per set is the same over the first 20 sets and the last 20. The bank session times are also given in reports/sky130_release1.md.
+     - tests/test_session.py, a 200-set session in one ngspice process whose resident memory after set 180 is within 1 MB of that after set 20 (81844 kB both times in the run of this change; with ``destroy all`` taken out it grew from 300656 to 2465284 kB). The check counts memory, not seconds, because a time per set follows the machine's load, and a two-core run of the whole suite once found the last 20 sets 1.7 times slower than the first 20 with the plots freed. The bank session times are also given in reports/sky130_release1.md.
    * - S1
      - dfrtp_1 in reset with Q at 0 and D at 1. Judged by CLK to Q, a RESET_B release 1.5 ns after CLK fails and one 1.5 ns before it passes, so bisection lands on the recovery limit and writes it as a negative removal. The RESET_B pulse width has no CLK to Q delay to judge either.
      - high
