@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 
@@ -20,8 +22,8 @@ def ngspice_children(parent=None):
     return found
 
 
-# lutrim as the command line runs it (python -c CTRL_C_AT COUNT ARGUMENTS...), with Ctrl-C
-# pressed when the runner has cached its COUNT-th set. The session that cached it is held
+# lutrim as the command line runs it, with Ctrl-C pressed when the runner has cached its
+# COUNT-th set (python -c CTRL_C_AT COUNT ARGUMENTS...). The session that cached it is held
 # there until the runner stops, so the command cannot finish first, whichever thread is
 # scheduled first. Ctrl-C goes to the whole process group, ngspice too, as at a terminal.
 CTRL_C_AT = """
@@ -47,3 +49,19 @@ def put_and_press(self, key, arrays):
 ngspice.Processes.stop, cache.Cache.put = stop_and_tell, put_and_press
 raise SystemExit(cli.main(sys.argv[2:]))
 """
+
+
+def ctrl_c_at(count, arguments, folder, environment):
+    """A lutrim command interrupted at its count-th cached set, in a session of its own so
+    that Ctrl-C reaches ngspice too. Gives (status, standard output, standard error)."""
+    running = subprocess.Popen([sys.executable, "-c", CTRL_C_AT, str(count), *arguments],
+                               cwd=folder, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               start_new_session=True)
+    try:
+        printed, said = running.communicate(timeout=600)
+    finally:
+        if running.poll() is None:
+            running.kill()
+            running.wait()
+    return running.returncode, printed, said

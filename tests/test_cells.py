@@ -18,7 +18,7 @@ from lutrim.cells import char, grid, liberty, logic, netlists
 from lutrim.errors import ConfigError, DataError, KitError, LutrimError, SimulationError
 from lutrim.kits import adapter
 from extraction import copy_netlists, extract
-from processes import CTRL_C_AT
+from processes import ctrl_c_at
 
 CASES = Path(__file__).parent / "cases"
 BUF = "sky130_fd_sc_hd__buf_1"
@@ -1238,18 +1238,8 @@ def test_interrupt_during_a_session_resumes_to_the_same_library(built, extracted
     # test's own and empty, and the commands run outside the checkout.
     environment = dict(os.environ, LUTRIM_JOBS="1", LUTRIM_BUILD=str(built))
     assert cached_sets() == 0
-    running = subprocess.Popen([sys.executable, "-c", CTRL_C_AT, "5", *arguments],
-                               cwd=tmp_path, env=environment, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               start_new_session=True)
-    try:
-        # Ctrl-C reaches ngspice as well as lutrim, as it does at a terminal
-        printed, said = running.communicate(timeout=600)
-    finally:
-        if running.poll() is None:
-            running.kill()
-            running.wait()
-    assert running.returncode == 130, said
+    status, _, said = ctrl_c_at(5, arguments, tmp_path, environment)
+    assert status == 130, said
     assert said == "lutrim: interrupted; finished sets are cached, so a rerun resumes\n"
     assert not (built / "sky130" / "lib" / "tt").exists()
     before = cached_sets()

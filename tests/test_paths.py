@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
@@ -14,7 +13,7 @@ from lutrim.config import ROOT
 from lutrim.errors import DataError, SimulationError
 
 from extraction import copy_netlists, extract
-from processes import CTRL_C_AT
+from processes import ctrl_c_at
 
 TT_LIBS = sorted((ROOT / "libs" / "sky130" / "tt").glob("*.lib"))
 INVERTER = ROOT / "libs" / "sky130" / "tt" / "sky130_fd_sc_hd__clkinv_4.lib"
@@ -852,17 +851,9 @@ def test_interrupted_proof_keeps_the_earlier_one(sky130, earlier, proved, named_
     # is empty, so the ring still has seconds to run, and the session that cached the set
     # is held until the runner stops.
     arguments = ["paths", "--kit", "sky130", "--corner", "tt", "--libs", str(named_libs)]
-    run = subprocess.Popen([sys.executable, "-c", CTRL_C_AT, "1", *arguments], cwd=ROOT,
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                           env=dict(os.environ, LUTRIM_BUILD=str(build_folder)),
-                           start_new_session=True)
-    try:
-        out, error = run.communicate(timeout=600)
-    finally:
-        if run.poll() is None:
-            run.kill()
-            run.wait()
-    assert run.returncode == 130, (out, error)
+    status, out, error = ctrl_c_at(1, arguments, ROOT,
+                                   dict(os.environ, LUTRIM_BUILD=str(build_folder)))
+    assert status == 130, (out, error)
     assert error.splitlines() == ["lutrim: interrupted; finished sets are cached, so a rerun "
                                   "resumes"]
     assert files_of(earlier) == before
