@@ -12,11 +12,16 @@ ABOUT = ("hidden reference card, read by the targets stage and by the report tha
          "the reference multipliers; no fitting stage reads it")
 
 
+def write_card(config, outputs=None):
+    """The hidden reference card and its record, from the seeded draw."""
+    return cards.write(kit_adapter(config), paths.reference(config.kit), "ref",
+                       reference.draw(config), list(config.bounds["seven"]), literal=True,
+                       about=ABOUT, outputs=outputs)
+
+
 def run(config):
     start = time.monotonic()
     adapter = kit_adapter(config)
-    params = list(config.bounds["seven"])
-    truth = reference.draw(config)
     build = paths.build(config.kit)
 
     # kit files, geometries and ngspice are checked before anything is written
@@ -24,8 +29,7 @@ def run(config):
     ngspice.version()
 
     with Outputs() as outputs:
-        card = cards.write(adapter, paths.reference(config.kit), "ref", truth, params,
-                           literal=True, about=ABOUT, outputs=outputs)
+        card = write_card(config, outputs)
         ngspice.timed("reference card written", start)
 
         job = bench.job(config, adapter, [{}], card, "ref", label="targets")

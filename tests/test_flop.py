@@ -521,6 +521,115 @@ def liberty_cells(path):
     return liberty.read(path)["cells"]
 
 
+# the clear arc in every CLK and D state, against a deck of its own
+
+CLEAR_DECK = """* dfrtp_1 clear with Q at 1, one CLK and D state a set
+$models
+.include $netlist
+.temp $temp
+vpwr vpwr 0 dc 1.8
+vgnd vgnd 0 dc 0
+vclk clk 0 pwl(0 0 1 0)
+vd d 0 pwl(0 0 1 0)
+vr reset_b 0 pwl(0 1.8 $start 1.8 $end 0)
+xcell clk d reset_b vgnd vgnd vpwr vpwr q $cell
+cload q 0 $load
+.end
+"""
+CLEAR_POINT = (1.5, 0.040438)
+CLEAR_STATES = [(clock, data) for clock in (1, 0) for data in (1, 0)]
+
+
+def clear_card(sky130, corner):
+    from lutrim import cards, targets
+    if corner == "ref":
+        return targets.write_card(sky130)
+    return cards.write_fit(sky130) if corner == "fit" else None
+
+
+def clear_library(sky130, corner, name):
+    """The committed library's default clear group, and the card it was made with."""
+    from lutrim.cells import liberty
+    from lutrim.config import ROOT
+    library = liberty.read(ROOT / "libs" / "sky130" / corner / f"{name}.lib")
+    [data] = library["cells"]
+    [group] = [g for g in data["outputs"]["Q"]["timing"]
+               if g.get("timing_type") == "clear" and "when" not in g]
+    return group, library["card"]
+
+
+def pwl_text(points):
+    return " ".join(f"{time}n {value}" for time, value in points)
+
+
+def simulate_clear(sky130, corner, netlist, name, folder, transition, load):
+    """Delay and slew (ps) of Q falling in each state of CLEAR_STATES: CLK rises (50 ps)
+    and captures 1, CLK stays high or falls back, D stays at 1 or falls, and 3 ns after
+    CLK's rise RESET_B falls as a straight ramp."""
+    from string import Template
+    kit = adapter(sky130)
+    card = clear_card(sky130, corner)
+    models = kit.model_lines() + (f"\n.include {card}" if card else "")
+    clock_ramp = 0.05 / 0.6
+    start = 1.0 + clock_ramp + 3.0
+    deck = Template(CLEAR_DECK).substitute(
+        models=models, netlist=netlist, temp=kit.temp, cell=name, load=f"{load}p",
+        start=f"{start}n", end=f"{start + transition / 0.6}n")
+
+    def block(index, values):
+        clock = [(0, 0), (1.0, 0), (1.0 + clock_ramp, 1.8)]
+        if not values["clock"]:
+            clock += [(2.0, 1.8), (2.0 + clock_ramp, 0)]
+        data = [(0, 1.8)]
+        if not values["data"]:
+            data += [(2.5, 1.8), (2.5 + clock_ramp, 0)]
+        return [f"alter @vclk[pwl] = [ {pwl_text(clock)} ]",
+                f"alter @vd[pwl] = [ {pwl_text(data)} ]",
+                "tran 1p 12n 0 1p",
+                f"meas tran before find v(q) at={start}n",
+                f"meas tran delay trig v(reset_b) val=0.9 fall=1 targ v(q) val=0.9 fall=1 "
+                f"td={start}n",
+                f"meas tran slew trig v(q) val=1.44 fall=1 td={start}n "
+                f"targ v(q) val=0.36 fall=1 td={start}n",
+                "meas tran after find v(q) at=11.9n",
+                *[f"print {m} {'>' if k == 0 else '>>'} s{index}_meas.txt"
+                  for k, m in enumerate(("before", "delay", "slew", "after"))],
+                "destroy all"]
+
+    names = ("before", "delay", "slew", "after")
+    job = ngspice.Job(deck, [], [{"clock": c, "data": d} for c, d in CLEAR_STATES],
+                      block=block, read=flop.read_probe(lambda values: names,
+                                                        lambda values: ()))
+    found = ngspice.run_jobs([job], [folder], 2, session_sets=2)[0]
+    for state, values in zip(CLEAR_STATES, found):
+        assert values["before"] > 1.8 * 0.99 and values["after"] < 1.8 * 0.01, state
+    return {state: (values["delay"] * 1e12, values["slew"] * 1e12)
+            for state, values in zip(CLEAR_STATES, found)}
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: the clear arc is characterised with "
+                                       "CLK low alone, and with CLK high Q falls 9.3% slower "
+                                       "at tt")
+@pytest.mark.parametrize("corner", ["tt", "ref", "fit"])
+def test_clear_arc_holds_its_slowest_state(sky130, flop_netlists, corner, tmp_path):
+    name = char.netlists.full_name(sky130, FLOP)
+    group, card = clear_library(sky130, corner, name)
+    netlist = flop_netlists / "cells" / corner / f"{name}.sp"
+    simulated = simulate_clear(sky130, corner, netlist, name, tmp_path / "clear",
+                               *CLEAR_POINT)
+    assert card == char.card_digest(sky130, corner)
+
+    # the default group takes the slowest state's delay and that state's slew
+    from lutrim.cells import grid
+    delay, slew = max(simulated.values())
+    for table, wanted in (("cell_fall", delay), ("fall_transition", slew)):
+        value = grid.bilinear(group["index_1"], group["index_2"], group[table],
+                              *CLEAR_POINT) * 1e3
+        bound = max(0.05 * wanted, 2.0)
+        assert abs(value - wanted) <= bound, (
+            f"{corner} {table} {value:.1f} ps against {wanted:.1f} ps, states {simulated}")
+
+
 # the kit's constraint index
 
 
