@@ -227,3 +227,8 @@ This is the project's record of the findings in "Design review of the plan" and 
      - medium
      - Every tolerance of the proof and every level of the flop has a case just inside and just outside it, the bisection's count a case at the 13-step limit and one past it, and the report's fit against ref corners that differ in both orders. The ring's real margin is 27%, because the last edge measured at the second node comes 15.75 periods in, and a slower ring fails with one line.
      - tests/test_proof_limits.py (each tolerance at 0.9 and 1.5 times its limit, the fit against ref and the largest stage difference in both orders, a ring 26% slower than its estimate measured and one 28% slower refused), tests/test_flop.py (the capture, clear and removal levels 1 uV either side, searches that need exactly 13 steps and one more, bracketed width searches 1 ps either side of each bracket edge and from the floor), each edit above caught in a patched copy.
+   * - P11
+     - dfrtp_1's clear arc, simulated with CLK low alone, fell 9.3% short of CLK high's fall_transition at tt.
+     - medium
+     - Every CLK and D state is simulated, each with its own group.
+     - tests/test_flop.py (an independent deck at each corner).

@@ -940,6 +940,59 @@ def test_fit_against_ref_of_a_clear_arc():
     assert found["slew"]["ps"] == pytest.approx({"median": 0.0, "worst": -2.0})
 
 
+# the clear arc in each state of CLK and D: with CLK high it is 8 ps slower and the
+# default group holds its tables, while with CLK low its slew is 4 ps larger at (1, 1)
+CLEAR_STATES = [{"CLK": clock, "D": data} for clock in (0, 1) for data in (0, 1)]
+
+
+def with_clear_states(found):
+    arc_found = found["arcs"]["RESET_B_positive_unate"]
+    default = arc_found["tables"]
+    low = {"cell_fall": ns([[152, 172], [162, 182]]),
+           "fall_transition": ns([[38, 58], [44, 70]])}
+    arc_found["states"] = CLEAR_STATES
+    arc_found["conditional"] = [
+        {"when": ("CLK" if state["CLK"] else "!CLK") + ("&D" if state["D"] else "&!D"),
+         "state": state, "tables": copy.deepcopy(default if state["CLK"] else low)}
+        for state in CLEAR_STATES]
+    return found
+
+
+def test_flop_record_with_clear_states(sky130, tmp_path):
+    read = read_flop(tmp_path, sky130, with_clear_states(flop_record(sky130, "tt")))
+    clear = read["arcs"]["RESET_B_positive_unate"]
+    assert [entry["when"] for entry in clear["conditional"]] == ["!CLK&!D", "!CLK&D",
+                                                                 "CLK&!D", "CLK&D"]
+
+    # each state's slew against the default group's, over fall_transition alone
+    records = {"tt": {"f": read}, "ref": {}, "fit": {}}
+    rows = [row for row in report.conditional_groups(records) if row["pin"] == "RESET_B"]
+    assert [(row["when"], row["larger"], row["entries"]) for row in rows] == [
+        ("!CLK&!D", 1, 4), ("!CLK&D", 1, 4), ("CLK&!D", 0, 4), ("CLK&D", 0, 4)]
+    assert rows[0]["ps"] == pytest.approx(4.0)
+    assert rows[0]["pct"] == pytest.approx(4 / 66 * 100)
+
+    # fit against ref: a row for the default group and one for each state
+    fit = with_clear_states(flop_record(sky130, "fit"))
+    fit["arcs"]["RESET_B_positive_unate"]["conditional"][3]["tables"]["cell_fall"][1][1] += 0.003
+    found = report.fit_against_ref({"ref": {"f": read}, "fit": {"f": fit}})
+    clear_rows = [row for row in found if row["pin"] == "RESET_B"]
+    assert [row["group"] for row in clear_rows] == ["default", "!CLK&!D", "!CLK&D", "CLK&!D",
+                                                    "CLK&D"]
+    assert clear_rows[4]["delay"]["values"][0] == pytest.approx([0, 0, 0, 3])
+    assert clear_rows[4]["slew"]["values"][0] == pytest.approx([0, 0, 0, 0])
+
+
+def test_clear_state_with_a_rise_table_refused(sky130, tmp_path):
+    found = with_clear_states(flop_record(sky130, "tt"))
+    found["arcs"]["RESET_B_positive_unate"]["conditional"][2]["tables"]["cell_rise"] = \
+        ns([[150, 170], [160, 180]])
+    with pytest.raises(DataError, match=re.escape(
+            "arc RESET_B_positive_unate when 'CLK&!D' has a cell_rise table; a clear arc has "
+            "cell_fall and fall_transition only")):
+        read_flop(tmp_path, sky130, found)
+
+
 FLOP_NETLIST = """* {name} for the {corner} corner
 .subckt {name} CLK D RESET_B VGND VNB VPB VPWR Q
 X0 a CLK VGND VNB sky130_fd_pr__nfet_01v8{suffix} w=0.42 l=0.15

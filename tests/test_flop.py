@@ -146,6 +146,69 @@ def test_probe_whose_q_ends_at_the_wrong_rail_fails():
     assert not flop.passes("setup_fall", {"dq": 0.3e-9, "qend": VDD}, 0.3e-9, RULES, VDD)
 
 
+# the clear probe in each side state
+
+PINS = flop.Pins("CLK", "D", "RESET_B", "Q")
+
+
+def edges(points):
+    """The start and end of each ramp of a source's points, in ns, in one list."""
+    return [time for first, second in zip(points, points[1:]) if first[1] != second[1]
+            for time in (first[0], second[0])]
+
+
+@pytest.mark.parametrize("clock, data, clock_edges, data_edges, clear", [
+    # CLK rises from 0.05 to 1.05 ns and, when it is to be low, falls from 2.05 to 3.05 ns
+    (1, 1, [(0.05, 1.05)], [], (2.15, 3.15)),
+    (1, 0, [(0.05, 1.05)], [(2.15, 2.25)], (3.35, 4.35)),
+    (0, 1, [(0.05, 1.05), (2.05, 3.05)], [], (3.15, 4.15)),
+    (0, 0, [(0.05, 1.05), (2.05, 3.05)], [(3.15, 3.25)], (4.35, 5.35)),
+])
+def test_clear_probe_sets_its_state_before_the_clear(clock, data, clock_edges, data_edges,
+                                                      clear):
+    # a 0.6 ns transition is a 1 ns ramp, and D's 0.06 ns a 0.1 ns one
+    probe = flop.arc_probe(PINS, "clear", 0.6, 0.01, 2.0, 0.06, VDD,
+                           (("CLK", clock), ("D", data)))
+    assert edges(probe.sources["CLK"]) == pytest.approx([t for e in clock_edges for t in e])
+    assert edges(probe.sources["D"]) == pytest.approx([t for e in data_edges for t in e])
+    assert edges(probe.sources["RESET_B"]) == pytest.approx(list(clear))
+    assert probe.stop == pytest.approx(clear[1] + 2.0)
+
+    # Q stands at the supply as the clear starts and at ground at the stop
+    assert probe.names == ("d1", "t1", "e0", "e1")
+    looks = {m.split()[2]: float(m.split("at=")[1].rstrip("n")) for m in probe.measures
+             if " find " in m}
+    assert looks == pytest.approx({"e0": clear[0], "e1": clear[1] + 2.0})
+    assert probe.levels == {"e0": VDD, "e1": 0.0}
+
+
+@pytest.mark.parametrize("state", [(), (("CLK", 1),), (("CLK", 1), ("RESET_B", 1))])
+def test_clear_probe_needs_the_clock_and_data_levels(state):
+    with pytest.raises(DataError, match="a clear probe needs the levels of CLK and D"):
+        flop.arc_probe(PINS, "clear", 0.6, 0.01, 2.0, 0.06, VDD, state)
+
+
+@pytest.mark.parametrize("name, level, value, passed", [
+    ("e0", VDD, VDD * 0.99 + 1e-6, True),
+    ("e0", VDD, VDD * 0.99 - 1e-6, False),
+    ("e1", 0.0, VDD * 0.01 - 1e-6, True),
+    ("e1", 0.0, VDD * 0.01 + 1e-6, False),
+])
+def test_clear_probe_reader_holds_q_at_its_rails(tmp_path, name, level, value, passed):
+    values = {"e0": VDD, "e1": 0.0, name: value}
+    (tmp_path / "s0_meas.txt").write_text(
+        "".join(f"{key} = {found!r}\n" for key, found in
+                {"d1": 3e-10, "t1": 1e-10, **values}.items()))
+    read = flop.read_probe(lambda v: flop.CLEAR_MEASURES, lambda v: (),
+                           lambda v: {"e0": VDD, "e1": 0.0}, VDD)
+    if passed:
+        assert read(tmp_path, 0, {})[name] == value
+    else:
+        with pytest.raises(ValueError, match=rf"s0_meas.txt: the output stood at "
+                                             rf"{value:.3f} V at {name}, not at {level:g} V"):
+            read(tmp_path, 0, {})
+
+
 @pytest.fixture(scope="module")
 def rules(sky130):
     """The flop's search rules of the kit's configuration."""
@@ -388,6 +451,34 @@ def probe(cell, sky130, folder, values_list):
     return ngspice.run_jobs([job], [folder], len(values_list))[0]
 
 
+def test_clear_default_group_takes_the_slowest_state_at_each_point(cell):
+    clear = cell.arcs[1]
+    assert (clear.pin, clear.sense) == ("RESET_B", "positive_unate")
+    assert [dict(state) for state in clear.states] == [
+        {"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1}]
+
+    # CLK high is slower at 0.1 ns and CLK low at 0.5 ns, D=1 by 0.1 ps in both, and
+    # each state drives a slew of its own
+    cell.fix(clear, [0.1, 0.5], [0.01])
+    for number, state in enumerate(clear.states):
+        levels = dict(state)
+        for slew, high, low in ((0.1, 400, 390), (0.5, 500, 520)):
+            delay = (high if levels["CLK"] else low) + 0.1 * levels["D"]
+            cell.points[("RESET_B", state, slew, 0.01)] = {
+                "d1": delay * 1e-12, "t1": (100 + 10 * number + slew) * 1e-12}
+    tables, chosen = cell.table(clear, [0.1, 0.5], [0.01])
+    assert set(tables) == {"cell_fall", "fall_transition"}
+    assert chosen == {"fall": [[3], [1]]}
+    assert np.allclose(tables["cell_fall"], [[0.4001], [0.5201]], rtol=1e-12)
+    assert np.allclose(tables["fall_transition"], [[0.1301], [0.1105]], rtol=1e-12)
+
+    # a group for each state, with its when
+    groups = cell.conditional(clear)
+    assert [group["when"] for group in groups] == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
+    assert np.allclose(groups[2]["tables"]["fall_transition"], [[0.1201], [0.1205]],
+                       rtol=1e-12)
+
+
 def test_narrow_pulse_is_refused_before_a_deck_is_written(cell, sky130, tmp_path):
     # a 0.5 ns CLK high pulse, whose ramps at 0.5 ns take 0.83 ns each
     folder = tmp_path / "probes"
@@ -548,14 +639,18 @@ def clear_card(sky130, corner):
 
 
 def clear_library(sky130, corner, name):
-    """The committed library's default clear group, and the card it was made with."""
+    """The committed library's clear groups by their state (None for the default group),
+    and the card it was made with."""
     from lutrim.cells import liberty
     from lutrim.config import ROOT
     library = liberty.read(ROOT / "libs" / "sky130" / corner / f"{name}.lib")
     [data] = library["cells"]
-    [group] = [g for g in data["outputs"]["Q"]["timing"]
-               if g.get("timing_type") == "clear" and "when" not in g]
-    return group, library["card"]
+    groups = {}
+    for group in data["outputs"]["Q"]["timing"]:
+        if group.get("timing_type") == "clear":
+            levels = dict(liberty.literals(group["when"])) if "when" in group else None
+            groups[None if levels is None else (levels["CLK"], levels["D"])] = group
+    return groups, library["card"]
 
 
 def pwl_text(points):
@@ -612,22 +707,30 @@ def simulate_clear(sky130, corner, netlist, name, folder, transition, load):
                                        "at tt")
 @pytest.mark.parametrize("corner", ["tt", "ref", "fit"])
 def test_clear_arc_holds_its_slowest_state(sky130, flop_netlists, corner, tmp_path):
+    from lutrim.cells import grid
     name = char.netlists.full_name(sky130, FLOP)
-    group, card = clear_library(sky130, corner, name)
+    groups, card = clear_library(sky130, corner, name)
     netlist = flop_netlists / "cells" / corner / f"{name}.sp"
     simulated = simulate_clear(sky130, corner, netlist, name, tmp_path / "clear",
                                *CLEAR_POINT)
     assert card == char.card_digest(sky130, corner)
 
-    # the default group takes the slowest state's delay and that state's slew
-    from lutrim.cells import grid
-    delay, slew = max(simulated.values())
-    for table, wanted in (("cell_fall", delay), ("fall_transition", slew)):
-        value = grid.bilinear(group["index_1"], group["index_2"], group[table],
-                              *CLEAR_POINT) * 1e3
-        bound = max(0.05 * wanted, 2.0)
-        assert abs(value - wanted) <= bound, (
-            f"{corner} {table} {value:.1f} ps against {wanted:.1f} ps, states {simulated}")
+    # the default group takes the slowest state's delay and that state's slew, and each
+    # state's group its own
+    wanted = {None: max(simulated.values()), **simulated}
+    misses = []
+    for state, (delay, slew) in wanted.items():
+        group = groups.get(state)
+        if group is None:
+            misses.append(f"no group for CLK, D = {state}")
+            continue
+        for table, value in (("cell_fall", delay), ("fall_transition", slew)):
+            found = grid.bilinear(group["index_1"], group["index_2"], group[table],
+                                  *CLEAR_POINT) * 1e3
+            if abs(found - value) > max(0.05 * value, 2.0):
+                misses.append(f"{table} of {state or 'the default'} group {found:.1f} ps "
+                              f"against {value:.1f} ps")
+    assert not misses, f"{corner}: {'; '.join(misses)}"
 
 
 # the kit's constraint index

@@ -775,6 +775,72 @@ def test_opensta_reads_flop_without_warning(tmp_path):
     assert re.search(r"^\s*RESET_B input", output, re.MULTILINE), output
 
 
+CLEAR_STATES = ("!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D")
+
+
+def with_clear_states(conditions=CLEAR_STATES):
+    """flop() with a group of the clear arc for each state of CLK and D, each scaled on
+    its own so that no two groups share a value."""
+    library = flop()
+    timing = flop_pin(library, "Q")["timing"]
+    default = timing[1]
+    for number, when in enumerate(conditions, start=1):
+        group = {key: value for key, value in default.items()}
+        for key, factor in (("cell_fall", 0.9 + 0.01 * number), ("fall_transition",
+                                                                  0.7 + 0.03 * number)):
+            group[key] = [[factor * v for v in row] for row in default[key]]
+        timing.append({**group, "when": when})
+    return library
+
+
+def test_clear_states_round_trip(tmp_path):
+    library = with_clear_states()
+    path = tmp_path / "test.lib"
+    liberty.write(path, library)
+    groups = [g for g in timing_groups(path.read_text(), DFRTP) if '"clear"' in g]
+    assert len(groups) == 5 and "when" not in groups[0]
+    for group, when, sdf in zip(groups[1:], CLEAR_STATES, [
+            "CLK == 1'b0 && D == 1'b0", "CLK == 1'b0 && D == 1'b1",
+            "CLK == 1'b1 && D == 1'b0", "CLK == 1'b1 && D == 1'b1"]):
+        assert re.search(r'timing_type : "clear";\n\s*when : "' + re.escape(when)
+                         + r'";\n\s*sdf_cond : "' + re.escape(sdf) + '";\n', group), group
+        assert "cell_rise" not in group and "rise_transition" not in group
+    assert liberty.read(path) == rounded(library)
+
+
+def test_opensta_reads_every_clear_state(tmp_path):
+    library = with_clear_states()
+    liberty.write(tmp_path / "test.lib", library)
+    (tmp_path / "top.v").write_text(FLOP_TOP)
+    timing = flop_pin(library, "Q")["timing"]
+    i, j = 3, 2
+    (tmp_path / "check.tcl").write_text("\n".join([
+        "read_liberty test.lib",
+        "read_verilog top.v",
+        "link_design top",
+        f"set_input_transition {timing[1]['index_1'][i]:.10g} [get_ports rst]",
+        f"set_load {timing[1]['index_2'][j]:.10g} [get_ports q]",
+        "report_dcalc -from u1/RESET_B -to u1/Q -digits 9",
+    ]) + "\n")
+    output = run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+
+    # report_dcalc gives the default group and each state's group on its own
+    found = re.findall(r"^RESET_B v -> Q v$.*?^Delay = (\S+)$.*?^Slew = (\S+)$", output,
+                       re.MULTILINE | re.DOTALL)
+    wanted = sorted((g["cell_fall"][i][j], g["fall_transition"][i][j]) for g in timing[1:])
+    found = sorted((float(delay), float(slew)) for delay, slew in found)
+    assert len(found) == len(wanted) == 5, output
+    for pair, expected in zip(found, wanted):
+        assert pair == pytest.approx(expected, rel=1e-6), output
+
+
+def test_yosys_reads_clear_states_without_warning(tmp_path):
+    liberty.write(tmp_path / "test.lib", with_clear_states())
+    output = run(["yosys", "-p", "read_liberty -lib test.lib"], tmp_path)
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
 FLOP_TOP = ("module top (clk, d, rst, q);\n  input clk, d, rst;\n  output q;\n"
             f"  {DFRTP} u1 (.CLK(clk), .D(d), .RESET_B(rst), .Q(q));\nendmodule\n")
 
@@ -990,6 +1056,13 @@ WIDTH = f"cell {DFRTP} pin CLK timing from CLK min_pulse_width"
      "timing from D positive_unate clear is related to D, but the ff's clear '!RESET_B' "
      "does not name it"),
     (setting(q_arc(0), "when", "D"), f"{RISING} has when 'D'; a rising_edge arc takes none"),
+    (setting(q_arc(1), "when", "CLK"), f"{CLEAR} when 'CLK' has no default group \\(without "
+                                       "when\\) of its related pin, sense and type"),
+    (setting(q_arc(1), "when", "RESET_B&CLK"),
+     f"{CLEAR} when 'RESET_B&CLK' names the related pin RESET_B itself"),
+    (lambda library: library.update(with_clear_states(("CLK", "CLK&D"))),
+     f"{CLEAR.rsplit(' clear', 1)[0]} has groups when 'CLK' and when 'CLK&D', which overlap: "
+     "the state CLK&D satisfies both"),
     (setting(q_arc(0), "related_pin", "D"),
      "timing from D non_unate rising_edge is related to D, not to the clock pin CLK"),
     (setting(q_arc(0), "timing_sense", "positive_unate"),

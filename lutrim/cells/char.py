@@ -28,8 +28,6 @@ DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP = SLEW_HIGH - SLEW_LOW
 
-# an output must lie this close to its rail, as a share of the supply, before the next edge
-SETTLED = 0.01
 START_NS = 0.05
 
 STEPS_PER_TRANSITION = 40
@@ -214,6 +212,11 @@ class Grids:
         """Takes a grid as it is, with no centre check."""
         self.grids[arc.name] = (list(slews), list(loads))
         self.status[arc.name] = "unchecked"
+
+    def describe(self, values):
+        return (f"{self.name} pin {values['pin']}, side state "
+                f"{describe_state(values['state'])}, transition {values['slew']:g} ns, "
+                f"load {values['load']:g} pF")
 
     # points
 
@@ -474,11 +477,6 @@ class Cell(Grids):
                                 f"({arc.sense})")
             self.fix(arc, found["index_1"], found["index_2"])
 
-    def describe(self, values):
-        return (f"{self.name} pin {values['pin']}, side state "
-                f"{describe_state(values['state'])}, transition {values['slew']:g} ns, "
-                f"load {values['load']:g} pF")
-
     # the deck
 
     def job(self, points, kit):
@@ -534,8 +532,11 @@ class Flop(Grids):
         self.sequential = settings["sequential"]
         (slew_low, slew_high), (load_low, load_high) = index_range(config, cell)
         start = settings["start_points"]
+        # the clear acts in every state of the clock and the data
+        clear_states = tuple(((self.pins.clock, clock), (self.pins.data, data))
+                             for clock in (0, 1) for data in (0, 1))
         arcs = [logic.Arc(self.pins.clock, "non_unate", ((),)),
-                logic.Arc(self.pins.clear, "positive_unate", ((),))]
+                logic.Arc(self.pins.clear, "positive_unate", clear_states)]
         super().__init__(arcs, grid.spaced(slew_low, slew_high, start),
                          grid.spaced(load_low, load_high, start), settings,
                          config.raw["kit"]["vdd"])
@@ -562,9 +563,6 @@ class Flop(Grids):
     def capacitance_points(self):
         return []
 
-    def conditional(self, arc):
-        return []
-
     def take_committed(self, path):
         """Every arc on the grid of the committed library, unchecked, and the committed
         constraints as the brackets of the searches."""
@@ -573,7 +571,7 @@ class Flop(Grids):
         if not cells or self.output not in cells[0]["outputs"]:
             raise DataError(f"{path} holds no cell {self.name} with output {self.output}")
         groups = {(arc["related_pin"], arc.get("timing_type")): arc
-                  for arc in cells[0]["outputs"][self.output]["timing"]}
+                  for arc in cells[0]["outputs"][self.output]["timing"] if "when" not in arc}
         for arc in self.arcs:
             found = groups.get((arc.pin, self.timing_types[arc.name]))
             if found is None:
@@ -597,8 +595,7 @@ class Flop(Grids):
             return (f"{self.name} {values['kind']} probe at {values['value']:g} ns, "
                     f"{self.pins.clock} transition {values['clock']:g} ns, pin transition "
                     f"{values['slew']:g} ns")
-        return (f"{self.name} pin {values['pin']}, transition {values['slew']:g} ns, "
-                f"load {values['load']:g} pF")
+        return super().describe(values)
 
     # delay points
 
@@ -610,7 +607,7 @@ class Flop(Grids):
             kind = "clear" if pin == self.pins.clear else "rising_edge"
             probe = flop.arc_probe(self.pins, kind, slew, load,
                                    settle(settings, load, self.start_loads[-1]), side,
-                                   self.vdd)
+                                   self.vdd, state)
             probes.append((probe, {"pin": pin, "state": state, "slew": slew, "load": load}))
         return flop.probe_job(self, kit, probes, self.describe,
                               lambda values: self.sequential["step_ps"])
@@ -802,7 +799,7 @@ def read_point(vdd, senses):
         sense = senses[(values["pin"], values["state"])]
         first_level = vdd if sense == "positive_unate" else 0.0
         for name, level in (("e1", first_level), ("e2", vdd - first_level)):
-            if abs(found[name] - level) > SETTLED * vdd:
+            if abs(found[name] - level) > flop.SETTLED * vdd:
                 raise ValueError(f"point {index}: the output stood at {found[name]:.3f} V, "
                                  f"not {level} V, before the next edge")
         return found

@@ -1,7 +1,7 @@
 """The flop's probes: CLK to Q and clear arcs, constraints, pulse widths, capacitance."""
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
@@ -12,8 +12,10 @@ from lutrim.ngspice import NO_TRANSITION, Job, read_printed
 
 DECK = ROOT / "decks" / "flop_probes.sp"
 ARC_MEASURES = ("d1", "d2", "t1", "t2", "e1", "e2")
-CLEAR_MEASURES = ("d1", "t1", "e1")
+CLEAR_MEASURES = ("d1", "t1", "e0", "e1")
 
+# an output must lie this close to its rail, as a share of the supply, before the next edge
+SETTLED = 0.01
 # times are rounded to 1 fs, so a pulse at its floor gives one point where its ramps meet
 DIGITS_NS = 6
 START_NS = 0.05
@@ -86,6 +88,8 @@ class Probe:
     measures: list
     may_miss: tuple = ()
     names: tuple = ()
+    # measures of the output that must stand at a rail (V)
+    levels: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -144,25 +148,38 @@ def node(pin):
     return pin.lower()
 
 
-def arc_probe(pins, timing_type, slew, load, settle, side_slew, vdd):
+def arc_probe(pins, timing_type, slew, load, settle, side_slew, vdd, state=()):
     """A point of the CLK to Q arc (a capture of 1 sets the state, then Q falls and
-    rises) or of the clear arc (a capture of 1, then the clear falls)."""
+    rises) or of the clear arc (a capture of 1, CLK and D brought to the side state, then
+    the clear falls)."""
     clock, data, clear, q = (node(p) for p in (pins.clock, pins.data, pins.clear,
                                                  pins.output))
     span, side = ramp(slew), ramp(side_slew)
     line = Timeline(pins, {pins.clock: 0, pins.data: 1, pins.clear: 1})
     # the first capture holds Q where the operating point left it, so it needs no settling
     end = line.edge(pins.clock, START_NS + span / 2, span)
-    end = line.edge(pins.clock, end + DATA_LEAD_NS + span / 2, span)
-    measures = []
     if timing_type == "clear":
+        levels = dict(state)
+        if sorted(levels) != sorted((pins.clock, pins.data)):
+            raise DataError(f"a clear probe needs the levels of {pins.clock} and {pins.data}, "
+                            f"not {state}")
+        if levels[pins.clock]:
+            end += DATA_LEAD_NS
+        else:
+            end = line.edge(pins.clock, end + DATA_LEAD_NS + span / 2, span)
+        if not levels[pins.data]:
+            end = line.edge(pins.data, end + MARGIN_NS + side / 2, side) + DATA_LEAD_NS
         middle = end + MARGIN_NS + span / 2
         stop = line.edge(pins.clear, middle, span) + settle
-        measures += [measure_delay("d1", clear, "fall", middle - span / 2, q, "fall", vdd),
-                     measure_slew("t1", q, "fall", middle - span / 2, vdd),
-                     f"meas tran e1 find v({q}) at={stop!r}n"]
-        return Probe(line.sources(vdd), load, stop, measures, names=CLEAR_MEASURES)
+        measures = [measure_delay("d1", clear, "fall", middle - span / 2, q, "fall", vdd),
+                    measure_slew("t1", q, "fall", middle - span / 2, vdd),
+                    f"meas tran e0 find v({q}) at={middle - span / 2!r}n",
+                    f"meas tran e1 find v({q}) at={stop!r}n"]
+        return Probe(line.sources(vdd), load, stop, measures, names=CLEAR_MEASURES,
+                     levels={"e0": vdd, "e1": 0.0})
 
+    end = line.edge(pins.clock, end + DATA_LEAD_NS + span / 2, span)
+    measures = []
     # capture 0, then 1
     low = line.edge(pins.data, end + MARGIN_NS + side / 2, side)
     second = low + DATA_LEAD_NS + span / 2
@@ -512,9 +529,10 @@ def print_lines(names, index):
             for k, name in enumerate(names)]
 
 
-def read_probe(names_of, may_miss_of):
+def read_probe(names_of, may_miss_of, levels_of=lambda values: {}, vdd=None):
     """The reader of a probe's measures: a value each, or NO_TRANSITION for a measure
-    that may miss and that ngspice reported as missed."""
+    that may miss and that ngspice reported as missed. A measure of levels_of must lie
+    within SETTLED of its rail."""
     def read(folder, index, values, missed=frozenset()):
         names, may_miss = names_of(values), may_miss_of(values)
         path = Path(folder) / f"s{index}_meas.txt"
@@ -537,6 +555,10 @@ def read_probe(names_of, may_miss_of):
         extra = set(found) - set(names)
         if extra:
             raise ValueError(f"{path.name} holds {', '.join(sorted(extra))}, not measured")
+        for name, level in levels_of(values).items():
+            if abs(found[name] - level) > SETTLED * vdd:
+                raise ValueError(f"{path.name}: the output stood at {found[name]:.3f} V at "
+                                 f"{name}, not at {level:g} V")
         return found
     return read
 
@@ -555,7 +577,8 @@ def probe_job(cell, kit, probes, describe, step_of):
 
     may_miss = sorted({name for probe, _ in probes for name in probe.may_miss})
     read = read_probe(lambda values: by_key[key_of(values)].names,
-                      lambda values: by_key[key_of(values)].may_miss)
+                      lambda values: by_key[key_of(values)].may_miss,
+                      lambda values: by_key[key_of(values)].levels, vdd)
     return Job(deck(cell, kit, vdd), [], sets, kit.spiceinit(), f"{cell.name} {cell.corner}",
                files, block=block, read=read, describe=describe, may_miss=tuple(may_miss))
 

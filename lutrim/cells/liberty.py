@@ -441,7 +441,8 @@ def check_output(data, inputs, ff, where):
             check_sequential(arc, kind, ff, arc_where)
         if "when" in arc:
             checked["when"] = check_when(arc["when"], related, inputs, arc_where)
-            if not lets_through(parsed, related, sense, checked["when"]):
+            # a clear acts in every state of the other inputs
+            if kind != "clear" and not lets_through(parsed, related, sense, checked["when"]):
                 raise DataError(f"{arc_where} when {checked['when']!r} blocks its own arc: "
                                 f"in no input state that it allows does {function!r} "
                                 f"{FOLLOWS[sense]} {related}")
@@ -484,15 +485,18 @@ def check_output(data, inputs, ff, where):
                                 f"{both} satisfies both")
     for arc in arcs:
         related, sense, when = arc["related_pin"], arc["timing_sense"], arc.get("when")
-        if when is not None and (related, sense, "combinational", None) not in seen:
-            raise DataError(f"{where} timing from {related} {sense} when {when!r} has no "
-                            f"default group (without when) of its related pin and sense")
+        kind = arc.get("timing_type", "combinational")
+        if when is not None and (related, sense, kind, None) not in seen:
+            label = sense if kind == "combinational" else f"{sense} {kind}"
+            raise DataError(f"{where} timing from {related} {label} when {when!r} has no "
+                            f"default group (without when) of its related pin, sense and "
+                            f"type")
     return {"function": function, "timing": arcs}
 
 
 def check_sequential(arc, kind, ff, where):
-    """A rising_edge arc comes from the clock pin and a clear arc from a pin of the
-    clear; neither takes a condition."""
+    """A rising_edge arc comes from the clock pin and takes no condition, and a clear
+    arc comes from a pin of the clear."""
     if ff is None:
         raise DataError(f"{where} needs an ff group; the cell has none")
     sense = arc["timing_sense"]
@@ -510,7 +514,7 @@ def check_sequential(arc, kind, ff, where):
         reason = unclear(ff, arc["related_pin"])
         if reason:
             raise DataError(f"{where} is related to {arc['related_pin']}, but {reason}")
-    if "when" in arc:
+    if "when" in arc and kind == "rising_edge":
         raise DataError(f"{where} has when {arc['when']!r}; a {kind} arc takes none")
     extra = [key for key in TABLES if key in arc and key not in ARC_TABLES[kind]]
     if extra:

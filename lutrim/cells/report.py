@@ -133,7 +133,8 @@ def check_conditional(arc, states, index_1, index_2, where):
         if state not in states or state in seen:
             raise DataError(f"{place} is not one side state of the arc, once")
         seen.append(state)
-        check_tables(liberty.field(entry, "tables", place), index_1, index_2, place)
+        check_tables(liberty.field(entry, "tables", place), index_1, index_2, place,
+                     arc_kind(arc))
 
 
 def check_arc(arc, where):
@@ -479,7 +480,7 @@ def compare(ref_arc, fit_arc):
 def state_arcs(arc):
     """The conditional groups of an arc by their when, each as an arc on the arc's grid."""
     return {entry["when"]: {"index_1": arc["index_1"], "index_2": arc["index_2"],
-                            "tables": entry["tables"]}
+                            "timing_type": arc_kind(arc), "tables": entry["tables"]}
             for entry in arc["conditional"]}
 
 
@@ -516,7 +517,7 @@ def state_excess(arc, entry):
     """How far the slew tables of one state lie above the default group's, point by point:
     the entries where they are larger and the largest excess in ps and in %."""
     larger, count, in_ps, in_pct = 0, 0, [], []
-    for key in SLEWS:
+    for key in (key for key in SLEWS if key in arc_keys(arc)):
         for i, (state_row, default_row) in enumerate(zip(entry["tables"][key],
                                                          arc["tables"][key])):
             for j, (state, default) in enumerate(zip(state_row, default_row)):
@@ -1369,8 +1370,9 @@ each state, with a `when` condition, beside the arc's default group. The default
 takes at each point the delay of the slowest state and that state's slew, so it can
 understate the slew that another state drives into the next stage.
 
-The table compares the rise_transition and fall_transition of each state's group with the
-default group's at the same grid point. It gives the entries where the state's slew is
+The table compares the slew tables of each state's group (rise_transition and
+fall_transition, or fall_transition alone for a clear arc) with the default group's at
+the same grid point. It gives the entries where the state's slew is
 larger, out of all entries of both tables, and the largest excess in ps and as a share of
 the default group's slew. The two largest excesses need not lie at the same entry.
 
