@@ -702,9 +702,6 @@ def simulate_clear(sky130, corner, netlist, name, folder, transition, load):
             for state, values in zip(CLEAR_STATES, found)}
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss: the clear arc is characterised with "
-                                       "CLK low alone, and with CLK high Q falls 9.3% slower "
-                                       "at tt")
 @pytest.mark.parametrize("corner", ["tt", "ref", "fit"])
 def test_clear_arc_holds_its_slowest_state(sky130, flop_netlists, corner, tmp_path):
     from lutrim.cells import grid

@@ -1303,7 +1303,9 @@ def flop_section(config, cell_name, found, records):
 {cell} takes {pins.data} on the rising edge of {pins.clock} and is cleared while {pins.clear}
 is low. Its arc from {pins.clock} to {pins.output} (rising_edge) and its clear arc from
 {pins.clear} are grown and checked like the other arcs and appear in the sections above. The
-clear arc has its falling tables alone, because a clear only drives {pins.output} low.
+clear arc has its falling tables alone, because a clear only drives {pins.output} low. It is
+simulated in each state of {pins.clock} and {pins.data}, since {pins.clear} clears
+{pins.output} in all of them, and each state has a group of its own beside the default group.
 
 Its timing checks are found by search, each entry on a 1 ps lattice. The setup, hold,
 recovery and removal tables run over the {pins.clock} transition (index_1, one row a point)

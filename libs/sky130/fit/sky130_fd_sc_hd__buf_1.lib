@@ -1,4 +1,4 @@
-/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit at commit f80c2d34710c */
+/* written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit at commit a2890a22a9b4 */
 library ("sky130_fd_sc_hd__buf_1__fit") {
   comment : "card a8fb65c14668a32f";
   delay_model : "table_lookup";

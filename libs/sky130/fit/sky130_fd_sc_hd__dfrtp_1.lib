@@ -1,4 +1,4 @@
-/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit at commit f80c2d34710c */
+/* written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit at commit a2890a22a9b4 */
 library ("sky130_fd_sc_hd__dfrtp_1__fit") {
   comment : "card a8fb65c14668a32f";
   delay_model : "table_lookup";
@@ -38,6 +38,16 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
     );
     index_2 ( \
       "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+    );
+  }
+  lu_table_template ("del_6x8") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+    );
+    index_2 ( \
+      "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
     );
   }
   lu_table_template ("vio_3x3") {
@@ -306,34 +316,192 @@ library ("sky130_fd_sc_hd__dfrtp_1__fit") {
         related_pin : "RESET_B";
         timing_sense : "positive_unate";
         timing_type : "clear";
-        cell_fall ("del_5x5") {
+        cell_fall ("del_6x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
           );
           values ( \
-            "0.1976649, 0.2159081, 0.2668807, 0.3963173, 0.8836369", \
-            "0.2069789, 0.2253619, 0.2765074, 0.4063192, 0.8936228", \
-            "0.2427474, 0.2615189, 0.3129992, 0.4437642, 0.931045", \
-            "0.3975015, 0.416178, 0.4675597, 0.5984182, 1.085823", \
-            "0.8254876, 0.8535443, 0.9239706, 1.063443, 1.550717" \
+            "0.1976649, 0.2159081, 0.2441273, 0.2668807, 0.3382357, 0.3677043, 0.3963173, 0.8878882", \
+            "0.2069789, 0.2253619, 0.253699, 0.2765074, 0.3482016, 0.3776984, 0.4063192, 0.897739", \
+            "0.2442379, 0.2625635, 0.2907019, 0.3135852, 0.3862071, 0.415802, 0.4444537, 0.9384397", \
+            "0.3982928, 0.4165119, 0.4447169, 0.4675914, 0.5401768, 0.5697842, 0.5984532, 1.092366", \
+            "0.6340671, 0.6569978, 0.6909941, 0.717116, 0.792855, 0.8225733, 0.8519217, 1.346084", \
+            "0.8261603, 0.8535443, 0.8936263, 0.9239706, 1.0047, 1.034778, 1.067561, 1.561993" \
           );
         }
-        fall_transition ("del_5x5") {
+        fall_transition ("del_6x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
           );
           values ( \
-            "0.03680492, 0.04820288, 0.0860356, 0.2077689, 0.8306636", \
-            "0.03696879, 0.04844417, 0.0864098, 0.207995, 0.8306643", \
-            "0.03781998, 0.04934345, 0.08736247, 0.2086126, 0.830666", \
-            "0.03826366, 0.04975038, 0.08764444, 0.2085954, 0.8306652", \
-            "0.0659383, 0.07968576, 0.1166426, 0.2140622, 0.8310051" \
+            "0.03680492, 0.04820288, 0.06908505, 0.0860356, 0.1450463, 0.1755371, 0.2077689, 0.8347155", \
+            "0.03696879, 0.04844417, 0.06932777, 0.0864098, 0.1454546, 0.1758568, 0.207995, 0.834602", \
+            "0.03757853, 0.04783141, 0.07008708, 0.08747337, 0.1466043, 0.1768298, 0.2086884, 0.8342966", \
+            "0.03792813, 0.0481743, 0.07038544, 0.08764571, 0.1465349, 0.1767232, 0.2085977, 0.8326103", \
+            "0.05225706, 0.06267564, 0.08527836, 0.100562, 0.1517971, 0.1798285, 0.2254066, 0.8314536", \
+            "0.0646559, 0.07968576, 0.102097, 0.1166426, 0.1599389, 0.2039223, 0.2348816, 0.8316501" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "!CLK&!D";
+        sdf_cond : "CLK == 1'b0 && D == 1'b0";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1928806, 0.2116946, 0.2403379, 0.2632242, 0.3357397, 0.365319, 0.3939638, 0.8812347", \
+            "0.2026265, 0.221454, 0.2501205, 0.2730141, 0.3455747, 0.3751594, 0.4038061, 0.8910764", \
+            "0.2432525, 0.2620677, 0.2907019, 0.3135852, 0.3862071, 0.415802, 0.4444537, 0.9317353", \
+            "0.3975332, 0.4162095, 0.4447169, 0.4675914, 0.5401768, 0.5697842, 0.5984532, 1.085858", \
+            "0.6332861, 0.6568757, 0.6909931, 0.717115, 0.792855, 0.8225733, 0.8512351, 1.338387", \
+            "0.8254862, 0.8535428, 0.8936246, 0.9239687, 1.0047, 1.034666, 1.063444, 1.550718" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03784472, 0.0493584, 0.07000335, 0.0873593, 0.1465029, 0.176739, 0.2086238, 0.8306658", \
+            "0.03786323, 0.04938499, 0.07002704, 0.0873871, 0.1465356, 0.1767721, 0.20865, 0.8306663", \
+            "0.03791006, 0.04944385, 0.07008708, 0.08747337, 0.1466043, 0.1768298, 0.2086884, 0.8306663", \
+            "0.0382636, 0.04975026, 0.07038544, 0.08764571, 0.1465349, 0.1767232, 0.2085977, 0.8306651", \
+            "0.05303548, 0.06504978, 0.08527829, 0.1005635, 0.1517971, 0.1798285, 0.210462, 0.8306686", \
+            "0.06593757, 0.07968526, 0.1020972, 0.1166446, 0.1599389, 0.1851492, 0.2140636, 0.831005" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "!CLK&D";
+        sdf_cond : "CLK == 1'b0 && D == 1'b1";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1976649, 0.2159081, 0.2441273, 0.2668807, 0.3382357, 0.3677043, 0.3963173, 0.8836369", \
+            "0.2069789, 0.2253619, 0.253699, 0.2765074, 0.3482016, 0.3776984, 0.4063192, 0.8936228", \
+            "0.2427474, 0.2615189, 0.2901184, 0.3129992, 0.3855312, 0.4151158, 0.4437642, 0.931045", \
+            "0.3975015, 0.416178, 0.4446852, 0.4675597, 0.5401423, 0.5697493, 0.5984182, 1.085823", \
+            "0.6332869, 0.6568766, 0.6909941, 0.717116, 0.7928541, 0.8225716, 0.8512333, 1.338385", \
+            "0.8254876, 0.8535443, 0.8936263, 0.9239706, 1.004699, 1.034666, 1.063443, 1.550717" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03680492, 0.04820288, 0.06908505, 0.0860356, 0.1450463, 0.1755371, 0.2077689, 0.8306636", \
+            "0.03696879, 0.04844417, 0.06932777, 0.0864098, 0.1454546, 0.1758568, 0.207995, 0.8306643", \
+            "0.03781998, 0.04934345, 0.07000967, 0.08736247, 0.1464872, 0.1767236, 0.2086126, 0.830666", \
+            "0.03826366, 0.04975038, 0.07038594, 0.08764444, 0.1465317, 0.1767199, 0.2085954, 0.8306652", \
+            "0.05303575, 0.06505008, 0.08527836, 0.100562, 0.1517952, 0.1798259, 0.2104601, 0.8306686", \
+            "0.0659383, 0.07968576, 0.102097, 0.1166426, 0.1599365, 0.1851475, 0.2140622, 0.8310051" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "CLK&!D";
+        sdf_cond : "CLK == 1'b1 && D == 1'b0";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1936833, 0.2120199, 0.2390996, 0.2600161, 0.3304963, 0.3615306, 0.3916598, 0.8878882", \
+            "0.2034907, 0.2218358, 0.2489261, 0.2698556, 0.3403567, 0.3714009, 0.4015413, 0.897739", \
+            "0.2442379, 0.2625635, 0.2896198, 0.3105399, 0.3810739, 0.4121466, 0.4423186, 0.9384397", \
+            "0.3982928, 0.4165119, 0.443478, 0.4643971, 0.5351858, 0.5664668, 0.5968169, 1.092366", \
+            "0.6340671, 0.6569978, 0.689047, 0.7126779, 0.788377, 0.8207141, 0.8518645, 1.346084", \
+            "0.8261603, 0.8533217, 0.8907559, 0.9178132, 1.000698, 1.034736, 1.067482, 1.561993" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03754143, 0.04776147, 0.06518641, 0.08110754, 0.1476618, 0.1820239, 0.2188361, 0.8347155", \
+            "0.03755852, 0.04779398, 0.06520352, 0.08111608, 0.1476964, 0.1820853, 0.2189327, 0.834602", \
+            "0.03757853, 0.04783141, 0.06525542, 0.08117009, 0.1477904, 0.1822627, 0.2191879, 0.8342966", \
+            "0.03792813, 0.0481743, 0.06559548, 0.08148995, 0.1484308, 0.1839012, 0.220347, 0.8326103", \
+            "0.05225706, 0.06267564, 0.07899137, 0.09374193, 0.1575091, 0.1921875, 0.225421, 0.8314536", \
+            "0.0646559, 0.07642109, 0.09379836, 0.1087603, 0.1713226, 0.2039108, 0.2349141, 0.8316501" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "CLK&D";
+        sdf_cond : "CLK == 1'b1 && D == 1'b1";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.193679, 0.2120164, 0.2390964, 0.260013, 0.3304992, 0.3615416, 0.3916812, 0.8878762", \
+            "0.2034872, 0.2218327, 0.2489233, 0.269853, 0.3403601, 0.3714124, 0.401563, 0.8977278", \
+            "0.2442339, 0.2625602, 0.2896168, 0.3105372, 0.381079, 0.4121613, 0.4423445, 0.9384273", \
+            "0.3982888, 0.4165086, 0.4434754, 0.4643957, 0.5351986, 0.5664911, 0.5968487, 1.092351", \
+            "0.6340609, 0.6569933, 0.6890462, 0.7126811, 0.7884001, 0.8207432, 0.8519217, 1.346066", \
+            "0.8261543, 0.8533182, 0.8907581, 0.9178211, 1.000727, 1.034778, 1.067561, 1.561971" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03754193, 0.04776195, 0.06518688, 0.08110919, 0.1476901, 0.1820828, 0.218935, 0.8345967", \
+            "0.03755872, 0.04779455, 0.06520409, 0.08111786, 0.1477242, 0.1821447, 0.219026, 0.8344878", \
+            "0.0375789, 0.04783237, 0.06525635, 0.08117275, 0.147823, 0.1823364, 0.2192849, 0.8341727", \
+            "0.03792885, 0.04817563, 0.06559841, 0.08149688, 0.1484712, 0.184018, 0.2203883, 0.8325322", \
+            "0.05225892, 0.06268073, 0.07900259, 0.09375996, 0.1575833, 0.1922323, 0.2254066, 0.8314279", \
+            "0.06465935, 0.07642936, 0.09381567, 0.1087864, 0.1714068, 0.2039223, 0.2348816, 0.8316327" \
           );
         }
       }

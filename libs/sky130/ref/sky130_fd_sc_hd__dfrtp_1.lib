@@ -1,4 +1,4 @@
-/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref at commit f80c2d34710c */
+/* written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref at commit a2890a22a9b4 */
 library ("sky130_fd_sc_hd__dfrtp_1__ref") {
   comment : "card bf3162eee7d877ab";
   delay_model : "table_lookup";
@@ -38,6 +38,16 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
     );
     index_2 ( \
       "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+    );
+  }
+  lu_table_template ("del_6x8") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+    );
+    index_2 ( \
+      "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
     );
   }
   lu_table_template ("vio_3x3") {
@@ -306,34 +316,192 @@ library ("sky130_fd_sc_hd__dfrtp_1__ref") {
         related_pin : "RESET_B";
         timing_sense : "positive_unate";
         timing_type : "clear";
-        cell_fall ("del_5x5") {
+        cell_fall ("del_6x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
           );
           values ( \
-            "0.1979592, 0.2162157, 0.2671968, 0.3966853, 0.8845736", \
-            "0.2072661, 0.2256644, 0.2768165, 0.4066822, 0.8945543", \
-            "0.2429922, 0.2617817, 0.3132722, 0.4440938, 0.9319426", \
-            "0.3976337, 0.4163287, 0.4677203, 0.5986329, 1.086606", \
-            "0.8251558, 0.8532708, 0.9237539, 1.06331, 1.551146" \
+            "0.1979592, 0.2162157, 0.2444409, 0.2671968, 0.3385636, 0.3680486, 0.3966853, 0.8887417", \
+            "0.2072661, 0.2256644, 0.2540075, 0.2768165, 0.3485239, 0.3780378, 0.4066822, 0.8985821", \
+            "0.24448, 0.2628234, 0.2909692, 0.3138527, 0.3864906, 0.416102, 0.4447769, 0.939251", \
+            "0.3984239, 0.4166605, 0.4448759, 0.4677514, 0.5403506, 0.5699749, 0.5986674, 1.09307", \
+            "0.6339941, 0.6569611, 0.6909875, 0.7171188, 0.7928838, 0.822618, 0.8519935, 1.346642", \
+            "0.8258265, 0.8532708, 0.8933929, 0.9237539, 1.004526, 1.03464, 1.067454, 1.562362" \
           );
         }
-        fall_transition ("del_5x5") {
+        fall_transition ("del_6x8") {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00216227, 0.00935083, 0.040438, 0.174876" \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
           );
           values ( \
-            "0.03684201, 0.04822641, 0.08602284, 0.2078739, 0.8314314", \
-            "0.03700383, 0.04846491, 0.0864005, 0.2080954, 0.8314334", \
-            "0.03786319, 0.04937303, 0.08735738, 0.2087183, 0.8314345", \
-            "0.03830757, 0.04978101, 0.08763662, 0.2086983, 0.8314341", \
-            "0.06603696, 0.07978496, 0.1166972, 0.2141737, 0.8317712" \
+            "0.03684201, 0.04822641, 0.06908488, 0.08602284, 0.1450636, 0.1755944, 0.2078739, 0.8353744", \
+            "0.03700383, 0.04846491, 0.06932903, 0.0864005, 0.1454751, 0.1759198, 0.2080954, 0.8352634", \
+            "0.03762111, 0.04785955, 0.07009536, 0.08746455, 0.14663, 0.1768903, 0.2087943, 0.8349617", \
+            "0.03796208, 0.04819787, 0.07038705, 0.08763813, 0.146559, 0.1767849, 0.2087005, 0.8333142", \
+            "0.05232402, 0.06273932, 0.08531368, 0.1005854, 0.1518334, 0.179896, 0.225443, 0.8321955", \
+            "0.0647355, 0.07978496, 0.1021642, 0.1166972, 0.1599924, 0.2039785, 0.2349382, 0.8323955" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "!CLK&!D";
+        sdf_cond : "CLK == 1'b0 && D == 1'b0";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1931611, 0.2119929, 0.2406465, 0.2635337, 0.3360659, 0.3656622, 0.3943303, 0.8821691", \
+            "0.2028942, 0.221744, 0.2504176, 0.2733136, 0.3458908, 0.3754919, 0.4041618, 0.8919997", \
+            "0.2434873, 0.2623254, 0.2909692, 0.3138527, 0.3864906, 0.416102, 0.4447769, 0.9326263", \
+            "0.397665, 0.4163598, 0.4448759, 0.4677514, 0.5403506, 0.5699749, 0.5986674, 1.08664", \
+            "0.6332134, 0.6568443, 0.6909867, 0.7171178, 0.7928838, 0.822618, 0.8513024, 1.339022", \
+            "0.8251543, 0.8532692, 0.8933912, 0.9237522, 1.004526, 1.034511, 1.063311, 1.551147" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03788922, 0.04938886, 0.07000226, 0.08735475, 0.1465262, 0.1768024, 0.2087297, 0.8314349", \
+            "0.03790267, 0.04941765, 0.07003353, 0.08738071, 0.1465608, 0.1768325, 0.2087553, 0.8314346", \
+            "0.03794984, 0.04947475, 0.07009536, 0.08746455, 0.14663, 0.1768903, 0.2087943, 0.8314343", \
+            "0.03830745, 0.04978077, 0.07038705, 0.08763813, 0.146559, 0.1767849, 0.2087005, 0.831434", \
+            "0.05311231, 0.06511879, 0.08531367, 0.1005869, 0.1518334, 0.179896, 0.2105689, 0.8314376", \
+            "0.06603623, 0.07978445, 0.1021645, 0.1166991, 0.1599924, 0.1852277, 0.2141754, 0.8317712" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "!CLK&D";
+        sdf_cond : "CLK == 1'b0 && D == 1'b1";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1979592, 0.2162157, 0.2444409, 0.2671968, 0.3385636, 0.3680486, 0.3966853, 0.8845736", \
+            "0.2072661, 0.2256644, 0.2540075, 0.2768165, 0.3485239, 0.3780378, 0.4066822, 0.8945543", \
+            "0.2429922, 0.2617817, 0.2903908, 0.3132722, 0.3858206, 0.4154222, 0.4440938, 0.9319426", \
+            "0.3976337, 0.4163287, 0.4448447, 0.4677203, 0.5403168, 0.5699407, 0.5986329, 1.086606", \
+            "0.6332142, 0.6568451, 0.6909875, 0.7171188, 0.7928827, 0.8226165, 0.8513007, 1.339021", \
+            "0.8251558, 0.8532708, 0.8933929, 0.9237539, 1.004525, 1.03451, 1.06331, 1.551146" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03684201, 0.04822641, 0.06908488, 0.08602284, 0.1450636, 0.1755944, 0.2078739, 0.8314314", \
+            "0.03700383, 0.04846491, 0.06932903, 0.0864005, 0.1454751, 0.1759198, 0.2080954, 0.8314334", \
+            "0.03786319, 0.04937303, 0.07000876, 0.08735738, 0.1465102, 0.1767871, 0.2087183, 0.8314345", \
+            "0.03830757, 0.04978101, 0.0703876, 0.08763662, 0.1465558, 0.1767819, 0.2086983, 0.8314341", \
+            "0.05311256, 0.06511905, 0.08531368, 0.1005854, 0.1518305, 0.1798937, 0.2105671, 0.8314376", \
+            "0.06603696, 0.07978496, 0.1021642, 0.1166972, 0.1599906, 0.1852257, 0.2141737, 0.8317712" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "CLK&!D";
+        sdf_cond : "CLK == 1'b1 && D == 1'b0";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1939667, 0.2123195, 0.2394129, 0.260334, 0.3308287, 0.3618776, 0.3920273, 0.8887417", \
+            "0.2037655, 0.2221283, 0.2492285, 0.2701641, 0.3406785, 0.3717374, 0.401898, 0.8985821", \
+            "0.24448, 0.2628234, 0.2898899, 0.310816, 0.3813638, 0.4124514, 0.4426434, 0.939251", \
+            "0.3984239, 0.4166605, 0.4436398, 0.4645629, 0.535368, 0.5666638, 0.5970307, 1.09307", \
+            "0.6339941, 0.6569611, 0.6890403, 0.7126856, 0.7884152, 0.8207631, 0.8519366, 1.346642", \
+            "0.8258265, 0.8530426, 0.8905208, 0.917602, 1.000541, 1.034599, 1.067375, 1.562362" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03757165, 0.04779509, 0.06519843, 0.08110946, 0.1476777, 0.1820737, 0.2189438, 0.8353744", \
+            "0.03760016, 0.04782074, 0.0652156, 0.0811173, 0.1477106, 0.1821385, 0.2190384, 0.8352634", \
+            "0.03762111, 0.04785955, 0.06526898, 0.08116868, 0.1478054, 0.1823187, 0.2192886, 0.8349617", \
+            "0.03796208, 0.04819787, 0.06560464, 0.08149058, 0.1484461, 0.1839708, 0.2204109, 0.8333142", \
+            "0.05232402, 0.06273932, 0.0790372, 0.09377745, 0.1575469, 0.1922276, 0.2254577, 0.8321955", \
+            "0.0647355, 0.07650817, 0.09387232, 0.1088296, 0.1714005, 0.2039679, 0.2349706, 0.8323955" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : "positive_unate";
+        timing_type : "clear";
+        when : "CLK&D";
+        sdf_cond : "CLK == 1'b1 && D == 1'b1";
+        cell_fall ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.1939628, 0.212316, 0.2394096, 0.260331, 0.3308316, 0.3618887, 0.3920486, 0.8887301", \
+            "0.203762, 0.2221253, 0.2492256, 0.2701614, 0.340682, 0.3717491, 0.4019196, 0.8985713", \
+            "0.2444761, 0.26282, 0.2898869, 0.3108133, 0.3813689, 0.4124661, 0.442669, 0.9392388", \
+            "0.3984199, 0.4166572, 0.4436373, 0.4645615, 0.5353808, 0.5666878, 0.597062, 1.093056", \
+            "0.633988, 0.6569567, 0.6890396, 0.7126889, 0.7884382, 0.820792, 0.8519935, 1.346624", \
+            "0.8258206, 0.8530393, 0.8905231, 0.9176099, 1.000571, 1.03464, 1.067454, 1.562341" \
+          );
+        }
+        fall_transition ("del_6x8") {
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 0.964308, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00216227, 0.00575655, 0.00935083, 0.0248944, 0.0326662, 0.040438, 0.174876" \
+          );
+          values ( \
+            "0.03757193, 0.04779553, 0.06519891, 0.08111119, 0.1477061, 0.1821333, 0.2190392, 0.8352582", \
+            "0.03760042, 0.04782136, 0.06521615, 0.08111911, 0.147738, 0.1821978, 0.2191288, 0.8351522", \
+            "0.03762153, 0.04786043, 0.06526997, 0.08117133, 0.1478374, 0.1823923, 0.2193818, 0.8348416", \
+            "0.03796281, 0.04819922, 0.06560761, 0.08149756, 0.148486, 0.1840854, 0.2204498, 0.8332392", \
+            "0.05232589, 0.06274441, 0.0790484, 0.09379537, 0.1576206, 0.1922705, 0.225443, 0.8321709", \
+            "0.06473894, 0.07651643, 0.09388954, 0.1088555, 0.1714836, 0.2039785, 0.2349382, 0.8323788" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref at commit f80c2d34710c */
+/* written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref at commit a2890a22a9b4 */
 library ("sky130_fd_sc_hd__nand2_1__ref") {
   comment : "card bf3162eee7d877ab";
   delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt at commit f80c2d34710c */
+/* written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt at commit a2890a22a9b4 */
 library ("sky130_fd_sc_hd__o21ai_2__tt") {
   comment : "card 191ba77dbbe92cb5";
   delay_model : "table_lookup";
