@@ -102,7 +102,7 @@ dfrtp_1 stores D on the rising edge of CLK and is cleared while RESET_B is low. 
 | CLK to Q | `timing_type : rising_edge`, `non_unate`, rise and fall tables | a capture of 1, then Q falling at the second edge and rising at the third |
 | RESET_B to Q | `timing_type : clear`, `positive_unate`, fall tables, and a group with `when` for each state of CLK and D | a capture of 1, CLK and D brought to the state, then RESET_B falling |
 
-RESET_B clears Q in every state of CLK and D, so the clear arc has four side states, and its groups follow the same rule as a combinational arc's. With CLK high, Q falls more slowly than with CLK low. At tt, with a 1.5 ns RESET_B transition into 40.4 fF, the committed tables give 914.7 ps and a 212.8 ps slew with CLK high against 906.6 ps and 193.1 ps with CLK low, and D moves neither by more than 0.1 ps there. Each clear transient checks that Q stands within 1% of the supply as RESET_B starts to fall and within 1% of ground at its end.
+RESET_B clears Q in every state of CLK and D, so the clear arc has four side states, and its groups follow the same rule as a combinational arc's. With CLK high, Q falls more slowly than with CLK low. At tt, with a 1.5 ns RESET_B transition into 40.4 fF, the committed tables give 914.7 ps and a 212.8 ps slew with CLK high against 906.6 ps and 193.1 ps with CLK low, and D moves neither by more than 0.1 ps there. Where CLK low is the slower state, the default group carries its slew, so the CLK-high groups lie above the default group's slew at 14 and 18 of 42 entries at tt, by up to 10.2% (14.8 ps, `reports/sky130_cells.md`), and OpenSTA takes the largest slew over the groups. Each clear transient checks that Q stands within 1% of the supply as RESET_B starts to fall and within 1% of ground at its end.
 
 Constraints are 3 by 3 tables over the CLK transition (`index_1`) and the constrained pin's transition (`index_2`), at the kit's own constraint index points, with Q loaded by 3.5 fF. Setup, hold and recovery are the smallest separation at which CLK to Q is no more than 10% slower than at the relaxed end of the range (1.5 ns), with Q ending within 10% of the supply of its new rail. Removal passes only when Q keeps its reset value through the CLK edge and until the next one, so a probe that captures D fails. The pulse widths are those of CLK high, CLK low and RESET_B low, on a full-swing trapezoid whose 50% width is the probe's width. A RESET_B pulse passes only when Q reaches its low level and never rises through it again, and CLK stays high through the pulse, because the master latch is shut then and must be cleared as well. With CLK low, a narrower pulse passes that sign-off's own probe (from CLK, D and Q at 1) fails.
 
@@ -150,7 +150,7 @@ The senses of the launch arc are proved on their own. The replay's deck builder 
 
 The ring has 11 clkinv_4 from the extracted netlist, started from alternating levels with `.ic` and simulated with each corner's card for twenty periods of its estimate. Its period is the mean of ten periods after five settling ones, measured at two nodes half the ring apart, which must agree within 0.1%. The last edge measured at the second node comes 15.75 periods in, so twenty estimated periods hold a ring up to 27% slower than its estimate, and a slower one fails with one line that says so. The ring checks `decks/ring.sp` before it writes a deck, so a cut template is named rather than run. The Liberty estimate walks an edge round the ring through the corner's clkinv_4 tables, each stage at the slew it is given and with the next input's `rise_capacitance` or `fall_capacitance` for the edge it drives, as OpenSTA loads a pin. A lap is one period, and the walk stops when a lap moves no slew by 0.01 ps. Reaching 20 laps is an error, because the slews can cycle one unit of the last place apart for ever.
 
-`make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit bc50a89 (`reports/sky130_paths.md`, which also lists every stage, the launch flop's senses and fit against ref). They are the same, to the digits shown, as those of the first proof at commit 9864ab6:
+`make paths` runs `signoff run signoff/sky130_paths.toml`, whose bench runs `lutrim paths --figures` at each corner and so writes the records, and then writes `reports/sky130_paths.md` from them. `make check` runs the same sign-off and report. The errors are absolute differences over the ngspice value. From the records of `make paths` at commit e568cd6 (`reports/sky130_paths.md`, which also lists every stage, the launch flop's senses and fit against ref). They are the same, to the digits shown, as those of the first proof at commit 9864ab6:
 
 | corner | path, Q rising (%) | path, Q falling (%) | ring period (%) | ring in ngspice (GHz) |
 |---|---|---|---|---|

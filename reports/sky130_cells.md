@@ -1,6 +1,6 @@
 # SKY130 cells: characterisation at tt, ref and fit
 
-Made by `LUTRIM_JOBS=5 lutrim report --kit sky130 --only cells` at commit f80c2d34710c with uncommitted changes.
+Made by `LUTRIM_JOBS=6 lutrim report --kit sky130 --only cells` at commit e568cd64fb46.
 
 We characterise 9 sky130_fd_sc_hd cells with ngspice at three
 corners. The tt corner runs the kit's own devices, ref runs the hidden reference card, and
@@ -18,7 +18,7 @@ on the axis that the midpoints of the grid cell's edges blame, up to 13 points a
 
 ## Fit against ref
 
-The fit corner is compared with the ref corner at every point of ref's grids, 1447 points
+The fit corner is compared with the ref corner at every point of ref's grids, 1470 points
 over all arcs, each with a rising and a falling edge except the clear arc of dfrtp_1 from RESET_B, which compares its falling tables alone. The two corners grew their grids
 apart, so the fit tables are read at ref's points by bilinear interpolation, as a timer
 reads them, while the ref values are exact. The median is that of the signed difference
@@ -33,8 +33,8 @@ each state below it, named by its `when`, which compares the two corners' tables
 state on the same terms. The states of the two corners are paired by their `when`. The row
 "all" pools the default groups.
 
-The numbers come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and
-`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
+The numbers come from the records of `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref` at commit a2890a22a9b4 (ref) and
+`LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit` at commit a2890a22a9b4 (fit).
 
 Delay (cell_rise and cell_fall together):
 
@@ -68,7 +68,11 @@ Delay (cell_rise and cell_fall together):
 | xnor2_1 | B | positive_unate | default | -0.08 | +0.25 | -0.13 | -1.24 |  |
 | xnor2_1 | B | negative_unate | default | +0.10 | +1.45 | +0.23 | +2.74 |  |
 | dfrtp_1 | CLK | non_unate | default | -0.09 | -0.15 | -0.53 | -2.96 |  |
-| dfrtp_1 | RESET_B | positive_unate | default | -0.09 | -0.15 | -0.29 | -0.94 |  |
+| dfrtp_1 | RESET_B | positive_unate | default | -0.07 | -0.15 | -0.27 | -0.85 |  |
+| dfrtp_1 | RESET_B | positive_unate | !CLK&!D | -0.07 | -0.15 | -0.27 | -0.93 |  |
+| dfrtp_1 | RESET_B | positive_unate | !CLK&D | -0.07 | -0.15 | -0.27 | -0.94 |  |
+| dfrtp_1 | RESET_B | positive_unate | CLK&!D | -0.07 | -0.15 | -0.27 | -0.85 |  |
+| dfrtp_1 | RESET_B | positive_unate | CLK&D | -0.07 | -0.15 | -0.27 | -0.85 |  |
 | all |  |  | default | +0.01 | +13.30 | +0.02 | +4.93 |  |
 
 Slew (rise_transition and fall_transition together):
@@ -103,7 +107,11 @@ Slew (rise_transition and fall_transition together):
 | xnor2_1 | B | positive_unate | default | -0.06 | +0.21 | -0.05 | -0.64 |  |
 | xnor2_1 | B | negative_unate | default | +0.06 | +0.35 | +0.07 | +4.03 |  |
 | dfrtp_1 | CLK | non_unate | default | -0.06 | -0.10 | -0.05 | -1.58 |  |
-| dfrtp_1 | RESET_B | positive_unate | default | -0.06 | -0.15 | -0.05 | -0.77 |  |
+| dfrtp_1 | RESET_B | positive_unate | default | -0.04 | -0.13 | -0.05 | -0.75 |  |
+| dfrtp_1 | RESET_B | positive_unate | !CLK&!D | -0.05 | -0.15 | -0.05 | -0.77 |  |
+| dfrtp_1 | RESET_B | positive_unate | !CLK&D | -0.05 | -0.15 | -0.05 | -0.77 |  |
+| dfrtp_1 | RESET_B | positive_unate | CLK&!D | -0.05 | -0.13 | -0.04 | -0.75 |  |
+| dfrtp_1 | RESET_B | positive_unate | CLK&D | -0.04 | -0.13 | -0.04 | -0.75 |  |
 | all |  |  | default | -0.05 | +0.71 | -0.03 | +6.73 |  |
 
 ## One point run again
@@ -114,9 +122,9 @@ The deck is our own (`decks/fit_ref_point.sp`). It loads the kit's library at tt
 and the corner's netlist, drives a straight ramp and takes delay and slew with `meas` at the
 kit's thresholds, with a largest time step of 1 ps. The point lies on fit's grid too, so both table values are exact.
 
-The runs were made by `LUTRIM_JOBS=5 lutrim report --kit sky130 --only cells` at commit f80c2d34710c with uncommitted changes, in
+The runs were made by `LUTRIM_JOBS=6 lutrim report --kit sky130 --only cells` at commit e568cd64fb46, in
 `build/sky130/runs/fit_ref_point`. The table values are from the records of
-`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
+`LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref` at commit a2890a22a9b4 (ref) and `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit` at commit a2890a22a9b4 (fit).
 
 | corner | delay, run (ps) | cell_rise, table (ps) | slew, run (ps) | rise_transition, table (ps) |
 |---|---|---|---|---|
@@ -131,27 +139,27 @@ runs over the side states, because that is the state our default groups keep. Po
 
 | corner | table items | passed | delay items | largest table - ngspice (ps) | at item |
 |---|---|---|---|---|---|
-| tt | 228 | 228 | 114 | -12.03 (-3.24%) | sky130_fd_sc_hd__mux2_1/tt/delay/S-X~neg/fall/between |
-| ref | 228 | 228 | 114 | -15.64 (-1.19%) | sky130_fd_sc_hd__mux2_1/ref/delay/A0-X@!A1&!S/fall/between |
-| fit | 228 | 228 | 114 | -19.90 (-3.42%) | sky130_fd_sc_hd__mux2_1/fit/delay/S-X~neg/fall/between |
+| tt | 244 | 244 | 122 | -12.03 (-3.24%) | sky130_fd_sc_hd__mux2_1/tt/delay/S-X~neg/fall/between |
+| ref | 244 | 244 | 122 | -15.64 (-1.19%) | sky130_fd_sc_hd__mux2_1/ref/delay/A0-X@!A1&!S/fall/between |
+| fit | 244 | 244 | 122 | -19.90 (-3.42%) | sky130_fd_sc_hd__mux2_1/fit/delay/S-X~neg/fall/between |
 
 ## tt against the kit's tables
 
 Sign-off compared our tt tables, at their own grid points, with the kit's Liberty read at
 those points. It ran as `signoff run signoff/sky130_cells.toml` on the committed tt
-libraries, whose header reads "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt at commit f80c2d34710c", and its report is
+libraries, whose header reads "written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt at commit a2890a22a9b4", and its report is
 `build/signoff/sky130_cells/report.json` (verdict OPEN). Sign-off's figure kit_median_error_tt_extracted_pct is
-4.4414%, and its reference item reads "4.4414 % (at most 10), the median of 7100 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
+4.2482%, and its reference item reads "4.2482 % (at most 10), the median of 7448 entries; sky130_fd_sc_hd__buf_1 is furthest, at 10.3%".
 
 The table below breaks sign-off's comparison down cell by cell. We read its
-7163 entries from `build/signoff/sky130_cells/models/reference.tt.csv` and take the error of each as
+7511 entries from `build/signoff/sky130_cells/models/reference.tt.csv` and take the error of each as
 |own - kit| / |kit|.
 
 | cell | entries | median (%) | worst (%) | worst at |
 |---|---|---|---|---|
 | buf_1 | 140 | 10.32 | 19.45 | A-X rise_transition (0 0) |
 | clkinv_4 | 440 | 4.31 | 23.31 | A-Y cell_fall (9 0) |
-| dfrtp_1 | 235 | 6.13 | 333.14 | CLK-RESET_B rise_constraint (1 2) |
+| dfrtp_1 | 583 | 2.93 | 333.14 | CLK-RESET_B rise_constraint (1 2) |
 | mux2_1 | 1060 | 8.43 | 23.35 | S-X rise_transition (0 2) |
 | nand2_1 | 792 | 8.31 | 43.50 | A-Y cell_fall (8 0) |
 | nor2_1 | 800 | 10.16 | 281.77 | B-Y cell_fall (9 0) |
@@ -166,7 +174,9 @@ The kit's tables read at our points give a negative value at 27 entries (o21ai_2
 dfrtp_1 takes D on the rising edge of CLK and is cleared while RESET_B
 is low. Its arc from CLK to Q (rising_edge) and its clear arc from
 RESET_B are grown and checked like the other arcs and appear in the sections above. The
-clear arc has its falling tables alone, because a clear only drives Q low.
+clear arc has its falling tables alone, because a clear only drives Q low. It is
+simulated in each state of CLK and D, since RESET_B clears
+Q in all of them, and each state has a group of its own beside the default group.
 
 Its timing checks are found by search, each entry on a 1 ps lattice. The setup, hold,
 recovery and removal tables run over the CLK transition (index_1, one row a point)
@@ -180,7 +190,7 @@ pulse and fall_constraint the low one. Its search starts at its floor, the rail-
 time of the pin's ramp (transition / 0.6), because a pulse cannot be narrower than its own
 ramps. Where the floor already passes, the floor is the width, and the entry is marked
 "(floor)" below. Of the 9 pulse-width entries, 6 are floored at tt, 6 at ref and 6 at fit, in the records of
-`LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c (tt), `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
+`LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt` at commit a2890a22a9b4 (tt), `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref` at commit a2890a22a9b4 (ref) and `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit` at commit a2890a22a9b4 (fit).
 
 The flop's 4 `sky130_fd_pr__special_nfet_01v8` devices keep the kit's model at every corner, because only `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` are renamed to the card's devices (counted in the netlists of `lutrim netlists` in `build/sky130/cells`). Sign-off's figure
 kit_median_error_tt_extracted_pct covers delays and slews, not these timing checks.
@@ -190,7 +200,7 @@ kit_median_error_tt_extracted_pct covers delays and slews, not these timing chec
 Both corners search at the same points, so their entries are compared one by one, with no
 interpolation. The median is that of fit - ref, and the worst is the difference of largest
 magnitude, with its sign, named by its entry. The row "all" pools every entry. The numbers
-come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c (ref) and `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c (fit).
+come from the records of `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref` at commit a2890a22a9b4 (ref) and `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit` at commit a2890a22a9b4 (fit).
 
 | pin | check | table | entries | median (ps) | worst (ps) | worst at |
 |---|---|---|---|---|---|---|
@@ -209,7 +219,7 @@ come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` a
 
 The table gives each entry at the three corners, in ps. The kit's own values, read from
 the dfrtp_1 group of `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` at the same points, stand beside our tt values for
-reading only. The tt values come from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c.
+reading only. The tt values come from the records of `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt` at commit a2890a22a9b4.
 
 | pin | check | table | CLK (ns) | pin (ns) | ref (ps) | fit (ps) | fit - ref (ps) | tt (ps) | kit (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -302,8 +312,9 @@ each state, with a `when` condition, beside the arc's default group. The default
 takes at each point the delay of the slowest state and that state's slew, so it can
 understate the slew that another state drives into the next stage.
 
-The table compares the rise_transition and fall_transition of each state's group with the
-default group's at the same grid point. It gives the entries where the state's slew is
+The table compares the slew tables of each state's group (rise_transition and
+fall_transition, or fall_transition alone for a clear arc) with the default group's at
+the same grid point. It gives the entries where the state's slew is
 larger, out of all entries of both tables, and the largest excess in ps and as a share of
 the default group's slew. The two largest excesses need not lie at the same entry.
 
@@ -316,6 +327,10 @@ the default group's slew. The two largest excesses need not lie at the same entr
 | tt | mux2_1 | A0 | positive_unate | A1&!S | 11 of 70 | +17.74 | +10.29 |
 | tt | mux2_1 | A1 | positive_unate | !A0&S | 42 of 70 | +12.70 | +18.86 |
 | tt | mux2_1 | A1 | positive_unate | A0&S | 12 of 70 | +17.75 | +10.55 |
+| tt | dfrtp_1 | RESET_B | positive_unate | !CLK&!D | 22 of 42 | +3.28 | +1.38 |
+| tt | dfrtp_1 | RESET_B | positive_unate | !CLK&D | 7 of 42 | +3.21 | +1.38 |
+| tt | dfrtp_1 | RESET_B | positive_unate | CLK&!D | 14 of 42 | +10.18 | +14.77 |
+| tt | dfrtp_1 | RESET_B | positive_unate | CLK&D | 18 of 42 | +10.19 | +14.78 |
 | ref | o21ai_2 | B1 | negative_unate | !A1&A2 | 42 of 220 | +3.15 | +5.13 |
 | ref | o21ai_2 | B1 | negative_unate | A1&!A2 | 0 of 220 |  |  |
 | ref | o21ai_2 | B1 | negative_unate | A1&A2 | 0 of 220 |  |  |
@@ -323,6 +338,10 @@ the default group's slew. The two largest excesses need not lie at the same entr
 | ref | mux2_1 | A0 | positive_unate | A1&!S | 0 of 70 |  |  |
 | ref | mux2_1 | A1 | positive_unate | !A0&S | 37 of 70 | +8.28 | +19.93 |
 | ref | mux2_1 | A1 | positive_unate | A0&S | 1 of 70 | +14.34 | +8.33 |
+| ref | dfrtp_1 | RESET_B | positive_unate | !CLK&!D | 24 of 48 | +3.79 | +2.38 |
+| ref | dfrtp_1 | RESET_B | positive_unate | !CLK&D | 8 of 48 | +3.79 | +2.38 |
+| ref | dfrtp_1 | RESET_B | positive_unate | CLK&!D | 19 of 48 | +7.13 | +12.33 |
+| ref | dfrtp_1 | RESET_B | positive_unate | CLK&D | 24 of 48 | +7.18 | +12.37 |
 | fit | o21ai_2 | B1 | negative_unate | !A1&A2 | 42 of 220 | +3.29 | +5.28 |
 | fit | o21ai_2 | B1 | negative_unate | A1&!A2 | 0 of 220 |  |  |
 | fit | o21ai_2 | B1 | negative_unate | A1&A2 | 0 of 220 |  |  |
@@ -330,13 +349,17 @@ the default group's slew. The two largest excesses need not lie at the same entr
 | fit | mux2_1 | A0 | positive_unate | A1&!S | 0 of 70 |  |  |
 | fit | mux2_1 | A1 | positive_unate | !A0&S | 37 of 70 | +8.24 | +19.97 |
 | fit | mux2_1 | A1 | positive_unate | A0&S | 1 of 70 | +14.39 | +8.36 |
+| fit | dfrtp_1 | RESET_B | positive_unate | !CLK&!D | 24 of 48 | +3.79 | +2.37 |
+| fit | dfrtp_1 | RESET_B | positive_unate | !CLK&D | 8 of 48 | +3.79 | +2.37 |
+| fit | dfrtp_1 | RESET_B | positive_unate | CLK&!D | 19 of 48 | +7.12 | +12.36 |
+| fit | dfrtp_1 | RESET_B | positive_unate | CLK&D | 24 of 48 | +7.17 | +12.40 |
 
 ## Grid growth
 
 Each round simulates the grid and the centres of its cells, and the grid below is that of
 the last round. The centres of the default group and of every state's group are checked,
 and a centre is named with its group (default, or the state's `when`). The numbers come
-from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at commit f80c2d34710c; `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref` at commit f80c2d34710c; `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit` at commit f80c2d34710c.
+from the records of `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt` at commit a2890a22a9b4; `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref` at commit a2890a22a9b4; `LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit` at commit a2890a22a9b4.
 
 | corner | cell | pin | sense | grid | rounds | status |
 |---|---|---|---|---|---|---|
@@ -361,7 +384,7 @@ from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at comm
 | tt | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | tt | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
 | tt | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
-| tt | dfrtp_1 | RESET_B | positive_unate | 6 x 6 | 2 | passed |
+| tt | dfrtp_1 | RESET_B | positive_unate | 6 x 7 | 2 | passed |
 | ref | clkinv_4 | A | negative_unate | 10 x 12 | 4 | passed |
 | ref | buf_1 | A | positive_unate | 7 x 5 | 2 | passed |
 | ref | nand2_1 | A | negative_unate | 10 x 11 | 3 | passed |
@@ -383,7 +406,7 @@ from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at comm
 | ref | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | ref | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
 | ref | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
-| ref | dfrtp_1 | RESET_B | positive_unate | 5 x 5 | 1 | passed |
+| ref | dfrtp_1 | RESET_B | positive_unate | 6 x 8 | 3 | passed |
 | fit | clkinv_4 | A | negative_unate | 10 x 12 | 4 | passed |
 | fit | buf_1 | A | positive_unate | 7 x 5 | 2 | passed |
 | fit | nand2_1 | A | negative_unate | 10 x 11 | 3 | passed |
@@ -405,7 +428,7 @@ from the records of `LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt` at comm
 | fit | xnor2_1 | B | positive_unate | 6 x 5 | 2 | passed |
 | fit | xnor2_1 | B | negative_unate | 8 x 8 | 3 | passed |
 | fit | dfrtp_1 | CLK | non_unate | 5 x 5 | 1 | passed |
-| fit | dfrtp_1 | RESET_B | positive_unate | 5 x 5 | 1 | passed |
+| fit | dfrtp_1 | RESET_B | positive_unate | 6 x 8 | 3 | passed |
 
 The points added, each with the centre that called for it and that centre's group:
 
@@ -525,8 +548,9 @@ The points added, each with the centre that called for it and that centre's grou
 | tt | xnor2_1 | B | negative_unate | 1 | load | 0.0130797 | centre (0.964308 ns, 0.0130797 pF) of cell_fall (default group) off by -26.71 ps (-9.6%) |
 | tt | xnor2_1 | B | negative_unate | 1 | load | 0.0449254 | centre (0.964308 ns, 0.0449254 pF) of cell_fall (default group) off by -33.13 ps (-6.2%) |
 | tt | xnor2_1 | B | negative_unate | 2 | transition | 0.696462 | centre (0.696462 ns, 0.00110868 pF) of cell_fall (default group) off by -4.42 ps (-4.8%) |
-| tt | dfrtp_1 | RESET_B | positive_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.00575655 pF) of fall_transition (default group) off by -3.88 ps (-4.8%) |
-| tt | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.00575655 | centre (0.964308 ns, 0.00575655 pF) of fall_transition (default group) off by -3.88 ps (-4.8%) |
+| tt | dfrtp_1 | RESET_B | positive_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 8.41 ps (6.1%) |
+| tt | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.00575655 | centre (0.964308 ns, 0.00575655 pF) of fall_transition (default group) off by -4.23 ps (-5.3%) |
+| tt | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.0248944 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 8.41 ps (6.1%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.0787352 | centre (0.0787352 ns, 0.0114644 pF) of rise_transition (default group) off by 2.51 ps (6.3%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.275545 | centre (0.275545 ns, 0.0114644 pF) of cell_fall (default group) off by -9.30 ps (-10.0%) |
 | ref | clkinv_4 | A | negative_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.00182256 pF) of cell_fall (default group) off by -8.26 ps (-22.4%) |
@@ -652,6 +676,10 @@ The points added, each with the centre that called for it and that centre's grou
 | ref | xnor2_1 | B | negative_unate | 1 | load | 0.0130797 | centre (0.964308 ns, 0.0130797 pF) of cell_fall (default group) off by -28.21 ps (-9.9%) |
 | ref | xnor2_1 | B | negative_unate | 1 | load | 0.0449254 | centre (0.964308 ns, 0.0449254 pF) of cell_fall (default group) off by -34.11 ps (-6.2%) |
 | ref | xnor2_1 | B | negative_unate | 2 | transition | 0.696462 | centre (0.696462 ns, 0.00110868 pF) of cell_fall (default group) off by -4.83 ps (-5.2%) |
+| ref | dfrtp_1 | RESET_B | positive_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 10.16 ps (6.7%) |
+| ref | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.0248944 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 10.16 ps (6.7%) |
+| ref | dfrtp_1 | RESET_B | positive_unate | 2 | load | 0.00575655 | centre (1.23215 ns, 0.00575655 pF) of fall_transition (default group) off by -4.06 ps (-4.3%) |
+| ref | dfrtp_1 | RESET_B | positive_unate | 2 | load | 0.0326662 | centre (1.23215 ns, 0.0326662 pF) of fall_transition (default group) off by 10.31 ps (5.6%) |
 | fit | clkinv_4 | A | negative_unate | 1 | transition | 0.0787352 | centre (0.0787352 ns, 0.0114644 pF) of rise_transition (default group) off by 2.51 ps (6.3%) |
 | fit | clkinv_4 | A | negative_unate | 1 | transition | 0.275545 | centre (0.275545 ns, 0.0114644 pF) of cell_fall (default group) off by -9.29 ps (-10.0%) |
 | fit | clkinv_4 | A | negative_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.00182256 pF) of cell_fall (default group) off by -8.24 ps (-22.2%) |
@@ -777,6 +805,10 @@ The points added, each with the centre that called for it and that centre's grou
 | fit | xnor2_1 | B | negative_unate | 1 | load | 0.0130797 | centre (0.964308 ns, 0.0130797 pF) of cell_fall (default group) off by -28.17 ps (-9.9%) |
 | fit | xnor2_1 | B | negative_unate | 1 | load | 0.0449254 | centre (0.964308 ns, 0.0449254 pF) of cell_fall (default group) off by -34.11 ps (-6.2%) |
 | fit | xnor2_1 | B | negative_unate | 2 | transition | 0.696462 | centre (0.696462 ns, 0.00110868 pF) of cell_fall (default group) off by -4.82 ps (-5.2%) |
+| fit | dfrtp_1 | RESET_B | positive_unate | 1 | transition | 0.964308 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 10.14 ps (6.7%) |
+| fit | dfrtp_1 | RESET_B | positive_unate | 1 | load | 0.0248944 | centre (0.964308 ns, 0.0248944 pF) of fall_transition (default group) off by 10.14 ps (6.7%) |
+| fit | dfrtp_1 | RESET_B | positive_unate | 2 | load | 0.00575655 | centre (1.23215 ns, 0.00575655 pF) of fall_transition (default group) off by -4.06 ps (-4.3%) |
+| fit | dfrtp_1 | RESET_B | positive_unate | 2 | load | 0.0326662 | centre (1.23215 ns, 0.0326662 pF) of fall_transition (default group) off by 10.34 ps (5.7%) |
 
 Every arc passed its centre check.
 
@@ -784,10 +816,10 @@ Every arc passed its centre check.
 
 A cell is written to a corner's library when every one of its arcs passed the centre check,
 and a cell left out is named with the worst centre of the arc that missed. The committed
-libraries in `libs/sky130` were read, and their headers read "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner fit at commit f80c2d34710c"; "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner ref at commit f80c2d34710c"; "written by LUTRIM_JOBS=5 lutrim char --kit sky130 --corner tt at commit f80c2d34710c".
+libraries in `libs/sky130` were read, and their headers read "written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner fit at commit a2890a22a9b4"; "written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner ref at commit a2890a22a9b4"; "written by LUTRIM_JOBS=6 lutrim char --kit sky130 --corner tt at commit a2890a22a9b4".
 
 | corner | cells written | arcs written | when groups written | cells | left out |
 |---|---|---|---|---|---|
-| tt | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
-| ref | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
-| fit | 9 | 22 | 7 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| tt | 9 | 22 | 11 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| ref | 9 | 22 | 11 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |
+| fit | 9 | 22 | 11 | buf_1, clkinv_4, dfrtp_1, mux2_1, nand2_1, nor2_1, nor3_1, o21ai_2, xnor2_1 |  |

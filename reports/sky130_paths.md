@@ -1,6 +1,6 @@
 # SKY130 timing proof: the chain and the ring oscillator at tt, ref and fit
 
-The numbers come from the records of `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner tt --figures` at commit bc50a89baea0 (tt), `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner ref --figures` at commit bc50a89baea0 (ref), `LUTRIM_JOBS=3 lutrim paths --kit sky130 --corner fit --figures` at commit bc50a89baea0 (fit).
+The numbers come from the records of `LUTRIM_JOBS=6 lutrim paths --kit sky130 --corner tt --figures` at commit e568cd64fb46 (tt), `LUTRIM_JOBS=6 lutrim paths --kit sky130 --corner ref --figures` at commit e568cd64fb46 (ref), `LUTRIM_JOBS=6 lutrim paths --kit sky130 --corner fit --figures` at commit e568cd64fb46 (fit).
 
 The chain (`designs/chain.v`) is a dfrtp_1 launching into eight clkinv_4 and a dfrtp_1 capturing. OpenSTA reads the corner's committed libraries alone (9 files), times the path from the launch flop's CLK to the capture flop's D with a 5 ns clock of 50 ps transition, and gives every stage with `report_dcalc`. Each delay and slew that `report_dcalc` prints is checked against our own interpolation of the corner's tables at the printed slew and load (36 values at each corner), and the SDF that OpenSTA writes is read back in a second session, which must annotate every arc and time the path the same.
 
