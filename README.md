@@ -119,7 +119,7 @@ Every finished point is cached in `build/cache/` as the device stages cache thei
 
 The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
 
-`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it, and its `comment` names the digest of the card it was characterised with (see Timing proof). The committed libraries were written by an uncached `make libs` at commit a2890a2, with six ngspice workers on an 8-core machine that other jobs shared (14.1, 16.8 and 15.2 minutes at tt, ref and fit, dfrtp_1's probes included). Against the libraries of the earlier run at commit f80c2d3, only dfrtp_1's clear groups changed, and every other table value and every capacitance and constraint came out the same. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from a run on two cores.
+`make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it, and its `comment` names the digest of the card it was characterised with (see Timing proof). The committed libraries were written by an uncached `make libs` at commit a2890a2, with six ngspice workers on an 8-core machine that other jobs shared (14.1, 16.8 and 15.2 minutes at tt, ref and fit, dfrtp_1's probes included). Against the libraries of the earlier run at commit f80c2d3, only dfrtp_1's clear groups changed, and every other table value and every capacitance and constraint came out the same. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from two runs on two cores.
 
 All nine cells pass their centre check at every corner, with 22 arcs and 11 conditional groups in each corner's libraries. dfrtp_1's CLK to Q tables stay at 5 by 5 and its clear tables grow to 6 by 7 at tt and 6 by 8 at ref and fit. In the sign-off run of `reports/sky130_cells.md` (`make libs` at commit a2890a2), the tt delay and slew tables lie 4.25% from the kit's own at the median, against its 10% bound, and all 819 items of its arcs check passed: 732 delay and slew items at and between grid points, each within 5% or 2 ps of ngspice, 60 pin capacitances, and the 27 constraint and pulse-width items of dfrtp_1, each of which held at the table's value and was disturbed 30% short of it. Sign-off also gives the flop's constraints 9.76% from the kit's at the median, a figure it does not judge. Our RESET_B pulse widths are longer than the kit's at the smallest transition (302 ps against 181 ps at tt), because we hold CLK high through the pulse. That report gives the figures cell by cell and every constraint entry beside the kit's. The adder and the counter map onto each corner's libraries with `lutrim map` (the counter onto four dfrtp_1 with `dfflibmap`), which maps into a fresh folder beside `map/CORNER/DESIGN` and swaps it in only when the map succeeds, so a refused library leaves the last good map as it was. Sign-off's own mapping rows stand on the pending list as tool rows, because a mapping prints the same figures at every corner and sign-off then takes it for a bench that no corner bears on.
 
