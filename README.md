@@ -117,7 +117,7 @@ Each search first checks that the lower end fails and the upper end passes, and 
 
 Every finished point is cached in `build/cache/` as the device stages cache their sets, so `lutrim char` stopped by Ctrl-C resumes where it stopped. A failed measure names the point (pin, side state, transition and load) beside the deck and the end of the log.
 
-The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
+The libraries carry timing and input capacitance only (charge from the input source over the swing, as the mean over the side states at the lowest load). The side states are those that let an arc through, so a combinational cell's input capacitance is taken with its output switching, which is how every clkinv_4 input of the timing proof is loaded. An input that the cell's other inputs hold idle draws less charge, and Liberty holds one capacitance a pin, so a timer gives a net with idle fanout more delay than ngspice, and a long path whose fanout is idle can fail the 10% bound that the timing proof holds its paths to. Leakage and internal power come later. Each is a whole library of one cell in Liberty's own names and the kit's units (1 ns, 1 pF, 1 V, 1 mA, 1 nW), with pg_pin groups, an operating condition named after the corner and the area from the kit's LEF. We write and read Liberty with the `liberty-parser` package (PyPI, GPL-3.0-or-later), the library that lctime writes with. Our reader refuses a value that is not finite, a table whose shape differs from its indices, a negative transition, a `when` condition that blocks its own arc (`A1&S` on the A0 to X arc of mux2_1) and two groups of one arc whose conditions overlap (`!S` beside `A1&!S`). A negative delay is accepted, because the kit's own tables hold some (o21ai_2 has -3.0 ps at 1.5 ns and 0.0005 pF). The cells report reads its records by the same rules.
 
 `make libs` characterises every cell at every corner, copies the libraries into `libs/sky130/CORNER/`, runs the cell sign-off and writes `reports/sky130_cells.md`. Each library's first line names the command and the commit that wrote it, and its `comment` names the digest of the card it was characterised with (see Timing proof). The committed libraries were written by an uncached `make libs` at commit a2890a2, with six ngspice workers on an 8-core machine that other jobs shared (14.1, 16.8 and 15.2 minutes at tt, ref and fit, dfrtp_1's probes included). Against the libraries of the earlier run at commit f80c2d3, only dfrtp_1's clear groups changed, and every other table value and every capacitance and constraint came out the same. CI characterises the sample named in `[cells] ci_sample` (clkinv_4, nand2_1 and dfrtp_1) afresh at every corner, on the committed libraries' own grids and with no growth rounds (`--grids committed`). Each of the flop's searches starts there from the committed value plus and minus 0.1 ns, widens to the full range when that bracket does not hold, and ends on the same 1 ps lattice as the full search. Sign-off's rebuilt check holds the committed libraries to the sample within 1% or 0.5 ps. `reports/ci_budget.md` gives each CI step's minutes from two runs on two cores.
 
